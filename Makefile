@@ -1,0 +1,50 @@
+PYTHON ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIG := signoff/arbeon.toml
+CORNER ?= tt
+TEMP ?= 27
+CORNERS := tt slow fast
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all tables core sim spread layout model datasheet unit test check-args clean
+
+all: core tables
+
+core:
+	$(PYTHON) scripts/gen_core.py --out cells/core.spice
+
+tables:
+	$(PYTHON) -m arbeon.tables --out build/tables
+
+# CORNER AND TEMPERATURE CHECK
+check-args:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown CORNER '$(CORNER)': use one of $(CORNERS)"; exit 2;; esac
+	@$(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -30 <= t <= 105 else 1)" 2>/dev/null \
+		|| { echo "TEMP '$(TEMP)' is outside -30 to 105 C"; exit 2; }
+
+sim: check-args
+	$(SIGNOFF) sim $(CONFIG) settle --corner $(CORNER) --at temp=$(TEMP)
+	$(SIGNOFF) sim $(CONFIG) vb --corner $(CORNER) --at temp=$(TEMP)
+
+spread: check-args
+	$(SIGNOFF) sim $(CONFIG) spread --corner $(CORNER) --at temp=$(TEMP)
+
+# NOT BUILT YET
+layout model datasheet:
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit
+	$(PYTHON) scripts/gen_core.py --out build/core.spice && cmp build/core.spice cells/core.spice
+	cat signoff/pending
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

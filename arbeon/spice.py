@@ -1,0 +1,106 @@
+"""Running ngspice from the command benches and reading what it writes."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FAILURES = (
+    "error",
+    "fatal",
+    "timestep too small",
+    "singular matrix",
+    "no convergence",
+    "failed",
+    "aborted",
+)
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SpiceError(RuntimeError):
+    """ngspice did not run to the end, or printed a failure."""
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(root) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SpiceError(f"no ihp-sg13g2 kit under {root}")
+    return kit
+
+
+def write_spiceinit(folder):
+    """Start-up file for ngspice runs made outside signoff: one thread and the kit's OSDI models."""
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        path = osdi / name
+        if not path.is_file():
+            raise SpiceError(f"missing {path}")
+        lines.append(f"osdi {path}")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def parse_figures(text):
+    """name = number lines of a log, in order; a later line replaces an earlier one."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def failure_lines(text, allowed=()):
+    """Lines of a log that report a failure, less those that match an allowed pattern."""
+    found = []
+    for line in text.splitlines():
+        low = line.lower()
+        if any(word in low for word in FAILURES) and not any(a in low for a in allowed):
+            found.append(line.strip())
+    return found
+
+
+def run_deck(deck_text, folder, name, limit_steps=None):
+    """Run one deck in folder with ngspice -b and return its log text.
+
+    Raises SpiceError when ngspice exits non-zero or its log reports a failure.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not (folder / ".spiceinit").is_file():
+        write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as out:
+        code = subprocess.call(
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=env
+        )
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise SpiceError(f"ngspice exited {code} on {deck}")
+    bad = failure_lines(text, allowed=("warning",))
+    if bad:
+        raise SpiceError(f"{deck}: {bad[0]}")
+    return text
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file, which writes an x column before every vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
+        raise SpiceError(f"{path}: expected {2 * len(columns)} columns, found {data.shape[1]}")
+    table = {"x": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 2 * index + 1]
+    return table

@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan was given, with the requirements alone, to reviewers who had no part in it. They
+worked concrete cases through it by hand from the kit's model cards and reported only faults
+they could show. The plan was then fixed. Each finding below has the test or run that covers
+it in this project. "Project row" means a row of our own in the sign-off configuration,
+printed and judged with the specification's rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The n*Ipt sink's drain is Vd itself (0.51 V at 27 C, 0.31 to 0.37 V at 105 C). A
+       cascoded sink at gm/ID 5 sits in triode, raises Vd and breaks the spread and the
+       switching points.
+     - high
+     - One long uncascoded NMOS with rppd degeneration or in moderate inversion, 0.25 V
+       compliance. Qd stays at 8 units so Vd stays at 0.37 V or more at 105 C.
+     - vd_gen bench, project row sink_headroom (Vds - Vdsat at least 0.1 V at every corner,
+       so at fast 105 C and slow -30 C).
+   * - R2
+     - Vb falls with temperature, so the rising trip sits at tap - H/2. A tap at
+       Vb(target) - H/2 trips 4 to 7 C late.
+     - high
+     - Taps at Vb(35 C, M = 8) + H/2 and Vb(75 C, M = 9) + H/2.
+     - switch_35 and switch_75 from the sweep bench. The first typical sweep must land within
+       1 C of target before the corners are run.
+   * - R3
+     - The Q1/Q2 area term is nearly all of the mismatch variance. With the 30-draw sample
+       sigma spreading 13%, too few instances fail 2 mV often.
+     - high
+     - Q1 at 4 times Q2's current, dVbe = VT*ln(32). Q1/Q2 scaled alone, k_p = 32 the target.
+     - mismatch row; make tables measures the Vbe sigma of 1 and 8 instances over 30 seeds.
+   * - R4
+     - A chatter transient started past the trip already sits at M = 9, so it never sees an
+       edge and cannot fail.
+     - high
+     - Start from the pre-switch state (.ic on the comparator and M, no uic) 0.5 C past each
+       switching point, both directions, count every M edge over 200 us.
+     - chatter bench; planted circuit fault (comparator hysteresis below the step) that must
+       fail it.
+   * - R5
+     - The sink current crosses the upper string as well as Rx. Drawing Rx alone as Rxt puts
+       the line 50 mV low at 105 C.
+     - high
+     - Rxt = Rx + the string's Thevenin resistance; the string is made of the same composite
+       unit as Rpt.
+     - vd_gen bench, project row vd_line (3 mV at most from the typical need, -30 to 105 C);
+       spread and function_range at 60 and 105 C.
+   * - R6
+     - Res bcs raises Ipt 12% while Icd stays. Ipt copies that follow Q2's collector add beta,
+       which the HBT cards move, for about 0.05 on the spread ratio at fast.
+     - medium
+     - Copies carry the current through Rpt. nf(T) is kept in every equation and the line is
+       fitted to the typical Vd(T) table.
+     - spread row at fast; spread bench, project row ipt_cards (Ipt copy difference between
+       the fast and slow cards, 0.05% at most).
+   * - R7
+     - With n = 2 the Vd node is 309 to 343 kohm against 300 kohm.
+     - medium
+     - n = 3, node about 220 to 255 kohm.
+     - vd_gen bench, project row vd_node (300 kohm at most at every corner, res wcs included).
+   * - R8
+     - The matched gate lines start near VDD. The Qd mirror slews on 0.1 uA in about 130 us,
+       and a weak start-up leaves Ipt low after a 10 us ramp. A start-up that never turns off
+       still passes the start-up row.
+     - medium
+     - Budget by slew, start-up of several uA while the core is off, Qd mirror gate line
+       pulled to its working level at power-up, Ipt read 100 us after the ramp.
+     - settle row at slow; startup row at 10 us and 1 ms; project row startup_off (start-up
+       branch current 10 nA at most).
+   * - R9
+     - Resetting the filtered M register to 00 gives two false m_event corrections when a hot
+       die leaves reset.
+     - medium
+     - During reset the filtered code loads the synchronised M; m_event waits for the first
+       stable window.
+     - Logic bench cases that release reset at M = 9 and M = 10. Not built yet: listed in
+       signoff/pending with the logic.
+   * - R10
+     - The headroom line added to 2.5 V (0.47 V left at 2.97 V, not 0.8 V), and Vb falls by 1.5
+       to 1.7 mV/C.
+     - medium
+     - Both corrected in the plan.
+     - settle and sweep at the slow corner; the crossings run (slow and cold, fast and hot at
+       low supply) before the corners count as closed.
