@@ -48,7 +48,7 @@ def from_environment():
         vdd=float(_required("SIGNOFF_VDD")),
         vddc=float(_required("SIGNOFF_VDDC")),
         vref=float(_required("SIGNOFF_VREF")),
-        seed=int(_required("SIGNOFF_SEED")),
+        seed=int(os.environ.get("SIGNOFF_SEED") or 0),
     )
 
 

@@ -1,0 +1,116 @@
+level shifters, both directions
+.option gear reltol=1e-4
+
+* SUPPLIES
+* Each cell has its own meters so that its leakage is read alone.
+vdd_src vdd 0 {vdd}
+vddc_src vddc 0 {vddc}
+vdown_vdd vdd vdd_down 0
+vdown_vddc vddc vddc_down 0
+vup_vdd vdd vdd_up 0
+vup_vddc vddc vddc_up 0
+
+* INPUTS
+* A comparator output for the down shifter, the CUT pin for the up shifter, each
+* through 1 kohm with 20 ns edges.
+vin_down in_down_pin 0 pwl(0 0 10u 0 10.02u {vdd} 20u {vdd} 20.02u 0)
+rin_down in_down_pin in_down 1k
+vin_up in_up_pin 0 pwl(0 0 10u 0 10.02u {vddc} 20u {vddc} 20.02u 0)
+rin_up in_up_pin in_up 1k
+
+* CELLS
+xdown vdd_down vddc_down 0 in_down out_down level_down
+xup vdd_up vddc_up 0 in_up out_up level_up
+
+* LOADS
+* One thin-oxide gate on VDDC for the M bit, two steering gate drivers for CUT.
+xloadn mload out_down 0 0 sg13_lv_nmos w=0.74u l=0.13u as=0.25p ad=0.25p ps=2.16u pd=2.16u
+xloadp mload out_down vddc vddc sg13_lv_pmos w=1.12u l=0.13u as=0.38p ad=0.38p ps=2.92u pd=2.92u
+cwire_down out_down 0 10f
+xdrv1n d1 out_up 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrv1p d1 out_up vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv2n d2 out_up 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdrv2p d2 out_up vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cwire_up out_up 0 15f
+
+.save v(in_down) v(out_down) v(in_up) v(out_up) i(vdown_vdd) i(vdown_vddc) i(vup_vdd) i(vup_vddc)
+.csparam vdd_v={vdd}
+.csparam vddc_v={vddc}
+.tran 2n 30u
+
+.control
+run
+let half_vdd = vdd_v/2
+let half_vddc = vddc_v/2
+
+* LEVELS IN EACH STATE
+meas tran down_low0 find v(out_down) at=9u
+meas tran down_high find v(out_down) at=19u
+meas tran down_low1 find v(out_down) at=29u
+meas tran up_low0 find v(out_up) at=9u
+meas tran up_high find v(out_up) at=19u
+meas tran up_low1 find v(out_up) at=29u
+let down_ok = 0
+if down_low0 < 0.1*vddc_v and down_high > 0.9*vddc_v and down_low1 < 0.1*vddc_v
+  let down_ok = 1
+end
+let up_ok = 0
+if up_low0 < 0.1*vdd_v and up_high > 0.9*vdd_v and up_low1 < 0.1*vdd_v
+  let up_ok = 1
+end
+
+* DELAYS
+let td = -1
+meas tran tin when v(in_down)=$&half_vdd rise=1
+meas tran td when v(out_down)=$&half_vddc rise=1
+let down_rise_ns = 1e9*(td - tin)
+let td = -1
+meas tran tin when v(in_down)=$&half_vdd fall=1
+meas tran td when v(out_down)=$&half_vddc fall=1
+let down_fall_ns = 1e9*(td - tin)
+let td = -1
+meas tran tin when v(in_up)=$&half_vddc rise=1
+meas tran td when v(out_up)=$&half_vdd rise=1
+let up_rise_ns = 1e9*(td - tin)
+let td = -1
+meas tran tin when v(in_up)=$&half_vddc fall=1
+meas tran td when v(out_up)=$&half_vdd fall=1
+let up_fall_ns = 1e9*(td - tin)
+if down_rise_ns < 0 or down_fall_ns < 0
+  let down_ok = 0
+end
+if up_rise_ns < 0 or up_fall_ns < 0
+  let up_ok = 0
+end
+
+* LEAKAGE
+* The larger of the two static states, from each supply.
+meas tran a avg i(vdown_vdd) from=5u to=9u
+meas tran b avg i(vdown_vdd) from=15u to=19u
+let down_vdd_leak_na = 1e9*max(abs(a), abs(b))
+meas tran a avg i(vdown_vddc) from=5u to=9u
+meas tran b avg i(vdown_vddc) from=15u to=19u
+let down_vddc_leak_na = 1e9*max(abs(a), abs(b))
+meas tran a avg i(vup_vdd) from=5u to=9u
+meas tran b avg i(vup_vdd) from=15u to=19u
+let up_vdd_leak_na = 1e9*max(abs(a), abs(b))
+meas tran a avg i(vup_vddc) from=5u to=9u
+meas tran b avg i(vup_vddc) from=15u to=19u
+let up_vddc_leak_na = 1e9*max(abs(a), abs(b))
+
+echo "down_ok = $&down_ok"
+echo "up_ok = $&up_ok"
+if down_ok = 1
+  echo "down_rise_ns = $&down_rise_ns"
+  echo "down_fall_ns = $&down_fall_ns"
+end
+if up_ok = 1
+  echo "up_rise_ns = $&up_rise_ns"
+  echo "up_fall_ns = $&up_fall_ns"
+end
+echo "down_vdd_leak_na = $&down_vdd_leak_na"
+echo "down_vddc_leak_na = $&down_vddc_leak_na"
+echo "up_vdd_leak_na = $&up_vdd_leak_na"
+echo "up_vddc_leak_na = $&up_vddc_leak_na"
+.endc
+.end

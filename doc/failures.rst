@@ -1,0 +1,37 @@
+Design failures
+===============
+
+Each failure met while building the front end, with its cause and its fix.
+
+Sweep deck for the tables wrote no files
+  The Vbe table deck named its output ``vbe_$t.txt`` inside a ngspice loop, and ngspice read
+  ``t.txt`` as the variable name. Fixed by writing one sweep per temperature from Python.
+
+Whole front end finds no operating point
+  The first integrated run (vb bench, typical, 27 C, with a draft PTAT cell) stopped with
+  "Transient op failed, timestep too small" on the core's Q1 instances after dynamic gmin
+  stepping. The draft's base tie resistor ran above its current-density limit, which shows
+  that the loop was driven hard during the operating-point search. Not fixed yet: the PTAT
+  cell is not in the library, and every bench of the whole front end stands in the pending
+  list until it is.
+
+Mismatch bench ran every sample while designing
+  ``signoff sim`` on the vb bench runs all 60 mismatch samples of the two rows that use it.
+  Each sample of the non-converging circuit ran for over 15 minutes before it was stopped.
+  While designing, the bench is now run with ``--samples 0``.
+
+Comparator hysteresis scattered with short loads
+  The first comparator used 2u/4u NMOS loads. A 20-draw mismatch run gave a hysteresis sigma
+  of 2.2 mV and an offset sigma of 1.7 mV, because the load current mismatch at gm/ID 11 was
+  large next to the 9% cross-pair ratio. Loads of 2u/20u at gm/ID 5.7 brought both to about
+  0.6 mV.
+
+Ramp-measured hysteresis read high
+  A slow input ramp read about 2 mV more hysteresis than a DC sweep, because the latch
+  regenerates slowly near its trip point. The comparator bench ramps at 5 V/s and also
+  prints the DC-sweep trip points, which are what the temperature sweep sees.
+
+Comparator kickback on the threshold taps
+  Each input pair kicks its 600 kohm tap by 1.4 mV when it switches. A 1 pF tap capacitor
+  cuts the kick to 0.9 mV (two comparators on one tap), and the kick pushes against the
+  decision, not toward it.

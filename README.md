@@ -1,0 +1,74 @@
+# arbeon
+
+arbeon is a BJT temperature-sensing front end for the crystal-compensation loop of a sub-GHz
+radio, on IHP SG13G2. It delivers a base-emitter voltage Vb whose process (Is) spread is cut
+at least in half without per-die trim, from -30 to 105 C on a 2.97 to 3.63 V supply. It does
+so by piecewise Is-replica compensation: a replica npn13G2, Qd, has its base held at a
+straight CTAT line Vd that does not depend on Is, so its collector current tracks Is, and a
+PMOS mirror of gain 8 adds that current to the bias of the output HBT Qb. Qd steps through 8,
+9 and 10 units as two comparators see Vb cross the 35 C and 75 C thresholds, and the step is
+reported on M[1:0].
+
+## Block diagram
+
+    VREF -+-> thresholds --vth35,vth75--> comparator x2 --c35,c75--> level_down --> M[1:0] (VDDC)
+          |                                  ^ Vb                |
+          +-> vd_gen --Vd--> core:Qd(8/9/10) |                  +--> qd_switch selects
+                   ^ 3*Ipt        | cd8,cd9,cd10                |
+    ptat --Ipt--> ---------> qd_switch: steer to mirror or dump; PMOS mirror x8 --> core:Qb --> VB
+     ^ core:Q1,Q2,Rpt                                 CUT (VDDC) --> level_up --> qd_switch
+
+| pin | type | range |
+|---|---|---|
+| VDD | supply | 2.97 to 3.63 V |
+| VDDC | supply | 1.08 to 1.32 V, logic interface |
+| VSS | ground | |
+| VREF | analog in | 1.200 V bench reference |
+| VB | analog out | about 0.45 to 0.8 V, 2 pF load |
+| M[1:0] | out, VDDC | thermometer, M = 8 + M[0] + M[1] |
+| CUT | in, VDDC | 0 in use, 1 cuts Qd out |
+
+## Status and results
+
+The front end is being built block by block. Every block but the PTAT generator is in
+cells/ as transistors, and the whole front end does not run yet, so no row of the
+specification is met. The open items are listed in signoff/pending, which CI prints.
+
+| figure | value | run | view |
+|---|---|---|---|
+| Vd line error from the typical need, -30 to 105 C | 0.83 mV (at most 3) | vd_gen bench, tt | schematic |
+| Vd node resistance | 176 kohm at tt, 197 kohm at slow (at most 300) | vd_gen bench, tt and slow | schematic |
+| Vd sink Vds - Vdsat, lowest over -30 to 105 C | 0.112 V at fast (at least 0.1) | vd_gen bench, fast | schematic |
+| comparator hysteresis at the 35 C tap | 7.95 mV tt, 6.70 mV slow, 9.15 mV fast | comparator bench | schematic |
+| Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
+
+## Use
+
+Two commands do all the set-up on a fresh machine:
+
+    make sim       # the whole front end at one corner (CORNER=tt|slow|fast, TEMP=-30..105)
+    make test      # what CI runs: unit tests, then signoff run on each configuration
+
+Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
+(Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
+scripts/gen_core.py). `make layout`, `make model` and `make datasheet` are not built yet and
+stop with a message.
+
+## Tools
+
+The project needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3 with numpy,
+pytest and matplotlib (Debian packages, installed by .ci/run), and `signoff`, the project's
+sign-off command. `signoff run signoff/arbeon.toml` judges every row of the specification;
+its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells/ | one SPICE subcircuit per block; arbeon_fe.spice is the top with estimated wire loads |
+| benches/ | ngspice decks; fixture.spice is the shared supply, reference and load network |
+| arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables) |
+| tests/ | unit tests of the measurement code; faults/ holds planted test bugs |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review, design failures, sizing tables |
