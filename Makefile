@@ -38,7 +38,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 test: unit
-	$(PYTHON) scripts/gen_core.py --out build/core.spice && cmp build/core.spice cells/core.spice
+	mkdir -p build && $(PYTHON) scripts/gen_core.py --out build/core.spice && cmp build/core.spice cells/core.spice
 	cat signoff/pending
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \

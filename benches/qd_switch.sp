@@ -72,7 +72,7 @@ cvb vb 0 2p
 
 .control
 save v(vb) v(vd) v(ncas) v(cd8) v(cd9) v(cd10) i(vam8) i(vam9) i(vam10) i(vamvb) i(vamdd) i(vamcas) v(xdut.sum)
-tran 0.2u 800u 0 0.5u
+tran 0.1u 800u 0 0.2u
 
 * VB AT EACH STATE
 meas tran vb_m8 avg v(vb) from=390u to=400u
