@@ -49,9 +49,9 @@ ccb cb 0 2p
 * NMOS cascodes on a fixed ncas stand-in hold the collectors where qd_switch puts them.
 vncas ncas 0 dc 1.45
 vam8 vdd d8 dc 0
-xcas8 d8 ncas cd8 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcas9 vdd ncas cd9 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcas10 vdd ncas cd10 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcas8 d8 ncas cd8 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion at 0.2 uA
+xcas9 vdd ncas cd9 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; an eighth of the current
+xcas10 vdd ncas cd10 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; an eighth of the current
 
 * DEVICE UNDER TEST
 xvd vref 0 nbias tap vd vd_gen
@@ -60,8 +60,9 @@ itest 0 vd dc 0
 * NEED OF ONE QD GROUP
 * A 64-instance copy of Qd8 at the collector voltage of cd8 is servoed to carry
 * 0.19*Ipt; its base voltage is the line that vd must follow. At the slow and fast
-* HBT cards the need is moved back by nf*VT*ln(vbic_is), so vd is always judged
-* against the typical card's need.
+* HBT cards the need is moved back by nf*VT*ln(vbic_is), so vd is judged against the
+* typical card's need. Ipt still follows the resistor corner there, which moves the need
+* by nf*VT*ln(Ipt/Ipt_tt), about 3 mV, so vd_err_mv is a design figure at tt only.
 ecol colx 0 cd8 0 1
 vamneed colx colr dc 0
 fneed nneed 0 vamneed 1

@@ -20,17 +20,17 @@ xen10p en10 n10 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 * Inverters supplied from the cascode gate line put an on-gate exactly at ncas, so Qd's
 * collectors sit at the PTAT collectors' level for every M. Their inputs swing to vdd,
 * which turns the PMOS hard off, so ncas gives gate charge and never static current.
-xdrv_on8n on8 cut vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives 8 fF
+xdrv_on8n on8 cut vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 40 fF
 xdrv_on8p on8 cut ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
-xdrv_off8n off8 cutb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives 8 fF
+xdrv_off8n off8 cutb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 40 fF
 xdrv_off8p off8 cutb ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
-xdrv_on9n on9 n9 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives 2 fF
+xdrv_on9n on9 n9 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
 xdrv_on9p on9 n9 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
-xdrv_off9n off9 en9 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives 2 fF
+xdrv_off9n off9 en9 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
 xdrv_off9p off9 en9 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
-xdrv_on10n on10 n10 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives 2 fF
+xdrv_on10n on10 n10 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
 xdrv_on10p on10 n10 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
-xdrv_off10n off10 en10 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives 2 fF
+xdrv_off10n off10 en10 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
 xdrv_off10p off10 en10 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
 
 * STEERING PAIRS
@@ -42,9 +42,9 @@ xto_mirror10 sum on10 cd10 vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u
 xto_dump10 vdd off10 cd10 vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; equal to the mirror side
 
 * MIRROR OF GAIN 8
-* The gate line is about 1 pF, so the Qd current alone slews it in a few us at power-up
+* The gate line is about 0.6 pF, so the Qd current alone slews it in a few us at power-up
 * and it needs no pull-down.
-xmirror_in sum sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; strong inversion, 0.7% ratio error per unit
+xmirror_in sum sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 7 at 0.19 uA: 0.9% gain sigma, which moves Vb by 0.14 mV
 xmirror_out0 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy
 xmirror_out1 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy
 xmirror_out2 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy

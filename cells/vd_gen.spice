@@ -3,33 +3,115 @@
 * STRING, 9 UNITS ABOVE THE TAP AND 61.5 BELOW
 * a = 0.8723 and the tap's Thevenin resistance is 7.85 units. Both were fitted
 * with Rx to the base voltage that one Qd group needs for 0.19*Ipt, -30 to 105 C.
-xrtop0_rppd vref rtop0_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop0_rhigh rtop0_1 rtop0_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop0_rsil rtop0_2 rtop0 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop1_rppd rtop0 rtop1_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop1_rhigh rtop1_1 rtop1_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop1_rsil rtop1_2 rtop1 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop2_rppd rtop1 rtop2_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop2_rhigh rtop2_1 rtop2_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop2_rsil rtop2_2 rtop2 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop3_rppd rtop2 rtop3_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop3_rhigh rtop3_1 rtop3_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop3_rsil rtop3_2 rtop3 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop4_rppd rtop3 rtop4_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop4_rhigh rtop4_1 rtop4_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop4_rsil rtop4_2 rtop4 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop5_rppd rtop4 rtop5_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop5_rhigh rtop5_1 rtop5_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop5_rsil rtop5_2 rtop5 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop6_rppd rtop5 rtop6_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop6_rhigh rtop6_1 rtop6_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop6_rsil rtop6_2 rtop6 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop7_rppd rtop6 rtop7_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop7_rhigh rtop7_1 rtop7_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop7_rsil rtop7_2 rtop7 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
-xrtop8_rppd rtop7 rtop8_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
-xrtop8_rhigh rtop8_1 rtop8_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
-xrtop8_rsil rtop8_2 string_tap vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+* The upper part sets most of the line's mismatch, so it is two parallel chains of 18.
+xrtopa0_rppd vref rtopa0_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa0_rhigh rtopa0_1 rtopa0_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa0_rsil rtopa0_2 rtopa0 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa1_rppd rtopa0 rtopa1_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa1_rhigh rtopa1_1 rtopa1_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa1_rsil rtopa1_2 rtopa1 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa2_rppd rtopa1 rtopa2_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa2_rhigh rtopa2_1 rtopa2_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa2_rsil rtopa2_2 rtopa2 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa3_rppd rtopa2 rtopa3_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa3_rhigh rtopa3_1 rtopa3_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa3_rsil rtopa3_2 rtopa3 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa4_rppd rtopa3 rtopa4_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa4_rhigh rtopa4_1 rtopa4_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa4_rsil rtopa4_2 rtopa4 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa5_rppd rtopa4 rtopa5_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa5_rhigh rtopa5_1 rtopa5_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa5_rsil rtopa5_2 rtopa5 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa6_rppd rtopa5 rtopa6_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa6_rhigh rtopa6_1 rtopa6_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa6_rsil rtopa6_2 rtopa6 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa7_rppd rtopa6 rtopa7_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa7_rhigh rtopa7_1 rtopa7_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa7_rsil rtopa7_2 rtopa7 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa8_rppd rtopa7 rtopa8_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa8_rhigh rtopa8_1 rtopa8_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa8_rsil rtopa8_2 rtopa8 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa9_rppd rtopa8 rtopa9_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa9_rhigh rtopa9_1 rtopa9_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa9_rsil rtopa9_2 rtopa9 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa10_rppd rtopa9 rtopa10_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa10_rhigh rtopa10_1 rtopa10_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa10_rsil rtopa10_2 rtopa10 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa11_rppd rtopa10 rtopa11_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa11_rhigh rtopa11_1 rtopa11_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa11_rsil rtopa11_2 rtopa11 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa12_rppd rtopa11 rtopa12_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa12_rhigh rtopa12_1 rtopa12_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa12_rsil rtopa12_2 rtopa12 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa13_rppd rtopa12 rtopa13_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa13_rhigh rtopa13_1 rtopa13_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa13_rsil rtopa13_2 rtopa13 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa14_rppd rtopa13 rtopa14_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa14_rhigh rtopa14_1 rtopa14_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa14_rsil rtopa14_2 rtopa14 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa15_rppd rtopa14 rtopa15_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa15_rhigh rtopa15_1 rtopa15_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa15_rsil rtopa15_2 rtopa15 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa16_rppd rtopa15 rtopa16_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa16_rhigh rtopa16_1 rtopa16_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa16_rsil rtopa16_2 rtopa16 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopa17_rppd rtopa16 rtopa17_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopa17_rhigh rtopa17_1 rtopa17_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopa17_rsil rtopa17_2 string_tap vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb0_rppd vref rtopb0_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb0_rhigh rtopb0_1 rtopb0_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb0_rsil rtopb0_2 rtopb0 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb1_rppd rtopb0 rtopb1_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb1_rhigh rtopb1_1 rtopb1_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb1_rsil rtopb1_2 rtopb1 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb2_rppd rtopb1 rtopb2_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb2_rhigh rtopb2_1 rtopb2_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb2_rsil rtopb2_2 rtopb2 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb3_rppd rtopb2 rtopb3_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb3_rhigh rtopb3_1 rtopb3_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb3_rsil rtopb3_2 rtopb3 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb4_rppd rtopb3 rtopb4_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb4_rhigh rtopb4_1 rtopb4_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb4_rsil rtopb4_2 rtopb4 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb5_rppd rtopb4 rtopb5_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb5_rhigh rtopb5_1 rtopb5_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb5_rsil rtopb5_2 rtopb5 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb6_rppd rtopb5 rtopb6_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb6_rhigh rtopb6_1 rtopb6_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb6_rsil rtopb6_2 rtopb6 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb7_rppd rtopb6 rtopb7_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb7_rhigh rtopb7_1 rtopb7_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb7_rsil rtopb7_2 rtopb7 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb8_rppd rtopb7 rtopb8_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb8_rhigh rtopb8_1 rtopb8_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb8_rsil rtopb8_2 rtopb8 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb9_rppd rtopb8 rtopb9_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb9_rhigh rtopb9_1 rtopb9_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb9_rsil rtopb9_2 rtopb9 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb10_rppd rtopb9 rtopb10_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb10_rhigh rtopb10_1 rtopb10_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb10_rsil rtopb10_2 rtopb10 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb11_rppd rtopb10 rtopb11_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb11_rhigh rtopb11_1 rtopb11_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb11_rsil rtopb11_2 rtopb11 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb12_rppd rtopb11 rtopb12_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb12_rhigh rtopb12_1 rtopb12_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb12_rsil rtopb12_2 rtopb12 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb13_rppd rtopb12 rtopb13_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb13_rhigh rtopb13_1 rtopb13_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb13_rsil rtopb13_2 rtopb13 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb14_rppd rtopb13 rtopb14_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb14_rhigh rtopb14_1 rtopb14_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb14_rsil rtopb14_2 rtopb14 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb15_rppd rtopb14 rtopb15_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb15_rhigh rtopb15_1 rtopb15_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb15_rsil rtopb15_2 rtopb15 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb16_rppd rtopb15 rtopb16_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb16_rhigh rtopb16_1 rtopb16_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb16_rsil rtopb16_2 rtopb16 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
+xrtopb17_rppd rtopb16 rtopb17_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
+xrtopb17_rhigh rtopb17_1 rtopb17_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
+xrtopb17_rsil rtopb17_2 string_tap vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
 xrbot0_rppd string_tap rbot0_1 vss rppd w=1u l=36u ; composite unit, as Rpt and Rx
 xrbot0_rhigh rbot0_1 rbot0_2 vss rhigh w=1u l=1u ; composite unit, as Rpt and Rx
 xrbot0_rsil rbot0_2 rbot0 vss rsil w=1u l=40u ; composite unit, as Rpt and Rx
