@@ -35,3 +35,20 @@ Comparator kickback on the threshold taps
   Each input pair kicks its 600 kohm tap by 1.4 mV when it switches. A 1 pF tap capacitor
   cuts the kick to 0.9 mV (two comparators on one tap), and the kick pushes against the
   decision, not toward it.
+
+Vd line 170 mV low in the first vd_gen run
+  The core still had Rx at 12 units, drawn before the string's Thevenin resistance was
+  counted in Rxt. Rx is now 7 units in the core, with a 0.70-unit trim in vd_gen.
+
+Vd line fit about 1 mV off
+  The fitting script took the composite unit's temperature coefficient as a straight
+  -110 ppm/K. It is -159 ppm/K from -30 to 27 C and -72 ppm/K from 27 to 105 C. The
+  vd_gen bench now takes Ipt*Ru from a copy of the real Rpt, which is exact.
+
+Timestep too small on Qb during the supply ramp
+  HBT self-heating stalls at near-zero current (seen at typical, 3.63 V). The qd_switch
+  bench starts its PTAT and cascode stand-ins at 1% and limits the step to 0.2 us.
+
+ngspice crash on a transfer-function analysis
+  ``tf`` on the Vd node exited with signal 11 with these devices. The vd_gen bench
+  measures the node resistance by injecting 10 nA at -30, 27 and 105 C.
