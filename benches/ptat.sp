@@ -11,21 +11,21 @@ rref vref_pin vref 1k
 * DEVICE UNDER TEST
 * Ammeters sit between the ptat cell and the core's diodes, so Ipt is the current that
 * crosses Rpt.
-xptat vdd 0 q1 q2 ipt_qb ipt_vd pbias ncas ptat
+xptat vdd 0 q1 q2 ipt_qb ipt_vd pbias nsteer ptat
 vq1 q1 q1_core 0
 vq2 q2 q2_core 0
 xcore q1_core q1_core q2_core q2_core e2 qb vd cd8 cd9 cd10 tap vd 0 core
 
 * NEXT STAGES
 * Qb with the 2 pF sampling load, the Vd line, the Qd collectors behind steering devices
-* on ncas, and two comparator tails on pbias.
+* on nsteer, and two comparator tails on pbias.
 vqb ipt_qb qb 0
 cvb qb 0 2p
 vvd ipt_vd nbias 0
 xvd vref 0 nbias tap vd vd_gen
-xsteer8 vdd ncas cd8 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsteer9 vdd ncas cd9 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsteer10 vdd ncas cd10 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsteer8 vdd nsteer cd8 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsteer9 vdd nsteer cd9 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsteer10 vdd nsteer cd10 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtail1 tail1 pbias vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 vtail1 tail1 tail1_load 0
 xtail1_load tail1_load tail1_load 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,7 +33,7 @@ xtail2 tail2 pbias vdd vdd sg13_hv_pmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=
 xtail2_load tail2 tail2 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-save v(vdd) v(q1) v(q2) v(e2) v(pbias) v(ncas) v(xptat.pcas) v(xptat.ngate) v(xptat.d1) v(xptat.d2)
+save v(vdd) v(q1) v(q2) v(e2) v(pbias) v(xptat.ncas) v(nsteer) v(xptat.pcas) v(xptat.ngate) v(xptat.d1) v(xptat.d2)
 + v(xptat.p1) v(xptat.p2) v(xptat.startup_gate) v(vd) v(qb) i(vq1) i(vq2) i(vqb) i(vvd) i(vtail1) i(vdd_src)
 + @n.xptat.xms.nsg13_hv_nmos[ids] @n.xptat.xmsk.nsg13_hv_nmos[ids]
 tran 0.2u 110u 0 0.5u
@@ -50,7 +50,8 @@ meas tran imsk find @n.xptat.xmsk.nsg13_hv_nmos[ids] at=110u
 meas tran vq1 find v(q1) at=110u
 meas tran vd1 find v(xptat.d1) at=110u
 meas tran vngate find v(xptat.ngate) at=110u
-meas tran vncas find v(ncas) at=110u
+meas tran vncas find v(xptat.ncas) at=110u
+meas tran vnsteer find v(nsteer) at=110u
 meas tran vp2 find v(xptat.p2) at=110u
 meas tran vpbias find v(pbias) at=110u
 meas tran vsupply find v(vdd) at=110u
@@ -80,6 +81,7 @@ echo "startup_na = $&startup_na"
 echo "pair_vds_v = $&pair_vds_v"
 echo "mirror_vsd_v = $&mirror_vsd_v"
 echo "ncas_v = $&ncas_v"
+echo "nsteer_v = $&vnsteer"
 echo "ngate_v = $&ngate_v"
 echo "vce_q2_v = $&vce_q2_v"
 echo "rpt_kohm = $&rpt_kohm"

@@ -3,7 +3,7 @@ arbeon settling after a 10 us supply ramp
 .include benches/fixture.spice
 .include cells/arbeon_fe.spice
 .option gear reltol=1e-4 method=gear
-.save v(vb) v(xfe.c1) v(xfe.c2) v(xfe.e2) v(xfe.cd8) v(xfe.cd9) v(xfe.cd10) i(vdd_src) i(vddc_src)
+.save v(vb) v(xfe.q1) v(xfe.q2) v(xfe.e2) v(xfe.cd8) v(xfe.cd9) v(xfe.cd10) i(vdd_src) i(vddc_src)
 
 .control
 tran 0.2u 400u 0 0.5u
@@ -22,8 +22,9 @@ let isupply = -1e6 * (idd + iddc)
 echo "isupply_ua = $&isupply"
 
 * HBT COLLECTOR-EMITTER VOLTAGE
-meas tran vce_q1 max v(xfe.c1)
-meas tran vce_q2 max v(xfe.c2)-v(xfe.e2)
+meas tran vce_q1 max v(xfe.q1)
+let q2_vce = v(xfe.q2) - v(xfe.e2)
+meas tran vce_q2 max q2_vce
 meas tran vce_qb max v(vb)
 meas tran vce_qd8 max v(xfe.cd8)
 meas tran vce_qd9 max v(xfe.cd9)

@@ -1,14 +1,14 @@
 .subckt arbeon_fe vdd vddc vss vref vb m0 m1 cut
 
 * BIAS AND CORE
-xptat vdd vss c1 b1 c2 b2 e2 vb nbias pbias ncas ptat
-xcore c1 b1 c2 b2 e2 vb vd cd8 cd9 cd10 tap vd vss core
+xptat vdd vss q1 q2 vb nbias pbias nsteer ptat
+xcore q1 q1 q2 q2 e2 vb vd cd8 cd9 cd10 tap vd vss core
 
 * VD LINE
 xvd vref vss nbias tap vd vd_gen
 
 * QD STEERING AND MIRROR
-xqd vdd vss cd8 cd9 cd10 c35 c75 cuth ncas pbias vb qd_switch
+xqd vdd vss cd8 cd9 cd10 c35 c75 cuth nsteer pbias vb qd_switch
 
 * THRESHOLDS AND COMPARATORS
 xth vref vss vth35 vth75 thresholds
@@ -22,9 +22,8 @@ xup vdd vddc vss cut cuth level_up
 
 * WIRE LOADS, CORE
 * Estimates for the array's collector, base and resistor runs until the core is drawn.
-cw_c1 c1 vss 20f
-cw_b1 b1 vss 30f
-cw_c2 c2 vss 60f
+cw_q1 q1 vss 50f
+cw_q2 q2 vss 60f
 cw_e2 e2 vss 60f
 cw_vb vb vss 40f
 cw_vd vd vss 60f
@@ -36,7 +35,7 @@ cw_tap tap vss 30f
 * WIRE LOADS, BIAS
 cw_nbias nbias vss 15f
 cw_pbias pbias vss 30f
-cw_ncas ncas vss 30f
+cw_nsteer nsteer vss 30f
 
 * WIRE LOADS, COMPARATORS AND LOGIC
 cw_vth35 vth35 vss 15f

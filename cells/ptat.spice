@@ -1,4 +1,4 @@
-.subckt ptat vdd vss q1 q2 ipt_qb ipt_vd pbias ncas
+.subckt ptat vdd vss q1 q2 ipt_qb ipt_vd pbias nsteer
 
 * Q1 and Q2 are diode-connected in the core, so each one's base current is part of the
 * current that its NMOS carries. Rpt then carries exactly the Q2 branch current, and every
@@ -46,6 +46,14 @@ xmba ncas ncas nmid vss sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5
 xmbb nmid nmid vss vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; Vgs near Vbe of Q1 plus 0.15 V over temperature
 xmgs pcas nmid vss vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; copy of xmbb, 0.25 uA
 xmg pcas pcas vdd vdd sg13_hv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a tenth of the unit's W/L at a quarter of its current
+
+* STEERING BIAS FOR THE QD COLLECTORS
+* The same stack with a shorter bottom diode, 0.27 V below ncas. A Qd group that carries
+* almost no current (at power-up, or with Vd still low) lets its collector rise to this
+* level less a cut-off Vgs, which must stay under 1.2 V.
+xmsp nsteer pbias vdd vdd sg13_hv_pmos w=2.5u l=20u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; quarter unit, 0.25 uA
+xmsa nsteer nsteer nsmid vss sg13_hv_nmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; as xmba
+xmsb nsmid nsmid vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.27 V below xmbb at every corner
 
 * START-UP
 * The capacitor holds startup_gate near VDD through the ramp, so xms pulls the mirror gate
