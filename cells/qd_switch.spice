@@ -1,4 +1,4 @@
-.subckt qd_switch vdd vss cd8 cd9 cd10 sel9 sel10 cut ncas pbias vb
+.subckt qd_switch vdd vss cd8 cd9 cd10 sel9 sel10 cut nsteer pbias vb
 
 * SELECT LOGIC ON VDD
 xcutbn cutb cut vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, near minimum
@@ -16,22 +16,22 @@ xnand10d n10 cutb vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd
 xen10n en10 n10 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic
 xen10p en10 n10 vdd vdd sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; logic
 
-* STEERING GATE DRIVERS ON NCAS
-* Inverters supplied from the cascode gate line put an on-gate exactly at ncas, so Qd's
-* collectors sit at the PTAT collectors' level for every M. Their inputs swing to vdd,
-* which turns the PMOS hard off, so ncas gives gate charge and never static current.
+* STEERING GATE DRIVERS ON NSTEER
+* Inverters supplied from the PTAT's steering bias put an on-gate exactly at nsteer, so
+* Qd's collectors sit at the same level for every M. Their inputs swing to vdd,
+* which turns the PMOS hard off, so nsteer gives gate charge and never static current.
 xdrv_on8n on8 cut vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 40 fF
-xdrv_on8p on8 cut ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
+xdrv_on8p on8 cut nsteer nsteer sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on nsteer
 xdrv_off8n off8 cutb vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 40 fF
-xdrv_off8p off8 cutb ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
+xdrv_off8p off8 cutb nsteer nsteer sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on nsteer
 xdrv_on9n on9 n9 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
-xdrv_on9p on9 n9 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
+xdrv_on9p on9 n9 nsteer nsteer sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on nsteer
 xdrv_off9n off9 en9 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
-xdrv_off9p off9 en9 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
+xdrv_off9p off9 en9 nsteer nsteer sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on nsteer
 xdrv_on10n on10 n10 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
-xdrv_on10p on10 n10 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
+xdrv_on10p on10 n10 nsteer nsteer sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on nsteer
 xdrv_off10n off10 en10 vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives about 10 fF
-xdrv_off10p off10 en10 ncas ncas sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on ncas
+xdrv_off10p off10 en10 nsteer nsteer sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; source on nsteer
 
 * STEERING PAIRS
 xto_mirror8 sum on8 cd8 vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion at 0.15 to 0.5 uA keeps cd8 high

@@ -10,10 +10,22 @@ Sweep deck for the tables wrote no files
 Whole front end finds no operating point
   The first integrated run (vb bench, typical, 27 C, with a draft PTAT cell) stopped with
   "Transient op failed, timestep too small" on the core's Q1 instances after dynamic gmin
-  stepping. The draft's base tie resistor ran above its current-density limit, which shows
-  that the loop was driven hard during the operating-point search. Not fixed yet: the PTAT
-  cell is not in the library, and every bench of the whole front end stands in the pending
-  list until it is.
+  stepping. In the draft, the line of the start-up's discharge device had been folded into
+  a comment, so the start-up gate was a capacitor node with no DC path, and the NMOS
+  cascode bias came only from a PTAT copy, so the loop could not start even with the
+  start-up working. A power-up transient of the draft stalled with the cascode gate at
+  0.2 V. The PTAT cell was rebuilt in the plan's plain form (Q1 and Q2 diode-connected,
+  NMOS pair, cascoded 4:1 PMOS mirror) with a start-up that pulls the mirror gate line
+  down until the pair's gate line is up. Its block bench then ran at all three corners
+  at the first attempt, and the whole front end powers up at tt, slow and fast.
+
+Qd collectors above 1.2 V during power-up
+  With the steering gates at the PTAT's NMOS cascode level (1.80 V at tt), the settle bench
+  read 1.38 V on the Qd collectors about 5 us after the ramp, while Vd was still low and
+  Qd carried almost no current. A starved Qd lets its collector rise to the gate level
+  less a cut-off Vgs. The steering gates now take their own bias, 0.27 V lower, from a
+  stack with a shorter bottom diode, and the largest Vce is 0.96 V at tt, 1.01 V at slow
+  and 0.84 V at fast (settle bench, schematic).
 
 Mismatch bench ran every sample while designing
   ``signoff sim`` on the vb bench runs all 60 mismatch samples of the two rows that use it.
