@@ -25,7 +25,7 @@ check-args:
 
 sim: check-args
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(CORNER) --at temp=$(TEMP)
-	$(SIGNOFF) sim $(CONFIG) vb --corner $(CORNER) --at temp=$(TEMP)
+	$(SIGNOFF) sim $(CONFIG) vb --corner $(CORNER) --at temp=$(TEMP) --samples 0
 
 spread: check-args
 	$(SIGNOFF) sim $(CONFIG) spread --corner $(CORNER) --at temp=$(TEMP)

@@ -1,101 +1,93 @@
-"""Chatter bench: M edges in a transient started from the pre-switch state.
-
-Run by signoff as a command bench (`python3 -m arbeon.chatter`). A temperature sweep finds
-the four switching points. For each, the comparator and M path are held by .ic at the state
-they had 1 C before the switch, the die is set 0.5 C past it, and every M edge over 200 us
-is counted. extra_edges is the sum of abs(edges - 1) over the four cases.
-"""
-
-import re
 import sys
 from pathlib import Path
 
-from arbeon.decks import front_end
-from arbeon.measure import MeasureError, digital_edges
+import numpy as np
+
+from arbeon.decks import node_lines, save_lines
+from arbeon.measure import MeasureError, code_changes, digital_edges, logic_levels
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, read_wrdata, run_deck
-from arbeon.sweep import analyse, load
+from arbeon.spice import SpiceError, run_deck
+from arbeon.sweep import STEADY, TIGHT, both_ways, deck, held, op_aids, read_raw, voltage_columns
 
-PAST = 0.5
-BEFORE = 1.0
-STOP = "200u"
-NODE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
-HELD = {0: ("xfe.xcmp35.", "xfe.c35", "xfe.xdown0.", "m0"), 1: ("xfe.xcmp75.", "xfe.c75", "xfe.xdown1.", "m1")}
-PARAMS = {"ramp": "10u", "start": 0, "cut": 0}
+PAST = 0.5  # C beyond the switching point
+RUN = "tran 0.1u 200u 0 0.5u"
+PATHS = {
+    0: ("xfe.xcmp35.", "xfe.c35", "xfe.xdown0.", "m0"),
+    1: ("xfe.xcmp75.", "xfe.c75", "xfe.xdown1.", "m1"),
+}
+HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value
 
 
-def sweep_control():
-    return "\n".join(
+def pre_switch(temp, bit_voltage, threshold):
+    """Index of the last point before the first change of one M bit, and the switching temperature."""
+    changes = code_changes(logic_levels(bit_voltage, threshold))
+    if not changes:
+        raise MeasureError("the M bit never changes along the sweep")
+    index = changes[0]
+    return index, 0.5 * (float(temp[index]) + float(temp[index + 1]))
+
+
+def start_faults(held_state, start, threshold):
+    """Reasons why a run does not start in the held pre-switch state; empty when it does."""
+    faults = []
+    for node, value in sorted(held_state.items()):
+        if node not in start:
+            faults.append(f"{node} not saved")
+        elif abs(start[node] - value) > HOLD_TOLERANCE:
+            faults.append(f"{node} starts at {start[node]:.4f} V, held at {value:.4f} V")
+    for bit in ("m0", "m1"):
+        if bit in held_state and (start.get(bit, np.nan) > threshold) != (held_state[bit] > threshold):
+            faults.append(f"{bit} does not start at its old level")
+    return faults
+
+
+def count_edges(time, bits, vddc):
+    return sum(digital_edges(time, bit, 0.3 * vddc, 0.7 * vddc) for bit in bits)
+
+
+def case(bench, root, result, bit, rising, name):
+    """M edges over 200 us at PAST beyond one switching point, from the pre-switch state."""
+    threshold = 0.5 * bench.vddc
+    index, switch = pre_switch(result.temp, result.node(f"m{bit}"), threshold)
+    temp = switch + PAST if rising else switch - PAST
+    state = result.state(index)
+    fixed, rest = held(state, PATHS[bit])
+
+    control = "\n".join([op_aids(temp), "set filetype=binary", RUN, f"write {name}.raw"])
+    extra = "\n".join(
         [
-            "dc temp -30 105 0.1",
-            "wrdata sweep_up.txt v(vb) v(m0) v(m1)",
-            "dc temp 105 -30 -0.1",
-            "wrdata sweep_down.txt v(vb) v(m0) v(m1)",
+            f".temp {temp:.4f}",
+            TIGHT,
+            node_lines(".ic", fixed),
+            node_lines(".nodeset", rest),
+            save_lines({"vb", "m0", "m1", *fixed}),
         ]
     )
+    run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
 
-
-def held_nodes(log, bit):
-    """Node voltages of the comparator and M path of one bit, from a print all listing."""
-    prefixes = HELD[bit]
-    nodes = {}
-    for line in log.splitlines():
-        match = NODE.match(line)
-        if not match:
-            continue
-        name = match.group(1).lower()
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if any(name == p or (p.endswith(".") and name.startswith(p)) for p in prefixes):
-            if "#" not in name:
-                nodes[name] = float(match.group(2))
-    if len(nodes) < 3:
-        raise SpiceError(f"found only {len(nodes)} nodes to hold for M bit {bit}")
-    return nodes
-
-
-def case(bench, root, bit, rising, switch_temp):
-    name = f"m{bit}_{'up' if rising else 'down'}"
-    before = switch_temp - BEFORE if rising else switch_temp + BEFORE
-    after = switch_temp + PAST if rising else switch_temp - PAST
-    header = re.sub(r"(?m)^\.temp .*$", "", bench.header)
-
-    state_deck = front_end(header, bench.netlist, root, PARAMS, "op\nprint all", f".temp {before:.3f}")
-    nodes = held_nodes(run_deck(state_deck, bench.folder, f"{name}_state"), bit)
-
-    held = "\n".join(f".ic v({node})={value:.6g}" for node, value in sorted(nodes.items()))
-    control = f"tran 0.1u {STOP} 0 0.2u\nwrdata {name}.txt v(m0) v(m1)"
-    log = run_deck(front_end(header, bench.netlist, root, PARAMS, control, f".temp {after:.3f}\n{held}"),
-                   bench.folder, name)
-    if "source stepping" in log.lower() or "gmin stepping" in log.lower():
-        raise SpiceError(f"{name}: the operating point needed stepping, so the held state is void")
-    table = read_wrdata(bench.folder / f"{name}.txt", ("m0", "m1"))
-    low, high = 0.3 * bench.vddc, 0.7 * bench.vddc
-    edges = sum(digital_edges(table["x"], table[key], low, high) for key in ("m0", "m1"))
-    return name, edges
+    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    columns = voltage_columns(names, kinds)
+    start = {node: float(values[0, column]) for node, column in columns.items()}
+    faults = start_faults(dict(fixed, m0=state["m0"], m1=state["m1"]), start, threshold)
+    if faults:
+        raise SpiceError(f"{name} is void: {faults[0]}")
+    bits = [values[:, columns[m]] for m in ("m0", "m1")]
+    return temp, count_edges(values[:, 0], bits, bench.vddc)
 
 
 def main():
     try:
         bench = from_environment()
         root = Path.cwd()
-        header = re.sub(r"(?m)^\.temp .*$", "", bench.header)
-        run_deck(front_end(header, bench.netlist, root, PARAMS, sweep_control()), bench.folder, "sweep")
-        up, down = load(bench.folder)
-        figures = analyse(up, down, 0.5 * bench.vddc)
-        points = {
-            (0, True): figures["t35_err_c"] + 35.0,
-            (1, True): figures["t75_err_c"] + 75.0,
-            (0, False): figures.get("t35_fall_c", float("nan")),
-            (1, False): figures.get("t75_fall_c", float("nan")),
-        }
+        up, down = both_ways(bench, root)
         extra = 0
-        for (bit, rising), temp in points.items():
-            if temp != temp:
-                raise MeasureError(f"no switching point for M bit {bit}, {'rising' if rising else 'falling'}")
-            name, edges = case(bench, root, bit, rising, temp)
-            print(f"edges_{name} = {edges}")
-            extra += abs(edges - 1)
+        for bit in (0, 1):
+            for rising, result in ((True, up), (False, down)):
+                name = f"m{bit}_{'up' if rising else 'down'}"
+                temp, edges = case(bench, root, result, bit, rising, name)
+                print(f"temp_{name} = {temp:.2f}")
+                print(f"edges_{name} = {edges}")
+                extra += abs(edges - 1)
     except (BenchError, SpiceError, MeasureError) as error:
         print(f"chatter bench failed: {error}", file=sys.stderr)
         return 1

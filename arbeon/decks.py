@@ -1,5 +1,6 @@
 """Decks that the command benches build around signoff's header and netlist."""
 
+import re
 from pathlib import Path
 
 OPTIONS = ".option gear reltol=1e-4"
@@ -34,3 +35,28 @@ def echo(name, expression):
     return f"unlet {variable}\nlet {variable} = {expression}\necho \"{name} = ${variable}\"\n".replace(
         f"${variable}", f"$&{variable}"
     )
+
+
+def without_temp(header):
+    """The header less its .temp line, for decks that set or sweep the temperature themselves."""
+    return re.sub(r"(?m)^\.temp\b.*\n?", "", header)
+
+
+def node_lines(card, voltages):
+    """One .nodeset or .ic line for each node of a {node: volts} state."""
+    if card not in (".nodeset", ".ic"):
+        raise ValueError(f"unknown card {card!r}")
+    if not voltages:
+        raise ValueError(f"no nodes for {card}")
+    return "\n".join(f"{card} v({node})={value:.9g}" for node, value in sorted(voltages.items()))
+
+
+def save_lines(nodes, per_line=16):
+    """.save lines for the voltages of the given nodes."""
+    nodes = sorted(nodes)
+    if not nodes:
+        raise ValueError("no nodes to save")
+    lines = []
+    for first in range(0, len(nodes), per_line):
+        lines.append(".save " + " ".join(f"v({node})" for node in nodes[first:first + per_line]))
+    return "\n".join(lines)
