@@ -1,8 +1,4 @@
-"""Spread bench: Vb at the fast and slow HBT cards, with Qd in use and cut out.
-
-Run by signoff as a command bench (`python3 -m arbeon.spread`). Prints the spread ratio and,
-from decks of the PTAT block alone, how far the Ipt copy into Qb moves between the cards.
-"""
+"""Spread bench: Vb at the fast and slow HBT cards with Qd in use and cut out, and the Ipt copy."""
 
 import math
 import sys

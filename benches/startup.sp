@@ -34,7 +34,7 @@ xtail2_load tail2 tail2 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u p
 .tran 0.2u {tramp + 110u} 0 {max(0.5u, tramp / 200)}
 
 .control
-save v(vdd) v(q2_core) v(e2) i(vq2) @n.xptat.xms.nsg13_hv_nmos[ids] @n.xptat.xmsk.nsg13_hv_nmos[ids]
+save v(q2_core) v(e2) i(vq2) @n.xptat.xms.nsg13_hv_nmos[ids] @n.xptat.xmsk.nsg13_hv_nmos[ids]
 run
 
 * RUN CHECKS
