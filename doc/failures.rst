@@ -64,3 +64,52 @@ Timestep too small on Qb during the supply ramp
 ngspice crash on a transfer-function analysis
   ``tf`` on the Vd node exited with signal 11 with these devices. The vd_gen bench
   measures the node resistance by injecting 10 nA at -30, 27 and 105 C.
+
+Whole-front-end operating point fails with the comparators in
+  A plain ``op`` of the whole front end converges at tt and slow, 27 C, with CUT = 0, but
+  fails at 105 C at tt and fast after gmin and source stepping, and at 27 C for some
+  mismatch draws. With both comparators replaced by resistors the same deck converges at
+  105 C in 4 s, and nodesets on the comparators' latch nodes did not help. Not fixed in the
+  circuit yet. Every bench of the whole front end reaches its state from a power-up
+  transient instead, and the DC temperature sweeps start from nodesets taken from one.
+
+Power-up stalls on the self-heating HBTs
+  Second-order gear stopped with "timestep too small" in three of four mismatch draws of
+  the vb bench, and in about half of the spread bench's power-ups at 60 and 105 C with Qd
+  in use: near zero current early in the ramp, while Qd saturates before the Vd sink runs
+  (Vd follows VREF at first), or where a comparator trips. With self-heating off on the
+  core (a scratch test only) the stalls went away, but that remedy would not survive
+  extraction. The vb and supply benches now integrate with backward Euler (about three
+  times the cost), and the spread bench runs at reltol 1e-5 and retries a stalled deck with
+  the next of three solver settings.
+
+One mismatch draw runs twenty times slower
+  Draw 24 of the vb bench at 27 C took about 15 CPU-minutes, 27 s of it in the first 2 us,
+  almost all outside device evaluation, which fits near-denormal numbers from the exactly
+  zero starting state. Starting the ramp at 1% of the supplies removed the slowdown, but
+  another draw then failed at its first time point, so the ramp still starts at zero.
+
+M glitches to 9 during the power-up at 27 C
+  Vb overshoots to about 0.70 V while Qd is saturated and then undershoots to about
+  0.594 V near 17 us, which trips the 35 C comparator until about 25 us. In one draw, whose
+  Vb settles 4 mV above the threshold, M came back only at 48 us. The vb bench reads at
+  100 us and voids a draw that still moves. The circuit fix (hold the comparators until
+  Ipt is up, or keep Qd out of saturation while VREF leads Ipt) is not made yet.
+
+Slow sparse solve at one fast deck
+  One spread deck at fast, 27 C took 130 to 170 s, 138 s of it factoring, because the
+  default sparse solver filled the matrix in. The KLU solver ran it in 8 s.
+
+Ideal PTAT stand-in hid a Vd line error
+  The vd_gen bench feeds the string with an ideal nf*VT*ln(32)/Rpt. The PTAT cell gives
+  0.46% (-30 C) to 0.85% (105 C) more, so against the real cell the line is 1.2 to 5.5 mV
+  below the need at tt (scratch run), and Icd/Ipt at 27 C is 0.167 instead of 0.187, while
+  the vd_line row still reads 0.83 mV. The spread row holds at every corner regardless
+  (0.473 at most). The line is to be refitted on the PTAT cell with the corners.
+
+PTAT pair offset is a large mismatch term
+  A 16-draw run of the ptat bench with MOS mismatch alone gave an Ipt sigma of 0.40% and
+  a copy error into the Vd sink of 0.21%. Through D = 3*Ipt*Rxt these move Vb by about
+  1.3 and 0.7 mV. The NMOS pair's Vt mismatch adds straight to VT*ln(32), so the pair
+  and the Vd copy must grow, or the loop must sense the collectors, before k_p alone can
+  bring the mismatch row under 2 mV.

@@ -30,13 +30,25 @@ reported on M[1:0].
 
 ## Status and results
 
-The front end is being built block by block. Every block but the PTAT generator is in
-cells/ as transistors, and the whole front end does not run yet, so no row of the
-specification is met. The open items are listed in signoff/pending, which CI prints.
+Every block is in cells/ as transistors, and the whole front end powers up and runs in
+ngspice at the typical, slow and fast corners. The first cut keeps k_p = k = 8, so the
+mismatch row is still missed. Open items are listed in signoff/pending, which CI prints.
+
+All figures below come from the schematic (no block is drawn yet), from `signoff sim` runs of
+the named bench on this machine.
 
 | figure | value | run | view |
 |---|---|---|---|
-| Vd line error from the typical need, -30 to 105 C | 0.83 mV (at most 3) | vd_gen bench, tt | schematic |
+| Ipt at 27 C (tt), -30 C (slow), 105 C (fast) | 1.020, 0.724, 1.483 uA | ptat bench, three corners | schematic |
+| spread ratio, compensated over cut out, tt | 0.418 (-30 C), 0.435 (27 C), 0.407 (60 C), 0.388 (105 C), at most 0.5 | spread bench, tt | schematic |
+| spread ratio at 27 and 105 C, slow and fast | 0.402 and 0.359 (slow), 0.473 and 0.423 (fast) | spread bench, slow and fast | schematic |
+| Ipt copy into Qb between the fast and slow HBT cards | 0.018% at most (at most 0.05%) | spread bench, three corners | schematic |
+| supply current at 3.3 V, 27 C | 11.9 uA (at most 16) | settle bench, tt | schematic |
+| largest HBT Vce during and after the ramp | 0.96 V (tt), 1.01 V (slow), 0.84 V (fast) | settle bench | schematic |
+| Vb change over 2.97 to 3.63 V at 27 C | 0.009 mV (tt), 0.005 mV (slow), 0.016 mV (fast) | supply bench | schematic |
+| Ipt 100 us after a 10 us and a 1 ms ramp | 1.020, 0.724, 1.483 uA (tt, slow, fast) | startup bench | schematic |
+| Vb sigma under mismatch, 30 seeds, tt | 3.04 mV at 27 C (at most 2), 3.85 mV at 105 C (stretch 1.5) | vb bench, tt | schematic |
+| Vd line error from the typical need, -30 to 105 C | 0.83 mV (at most 3), with an ideal Ipt | vd_gen bench, tt | schematic |
 | Vd node resistance | 176 kohm at tt, 197 kohm at slow (at most 300) | vd_gen bench, tt and slow | schematic |
 | Vd sink Vds - Vdsat, lowest over -30 to 105 C | 0.112 V at fast (at least 0.1) | vd_gen bench, fast | schematic |
 | comparator hysteresis at the 35 C tap | 7.95 mV tt, 6.70 mV slow, 9.15 mV fast | comparator bench | schematic |
