@@ -1,96 +1,81 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from arbeon.decks import node_lines, save_lines
-from arbeon.measure import MeasureError, code_changes, digital_edges, logic_levels
+from arbeon.measure import MeasureError, code_changes, logic_levels
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, run_deck
-from arbeon.sweep import STEADY, TIGHT, both_ways, deck, held, op_aids, read_raw, voltage_columns
+from arbeon.spice import SpiceError
+from arbeon.sweep import PAST, both_ways, past_switch
 
-PAST = 0.5  # C beyond the switching point
-RUN = "tran 0.1u 200u 0 0.5u"
-PATHS = {
-    0: ("xfe.xcmp35.", "xfe.c35", "xfe.xdown0.", "m0"),
-    1: ("xfe.xcmp75.", "xfe.c75", "xfe.xdown1.", "m1"),
-}
-HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value
+RUN_TIME = "200u"
 
 
 def pre_switch(temp, bit_voltage, threshold):
-    """Index of the last point before the first change of one M bit, and the switching temperature."""
+    """Index of the last point before the first change of one M bit, and the switching temperature.
+
+    As in the sweep figures, the change lies within one grid step after that point.
+    """
     changes = code_changes(logic_levels(bit_voltage, threshold))
     if not changes:
         raise MeasureError("the M bit never changes along the sweep")
     index = changes[0]
-    return index, 0.5 * (float(temp[index]) + float(temp[index + 1]))
+    spacing = temp[index] - temp[index - 1] if index > 0 else temp[index + 1] - temp[index]
+    return index, float(temp[index] + 0.5 * spacing)
 
 
-def start_faults(held_state, start, threshold):
-    """Reasons why a run does not start in the held pre-switch state; empty when it does."""
-    faults = []
-    for node, value in sorted(held_state.items()):
-        if node not in start:
-            faults.append(f"{node} not saved")
-        elif abs(start[node] - value) > HOLD_TOLERANCE:
-            faults.append(f"{node} starts at {start[node]:.4f} V, held at {value:.4f} V")
-    for bit in ("m0", "m1"):
-        if bit in held_state and (start.get(bit, np.nan) > threshold) != (held_state[bit] > threshold):
-            faults.append(f"{bit} does not start at its old level")
-    return faults
+def match_run(runs, temp):
+    """The run of the sweep at temp, if there is one, as an index into runs."""
+    for index, (run_temp, _) in enumerate(runs):
+        if abs(run_temp - temp) < 1e-6:
+            return index
+    return None
 
 
-def count_edges(time, bits, vddc):
-    return sum(digital_edges(time, bit, 0.3 * vddc, 0.7 * vddc) for bit in bits)
+def extra_edges(cases, others):
+    """abs(edges - 1) over the switching points, plus every edge of a run at no switching point."""
+    if len(cases) != 4:
+        raise MeasureError(f"expected four switching points, found {len(cases)}")
+    return sum(abs(edges - 1) for edges in cases.values()) + sum(others)
 
 
-def case(bench, root, result, bit, rising, name):
-    """M edges over 200 us at PAST beyond one switching point, from the pre-switch state."""
+def switch_cases(bench, root, up, down):
+    """M edges at each switching point, {name: (temperature, edges)}, and those of other runs.
+
+    A sweep's own transient past a switching point serves where there is one; a switch
+    that a dc run crossed by itself gets its own transient from the point before it.
+    """
     threshold = 0.5 * bench.vddc
-    index, switch = pre_switch(result.temp, result.node(f"m{bit}"), threshold)
-    temp = switch + PAST if rising else switch - PAST
-    state = result.state(index)
-    fixed, rest = held(state, PATHS[bit])
-
-    control = "\n".join([op_aids(temp), "set filetype=binary", RUN, f"write {name}.raw"])
-    extra = "\n".join(
-        [
-            f".temp {temp:.4f}",
-            TIGHT,
-            node_lines(".ic", fixed),
-            node_lines(".nodeset", rest),
-            save_lines({"vb", "m0", "m1", *fixed}),
-        ]
-    )
-    run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
-
-    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
-    columns = voltage_columns(names, kinds)
-    start = {node: float(values[0, column]) for node, column in columns.items()}
-    faults = start_faults(dict(fixed, m0=state["m0"], m1=state["m1"]), start, threshold)
-    if faults:
-        raise SpiceError(f"{name} is void: {faults[0]}")
-    bits = [values[:, columns[m]] for m in ("m0", "m1")]
-    return temp, count_edges(values[:, 0], bits, bench.vddc)
+    cases = {}
+    others = []
+    for direction, result, sign in (("up", up, 1), ("down", down, -1)):
+        used = set()
+        for bit in (0, 1):
+            name = f"m{bit}_{direction}"
+            index, switch = pre_switch(result.temp, result.node(f"m{bit}"), threshold)
+            temp = switch + sign * PAST
+            found = match_run(result.runs, temp)
+            if found is None:
+                _, edges, _ = past_switch(bench, root, result.state(index), temp, name, RUN_TIME)
+            else:
+                used.add(found)
+                edges = result.runs[found][1]
+            cases[name] = (temp, edges)
+        others += [edges for index, (_, edges) in enumerate(result.runs) if index not in used]
+    return cases, others
 
 
 def main():
     try:
         bench = from_environment()
         root = Path.cwd()
-        up, down = both_ways(bench, root)
-        extra = 0
-        for bit in (0, 1):
-            for rising, result in ((True, up), (False, down)):
-                name = f"m{bit}_{'up' if rising else 'down'}"
-                temp, edges = case(bench, root, result, bit, rising, name)
-                print(f"temp_{name} = {temp:.2f}")
-                print(f"edges_{name} = {edges}")
-                extra += abs(edges - 1)
+        up, down = both_ways(bench, root, run_time=RUN_TIME)
+        cases, others = switch_cases(bench, root, up, down)
+        extra = extra_edges({name: edges for name, (_, edges) in cases.items()}, others)
     except (BenchError, SpiceError, MeasureError) as error:
         print(f"chatter bench failed: {error}", file=sys.stderr)
         return 1
+    for name, (temp, edges) in cases.items():
+        print(f"temp_{name} = {temp:.2f}")
+        print(f"edges_{name} = {edges}")
     print(f"extra_edges = {extra}")
     return 0
 

@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-OPTIONS = ".option gear reltol=1e-4"
+OPTIONS = ".option reltol=1e-4"
 
 
 def front_end(header, netlist, root, params, control, extra=""):
@@ -59,4 +59,19 @@ def save_lines(nodes, per_line=16):
     lines = []
     for first in range(0, len(nodes), per_line):
         lines.append(".save " + " ".join(f"v({node})" for node in nodes[first:first + per_line]))
+    return "\n".join(lines)
+
+
+def hold_lines(voltages, condition, strong="1k", open_value="1e15"):
+    """A source and a resistor holding each node at its value while condition is true.
+
+    condition is an expression of temper, so a dc temp sweep re-evaluates it at each point
+    and the hold falls to an open circuit (1e15 ohm) once it is false.
+    """
+    if not voltages:
+        raise ValueError("no nodes to hold")
+    lines = []
+    for index, (node, value) in enumerate(sorted(voltages.items())):
+        lines.append(f"vhold{index} hold{index} 0 {value:.9g}")
+        lines.append(f"rhold{index} {node} hold{index} r={{{condition} ? {strong} : {open_value}}}")
     return "\n".join(lines)

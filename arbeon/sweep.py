@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from arbeon.decks import front_end, node_lines, save_lines, without_temp
-from arbeon.measure import MeasureError, code_changes, logic_levels, step_at
+from arbeon.decks import front_end, hold_lines, node_lines, save_lines, without_temp
+from arbeon.measure import MeasureError, code_changes, digital_edges, logic_levels, step_at
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, run_deck
 
@@ -17,39 +17,51 @@ COLD = -30.0
 HOT = 105.0
 
 # RESOLUTION
-# At STEP = 0.5 C a switching temperature is the midpoint of the two points around the
-# change, so it is good to 0.25 C. A trip level is read at the last point before the
-# change, which lies up to one step, about 0.8 mV of Vb, short of the trip on each side,
-# so the hysteresis reads low by at most 1.6 mV and never high. The Vb step is the jump
-# less the local slope, good to about 0.05 mV. Edges and levels are exact counts of the
-# points; a change and its undoing within one step would not be seen.
+# The dc runs step STEP = 0.5 C. A switching temperature is the last point before the
+# change plus half a step, good to 0.25 C. A trip level is Vb at that last point, up to
+# one step (about 0.8 mV) short of the trip on each side, so the hysteresis reads low by
+# at most 1.6 mV and never high. The Vb step is the jump less the local slope, good to
+# about 0.05 mV. Edges and levels count the points: a change undone within one step
+# would not show here, which is what the chatter bench is for.
 STEP = 0.5
 
-SEGMENTS = 8  # dc runs allowed in one sweep
+SEGMENTS = 12  # dc runs allowed in one sweep
+RETRIES = 6  # transients past one switching point, a step apart, before a sweep gives up
 VB_RANGE = (0.3, 0.95)
 SETTLED = 20e-6  # Vb movement over the saved end of a transient, V
 
 # OPERATING POINTS
 # Newton alone fails above about 21 C on the core's dummy HBTs, whose every terminal sits
 # at VSS: the kit's self-heating model meets NaN at zero power. Above NEWTON_LIMIT an
-# operating point therefore goes straight to dynamic gmin stepping, which takes about
-# 15 s. Source stepping, true gmin stepping and the transient op stay off: they ran for
-# minutes on a failed point and could leave a comparator in either state.
+# operating point therefore goes straight to dynamic gmin stepping, about 15 s; below
+# it, Newton alone. Source stepping, true gmin stepping and the transient op stay off:
+# they ran for minutes on a failed point.
 NEWTON_LIMIT = 20.0
 
 
 def op_aids(temp):
-    newton = 0 if temp > NEWTON_LIMIT else 1
-    return f"set dyngmin\noptran {newton} 1 0 0 10u 0"
+    if temp > NEWTON_LIMIT:
+        return "set dyngmin\noptran 0 1 0 0 10u 0"
+    return "optran 1 0 0 0 10u 0"
 
 
 # TRANSIENTS
-# A supply ramp with a 1 us maximum step stalled at 65 C, typical, on HBT self-heating.
+# The power-up takes the settle bench's settings. With trapezoidal integration it stalled
+# on HBT self-heating at 5 us, slow, -30 C, and with a 1 us maximum step at 65 C, typical.
 # A comparator flip with the default trtol stalled with "timestep too small" in the core
 # HBTs; trtol = 1 passed.
-POWER_UP = "tran 0.5u 80u 60u 0.5u"
-BRIDGE = "tran 0.5u 100u 80u 1u"
+POWER_UP = "tran 0.2u 80u 60u 0.5u"
+GEAR = ".option method=gear"
 TIGHT = ".option trtol=1"
+RUN_STEP = "0.5u"  # maximum step of a transient past a switching point
+PAST = 0.5  # C beyond the estimated switching point at which a transient runs
+RUN_TIME = "100u"
+LOGIC = (0.3, 0.7)  # dead band of an M bit, fractions of VDDC
+HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value
+
+# A dc run from nodesets at 76 and 80 C, typical, stopped on a singular matrix in an HBT's
+# substrate node with the default pivot threshold; 0.1 passed.
+PIVOTS = ".option pivrel=0.1"
 
 STOPPED = re.compile(r"too many iterations without convergence|operating point could not be simulated", re.I)
 NODE = re.compile(r"^v\((.+)\)$", re.I)
@@ -123,19 +135,13 @@ def voltage_columns(names, kinds):
     return columns
 
 
-def end_state(path):
-    """{node: volts} at the last point of a raw file."""
-    names, kinds, values = read_raw(path)
-    return {node: float(values[-1, column]) for node, column in voltage_columns(names, kinds).items()}
-
-
 # SIMULATION STEPS
 @dataclass
 class Sweep:
     temp: np.ndarray
     nodes: list
     values: np.ndarray
-    bridged: list
+    runs: list  # (temperature, M edges) of each transient past a switching point
 
     def node(self, name):
         return self.values[:, self.nodes.index(name)]
@@ -148,25 +154,26 @@ def deck(bench, root, control, extra, params=PARAMS):
     return front_end(without_temp(bench.header), bench.netlist, root, params, control, extra)
 
 
-def settled(path, name):
-    """End state of a transient whose saved window must show Vb at rest."""
-    names, kinds, values = read_raw(path)
-    columns = voltage_columns(names, kinds)
-    if "vb" not in columns:
-        raise SpiceError(f"{name}: no Vb saved")
-    vb = values[:, columns["vb"]]
+def started(vb, name):
     if not VB_RANGE[0] < vb[-1] < VB_RANGE[1]:
         raise SpiceError(f"{name}: Vb = {vb[-1]:.4f} V, the front end did not start")
-    if np.ptp(vb) > SETTLED:
-        raise SpiceError(f"{name}: Vb still moved {1e6 * np.ptp(vb):.1f} uV at the end")
-    return {node: float(values[-1, column]) for node, column in columns.items()}
+
+
+def quiet(time, vb, window=20e-6):
+    """Whether Vb moves less than SETTLED over the last window."""
+    return np.ptp(vb[time >= time[-1] - window]) <= SETTLED
 
 
 def power_up(bench, root, temp, name):
     """State of every node after a supply ramp from zero at one temperature."""
     control = "\n".join(["set filetype=binary", POWER_UP, f"write {name}.raw"])
-    run_deck(deck(bench, root, control, f".temp {temp:g}"), bench.folder, name)
-    return settled(bench.folder / f"{name}.raw", name)
+    run_deck(deck(bench, root, control, f".temp {temp:g}\n{GEAR}"), bench.folder, name)
+    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    columns = voltage_columns(names, kinds)
+    started(values[:, columns["vb"]], name)
+    if not quiet(values[:, 0], values[:, columns["vb"]]):
+        raise SpiceError(f"{name}: Vb still moves at the end of the power-up")
+    return {node: float(values[-1, column]) for node, column in columns.items()}
 
 
 def held(state, prefixes=HELD):
@@ -175,67 +182,132 @@ def held(state, prefixes=HELD):
     return inside, {n: v for n, v in state.items() if n not in inside}
 
 
-def bridge(bench, root, state, temp, name):
-    """Let the circuit leave a state at a new temperature.
+def start_faults(expected, start, threshold):
+    """Reasons why a run does not start in the held state; empty when it does."""
+    faults = []
+    for node, value in sorted(expected.items()):
+        if node not in start:
+            faults.append(f"{node} not saved")
+        elif abs(start[node] - value) > HOLD_TOLERANCE:
+            faults.append(f"{node} starts at {start[node]:.4f} V, held at {value:.4f} V")
+    for bit in ("m0", "m1"):
+        if bit in expected and (start.get(bit, np.nan) > threshold) != (expected[bit] > threshold):
+            faults.append(f"{bit} does not start at its old level")
+    return faults
 
-    A transient starts with the comparators and M paths held by .ic where they were, and
-    the rest set by .nodeset, so its operating point is the old decision at the new
-    temperature; from t = 0 the circuit settles on its own.
+
+def count_edges(time, bits, vddc):
+    low, high = LOGIC[0] * vddc, LOGIC[1] * vddc
+    return sum(digital_edges(time, bit, low, high) for bit in bits)
+
+
+def past_switch(bench, root, state, temp, name, run_time=RUN_TIME):
+    """A transient at temp from a pre-switch state, as (end state, M edges, settled).
+
+    Every node starts held by .ic (no uic) where it was, so the operating point is the
+    old state, comparators and M paths included, at the new temperature. From t = 0 the
+    circuit is free, and every M edge counts. A run that does not start in the held
+    state is void. With only the comparators and M paths held and .nodeset on the rest,
+    the operating point at 70.75 C, typical, failed.
     """
-    control = "\n".join([op_aids(temp), "set filetype=binary", BRIDGE, f"write {name}.raw"])
-    fixed, rest = held(state)
-    extra = "\n".join([f".temp {temp:.4f}", TIGHT, node_lines(".ic", fixed), node_lines(".nodeset", rest), save_lines(state)])
+    run = f"tran 0.1u {run_time} 0 {RUN_STEP}"
+    control = "\n".join([op_aids(temp), "set filetype=binary", run, f"write {name}.raw"])
+    extra = "\n".join([f".temp {temp:.4f}", TIGHT, PIVOTS, node_lines(".ic", state), save_lines(state)])
     run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
-    return settled(bench.folder / f"{name}.raw", name)
+
+    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    columns = voltage_columns(names, kinds)
+    start = {node: float(values[0, column]) for node, column in columns.items()}
+    faults = start_faults(held(state)[0], start, 0.5 * bench.vddc)
+    if faults:
+        raise SpiceError(f"{name} is void: {faults[0]}")
+    time, vb = values[:, 0], values[:, columns["vb"]]
+    started(vb, name)
+    edges = count_edges(time, [values[:, columns[m]] for m in ("m0", "m1")], bench.vddc)
+    end = {node: float(values[-1, column]) for node, column in columns.items()}
+    return end, edges, quiet(time, vb)
 
 
 def dc_segment(bench, root, state, start, stop, step, name):
-    """A dc temp sweep from a nodeset state; it ends early at a point that does not converge."""
+    """A dc temp sweep from a state, as (temperatures, {node: column}, values, finished).
+
+    The comparators and M paths are held at the state by resistors for the first point
+    only, so that point finds its operating point; an operating point from nodesets alone
+    failed at 37, 51, 76 and 80 C, typical. The run ends early at a point that Newton
+    cannot reach from the one before.
+    """
+    fixed, _ = held(state)
+    release = f"temper {'<' if step > 0 else '>'} {start + 0.5 * step:.4f}"
     control = "\n".join(
         [op_aids(start), "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"]
     )
-    extra = "\n".join([node_lines(".nodeset", state), save_lines(state)])
+    extra = "\n".join([PIVOTS, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)])
+    finished = True
     try:
         run_deck(deck(bench, root, control, extra), bench.folder, name)
     except SpiceError:
         log = (bench.folder / f"{name}.log").read_text(errors="replace")
         if not STOPPED.search(log):
             raise
+        if not (bench.folder / f"{name}.raw").is_file():
+            return np.empty(0), {}, np.empty((0, 0)), False
+        finished = False
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
-    columns = voltage_columns(names, kinds)
-    nodes = sorted(columns)
-    return values[:, 0], nodes, values[:, [columns[n] for n in nodes]]
+    return values[:, 0], voltage_columns(names, kinds), values, finished
 
 
-def sweep(bench, root, state, start, stop, step, name):
-    """dc temp sweep from state, each point from the one before.
+def sweep(bench, root, state, start, stop, step, name, run_time=RUN_TIME):
+    """dc temp sweep from a settled state, each point from the one before.
 
-    Where Newton cannot reach the next point from the last one (a comparator flip), a
-    transient at that temperature from the last point's state settles the circuit, and
-    the sweep goes on from there.
+    Newton cannot follow a comparator flip from one point to the next. Where a run stops,
+    a transient PAST beyond the estimated switching point, from the last point's state,
+    settles the circuit; its end is a point of the sweep, and the next dc run starts
+    there. A dc run that finds no first point is replaced by a transient one step on.
+    A transient that does not settle (a comparator that chatters) is tried again one step
+    further from the same state; only the first one's edges are kept.
     """
     if (stop - start) * step <= 0:
         raise SpiceError(f"{name}: a step of {step} does not lead from {start} to {stop}")
-    temps, rows, bridged = [], [], []
-    nodes = None
+    nodes = sorted(state)
+    temps, rows, runs = [], [], []
     here = start
-    for segment in range(SEGMENTS):
-        part = f"{name}_{segment}"
-        temp, part_nodes, values = dc_segment(bench, root, state, here, stop, step, part)
-        if abs(temp[0] - here) > 1e-6:
-            raise SpiceError(f"{part}: the first point did not converge at {here:g} C")
-        if nodes is None:
-            nodes = part_nodes
-        elif part_nodes != nodes:
-            raise SpiceError(f"{part}: saved nodes differ from the first segment")
-        temps.append(temp)
-        rows.append(values)
-        if abs(temp[-1] - stop) < 0.5 * abs(step):
-            return Sweep(np.concatenate(temps), nodes, np.vstack(rows), bridged)
-        here = float(np.round(temp[-1] + step, 6))
-        state = bridge(bench, root, dict(zip(nodes, values[-1])), here, f"{part}_bridge")
-        bridged.append(here)
-    raise SpiceError(f"{name}: more than {SEGMENTS - 1} points needed a transient")
+    first = 0
+    for run in range(SEGMENTS):
+        part = f"{name}_{run}"
+        temp, columns, values, finished = dc_segment(bench, root, state, here, stop, step, part)
+        if temp.size:
+            if abs(temp[0] - here) > 1e-6:
+                raise SpiceError(f"{part}: starts at {temp[0]:g} C, not {here:g} C")
+            if sorted(columns) != nodes:
+                raise SpiceError(f"{part}: saved nodes differ from the starting state")
+            values = values[:, [columns[n] for n in nodes]]
+            temps.append(temp[first:])
+            rows.append(values[first:])
+            if finished:
+                return Sweep(np.concatenate(temps), nodes, np.vstack(rows), runs)
+            state = dict(zip(nodes, values[-1]))
+            here = float(np.round(temp[-1] + np.sign(step) * (0.5 * abs(step) + PAST), 6))
+        else:
+            here = float(np.round(here + step, 6))
+            if (stop - here) * step < 0:
+                raise SpiceError(f"{part}: no point at the end of the sweep")
+        for attempt in range(RETRIES):
+            length = run_time if attempt == 0 else RUN_TIME
+            end, edges, settled = past_switch(bench, root, state, here, f"{part}_past{attempt}", length)
+            if attempt == 0:
+                runs.append((here, edges))
+            if settled:
+                break
+            here = float(np.round(here + step, 6))
+            if (stop - here) * step < 0:
+                raise SpiceError(f"{part}: no settled state before the end of the sweep")
+        else:
+            raise SpiceError(f"{part}: no settled state in {RETRIES} transients")
+        state = end
+        temps.append(np.array([here]))
+        rows.append(np.array([[state[n] for n in nodes]]))
+        first = 1
+    raise SpiceError(f"{name}: not finished after {SEGMENTS} dc runs")
 
 
 def table(result):
@@ -260,10 +332,16 @@ def levels_in_order(codes):
 
 
 def switching(temp, vb, bit_levels):
-    """(temperature, Vb before, step) for each change of one M bit along a sweep."""
+    """(temperature, Vb before, step) for each change of one M bit along a sweep.
+
+    The change lies within one dc step after the last point before it, so the
+    temperature is half that step on. The spacing comes from the point before, because
+    the point after may be a transient's, off the dc grid.
+    """
     found = []
     for index in code_changes(bit_levels):
-        temperature = 0.5 * (temp[index] + temp[index + 1])
+        spacing = temp[index] - temp[index - 1] if index > 0 else temp[index + 1] - temp[index]
+        temperature = temp[index] + 0.5 * spacing
         found.append((float(temperature), float(vb[index]), step_at(temp, vb, index)))
     return found
 
@@ -314,16 +392,25 @@ def analyse(up, down, threshold):
     return figures
 
 
-def both_ways(bench, root, step=STEP):
+def both_ways(bench, root, step=STEP, run_time=RUN_TIME):
     """Rising and falling sweeps over the whole range.
 
-    The falling sweep starts from the rising sweep's state at 105 C: a power-up at
-    105 C stalls on HBT self-heating at typical.
+    The falling sweep starts at the first rising point past the last change of M and
+    takes the rising points above it in reverse: past the last switching point there is
+    one state only. A dc run from 105 C, typical, found no operating point, and a
+    power-up there stalls on HBT self-heating.
     """
     cold = power_up(bench, root, COLD, "power_up")
-    up = sweep(bench, root, cold, COLD, HOT, step, "up")
-    down = sweep(bench, root, up.state(-1), HOT, COLD, -step, "down")
-    return up, down
+    up = sweep(bench, root, cold, COLD, HOT, step, "up", run_time)
+    changes = code_changes(thermometer(up.node("m0"), up.node("m1"), 0.5 * bench.vddc))
+    if not changes:
+        return up, Sweep(up.temp[::-1], up.nodes, up.values[::-1], [])
+    start = changes[-1] + 1
+    top = slice(len(up.temp) - 1, start, -1)
+    down = sweep(bench, root, up.state(start), float(up.temp[start]), COLD, -step, "down", run_time)
+    return up, Sweep(
+        np.concatenate([up.temp[top], down.temp]), up.nodes, np.vstack([up.values[top], down.values]), down.runs
+    )
 
 
 def main():
@@ -336,7 +423,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"bridged = {len(up.bridged) + len(down.bridged)}")
+    print(f"transients = {len(up.runs) + len(down.runs)}")
     return 0
 
 

@@ -113,3 +113,32 @@ PTAT pair offset is a large mismatch term
   1.3 and 0.7 mV. The NMOS pair's Vt mismatch adds straight to VT*ln(32), so the pair
   and the Vd copy must grow, or the loop must sense the collectors, before k_p alone can
   bring the mismatch row under 2 mV.
+
+Temperature sweep stalled at the first comparator flip
+  Newton in a dc temp sweep cannot follow a comparator across its trip, so ngspice solved
+  that point again from scratch, failed, and its transient fallback ran for over ten
+  minutes at 71 C, typical. The sweep now runs in dc segments, with a transient 0.5 C past
+  each switching point (every node held by .ic) whose settled end starts the next segment.
+
+Operating points above 21 C needed gmin stepping
+  A lone npn13G2 with every terminal at 0 V fails Newton at 27 C and passes at 22 C, since
+  the kit's self-heating model meets NaN there. The core held 16 such dummies, and each
+  sweep point above 21 C took 15 to 40 s of gmin stepping. The dummies carry no current,
+  so they are left out of the schematic core (the typical sweep gave the same figures in
+  40% of the CPU time). They return with the drawn core, where this needs a remedy that
+  survives extraction.
+
+Power-up at 105 C stalls
+  Ramps at 105 C (typical and slow) and at 65 C (typical) stop on HBT self-heating with
+  "timestep too small". The falling sweep therefore starts from the rising sweep's state
+  past its last switch instead of from its own power-up.
+
+Comparator flip stalled a transient
+  With the default trtol, a transient stopped with "timestep too small" in the core HBTs
+  while a comparator regenerated. trtol = 1 passed at every corner.
+
+Operating points near a switch failed from nodesets
+  Operating points at 37, 51, 76 and 80 C, typical, failed even from an exact solution
+  given as .nodeset, and with only the comparators held by .ic at 70.75 C. Holding every
+  node by .ic passed, as did dc runs with the comparators held by resistors for their
+  first point. A singular matrix at an HBT substrate node went away with pivrel = 0.1.

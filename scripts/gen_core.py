@@ -6,7 +6,6 @@ from pathlib import Path
 # UNIT COUNTS
 K_PTAT = 8      # instances per unit of Q1 and Q2
 K_OUT = 8       # instances per unit of Qb and Qd
-DUMMIES = 16
 
 # COMPOSITE RESISTOR UNIT (rppd, rhigh, rsil in series)
 UNIT = (
@@ -53,8 +52,9 @@ def core_text():
         *transistors("QD9", K_OUT, "cd9", "bd", "vss"),
         *transistors("QD10", K_OUT, "cd10", "bd", "vss"),
         "",
-        "* dummies, every terminal at vss",
-        *transistors("QDUM", DUMMIES, "vss", "vss", "vss"),
+        "* The drawn array's dummies are left out of this netlist: an npn13G2 with every",
+        "* terminal at vss meets NaN in the kit's self-heating model above about 21 C, and",
+        "* sixteen of them made every operating point need gmin stepping.",
         "",
         f"* Rpt, {RPT_UNITS} composite units: sets Ipt = nf*VT*ln(32)/Rpt, 1 uA at 27 C",
         *resistor_chain("RPT", RPT_UNITS, "e2", "vss"),
