@@ -43,11 +43,16 @@ the named bench on this machine.
 | spread ratio, compensated over cut out, tt | 0.418 (-30 C), 0.435 (27 C), 0.407 (60 C), 0.388 (105 C), at most 0.5 | spread bench, tt | schematic |
 | spread ratio at 27 and 105 C, slow and fast | 0.402 and 0.359 (slow), 0.473 and 0.423 (fast) | spread bench, slow and fast | schematic |
 | Ipt copy into Qb between the fast and slow HBT cards | 0.018% at most (at most 0.05%) | spread bench, three corners | schematic |
+| first switching temperature on rising temperature, less 35 C | +0.75 C (tt), +2.25 C (slow), -0.25 C (fast), within +-8 | sweep bench, 0.5 C steps | schematic |
+| second switching temperature, less 75 C | +0.50 C (tt), +2.50 C (slow), -0.50 C (fast) | sweep bench | schematic |
+| hysteresis at 35 and 75 C | 7.47 and 7.67 mV (tt), 7.32 and 8.65 mV (slow), 7.54 and 7.74 mV (fast) | sweep bench | schematic |
+| largest Vb step when M changes | 1.98 mV (tt), 1.85 mV (slow), 2.04 mV (fast), at most 5 | sweep bench | schematic |
+| extra M edges past each switching point | 0 at tt, slow and fast; 183 at tt with the low-hysteresis fault | chatter bench | schematic |
 | supply current at 3.3 V, 27 C | 11.9 uA (at most 16) | settle bench, tt | schematic |
 | largest HBT Vce during and after the ramp | 0.96 V (tt), 1.01 V (slow), 0.84 V (fast) | settle bench | schematic |
 | Vb change over 2.97 to 3.63 V at 27 C | 0.009 mV (tt), 0.005 mV (slow), 0.016 mV (fast) | supply bench | schematic |
 | Ipt 100 us after a 10 us and a 1 ms ramp | 1.020, 0.724, 1.483 uA (tt, slow, fast) | startup bench | schematic |
-| Vb sigma under mismatch, 30 seeds, tt | 3.04 mV at 27 C (at most 2), 3.85 mV at 105 C (stretch 1.5) | vb bench, tt | schematic |
+| Vb sigma under mismatch, 30 seeds, tt | 2.74 mV at 27 C (at most 2), 3.53 mV at 105 C (stretch 1.5) | signoff run, vb bench, tt | schematic |
 | Vd line error from the typical need, -30 to 105 C | 0.83 mV (at most 3), with an ideal Ipt | vd_gen bench, tt | schematic |
 | Vd node resistance | 176 kohm at tt, 197 kohm at slow (at most 300) | vd_gen bench, tt and slow | schematic |
 | Vd sink Vds - Vdsat, lowest over -30 to 105 C | 0.112 V at fast (at least 0.1) | vd_gen bench, fast | schematic |
