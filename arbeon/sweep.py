@@ -52,6 +52,10 @@ def op_aids(temp):
 # HBTs; trtol = 1 passed.
 POWER_UP = "tran 0.2u 80u 60u 0.5u"
 GEAR = ".option method=gear"
+
+# A ramp can stall on the self-heating HBTs near zero current. A stalled power-up is run
+# again with backward Euler, which ran every vb bench draw, then with a tighter reltol.
+POWER_UP_SOLVERS = (GEAR, ".option method=gear maxord=1", ".option method=gear maxord=1 reltol=1e-5")
 TIGHT = ".option trtol=1"
 RUN_STEP = "0.5u"  # maximum step of a transient past a switching point
 PAST = 0.5  # C beyond the estimated switching point at which a transient runs
@@ -164,11 +168,18 @@ def quiet(time, vb, window=20e-6):
     return np.ptp(vb[time >= time[-1] - window]) <= SETTLED
 
 
-def power_up(bench, root, temp, name):
+def power_up(bench, root, temp, name, solvers=POWER_UP_SOLVERS):
     """State of every node after a supply ramp from zero at one temperature."""
-    control = "\n".join(["set filetype=binary", POWER_UP, f"write {name}.raw"])
-    run_deck(deck(bench, root, control, f".temp {temp:g}\n{GEAR}"), bench.folder, name)
-    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    for attempt, solver in enumerate(solvers):
+        run = f"{name}_{attempt}" if attempt else name
+        control = "\n".join(["set filetype=binary", POWER_UP, f"write {run}.raw"])
+        try:
+            run_deck(deck(bench, root, control, f".temp {temp:g}\n{solver}"), bench.folder, run)
+            break
+        except SpiceError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(solvers) - 1:
+                raise
+    names, kinds, values = read_raw(bench.folder / f"{run}.raw")
     columns = voltage_columns(names, kinds)
     started(values[:, columns["vb"]], name)
     if not quiet(values[:, 0], values[:, columns["vb"]]):

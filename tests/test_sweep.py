@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -325,3 +327,50 @@ def test_quiet_looks_at_the_end_only():
     assert not sweep_module.quiet(time, ringing)
     drifting = 0.6 + 1.5 * time
     assert not sweep_module.quiet(time, drifting)
+
+
+# POWER-UP RETRIES
+class FolderBench(FakeBench):
+    folder = Path("power_up_folder")
+
+
+def fake_power_up(monkeypatch, errors):
+    decks = []
+
+    def run_deck(text, folder, name):
+        decks.append((name, text))
+        if errors:
+            raise SpiceError(errors.pop(0))
+        return ""
+
+    def read_raw(path):
+        times = np.linspace(0, 80e-6, 5)
+        return ["time", "vb"], ["time", "voltage"], np.column_stack([times, np.full(5, 0.61)])
+
+    monkeypatch.setattr(sweep_module, "run_deck", run_deck)
+    monkeypatch.setattr(sweep_module, "read_raw", read_raw)
+    monkeypatch.setattr(sweep_module, "deck", lambda bench, root, control, extra: control + "\n" + extra)
+    return decks
+
+
+def test_power_up_retries_a_stalled_ramp_with_the_next_solver(monkeypatch):
+    decks = fake_power_up(monkeypatch, ["x.sp: doAnalyses: TRAN: Timestep too small"])
+    state = sweep_module.power_up(FolderBench(), None, -30, "power_up")
+    assert [name for name, _ in decks] == ["power_up", "power_up_1"]
+    assert "maxord=1" in decks[1][1] and "maxord=1" not in decks[0][1]
+    assert "write power_up_1.raw" in decks[1][1]
+    assert state["vb"] == pytest.approx(0.61)
+
+
+def test_power_up_raises_other_failures_at_once(monkeypatch):
+    decks = fake_power_up(monkeypatch, ["x.sp: singular matrix"])
+    with pytest.raises(SpiceError):
+        sweep_module.power_up(FolderBench(), None, -30, "power_up")
+    assert len(decks) == 1
+
+
+def test_power_up_gives_up_after_its_solvers(monkeypatch):
+    decks = fake_power_up(monkeypatch, ["timestep too small"] * 3)
+    with pytest.raises(SpiceError):
+        sweep_module.power_up(FolderBench(), None, -30, "power_up")
+    assert len(decks) == 3
