@@ -66,6 +66,13 @@ Two commands do all the set-up on a fresh machine:
     make sim       # the whole front end at one corner (CORNER=tt|slow|fast, TEMP=-30..105)
     make test      # what CI runs: unit tests, then signoff run on each configuration
 
+One `make test` on a clean clone of this machine (8 cores) took 24 minutes of wall time
+and 99.9 CPU-minutes (user plus system), with the 60 mismatch draws of the vb bench and the
+sweep and chatter benches at three corners as the largest parts. That run's fault check met
+a power-up stall at the slow corner, which the sweep's power-up now retries with backward
+Euler, so a full run costs a few CPU-minutes more. On two cores the same work fits in CI's
+two hours.
+
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
 scripts/gen_core.py). `make layout`, `make model` and `make datasheet` are not built yet and
