@@ -177,7 +177,9 @@ def power_up(bench, root, temp, name, solvers=POWER_UP_SOLVERS):
             run_deck(deck(bench, root, control, f".temp {temp:g}\n{solver}"), bench.folder, run)
             break
         except SpiceError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(solvers) - 1:
+            log = bench.folder / f"{run}.log"
+            text = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
+            if "timestep too small" not in text.lower() or attempt == len(solvers) - 1:
                 raise
     names, kinds, values = read_raw(bench.folder / f"{run}.raw")
     columns = voltage_columns(names, kinds)
