@@ -374,3 +374,14 @@ def test_power_up_gives_up_after_its_solvers(monkeypatch):
     with pytest.raises(SpiceError):
         sweep_module.power_up(FolderBench(), None, -30, "power_up")
     assert len(decks) == 3
+
+
+def test_power_up_reads_the_stall_from_its_log(monkeypatch, tmp_path):
+    decks = fake_power_up(monkeypatch, ["ngspice exited 1 on power_up.sp"])
+    (tmp_path / "power_up.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 2.4e-06\n")
+
+    class TempBench(FakeBench):
+        folder = tmp_path
+
+    sweep_module.power_up(TempBench(), None, -30, "power_up")
+    assert [name for name, _ in decks] == ["power_up", "power_up_1"]
