@@ -139,10 +139,11 @@ vc1 c1 0 0.8
 vc2 c2 0 0.8
 vb b 0 0.72
 vcb cb 0 0.62
+vcs cs 0 0.62
 vbd bd 0 0.51
 vcd cd 0 0.8
 vrx rx_a 0 1.0
-xcore c1 b c2 b e2 cb bd cd cd cd rx_a 0 0 core
+xcore c1 b c2 b e2 cb cs bd cd cd cd rx_a 0 0 core
 .control
 op
 .endc

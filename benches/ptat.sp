@@ -11,15 +11,16 @@ rref vref_pin vref 1k
 * DEVICE UNDER TEST
 * Ammeters sit between the ptat cell and the core's diodes, so Ipt is the current that
 * crosses Rpt.
-xptat vdd 0 q1 q2 ipt_qb ipt_vd pbias nsteer ptat
+xptat vdd 0 q1 q2 ipt_qb ipt_qs ipt_vd pbias nsteer ptat
 vq1 q1 q1_core 0
 vq2 q2 q2_core 0
-xcore q1_core q1_core q2_core q2_core e2 qb vd cd8 cd9 cd10 tap vd 0 core
+xcore q1_core q1_core q2_core q2_core e2 qb qs vd cd8 cd9 cd10 tap vd 0 core
 
 * NEXT STAGES
 * Qb with the 2 pF sampling load, the Vd line, the Qd collectors behind steering devices
 * on nsteer, and two comparator tails on pbias.
 vqb ipt_qb qb 0
+vqs ipt_qs qs 0
 cvb qb 0 2p
 vvd ipt_vd nbias 0
 xvd vref 0 nbias tap vd vd_gen

@@ -59,14 +59,14 @@ vcut_src cut_pin 0 pwl(0 0 600u 0 600.001u {vdd} 700u {vdd} 700.001u 0)
 rcut cut_pin cut 1k
 
 * CORE, VD LINE AND SWITCH
-xcore c1 c1 c2 c2 e2 vb vd qd8 qd9 qd10 tap vd 0 core
+xcore c1 c1 c2 c2 e2 vb vs vd qd8 qd9 qd10 tap vd 0 core
 vam8 cd8 qd8 dc 0
 vam9 cd9 qd9 dc 0
 vam10 cd10 qd10 dc 0
 xvd vref 0 nbias tap vd vd_gen
 vamdd vdd vdd_cell dc 0
 vamcas ncas ncas_cell dc 0
-xdut vdd_cell 0 cd8 cd9 cd10 sel9 sel10 cut ncas_cell pbias vb_cell qd_switch
+xdut vdd_cell 0 cd8 cd9 cd10 sel9 sel10 cut ncas_cell pbias vb_cell vs qd_switch
 vamvb vb_cell vb dc 0
 cvb vb 0 2p
 

@@ -11,13 +11,14 @@ rref vref_pin vref 1k
 
 * PTAT AND CORE
 * Ipt is read on vq2, between the ptat cell and Q2's diode, so it is the current through Rpt.
-xptat vdd 0 q1 q2 ipt_qb ipt_vd pbias nsteer ptat
+xptat vdd 0 q1 q2 ipt_qb ipt_qs ipt_vd pbias nsteer ptat
 vq1 q1 q1_core 0
 vq2 q2 q2_core 0
-xcore q1_core q1_core q2_core q2_core e2 qb vd cd8 cd9 cd10 tap vd 0 core
+xcore q1_core q1_core q2_core q2_core e2 qb qs vd cd8 cd9 cd10 tap vd 0 core
 
 * NEXT STAGES
 vqb ipt_qb qb 0
+vqs ipt_qs qs 0
 cvb qb 0 2p
 vvd ipt_vd nbias 0
 xvd vref 0 nbias tap vd vd_gen

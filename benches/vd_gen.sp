@@ -39,10 +39,11 @@ gnbias vdd nbias ipt 0 1
 
 * CORE
 * Q1, Q2 and Qb are kept at their working currents only so that no HBT sits at zero current.
-xcore c1 c1 c2 c2 e2 cb vd cd8 cd9 cd10 tap vd 0 core
+xcore c1 c1 c2 c2 e2 cb cs vd cd8 cd9 cd10 tap vd 0 core
 gq1 vdd c1 ipt 0 4
 gq2 vdd c2 ipt 0 1
 gqb vdd cb ipt 0 2.5
+gqs vdd cs ipt 0 1.25
 ccb cb 0 2p
 
 * QD COLLECTORS

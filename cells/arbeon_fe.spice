@@ -1,19 +1,26 @@
 .subckt arbeon_fe vdd vddc vss vref vb m0 m1 cut
 
 * BIAS AND CORE
-xptat vdd vss q1 q2 vb nbias pbias nsteer ptat
-xcore q1 q1 q2 q2 e2 vb vd cd8 cd9 cd10 tap vd vss core
+xptat vdd vss q1 q2 vb vs nbias pbias nsteer ptat
+xcore q1 q1 q2 q2 e2 vb vs vd cd8 cd9 cd10 tap vd vss core
 
 * VD LINE
 xvd vref vss nbias tap vd vd_gen
 
 * QD STEERING AND MIRROR
-xqd vdd vss cd8 cd9 cd10 c35 c75 cuth nsteer pbias vb qd_switch
+xqd vdd vss cd8 cd9 cd10 c35 c75 cuth nsteer pbias vb vs qd_switch
 
 * THRESHOLDS AND COMPARATORS
 xth vref vss vth35 vth75 thresholds
-xcmp35 vdd vss vth35 vb pbias c35 comparator
-xcmp75 vdd vss vth75 vb pbias c75 comparator
+* Each comparator watches the sense replica Vs through its own RC, never VB: a kick on
+* VB that reaches Vs through stray capacitance is cut about fifty times, and the
+* comparator's own kickback stays off Qs.
+xrf35 vs vsf35 vss rhigh w=0.5u l=380u ; about 1 Mohm
+xcf35 vsf35 vss cap_cmim w=26u l=26u ; about 1 pF: 1 us against a kick of tens of ns
+xrf75 vs vsf75 vss rhigh w=0.5u l=380u ; as xrf35
+xcf75 vsf75 vss cap_cmim w=26u l=26u ; as xcf35
+xcmp35 vdd vss vth35 vsf35 pbias c35 comparator
+xcmp75 vdd vss vth75 vsf75 pbias c75 comparator
 
 * LOGIC INTERFACE
 xdown0 vdd vddc vss c35 m0 level_down
@@ -26,6 +33,8 @@ cw_q1 q1 vss 50f
 cw_q2 q2 vss 60f
 cw_e2 e2 vss 60f
 cw_vb vb vss 40f
+cw_vs vs vss 20f
+cw_vbvs vb vs 10f ; VB to Vs through the array and the mirror, an estimate until extraction
 cw_vd vd vss 60f
 cw_cd8 cd8 vss 40f
 cw_cd9 cd9 vss 10f

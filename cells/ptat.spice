@@ -1,4 +1,4 @@
-.subckt ptat vdd vss q1 q2 ipt_qb ipt_vd pbias nsteer
+.subckt ptat vdd vss q1 q2 ipt_qb ipt_qs ipt_vd pbias nsteer
 
 * Q1 and Q2 are diode-connected in the core, so each one's base current is part of the
 * current that its NMOS carries. Rpt then carries exactly the Q2 branch current, and every
@@ -34,6 +34,9 @@ xmn2 d2 ngate q2 vss sg13_hv_nmos w=20u l=20u as=6.8p ad=6.8p ps=40.68u pd=40.68
 * IPT COPIES
 xmcq cq pbias vdd vdd sg13_hv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; unit: copy into Qb
 xmcqc ipt_qb pcas cq vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode unit, holds the copy over the supply range
+xmcs_a cs1 pbias vdd vdd sg13_hv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; two units in series copy Ipt/2 into Qs
+xmcs_b cs2 pbias cs1 vdd sg13_hv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; lower unit of the series pair, same bulk
+xmcsc ipt_qs pcas cs2 vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode unit
 xmcv cv pbias vdd vdd sg13_hv_pmos w=10u l=20u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; unit: copy into the Vd sink's diode
 xmcvc ipt_vd pcas cv vdd sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; cascode unit
 

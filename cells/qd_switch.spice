@@ -1,4 +1,4 @@
-.subckt qd_switch vdd vss cd8 cd9 cd10 sel9 sel10 cut nsteer pbias vb
+.subckt qd_switch vdd vss cd8 cd9 cd10 sel9 sel10 cut nsteer pbias vb vs
 
 * SELECT LOGIC ON VDD
 xcutbn cutb cut vss vss sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; logic, near minimum
@@ -41,9 +41,9 @@ xto_dump9 vdd off9 cd9 vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=
 xto_mirror10 sum on10 cd10 vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as group 9
 xto_dump10 vdd off10 cd10 vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; equal to the mirror side
 
-* MIRROR OF GAIN 8
-* The gate line is about 0.6 pF, so the Qd current alone slews it in a few us at power-up
-* and it needs no pull-down.
+* MIRROR OF GAIN 8 INTO QB AND 4 INTO QS
+* The gate line is about 0.9 pF, so the Qd current alone slews it in a few us at power-up
+* and it needs no pull-down. The Qs units are the same device, interleaved in the layout.
 xmirror_in sum sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gm/ID 7 at 0.19 uA: 0.9% gain sigma, which moves Vb by 0.14 mV
 xmirror_out0 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy
 xmirror_out1 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy
@@ -53,4 +53,8 @@ xmirror_out4 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u p
 xmirror_out5 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy
 xmirror_out6 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy
 xmirror_out7 vb sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy
+xmirror_s0 vs sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy into Qs
+xmirror_s1 vs sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy into Qs
+xmirror_s2 vs sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy into Qs
+xmirror_s3 vs sum vdd vdd sg13_hv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unit copy into Qs
 .ends qd_switch

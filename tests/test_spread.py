@@ -104,7 +104,7 @@ def test_front_end_deck_powers_up_on_the_card(tmp_path):
 
 def test_ptat_deck_holds_qb_at_the_level(tmp_path):
     deck = ptat_deck(HEADER, tmp_path / "cells.spice", 0.61234)
-    assert "xptat vdd 0 q1 q2 ipt_qb nbias pbias nsteer ptat" in deck
+    assert "xptat vdd 0 q1 q2 ipt_qb cs nbias pbias nsteer ptat" in deck
     assert "vqb ipt_qb 0 dc 0.612340" in deck
     assert "\nop\n" not in deck
 
