@@ -17,15 +17,71 @@ RPT_UNITS = 8
 RX_UNITS = 7
 
 
-def transistors(name, count, collector, base, emitter):
-    return [f"X{name}_{i} {collector} {base} {emitter} vss npn13G2" for i in range(count)]
+# ARRAY FLOORPLAN
+# Group names by row (bottom first) and column, ring of dummies included. Q1 sits at the
+# centre of each 3 x 3 tile of the PTAT block; above it, Qb and Qs share the middle row of
+# the output block and Qd fills two rows on each side, every row mirrored about the
+# middle column.
+DUMMY = "D"
+
+# collector, base and emitter of each group
+TERMINALS = {
+    "Q1": ("c1", "b1", "vss"),
+    "Q2": ("c2", "b2", "e2"),
+    "QB": ("cb", "cb", "vss"),
+    "QS": ("cs", "cs", "vss"),
+    "QD8": ("cd8", "bd", "vss"),
+    "QD9": ("cd9", "bd", "vss"),
+    "QD10": ("cd10", "bd", "vss"),
+    DUMMY: ("vss", "e2", "vss"),
+}
+
+
+def tile_grid(tiles):
+    rows = max(r for r in range(1, int(tiles ** 0.5) + 1) if tiles % r == 0)
+    return rows, tiles // rows
+
+
+def half_row(width, groups):
+    if len(groups) > width // 2:
+        raise ValueError(f"{len(groups)} devices do not fit in half a row of {width}")
+    return [DUMMY] * (width // 2 - len(groups)) + groups
+
+
+def floorplan():
+    if K_OUT % 8:
+        raise ValueError("the output rows take K_OUT in multiples of 8")
+    tile_rows, tile_columns = tile_grid(2 * K_PTAT)
+    width = 3 * tile_columns
+    ptat = [
+        ["Q1" if row % 3 == 1 and column % 3 == 1 else "Q2" for column in range(width)]
+        for row in range(3 * tile_rows)
+    ]
+    qd = ["QD8"] * 4 + ["QD9"] + ["QD8"] * 4 + ["QD10"]
+    qd_half = half_row(width, qd * (K_OUT // 8))
+    middle_half = half_row(width, ["QB"] * K_OUT + ["QS"] * (K_OUT // 2))
+    output = [qd_half, qd_half, middle_half, qd_half, qd_half]
+    output = [half + half[::-1] for half in output]
+    ring = [DUMMY] * (width + 2)
+    return [ring] + [[DUMMY] + row + [DUMMY] for row in ptat + output] + [ring]
+
+
+def dummy_count():
+    return sum(row.count(DUMMY) for row in floorplan())
+
+
+def transistors(group, count, name=None):
+    collector, base, emitter = TERMINALS[group]
+    return [f"X{name or group}_{i} {collector} {base} {emitter} vss npn13G2" for i in range(count)]
 
 
 def resistor_chain(name, units, start, end):
     lines = []
     node = start
     for unit in range(units):
-        for index, (kind, width, length) in enumerate(UNIT):
+        # Odd units run back down their column, so they meet rsil first.
+        order = UNIT if unit % 2 == 0 else UNIT[::-1]
+        for index, (kind, width, length) in enumerate(order):
             last = unit == units - 1 and index == len(UNIT) - 1
             after = end if last else f"{name.lower()}_{unit}_{index}"
             lines.append(f"X{name}_{unit}_{kind} {node} {after} vss {kind} w={width} l={length}")
@@ -39,26 +95,26 @@ def core_text():
         ".subckt core c1 b1 c2 b2 e2 cb cs bd cd8 cd9 cd10 rx_a rx_b vss",
         "",
         f"* Q1, 2 units of {K_PTAT}: runs at 4x the current of Q2, so dVbe = VT*ln(32)",
-        *transistors("Q1", 2 * K_PTAT, "c1", "b1", "vss"),
+        *transistors("Q1", 2 * K_PTAT),
         "",
         f"* Q2, 16 units of {K_PTAT}",
-        *transistors("Q2", 16 * K_PTAT, "c2", "b2", "e2"),
+        *transistors("Q2", 16 * K_PTAT),
         "",
         f"* Qb, 2 units of {K_OUT}, diode-connected output",
-        *transistors("QB", 2 * K_OUT, "cb", "cb", "vss"),
+        *transistors("QB", 2 * K_OUT),
         "",
         f"* Qs, 1 unit of {K_OUT}, diode-connected sense replica on half of Qb's currents;",
         "* the comparators watch it, so a kick on VB does not reach them",
-        *transistors("QS", K_OUT, "cs", "cs", "vss"),
+        *transistors("QS", K_OUT),
         "",
         "* Qd replica, 8 + 1 + 1 units with their own collectors",
-        *transistors("QD8", 8 * K_OUT, "cd8", "bd", "vss"),
-        *transistors("QD9", K_OUT, "cd9", "bd", "vss"),
-        *transistors("QD10", K_OUT, "cd10", "bd", "vss"),
+        *transistors("QD8", 8 * K_OUT),
+        *transistors("QD9", K_OUT),
+        *transistors("QD10", K_OUT),
         "",
-        "* The drawn array's dummies are left out of this netlist: an npn13G2 with every",
-        "* terminal at vss meets NaN in the kit's self-heating model above about 21 C, and",
-        "* sixteen of them made every operating point need gmin stepping.",
+        "* Dummies of the drawn array with their base on e2, since a forward bias of 0.09 V",
+        "* keeps the self-heating model off the NaN that a dummy all at vss meets from 25 C.",
+        *transistors(DUMMY, dummy_count(), "QDUM"),
         "",
         f"* Rpt, {RPT_UNITS} composite units: sets Ipt = nf*VT*ln(32)/Rpt, 1 uA at 27 C",
         *resistor_chain("RPT", RPT_UNITS, "e2", "vss"),
