@@ -7,7 +7,7 @@ CORNERS := tt slow fast
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all tables core sim spread layout model datasheet unit test check-args clean
+.PHONY: all tables core sim spread gds layout model datasheet unit test check-args clean
 
 all: core tables
 
@@ -30,14 +30,22 @@ sim: check-args
 spread: check-args
 	$(SIGNOFF) sim $(CONFIG) spread --corner $(CORNER) --at temp=$(TEMP)
 
+# LAYOUT
+# The GDS is always built from its script and never committed.
+gds:
+	$(PYTHON) layout/core.py --out build/gds/core.gds
+
+layout:
+	$(PYTHON) layout/core.py --out build/gds/core.gds --png doc/core_layout.png
+
 # NOT BUILT YET
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit
+test: unit gds
 	mkdir -p build && $(PYTHON) scripts/gen_core.py --out build/core.spice && cmp build/core.spice cells/core.spice
 	cat signoff/pending
 	@for config in signoff/*.toml; do \
