@@ -92,9 +92,13 @@ def resistor_cells(library, folder):
 
 
 class Drawing:
-    def __init__(self, cell):
+    def __init__(self, cell, x_left, x_right):
         self.cell = cell
         self.trunks = {}
+        self.reach = {}  # lowest and highest line of each net
+        for index, net in enumerate(TRUNK_ORDER):
+            offset = TRUNK_GAP + TRUNK_WIDTH / 2 + index * TRUNK_PITCH
+            self.trunks[net] = (x_left - offset, x_right + offset)
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
@@ -113,24 +117,33 @@ class Drawing:
     def track(self, x0, x1, y):
         self.box(METAL3, x0, y - TRACK / 2, x1, y + TRACK / 2)
 
-    def net_line(self, net, y):
-        """A Metal3 line from the net's left trunk to its right one."""
+    def net_line(self, net, y, x_left=None, x_right=None):
+        """Metal3 from the net's left trunk to x_left and from x_right to its right one."""
         left, right = self.trunks[net]
-        self.track(left - TRUNK_WIDTH / 2, right + TRUNK_WIDTH / 2, y)
-        self.via(VIA2, left, y)
-        self.via(VIA2, right, y)
+        if x_left is None and x_right is None:
+            x_left = x_right = (left + right) / 2
+        if x_left is not None:
+            self.track(left - TRUNK_WIDTH / 2, x_left + STUB / 2, y)
+            self.via(VIA2, left, y)
+        if x_right is not None:
+            self.track(x_right - STUB / 2, right + TRUNK_WIDTH / 2, y)
+            self.via(VIA2, right, y)
+        low, high = self.reach.get(net, (y, y))
+        self.reach[net] = (min(low, y), max(high, y))
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (x, y), layer=layer[0], texttype=layer[1]))
 
 
 def draw_array(drawing, npn, plan):
+    joined = set()
     for row, groups in enumerate(plan):
         y = row * PITCH_Y
         terminals = [gen_core.TERMINALS[group] for group in groups]
         collectors = sorted({t[0] for t in terminals}, key=COLLECTOR_ORDER.index)
         bases = {t[1] for t in terminals}
-        if {"cb", "cs"} <= bases:
+        shield = {"cb", "cs"} <= bases
+        if shield:
             bases.add("vss")
         bases = sorted(bases, key=BASE_ORDER.index)
         emitters = sorted({t[2] for t in terminals}, key=EMITTER_ORDER.index)
@@ -142,9 +155,21 @@ def draw_array(drawing, npn, plan):
             drawing.stub(x, y + BASE_PIN, y + BASE_TRACKS[bases.index(base)])
             drawing.via(VIA2, x, y + EMITTER_TRACKS[emitters.index(emitter)])
 
-        for nets, offsets in ((collectors, COLLECTOR_TRACKS), (bases, BASE_TRACKS), (emitters, EMITTER_TRACKS)):
+        # Each half of a row is fed from its own side, so a track ends at its last device.
+        # The first track of each net runs across and joins the net's two trunks, and vss
+        # runs across between cb and cs.
+        middle = len(groups) // 2
+        for index, nets, offsets in ((0, collectors, COLLECTOR_TRACKS), (1, bases, BASE_TRACKS),
+                                     (2, emitters, EMITTER_TRACKS)):
             for net, offset in zip(nets, offsets):
-                drawing.net_line(net, y + offset)
+                columns = [column for column, t in enumerate(terminals) if t[index] == net]
+                left = [column * PITCH_X for column in columns if column < middle]
+                right = [column * PITCH_X for column in columns if column >= middle]
+                if columns and net in joined and not (shield and net == "vss"):
+                    drawing.net_line(net, y + offset, max(left, default=None), min(right, default=None))
+                else:
+                    drawing.net_line(net, y + offset)
+                    joined.add(net)
 
 
 def resistor_columns():
@@ -205,19 +230,20 @@ def draw_resistors(drawing, cells, x_centre, y0):
         drawing.net_line(net, y)
 
 
-def draw_trunks(drawing, x_left, x_right, y_low, y_high, ptap):
-    for index, net in enumerate(TRUNK_ORDER):
-        offset = TRUNK_GAP + TRUNK_WIDTH / 2 + index * TRUNK_PITCH
-        drawing.trunks[net] = (x_left - offset, x_right + offset)
-        for x in drawing.trunks[net]:
-            drawing.box(METAL2, x - TRUNK_WIDTH / 2, y_low, x + TRUNK_WIDTH / 2, y_high)
-        drawing.label(METAL2_TEXT, net, drawing.trunks[net][0], y_high - 1.0)
-
+def draw_trunks(drawing, ptap):
+    """Metal2 trunks over each net's lines only, so short nets stay light."""
     # substrate ties under the vss trunks, labelled for LVS
+    low, high = drawing.reach["vss"]
+    drawing.reach["vss"] = (low - 2.0, high)
     for x in drawing.trunks["vss"]:
-        drawing.cell.add(gdstk.Reference(ptap, (x - 0.39, y_low + 0.5)))
-        drawing.via(VIA1, x, y_low + 0.89)
-        drawing.label(METAL1_TEXT, "vss", x, y_low + 0.89)
+        drawing.cell.add(gdstk.Reference(ptap, (x - 0.39, low - 1.5)))
+        drawing.via(VIA1, x, low - 1.11)
+        drawing.label(METAL1_TEXT, "vss", x, low - 1.11)
+
+    for net, (low, high) in drawing.reach.items():
+        for x in drawing.trunks[net]:
+            drawing.box(METAL2, x - TRUNK_WIDTH / 2, low - 0.5, x + TRUNK_WIDTH / 2, high + 0.5)
+        drawing.label(METAL2_TEXT, net, drawing.trunks[net][0], high)
 
 
 def build(out):
@@ -229,19 +255,15 @@ def build(out):
     for cell in [npn, ptap] + npn.dependencies(True):
         library.add(cell)
     top = library.new_cell("core")
-    drawing = Drawing(top)
-
     plan = gen_core.floorplan()
     x_left, x_right = BOX[0], (len(plan[0]) - 1) * PITCH_X + BOX[2]
-    y_top = (len(plan) - 1) * PITCH_Y + BOX[3]
-    resistor_y = BOX[1] - RESISTOR_GAP - TOP_LINES["port"]
-    y_bottom = resistor_y + BOTTOM_LINES["port"] - 2.0
-    draw_trunks(drawing, x_left, x_right, y_bottom, y_top, ptap)
+    drawing = Drawing(top, x_left, x_right)
     draw_array(drawing, npn, plan)
 
     with tempfile.TemporaryDirectory(dir=out.parent) as folder:
         cells = resistor_cells(library, folder)
-    draw_resistors(drawing, cells, (x_left + x_right) / 2, resistor_y)
+    draw_resistors(drawing, cells, (x_left + x_right) / 2, BOX[1] - RESISTOR_GAP - TOP_LINES["port"])
+    draw_trunks(drawing, ptap)
 
     library.write_gds(str(out))
     return plan, top
