@@ -285,7 +285,7 @@ def picture(plan, top, out):
                                      facecolor=colours[group], edgecolor="white", linewidth=0.2))
     for polygon in top.polygons:
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        if (polygon.layer, polygon.datatype) == METAL2 and y1 - y0 > 50:
+        if (polygon.layer, polygon.datatype) == METAL2 and y1 - y0 > 10:
             axes.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, color="#555555", linewidth=0))
     for reference in top.references:
         if reference.cell.name.startswith("r"):
@@ -298,9 +298,8 @@ def picture(plan, top, out):
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
-    axes.set_xlabel("um", fontsize=7)
     axes.tick_params(labelsize=7)
-    axes.set_title("core: npn13G2 array, Rpt and Rx below", fontsize=8)
+    axes.set_title("core: npn13G2 array, Rpt and Rx below, metal2 trunks (um)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
