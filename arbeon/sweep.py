@@ -31,8 +31,8 @@ VB_RANGE = (0.3, 0.95)
 SETTLED = 20e-6  # Vb movement over the saved end of a transient, V
 
 # OPERATING POINTS
-# Newton alone fails above about 21 C on the core's dummy HBTs, whose every terminal sits
-# at VSS: the kit's self-heating model meets NaN at zero power. Above NEWTON_LIMIT an
+# Newton alone fails above about 21 C on HBTs at or near zero bias, such as the core's
+# dummies: the kit's self-heating model meets NaN at zero power. Above NEWTON_LIMIT an
 # operating point therefore goes straight to dynamic gmin stepping, about 15 s; below
 # it, Newton alone. Source stepping, true gmin stepping and the transient op stay off:
 # they ran for minutes on a failed point.
