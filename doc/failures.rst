@@ -132,9 +132,9 @@ Operating points above 21 C needed gmin stepping
   point with no dummy from 22 to 50 C; a dummy all at vss failed from 25 C, one with its
   collector reverse-biased (on e2 or on the diode node) failed as well, and one with its
   base on e2 passed up to 30 C and failed from 35 C. A base held at 0.2 V passed at 40 C,
-  and no base voltage passed at 60 C. In a lone op from zero every npn13G2 met the NaN
-  from 25 C, biased or not, and above 65 C even a diode at 1 uA did, so only the dummies'
-  share below about 30 C is removed. The core bench (Q1 and Q2 forced 4:1, nodesets)
+  and no base voltage passed at 60 C. In a lone op from zero, a diode-connected npn13G2
+  at 1 uA met the NaN too from 70 C, so the dummies' share is removed only below about
+  30 C. The core bench (Q1 and Q2 forced 4:1, nodesets)
   converges by Newton at 27 and 30 C with these dummies; with the dummies all at vss it
   went to gmin stepping and ended in the loop's zero-current state at 27 C.
 
