@@ -27,19 +27,13 @@ xdown0 vdd vddc vss c35 m0 level_down
 xdown1 vdd vddc vss c75 m1 level_down
 xup vdd vddc vss cut cuth level_up
 
-* WIRE LOADS, CORE
-* Estimates for the array's collector, base and resistor runs until the core is drawn.
-cw_q1 q1 vss 50f
-cw_q2 q2 vss 60f
-cw_e2 e2 vss 60f
-cw_vb vb vss 40f
+* WIRE LOADS, TOP
+* The drawn core's own wiring comes from its extraction (0.5 fF from cb to cs). The
+* runs from the core to the Qd mirror and the comparators are not drawn yet.
+cw_vb vb vss 20f
 cw_vs vs vss 20f
-cw_vbvs vb vs 10f ; VB to Vs through the array and the mirror, an estimate until extraction
-cw_vd vd vss 60f
-cw_cd8 cd8 vss 40f
-cw_cd9 cd9 vss 10f
-cw_cd10 cd10 vss 10f
-cw_tap tap vss 30f
+cw_vbvs vb vs 10f ; VB to Vs along the mirror outputs, kept as the estimate
+cw_vd vd vss 30f
 
 * WIRE LOADS, BIAS
 cw_nbias nbias vss 15f

@@ -1,0 +1,79 @@
+import sys
+from pathlib import Path
+
+from arbeon.decks import echo, front_end, without_temp
+from arbeon.signoff_env import BenchError, from_environment
+from arbeon.spice import SpiceError, parse_figures, run_deck
+from arbeon.sweep import PIVOTS, TARGETS, op_aids
+
+STEADY = {"ramp": "10u", "start": 1, "cut": 0}
+APPROACH = 0.01  # C between the held point and the free one
+HOLD = "1k"
+OPEN = "1e15"
+
+
+def expected_bits(temp, targets=TARGETS):
+    """Comparator outputs (35 C, 75 C) that rising temperature leaves at temp, as 0 or 1."""
+    return tuple(int(temp > targets[bit]) for bit in sorted(targets))
+
+
+def hold_lines(bits, release):
+    """Resistors that tie each comparator output to its level while temper < release."""
+    lines = []
+    for name, bit in zip(("c35", "c75"), bits):
+        level = "vdd" if bit else "0"
+        lines.append(f"rhold_{name} xfe.{name} {level} r={{temper < {release:.4f} ? {HOLD} : {OPEN}}}")
+    return "\n".join(lines)
+
+
+# DECK
+# An operating point of the whole front end from zero fails at 105 C and needs minutes of
+# stepping, while a power-up costs about 90 s a draw at k_p = 32. With the comparator
+# outputs held at the level that temperature gives, Newton finds the point in seconds;
+# the next point, APPROACH further on, releases them and starts from the held solution,
+# so the comparators keep or leave that state by themselves.
+def deck(bench, root):
+    temp = bench.temp
+    release = temp - 0.5 * APPROACH
+    control = "\n".join(
+        [
+            op_aids(temp),
+            f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
+            "let last = length(v(vb)) - 1",
+            echo("points", "length(v(vb))"),
+            echo("vb_mv", "1000 * v(vb)[last]"),
+            echo("vs_mv", "1000 * v(xfe.vs)[last]"),
+            echo("m0_v", "v(m0)[last]"),
+            echo("m1_v", "v(m1)[last]"),
+        ]
+    )
+    extra = "\n".join([PIVOTS, hold_lines(expected_bits(temp), release), ".save v(vb) v(xfe.vs) v(m0) v(m1)"])
+    return front_end(without_temp(bench.header), bench.netlist, root, STEADY, control, extra)
+
+
+def figures(printed, vddc):
+    """vb_mv, vs_mv and m_code from what the deck printed."""
+    for name in ("points", "vb_mv", "vs_mv", "m0_v", "m1_v"):
+        if name not in printed:
+            raise SpiceError(f"the vb deck printed no {name}")
+    if printed["points"] != 2:
+        raise SpiceError(f"the vb deck reached {printed['points']:g} of 2 points")
+    code = int(printed["m0_v"] > 0.5 * vddc) + int(printed["m1_v"] > 0.5 * vddc)
+    return {"vb_mv": printed["vb_mv"], "vs_mv": printed["vs_mv"], "m_code": code}
+
+
+def main():
+    try:
+        bench = from_environment()
+        log = run_deck(deck(bench, Path.cwd()), bench.folder, "vb")
+        result = figures(parse_figures(log), bench.vddc)
+    except (BenchError, SpiceError) as error:
+        print(f"vb bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
