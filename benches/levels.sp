@@ -43,74 +43,79 @@ run
 let half_vdd = vdd_v/2
 let half_vddc = vddc_v/2
 
+* A failed measure keeps its old value, so each one starts from a sentinel and is
+* checked before anything is printed. Their own lines go to /dev/null.
+set measures = ( down_low0 down_high down_low1 up_low0 up_high up_low1 down_in_rise
++ down_out_rise down_in_fall down_out_fall up_in_rise up_out_rise up_in_fall up_out_fall
++ down_vdd_low down_vdd_high down_vddc_low down_vddc_high up_vdd_low up_vdd_high up_vddc_low
++ up_vddc_high )
+foreach name $measures
+  let $name = -1e30
+end
+
 * LEVELS IN EACH STATE
-meas tran down_low0 find v(out_down) at=9u
-meas tran down_high find v(out_down) at=19u
-meas tran down_low1 find v(out_down) at=29u
-meas tran up_low0 find v(out_up) at=9u
-meas tran up_high find v(out_up) at=19u
-meas tran up_low1 find v(out_up) at=29u
-let down_ok = 0
-if down_low0 < 0.1*vddc_v and down_high > 0.9*vddc_v and down_low1 < 0.1*vddc_v
-  let down_ok = 1
-end
-let up_ok = 0
-if up_low0 < 0.1*vdd_v and up_high > 0.9*vdd_v and up_low1 < 0.1*vdd_v
-  let up_ok = 1
-end
+meas tran down_low0 find v(out_down) at=9u > /dev/null
+meas tran down_high find v(out_down) at=19u > /dev/null
+meas tran down_low1 find v(out_down) at=29u > /dev/null
+meas tran up_low0 find v(out_up) at=9u > /dev/null
+meas tran up_high find v(out_up) at=19u > /dev/null
+meas tran up_low1 find v(out_up) at=29u > /dev/null
 
 * DELAYS
-let td = -1
-meas tran tin when v(in_down)=$&half_vdd rise=1
-meas tran td when v(out_down)=$&half_vddc rise=1
-let down_rise_ns = 1e9*(td - tin)
-let td = -1
-meas tran tin when v(in_down)=$&half_vdd fall=1
-meas tran td when v(out_down)=$&half_vddc fall=1
-let down_fall_ns = 1e9*(td - tin)
-let td = -1
-meas tran tin when v(in_up)=$&half_vddc rise=1
-meas tran td when v(out_up)=$&half_vdd rise=1
-let up_rise_ns = 1e9*(td - tin)
-let td = -1
-meas tran tin when v(in_up)=$&half_vddc fall=1
-meas tran td when v(out_up)=$&half_vdd fall=1
-let up_fall_ns = 1e9*(td - tin)
-if down_rise_ns < 0 or down_fall_ns < 0
+meas tran down_in_rise when v(in_down)=$&half_vdd rise=1 > /dev/null
+meas tran down_out_rise when v(out_down)=$&half_vddc rise=1 > /dev/null
+meas tran down_in_fall when v(in_down)=$&half_vdd fall=1 > /dev/null
+meas tran down_out_fall when v(out_down)=$&half_vddc fall=1 > /dev/null
+meas tran up_in_rise when v(in_up)=$&half_vddc rise=1 > /dev/null
+meas tran up_out_rise when v(out_up)=$&half_vdd rise=1 > /dev/null
+meas tran up_in_fall when v(in_up)=$&half_vddc fall=1 > /dev/null
+meas tran up_out_fall when v(out_up)=$&half_vdd fall=1 > /dev/null
+
+* LEAKAGE IN BOTH STATIC STATES
+meas tran down_vdd_low avg i(vdown_vdd) from=5u to=9u > /dev/null
+meas tran down_vdd_high avg i(vdown_vdd) from=15u to=19u > /dev/null
+meas tran down_vddc_low avg i(vdown_vddc) from=5u to=9u > /dev/null
+meas tran down_vddc_high avg i(vdown_vddc) from=15u to=19u > /dev/null
+meas tran up_vdd_low avg i(vup_vdd) from=5u to=9u > /dev/null
+meas tran up_vdd_high avg i(vup_vdd) from=15u to=19u > /dev/null
+meas tran up_vddc_low avg i(vup_vddc) from=5u to=9u > /dev/null
+meas tran up_vddc_high avg i(vup_vddc) from=15u to=19u > /dev/null
+
+let missing = 0
+foreach name $measures
+  if $name = -1e30
+    let missing = missing + 1
+  end
+end
+if missing > 0
+  echo "levels: $&missing of the measures found nothing"
+else
+  let down_rise_ns = 1e9*(down_out_rise - down_in_rise)
+  let down_fall_ns = 1e9*(down_out_fall - down_in_fall)
+  let up_rise_ns = 1e9*(up_out_rise - up_in_rise)
+  let up_fall_ns = 1e9*(up_out_fall - up_in_fall)
   let down_ok = 0
-end
-if up_rise_ns < 0 or up_fall_ns < 0
+  if down_low0 < 0.1*vddc_v and down_high > 0.9*vddc_v and down_low1 < 0.1*vddc_v and down_rise_ns > 0 and down_fall_ns > 0
+    let down_ok = 1
+  end
   let up_ok = 0
-end
-
-* LEAKAGE
-* The larger of the two static states, from each supply.
-meas tran a avg i(vdown_vdd) from=5u to=9u
-meas tran b avg i(vdown_vdd) from=15u to=19u
-let down_vdd_leak_na = 1e9*max(abs(a), abs(b))
-meas tran a avg i(vdown_vddc) from=5u to=9u
-meas tran b avg i(vdown_vddc) from=15u to=19u
-let down_vddc_leak_na = 1e9*max(abs(a), abs(b))
-meas tran a avg i(vup_vdd) from=5u to=9u
-meas tran b avg i(vup_vdd) from=15u to=19u
-let up_vdd_leak_na = 1e9*max(abs(a), abs(b))
-meas tran a avg i(vup_vddc) from=5u to=9u
-meas tran b avg i(vup_vddc) from=15u to=19u
-let up_vddc_leak_na = 1e9*max(abs(a), abs(b))
-
-echo "down_ok = $&down_ok"
-echo "up_ok = $&up_ok"
-if down_ok = 1
+  if up_low0 < 0.1*vdd_v and up_high > 0.9*vdd_v and up_low1 < 0.1*vdd_v and up_rise_ns > 0 and up_fall_ns > 0
+    let up_ok = 1
+  end
+  let down_vdd_leak_na = 1e9*max(abs(down_vdd_low), abs(down_vdd_high))
+  let down_vddc_leak_na = 1e9*max(abs(down_vddc_low), abs(down_vddc_high))
+  let up_vdd_leak_na = 1e9*max(abs(up_vdd_low), abs(up_vdd_high))
+  let up_vddc_leak_na = 1e9*max(abs(up_vddc_low), abs(up_vddc_high))
+  echo "down_ok = $&down_ok"
+  echo "up_ok = $&up_ok"
   echo "down_rise_ns = $&down_rise_ns"
   echo "down_fall_ns = $&down_fall_ns"
-end
-if up_ok = 1
   echo "up_rise_ns = $&up_rise_ns"
   echo "up_fall_ns = $&up_fall_ns"
+  echo "down_vdd_leak_na = $&down_vdd_leak_na"
+  echo "down_vddc_leak_na = $&down_vddc_leak_na"
+  echo "up_vdd_leak_na = $&up_vdd_leak_na"
+  echo "up_vddc_leak_na = $&up_vddc_leak_na"
 end
-echo "down_vdd_leak_na = $&down_vdd_leak_na"
-echo "down_vddc_leak_na = $&down_vddc_leak_na"
-echo "up_vdd_leak_na = $&up_vdd_leak_na"
-echo "up_vddc_leak_na = $&up_vddc_leak_na"
 .endc
 .end
