@@ -56,7 +56,9 @@ the named bench on this machine.
 | Vd line error from the typical need, -30 to 105 C | 0.83 mV (at most 3), with an ideal Ipt | vd_gen bench, tt | schematic |
 | Vd node resistance | 176 kohm at tt, 197 kohm at slow (at most 300) | vd_gen bench, tt and slow | schematic |
 | Vd sink Vds - Vdsat, lowest over -30 to 105 C | 0.112 V at fast (at least 0.1) | vd_gen bench, fast | schematic |
-| comparator hysteresis at the 35 C tap | 7.95 mV tt, 6.70 mV slow, 9.15 mV fast | comparator bench | schematic |
+| comparator hysteresis at the 35 C tap | 7.95 mV tt, 6.65 mV slow, 9.15 mV fast (at least 4) | comparator bench | schematic |
+| Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.013 (fast), within 3.92 to 4.08 | qd_switch bench | schematic |
+| M and CUT level shifters | reach 10 and 90% of their supply at tt, slow and fast; delay 1.9 ns (M) and 7.5 ns (CUT) at most, at slow | levels bench | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
 
 ## Use
