@@ -1,7 +1,7 @@
 .subckt vd_gen_unit a b vss
 * The composite unit of Rpt and Rx in the core, weighted for low spread and near-zero TC
 xrppd a n1 vss rppd w=1u l=36u
-xrhigh n1 n2 vss rhigh w=1u l=1u
+xrhigh n1 n2 vss rhigh w=4u l=4.6u ; 1.2% sigma against 5% for 1u x 1u, same value and TC
 xrsil n2 b vss rsil w=1u l=40u
 .ends vd_gen_unit
 

@@ -10,7 +10,7 @@ K_OUT = 8       # instances per unit of Qb, Qs and Qd
 # COMPOSITE RESISTOR UNIT (rppd, rhigh, rsil in series)
 UNIT = (
     ("rppd", "1u", "36u"),
-    ("rhigh", "1u", "1u"),
+    ("rhigh", "4u", "4.6u"),  # 1u x 1u has the same value and TC, but 5% sigma
     ("rsil", "1u", "40u"),
 )
 RPT_UNITS = 8
