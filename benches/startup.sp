@@ -1,6 +1,8 @@
 ptat start-up: Ipt and the start-up branch current 100 us after a supply ramp from zero
 .param tramp=10u
-.option gear reltol=1e-4 method=gear
+* Backward Euler: second-order gear stopped with "timestep too small" in Qs at 13 us
+* into the 10 us ramp at slow, while Qs still carried almost no current.
+.option reltol=1e-4 method=gear maxord=1
 .csparam tramp_s={tramp}
 
 * SUPPLIES AND REFERENCE

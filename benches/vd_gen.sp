@@ -6,53 +6,22 @@ vdd_src vdd 0 dc {vdd}
 vref_src vref_pin 0 dc {vref}
 rref vref_pin vref 1k
 
-* PTAT STAND-IN
-* Ipt = nf*VT*ln(32)/Rpt stands in for the ptat cell, with Rpt an 8-unit copy of
-* the core's at the corner and nf(T) taken from the HBT card (nf = 1.018, tnf = 1.5e-4).
-vrpt rpt0 0 dc 1
-xrpt0_rppd rpt0 rpt0_1 0 rppd w=1u l=36u
-xrpt0_rhigh rpt0_1 rpt0_2 0 rhigh w=1u l=1u
-xrpt0_rsil rpt0_2 rpt1 0 rsil w=1u l=40u
-xrpt1_rppd rpt1 rpt1_1 0 rppd w=1u l=36u
-xrpt1_rhigh rpt1_1 rpt1_2 0 rhigh w=1u l=1u
-xrpt1_rsil rpt1_2 rpt2 0 rsil w=1u l=40u
-xrpt2_rppd rpt2 rpt2_1 0 rppd w=1u l=36u
-xrpt2_rhigh rpt2_1 rpt2_2 0 rhigh w=1u l=1u
-xrpt2_rsil rpt2_2 rpt3 0 rsil w=1u l=40u
-xrpt3_rppd rpt3 rpt3_1 0 rppd w=1u l=36u
-xrpt3_rhigh rpt3_1 rpt3_2 0 rhigh w=1u l=1u
-xrpt3_rsil rpt3_2 rpt4 0 rsil w=1u l=40u
-xrpt4_rppd rpt4 rpt4_1 0 rppd w=1u l=36u
-xrpt4_rhigh rpt4_1 rpt4_2 0 rhigh w=1u l=1u
-xrpt4_rsil rpt4_2 rpt5 0 rsil w=1u l=40u
-xrpt5_rppd rpt5 rpt5_1 0 rppd w=1u l=36u
-xrpt5_rhigh rpt5_1 rpt5_2 0 rhigh w=1u l=1u
-xrpt5_rsil rpt5_2 rpt6 0 rsil w=1u l=40u
-xrpt6_rppd rpt6 rpt6_1 0 rppd w=1u l=36u
-xrpt6_rhigh rpt6_1 rpt6_2 0 rhigh w=1u l=1u
-xrpt6_rsil rpt6_2 rpt7 0 rsil w=1u l=40u
-xrpt7_rppd rpt7 rpt7_1 0 rppd w=1u l=36u
-xrpt7_rhigh rpt7_1 rpt7_2 0 rhigh w=1u l=1u
-xrpt7_rsil rpt7_2 0 0 rsil w=1u l=40u
-bipt ipt 0 v = 1.018*(1 + 1.5e-4*(temper - 27)) * 8.617333e-5*(temper + 273.15) * ln(32) * (-i(vrpt))
-gnbias vdd nbias ipt 0 1
-
-* CORE
-* Q1, Q2 and Qb are kept at their working currents only so that no HBT sits at zero current.
-xcore c1 c1 c2 c2 e2 cb cs vd cd8 cd9 cd10 tap vd 0 core
-gq1 vdd c1 ipt 0 4
-gq2 vdd c2 ipt 0 1
-gqb vdd cb ipt 0 2.5
-gqs vdd cs ipt 0 1.25
+* PTAT AND CORE
+* The PTAT cell feeds the line through its own Ipt copy, as in the front end. The ammeter
+* vq2 reads the current through Rpt, which ipt carries as a voltage for the need below.
+xptat vdd 0 q1 q2 cb cs nbias pbias nsteer ptat
+vq1 q1 q1_core 0
+vq2 q2 q2_core 0
+xcore q1_core q1_core q2_core q2_core e2 cb cs vd cd8 cd9 cd10 tap vd 0 core
+bipt ipt 0 v = i(vq2)
 ccb cb 0 2p
 
 * QD COLLECTORS
-* NMOS cascodes on a fixed ncas stand-in hold the collectors where qd_switch puts them.
-vncas ncas 0 dc 1.45
+* NMOS cascodes on the PTAT's steering bias hold the collectors where qd_switch puts them.
 vam8 vdd d8 dc 0
-xcas8 d8 ncas cd8 0 sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion at 0.2 uA
-xcas9 vdd ncas cd9 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; an eighth of the current
-xcas10 vdd ncas cd10 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; an eighth of the current
+xcas8 d8 nsteer cd8 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as qd_switch's group 8 pair
+xcas9 vdd nsteer cd9 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as group 9
+xcas10 vdd nsteer cd10 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as group 10
 
 * DEVICE UNDER TEST
 xvd vref 0 nbias tap vd vd_gen
@@ -139,44 +108,47 @@ xneed63 colr needcard 0 0 npn13G2
 
 .control
 save v(vd) v(need) v(ipt) i(vam8) v(xvd.source_sink0) v(xvd.source_diode) v(nbias) @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
-dc temp -30 105 3
-wrdata vd_line.txt v(vd) v(need) v(ipt)
 
-* LINE ERROR
-let vd_err = 1000*vecmax(abs(v(vd) - v(need)))
+* SWEEPS FROM 27 C
+* An operating point from zero failed at -30 C with the PTAT cell in, and at 105 C with
+* the whole core, so each sweep starts at 27 C and carries each point to the next. The
+* second pair repeats the first with 10 nA into vd for the node resistance. Steps of
+* 6.5 and 5.7 C hold the bench near a minute; the line is smooth on that grid.
+dc temp 27 105 6.5
+let headroom = vecmin(v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss])
+let icd27 = i(vam8)[0] / v(ipt)[0]
+wrdata vd_line_up.txt v(vd) v(need) v(ipt)
+dc temp 27 -30 -5.7
+let headroom = vecmin(v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss])
+wrdata vd_line_down.txt v(vd) v(need) v(ipt)
+alter itest dc=10e-9
+dc temp 27 105 6.5
+dc temp 27 -30 -5.7
+
+* START-UP CHECK
+* The loop also holds at zero current, and an operating point could land there.
+let ipt_min = min(vecmin(dc1.v(ipt)), vecmin(dc2.v(ipt)))
+if ipt_min lt 0.3e-6
+  echo "error: Ipt fell to $&ipt_min A, the PTAT did not start"
+  quit 1
+end
+
+* FIGURES
+let err_up = vecmax(abs(dc1.v(vd) - dc1.v(need)))
+let err_down = vecmax(abs(dc2.v(vd) - dc2.v(need)))
+let vd_err = 1000 * max(err_up, err_down)
+let vd27 = dc1.v(vd)[0]
+let vd105 = dc1.v(vd)[length(dc1.v(vd)) - 1]
+let sink = min(dc1.headroom, dc2.headroom)
+let icd = dc1.icd27
+let rise_up = vecmax(dc3.v(vd) - dc1.v(vd))
+let rise_down = vecmax(dc4.v(vd) - dc2.v(vd))
+let rnode_k = max(rise_up, rise_down) / 10e-9 / 1000
 echo "vd_err_mv = $&vd_err"
-meas dc vd27 find v(vd) at=27
-meas dc vd105 find v(vd) at=105
 echo "vd_27_v = $&vd27"
 echo "vd_105_v = $&vd105"
-
-* SINK HEADROOM
-let headroom = vecmin(v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss])
-echo "sink_headroom_v = $&headroom"
-
-* QD CURRENT AT 27 C
-let ratio = i(vam8)/v(ipt)
-meas dc icd27 find ratio at=27
-echo "icd_ratio = $&icd27"
-
-* VD NODE RESISTANCE
-* 10 nA into vd at three temperatures; ngspice's tf stops on these devices.
-set rmax = 0
-foreach t -30 27 105
-  option temp=$t
-  alter itest dc=0
-  op
-  let vtmp = v(vd)
-  set vzero = "$&vtmp"
-  alter itest dc=10e-9
-  op
-  let rstep = (v(vd) - $vzero)/10e-9
-  if rstep > $rmax
-    set rmax = "$&rstep"
-  end
-end
-alter itest dc=0
-let rnode_k = $rmax/1000
+echo "sink_headroom_v = $&sink"
+echo "icd_ratio = $&icd"
 echo "rnode_kohm = $&rnode_k"
 .endc
 .end
