@@ -14,7 +14,7 @@ import gen_core  # noqa: E402
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 # LAYERS
-METAL1, METAL1_TEXT = (8, 0), (8, 25)
+METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 VIA1 = (19, 0)
 METAL2, METAL2_TEXT = (10, 0), (10, 25)
 VIA2 = (29, 0)
@@ -45,16 +45,16 @@ STUB = 0.29
 TRACK = 0.30
 
 # RESISTOR COLUMNS
-# A column stacks rppd, rhigh and rsil from the bottom; M1 joins them in series.
-RESISTOR_PITCH = 2.6
-RESISTOR_STACK = (("rppd", 0.0), ("rhigh", 38.0), ("rsil", 41.0))
-RESISTOR_LINKS = ((36.13, 37.85), (39.15, 40.93))
-RESISTOR_SPAN = (-0.43, 81.33)
-BOTTOM_TERMINAL, TOP_TERMINAL = -0.28, 81.2
+# A column stacks the composite unit's PCells from the bottom in gen_core.UNIT order, each
+# centred on the column's axis, and Metal1 joins them in series. Offsets, links and the
+# pitch follow from the PCells' boxes and Metal1 pins.
+STACK_GAP = 0.31  # box to box, the pSD.b and EXTB.c spacing
+COLUMN_GAP = 1.2  # box to box
 END_DUMMIES = 2
 RESISTOR_GAP = 6.0  # from the top of the resistor block to the array's box
-BOTTOM_LINES = {"rpt": -1.5, "rx": -2.3, "e2": -3.1, "vss": -3.9, "port": -4.7}
-TOP_LINES = {"rpt": 83.0, "rx": 83.8, "e2": 84.6, "vss": 85.4, "port": 86.2}
+LINE_ORDER = ("rpt", "rx", "e2", "vss", "port")  # outwards from each end of the columns
+LINE_GAP = 1.0  # from the column's box to the first line
+LINE_PITCH = 0.8
 
 
 # KIT PCELL, RUN BY KLAYOUT'S PYTHON
@@ -89,6 +89,46 @@ def resistor_cells(library, folder):
         library.add(cell)
         cells[kind] = cell
     return cells
+
+
+def shifted(box, x, y):
+    return box[0] + x, box[1] + y, box[2] + x, box[3] + y
+
+
+def pin_boxes(cell):
+    """Metal1 pins of a PCell from the bottom, as (x0, y0, x1, y1)."""
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons(layer=METAL1_PIN[0], datatype=METAL1_PIN[1])]
+    return sorted(((x0, y0, x1, y1) for (x0, y0), (x1, y1) in boxes), key=lambda box: box[1])
+
+
+def joining(low, high):
+    """Metal1 from a lower pin to a higher one, as wide as the narrower pin."""
+    return max(low[0], high[0]), low[1], min(low[2], high[2]), high[3]
+
+
+class Column:
+    """The composite unit's PCells in series, with the axis at x = 0 and the box from y = 0."""
+
+    def __init__(self, cells):
+        self.places = []
+        pins = []
+        x_low = x_high = foot = 0.0
+        for kind, _, _ in gen_core.UNIT:
+            cell = cells[kind]
+            (box_left, box_bottom), (box_right, box_top) = cell.bounding_box()
+            bottom, top = pin_boxes(cell)
+            x, y = -(bottom[0] + bottom[2]) / 2, foot - box_bottom
+            self.places.append((cell, (x, y)))
+            pins += [shifted(bottom, x, y), shifted(top, x, y)]
+            x_low, x_high = min(x_low, x + box_left), max(x_high, x + box_right)
+            foot = y + box_top + STACK_GAP
+        self.box = (x_low, 0.0, x_high, foot - STACK_GAP)
+        self.links = [joining(low, high) for low, high in zip(pins[1:-1:2], pins[2::2])]
+        self.span = joining(pins[0], pins[-1])  # shorts a dummy column
+        self.bottom = (pins[0][1] + pins[0][3]) / 2
+        self.top = (pins[-1][1] + pins[-1][3]) / 2
+        self.bottom_lines = {net: -LINE_GAP - index * LINE_PITCH for index, net in enumerate(LINE_ORDER)}
+        self.top_lines = {net: self.box[3] + LINE_GAP + index * LINE_PITCH for index, net in enumerate(LINE_ORDER)}
 
 
 class Drawing:
@@ -181,29 +221,29 @@ def resistor_columns():
     return dummies + [unit[:2] for unit in units] + dummies
 
 
-def draw_resistors(drawing, cells, x_centre, y0):
+def draw_resistors(drawing, column, x_centre, y0):
     columns = resistor_columns()
-    x_first = x_centre - (len(columns) - 1) * RESISTOR_PITCH / 2
+    pitch = column.box[2] - column.box[0] + COLUMN_GAP
+    x_first = x_centre - (len(columns) - 1) * pitch / 2
     where = {}
-    net_lines = {("vss", y0 + BOTTOM_LINES["vss"])}
+    net_lines = {("vss", y0 + column.bottom_lines["vss"])}
     for index, (chain, unit) in enumerate(columns):
-        x = x_first + index * RESISTOR_PITCH
-        for kind, offset in RESISTOR_STACK:
-            drawing.cell.add(gdstk.Reference(cells[kind], (x, y0 + offset)))
-        middle = x + 0.5
+        x = x_first + index * pitch
+        for cell, origin in column.places:
+            drawing.cell.add(gdstk.Reference(cell, (x + origin[0], y0 + origin[1])))
         if chain == "dummy":
-            drawing.box(METAL1, x + 0.02, y0 + RESISTOR_SPAN[0], x + 0.98, y0 + RESISTOR_SPAN[1])
-            drawing.stub(middle, y0 + BOTTOM_TERMINAL, y0 + BOTTOM_LINES["vss"])
+            drawing.box(METAL1, *shifted(column.span, x, y0))
+            drawing.stub(x, y0 + column.bottom, y0 + column.bottom_lines["vss"])
             continue
-        for low, high in RESISTOR_LINKS:
-            drawing.box(METAL1, x + 0.02, y0 + low, x + 0.98, y0 + high)
-        where[chain, unit] = middle
+        for link in column.links:
+            drawing.box(METAL1, *shifted(link, x, y0))
+        where[chain, unit] = x
 
     def terminal(chain, unit, end):
         """Pin of a unit: odd units run down, so they start at the top."""
-        top = (unit % 2 == 0) == (end == "end")
-        lines = TOP_LINES if top else BOTTOM_LINES
-        return where[chain, unit], y0 + (TOP_TERMINAL if top else BOTTOM_TERMINAL), lines
+        if (unit % 2 == 0) == (end == "end"):
+            return where[chain, unit], y0 + column.top, column.top_lines
+        return where[chain, unit], y0 + column.bottom, column.bottom_lines
 
     def connect(chain, unit, end, line):
         x, y, lines = terminal(chain, unit, end)
@@ -261,8 +301,8 @@ def build(out):
     draw_array(drawing, npn, plan)
 
     with tempfile.TemporaryDirectory(dir=out.parent) as folder:
-        cells = resistor_cells(library, folder)
-    draw_resistors(drawing, cells, (x_left + x_right) / 2, BOX[1] - RESISTOR_GAP - TOP_LINES["port"])
+        column = Column(resistor_cells(library, folder))
+    draw_resistors(drawing, column, (x_left + x_right) / 2, BOX[1] - RESISTOR_GAP - column.top_lines["port"])
     draw_trunks(drawing, ptap)
 
     library.write_gds(str(out))
