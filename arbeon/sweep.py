@@ -189,6 +189,49 @@ def power_up(bench, root, temp, name, solvers=POWER_UP_SOLVERS):
     return {node: float(values[-1, column]) for node, column in columns.items()}
 
 
+# HELD START
+# A power-up at -30 C, typical, stalled with gear and left Vb still moving after 80 us
+# with backward Euler once the PTAT's gate lines had grown fourfold. An operating point
+# from zero fails at 105 C after minutes of stepping. With the comparator outputs held
+# at the level that rising temperature gives, Newton finds the point in seconds; the
+# next dc point, APPROACH further on, releases them and starts from the held solution,
+# so the comparators keep or leave that state by themselves.
+APPROACH = 0.01
+COMPARATOR_OUTPUTS = ("xfe.c35", "xfe.c75")
+
+
+def expected_bits(temp, targets=TARGETS):
+    """Comparator outputs (35 C, 75 C) that rising temperature leaves at temp, as 0 or 1."""
+    return tuple(int(temp > targets[bit]) for bit in sorted(targets))
+
+
+def output_holds(bits, release, strong="1k", open_value="1e15"):
+    """Resistors that tie each comparator output to VDD or VSS while temper < release."""
+    lines = []
+    for node, bit in zip(COMPARATOR_OUTPUTS, bits):
+        level = "vdd" if bit else "0"
+        name = node.split(".")[-1]
+        lines.append(f"rhold_{name} {node} {level} r={{temper < {release:.4f} ? {strong} : {open_value}}}")
+    return "\n".join(lines)
+
+
+def held_start(bench, root, temp, name):
+    """State of every node at temp, from an operating point with the comparator outputs held."""
+    release = temp - 0.5 * APPROACH
+    control = "\n".join(
+        [op_aids(temp), "set filetype=binary", f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
+         f"write {name}.raw"]
+    )
+    extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release)])
+    run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
+    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    if values.shape[0] != 2:
+        raise SpiceError(f"{name}: {values.shape[0]} of 2 points")
+    columns = voltage_columns(names, kinds)
+    started(values[:, columns["vb"]], name)
+    return {node: float(values[-1, column]) for node, column in columns.items()}
+
+
 def held(state, prefixes=HELD):
     """The part of a state on the comparators and M paths, and the rest."""
     inside = {n: v for n, v in state.items() if any(n == p or (p.endswith(".") and n.startswith(p)) for p in prefixes)}
@@ -413,7 +456,7 @@ def both_ways(bench, root, step=STEP, run_time=RUN_TIME):
     one state only. A dc run from 105 C, typical, found no operating point, and a
     power-up there stalls on HBT self-heating.
     """
-    cold = power_up(bench, root, COLD, "power_up")
+    cold = held_start(bench, root, COLD, "start")
     up = sweep(bench, root, cold, COLD, HOT, step, "up", run_time)
     changes = code_changes(thermometer(up.node("m0"), up.node("m1"), 0.5 * bench.vddc))
     if not changes:

@@ -4,34 +4,11 @@ from pathlib import Path
 from arbeon.decks import echo, front_end, without_temp
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, parse_figures, run_deck
-from arbeon.sweep import PIVOTS, TARGETS, op_aids
-
-STEADY = {"ramp": "10u", "start": 1, "cut": 0}
-APPROACH = 0.01  # C between the held point and the free one
-HOLD = "1k"
-OPEN = "1e15"
-
-
-def expected_bits(temp, targets=TARGETS):
-    """Comparator outputs (35 C, 75 C) that rising temperature leaves at temp, as 0 or 1."""
-    return tuple(int(temp > targets[bit]) for bit in sorted(targets))
-
-
-def hold_lines(bits, release):
-    """Resistors that tie each comparator output to its level while temper < release."""
-    lines = []
-    for name, bit in zip(("c35", "c75"), bits):
-        level = "vdd" if bit else "0"
-        lines.append(f"rhold_{name} xfe.{name} {level} r={{temper < {release:.4f} ? {HOLD} : {OPEN}}}")
-    return "\n".join(lines)
+from arbeon.sweep import APPROACH, PIVOTS, STEADY, expected_bits, op_aids, output_holds
 
 
 # DECK
-# An operating point of the whole front end from zero fails at 105 C and needs minutes of
-# stepping, while a power-up costs about 90 s a draw at k_p = 32. With the comparator
-# outputs held at the level that temperature gives, Newton finds the point in seconds;
-# the next point, APPROACH further on, releases them and starts from the held solution,
-# so the comparators keep or leave that state by themselves.
+# The held start of the sweep bench: a power-up cost about 90 s a draw at k_p = 32.
 def deck(bench, root):
     temp = bench.temp
     release = temp - 0.5 * APPROACH
@@ -47,7 +24,7 @@ def deck(bench, root):
             echo("m1_v", "v(m1)[last]"),
         ]
     )
-    extra = "\n".join([PIVOTS, hold_lines(expected_bits(temp), release), ".save v(vb) v(xfe.vs) v(m0) v(m1)"])
+    extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release), ".save v(vb) v(xfe.vs) v(m0) v(m1)"])
     return front_end(without_temp(bench.header), bench.netlist, root, STEADY, control, extra)
 
 

@@ -91,3 +91,64 @@ printed and judged with the specification's rows.
      - Both corrected in the plan.
      - settle and sweep at the slow corner; the crossings run (slow and cold, fast and hot at
        low supply) before the corners count as closed.
+   * - R11
+     - At tt, 3.3 V and 27 C the budget left 4.2 uA for a controller clocked at 32 MHz on
+       VDDC, which allows 109 fF switched a cycle, less than 15 flip-flops and their clock
+       tree. The settle deck holds no controller, so supply_current passed while the
+       product drew more than 16 uA.
+     - high
+     - Controller clock lowered to 250 kHz (R13). The analog supply and the controller's
+       VDDC current each get a project row at tt.
+     - Project row analog_supply (settle.isupply_ua, 15.5 uA at most at tt). The flow's
+       VDDC row (0.5 uA at most) comes with the logic and is listed in signoff/pending.
+   * - R12
+     - VB is unbuffered and the converter connects a discharged 2 pF. At 33 C, rising, the
+       kick drops Vb by hundreds of mV for about 0.5 us, a comparator on VB trips, and its
+       hysteresis holds M = 9 down to about 30 C. A static 2 pF shows none of this.
+     - high
+     - The comparators watch Vs, the Vbe of a sense replica Qs (one unit of k instances on
+       half of Qb's currents), never VB.
+     - Kick runs in the chatter bench, 1.5 C below each rising switching point, no M edge
+       allowed (project row kick). They were first run on the design with the comparators on
+       VB (see the design failures).
+   * - R13
+     - At 1 MHz the kit's reset flip-flops cost about 36 fJ a cycle at the clock pin, so 15
+       of them draw 0.45 uA before the clock tree, against a 0.5 uA budget.
+     - high
+     - Clock at 250 kHz. The Vd sink's reference from VDD is one Ipt; its 3*Ipt comes from
+       VREF. The 15.5 uA row is at tt only.
+     - The flow's VDDC row, with the logic (listed in signoff/pending).
+   * - R14
+     - A kick takes VB from 0.61 V to about 0.07 V in one 10 ns edge. Every fF from VB to Vs
+       moves Vs by 0.5 to 1 mV for tens of ns, enough to re-trip a comparator just past a
+       falling switching point.
+     - high
+     - Each comparator takes Vs through a kit rhigh of about 1 Mohm and a 1 pF MIM. A VSS
+       line runs between the cb and cs nets in the drawn array. The top carries 10 fF from
+       VB to Vs for the mirror wiring, which is not drawn.
+     - Project row kick_excursion (largest excursion of each comparator's filtered input
+       during a kick, 1 mV at most). The extracted core gives 0.5 fF from cb to cs.
+   * - R15
+     - Kicks in every chatter run at three corners, doubled by the chatter fault, cost an
+       estimated 12 to 36 minutes of CI, with a risk of the self-heating stall.
+     - medium
+     - Kicks only in the two falling chatter runs and in the two kick runs. One kicked run
+       is timed at tt first.
+     - The README's CI time; the design failures record the timing and any stall.
+   * - R16
+     - Below a rising switching point M = 9 stays latched over 2.5 to 4.9 C. A kick run that
+       starts at M = 9 can never show an edge, so the kick row would pass whatever the
+       coupling.
+     - medium
+     - Each kick run starts from an .ic at the lower M level and prints M at t = 0; a run
+       that does not start there is void and fails the bench.
+     - The kick row, shown able to fail by the first run with the comparators on VB.
+   * - R17
+     - With CUT = 1, Qs loses its Icd share and Vs falls about 24 mV, so M reads one level
+       high at room temperature and the controller would raise m_event on CUT and again
+       after it.
+     - low
+     - The controller holds its code and m_event while CUT is set and for one filter window
+       after it clears. The datasheet says M is not valid while CUT is set.
+     - A logic bench case that sets and clears CUT at M = 8. Not built yet: listed in
+       signoff/pending with the logic.

@@ -152,3 +152,41 @@ Operating points near a switch failed from nodesets
   given as .nodeset, and with only the comparators held by .ic at 70.75 C. Holding every
   node by .ic passed, as did dc runs with the comparators held by resistors for their
   first point. A singular matrix at an HBT substrate node went away with pivrel = 0.1.
+
+Mismatch row missed at k_p = 32 with the first PTAT sizes
+  With k_p = 32, the sense replica and the first PTAT sizes, 30 draws at tt and 27 C gave
+  2.04 mV (signoff sim, vb bench, extracted core). Fifteen draws with one kit section in
+  mismatch at a time split it into 1.42 mV from the HBTs, 1.16 mV from the MOS devices and
+  1.05 mV from the resistors. The resistor share came from the composite unit's rhigh
+  piece: a 1u x 1u rhigh draws 5 to 6% sigma (60 draws), against 0.28% for the rppd piece.
+  The unit's rhigh is now 4u x 4.6u, which has the same value and TC within 0.15% and 1.2%
+  sigma, and the PTAT pair and mirror units have four times the area. The same run then
+  gave 1.85 mV over 30 draws (schematic), with 0.67 mV from MOS, 1.09 mV from the HBTs and
+  0.40 mV from the resistors over 15 draws each. Earlier attempts: k_p = 8, 2.74 mV.
+
+Power-up too slow for the mismatch draws
+  The vb bench read Vb after a 100 us power-up with backward Euler, 93 s a draw at k_p = 32,
+  or about 90 CPU-minutes for the 60 draws. A plain operating point from zero converged at
+  27 C in 3 s but failed at 105 C after more than five minutes of stepping, with singular
+  matrices inside the Rpt chain. Holding the comparator outputs at their level for that
+  temperature through 1 kohm, and releasing them at a second dc point 0.01 C on, found the
+  point at 105 C in 7 s. The vb bench and the sweep's start now work this way: 11 s a draw
+  at 27 C.
+
+Sweep power-up left Vb moving at -30 C
+  After the PTAT's gate lines grew fourfold, the sweep's power-up at -30 C, typical,
+  stalled with gear at 4 us, and its backward-Euler retry ended with Vb still moving at
+  80 us. The sweep now starts from the held operating point above.
+
+Vd line 9.5 mV low on the PTAT cell
+  Once the vd_gen bench fed the string from the PTAT cell, its operating point at -30 C
+  failed from zero, and the node-resistance operating point at 105 C had already failed
+  with the whole core in. The bench now sweeps from 27 C down and up, and repeats both
+  sweeps with 10 nA into vd. The line then reads 1.5 mV low at -30 C, 3.8 mV at 27 C and
+  9.5 mV at 105 C against the need, with a bend above 85 C, and Icd/Ipt is 0.165 at 27 C.
+  The vd_line row is missed at tt (attempt 1, schematic).
+
+Start-up bench stalled on Qs at slow
+  With a 10 us ramp at slow, gear stopped with "timestep too small" in Qs at 13 us, while
+  Qs still carried almost no current. The start-up bench now integrates with backward
+  Euler and meets both rows at slow.

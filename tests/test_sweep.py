@@ -206,12 +206,12 @@ def fake_circuit(monkeypatch, rising_fold, falling_fold, calls, m1_above=None):
         calls.append(("past", temp))
         return {"m0": 1.2 - state["m0"], "m1": state["m1"], "vb": 0.6 - 1e-3 * temp}, 1, True
 
-    def power_up(bench, root, temp, name):
+    def held_start(bench, root, temp, name):
         return {"m0": 0.0, "m1": 0.0, "vb": 0.6 - 1e-3 * temp}
 
     monkeypatch.setattr(sweep_module, "dc_segment", dc_segment)
     monkeypatch.setattr(sweep_module, "past_switch", past_switch)
-    monkeypatch.setattr(sweep_module, "power_up", power_up)
+    monkeypatch.setattr(sweep_module, "held_start", held_start)
     return {"m0": 0.0, "m1": 0.0, "vb": 0.63}
 
 
@@ -385,3 +385,16 @@ def test_power_up_reads_the_stall_from_its_log(monkeypatch, tmp_path):
 
     sweep_module.power_up(TempBench(), None, -30, "power_up")
     assert [name for name, _ in decks] == ["power_up", "power_up_1"]
+
+
+def test_expected_bits_follow_the_targets():
+    assert sweep_module.expected_bits(-30) == (0, 0)
+    assert sweep_module.expected_bits(27) == (0, 0)
+    assert sweep_module.expected_bits(60) == (1, 0)
+    assert sweep_module.expected_bits(105) == (1, 1)
+
+
+def test_output_holds_tie_each_output_to_its_level():
+    lines = sweep_module.output_holds((1, 0), 104.995).splitlines()
+    assert lines[0] == "rhold_c35 xfe.c35 vdd r={temper < 104.9950 ? 1k : 1e15}"
+    assert lines[1] == "rhold_c75 xfe.c75 0 r={temper < 104.9950 ? 1k : 1e15}"
