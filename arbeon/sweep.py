@@ -197,6 +197,7 @@ def power_up(bench, root, temp, name, solvers=POWER_UP_SOLVERS):
 # next dc point, APPROACH further on, releases them and starts from the held solution,
 # so the comparators keep or leave that state by themselves.
 APPROACH = 0.01
+HELD_AIDS = "set dyngmin\noptran 0 1 0 0 10u 0"  # Newton alone met NaN at -30 C
 COMPARATOR_OUTPUTS = ("xfe.c35", "xfe.c75")
 
 
@@ -219,7 +220,7 @@ def held_start(bench, root, temp, name):
     """State of every node at temp, from an operating point with the comparator outputs held."""
     release = temp - 0.5 * APPROACH
     control = "\n".join(
-        [op_aids(temp), "set filetype=binary", f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
+        [HELD_AIDS, "set filetype=binary", f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
          f"write {name}.raw"]
     )
     extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release)])

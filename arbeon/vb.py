@@ -4,7 +4,7 @@ from pathlib import Path
 from arbeon.decks import echo, front_end, without_temp
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, parse_figures, run_deck
-from arbeon.sweep import APPROACH, PIVOTS, STEADY, expected_bits, op_aids, output_holds
+from arbeon.sweep import APPROACH, HELD_AIDS, PIVOTS, STEADY, expected_bits, output_holds
 
 
 # DECK
@@ -14,7 +14,7 @@ def deck(bench, root):
     release = temp - 0.5 * APPROACH
     control = "\n".join(
         [
-            op_aids(temp),
+            HELD_AIDS,
             f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
             "let last = length(v(vb)) - 1",
             echo("points", "length(v(vb))"),

@@ -7,9 +7,10 @@ xrsil n2 b vss rsil w=1u l=40u
 
 .subckt vd_gen vref vss nbias tap vd
 
-* STRING, 9 UNITS ABOVE THE TAP AND 61.5 BELOW
-* a = 0.8723 and the tap's Thevenin resistance is 7.85 units. Both were fitted
-* with Rx to the base voltage that one Qd group needs for 0.19*Ipt, -30 to 105 C.
+* STRING, 9 UNITS ABOVE THE TAP AND 56.5 BELOW
+* a = 0.8626 and the tap's Thevenin resistance is 7.76 units. Both were fitted, with
+* the trim, to the base voltage that one Qd group needs for 0.19*Ipt from -30 to 105 C,
+* on the PTAT cell's Ipt.
 * The upper part sets most of the line's mismatch, so it is two parallel chains of 18.
 
 * upper chain a
@@ -52,7 +53,7 @@ xrtopb15 rtopb14 rtopb15 vss vd_gen_unit
 xrtopb16 rtopb15 rtopb16 vss vd_gen_unit
 xrtopb17 rtopb16 string_tap vss vd_gen_unit
 
-* 61 units below the tap
+* 56.5 units below the tap
 xrbot0 string_tap rbot0 vss vd_gen_unit
 xrbot1 rbot0 rbot1 vss vd_gen_unit
 xrbot2 rbot1 rbot2 vss vd_gen_unit
@@ -108,31 +109,19 @@ xrbot51 rbot50 rbot51 vss vd_gen_unit
 xrbot52 rbot51 rbot52 vss vd_gen_unit
 xrbot53 rbot52 rbot53 vss vd_gen_unit
 xrbot54 rbot53 rbot54 vss vd_gen_unit
-xrbot55 rbot54 rbot55 vss vd_gen_unit
-xrbot56 rbot55 rbot56 vss vd_gen_unit
-xrbot57 rbot56 rbot57 vss vd_gen_unit
-xrbot58 rbot57 rbot58 vss vd_gen_unit
-xrbot59 rbot58 rbot59 vss vd_gen_unit
-xrbot60 rbot59 string_half vss vd_gen_unit
+xrbot55 rbot54 string_half vss vd_gen_unit
 
 * half unit, two in parallel
 xrhalfa string_half vss vss vd_gen_unit
 xrhalfb string_half vss vss vd_gen_unit
 
 * TAP TRIM
-* 0.70 unit in series with the core's Rx, in parallel copies of the same unit, sets
-* the slope of the line finer than whole units of Rx.
+* A third of a unit in series with the core's Rx, three in parallel, sets the slope of the
+* line finer than whole units of Rx.
 
-* half unit, two in parallel
-xrtrim0_0 string_tap trim0 vss vd_gen_unit
-xrtrim0_1 string_tap trim0 vss vd_gen_unit
-
-* fifth of a unit, five in parallel
-xrtrim1_0 trim0 tap vss vd_gen_unit
-xrtrim1_1 trim0 tap vss vd_gen_unit
-xrtrim1_2 trim0 tap vss vd_gen_unit
-xrtrim1_3 trim0 tap vss vd_gen_unit
-xrtrim1_4 trim0 tap vss vd_gen_unit
+xrtrim0 string_tap tap vss vd_gen_unit
+xrtrim1 string_tap tap vss vd_gen_unit
+xrtrim2 string_tap tap vss vd_gen_unit
 
 * SINK OF 3*IPT
 * The drain is vd itself, 0.36 V at 105 C, so the sink is uncascoded: a diode unit and three
