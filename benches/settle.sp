@@ -2,7 +2,9 @@ arbeon settling after a 10 us supply ramp
 .param ramp=10u cut=0 start=0
 .include benches/fixture.spice
 .include cells/arbeon_fe.spice
-.option gear reltol=1e-4 method=gear
+* Backward Euler: gear stopped with "timestep too small" in Q2 at the end of the ramp
+* once the PTAT's gate lines grew fourfold.
+.option reltol=1e-4 method=gear maxord=1
 .save v(vb) v(xfe.q1) v(xfe.q2) v(xfe.e2) v(xfe.cd8) v(xfe.cd9) v(xfe.cd10) i(vdd_src) i(vddc_src)
 
 .control
