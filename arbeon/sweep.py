@@ -17,13 +17,16 @@ COLD = -30.0
 HOT = 105.0
 
 # RESOLUTION
-# The dc runs step STEP = 0.5 C. A switching temperature is the last point before the
-# change plus half a step, good to 0.25 C. A trip level is Vb at that last point, up to
-# one step (about 0.8 mV) short of the trip on each side, so the hysteresis reads low by
-# at most 1.6 mV and never high. The Vb step is the jump less the local slope, good to
-# about 0.05 mV. Edges and levels count the points: a change undone within one step
-# would not show here, which is what the chatter bench is for.
-STEP = 0.5
+# The dc runs step STEP = 2.5 C, at about 2 s a point at k_p = 32. Where a run stops at a
+# comparator flip, a fine run of FINE = 0.5 C steps covers the last coarse step again, so
+# a switching temperature is the last fine point before the change plus half a fine
+# step, good to 0.25 C. A trip level is Vb at that last point, up to one fine step (about
+# 0.8 mV) short of the trip on each side, so the hysteresis reads low by at most 1.6 mV
+# and never high. The Vb step is the jump less the local slope, good to about 0.05 mV.
+# Edges and levels count the points: a change undone within one step would not show
+# here, which is what the chatter bench is for.
+STEP = 2.5
+FINE = 0.5
 
 SEGMENTS = 12  # dc runs allowed in one sweep
 RETRIES = 6  # transients past one switching point, a step apart, before a sweep gives up
@@ -313,54 +316,78 @@ def dc_segment(bench, root, state, start, stop, step, name):
     return values[:, 0], voltage_columns(names, kinds), values, finished
 
 
-def sweep(bench, root, state, start, stop, step, name, run_time=RUN_TIME):
+def sweep(bench, root, state, start, stop, step, name, run_time=RUN_TIME, fine=FINE):
     """dc temp sweep from a settled state, each point from the one before.
 
     Newton cannot follow a comparator flip from one point to the next. Where a run stops,
-    a transient PAST beyond the estimated switching point, from the last point's state,
-    settles the circuit; its end is a point of the sweep, and the next dc run starts
-    there. A dc run that finds no first point is replaced by a transient one step on.
-    A transient that does not settle (a comparator that chatters) is tried again one step
-    further from the same state; only the first one's edges are kept.
+    a run of fine steps covers the last coarse step again from the last point, and a
+    transient PAST beyond the estimated switching point, from the last fine point's
+    state, settles the circuit; its end is a point of the sweep, and the next dc run
+    starts there. A fine run that ends without a stop was a failed Newton step, and the
+    coarse sweep goes on from its end. A dc run that finds no first point is replaced by
+    a transient one step on. A transient that does not settle (a comparator that
+    chatters) is tried again one step further from the same state; only the first one's
+    edges are kept.
     """
     if (stop - start) * step <= 0:
         raise SpiceError(f"{name}: a step of {step} does not lead from {start} to {stop}")
+    fine = min(abs(fine), abs(step)) * np.sign(step)
     nodes = sorted(state)
     temps, rows, runs = [], [], []
     here = start
     first = 0
+
+    def keep(part, temp, columns, values):
+        if abs(temp[0] - here) > 1e-6:
+            raise SpiceError(f"{part}: starts at {temp[0]:g} C, not {here:g} C")
+        if sorted(columns) != nodes:
+            raise SpiceError(f"{part}: saved nodes differ from the starting state")
+        values = values[:, [columns[n] for n in nodes]]
+        temps.append(temp[first:])
+        rows.append(values[first:])
+        return dict(zip(nodes, values[-1]))
+
     for run in range(SEGMENTS):
         part = f"{name}_{run}"
         temp, columns, values, finished = dc_segment(bench, root, state, here, stop, step, part)
         if temp.size:
-            if abs(temp[0] - here) > 1e-6:
-                raise SpiceError(f"{part}: starts at {temp[0]:g} C, not {here:g} C")
-            if sorted(columns) != nodes:
-                raise SpiceError(f"{part}: saved nodes differ from the starting state")
-            values = values[:, [columns[n] for n in nodes]]
-            temps.append(temp[first:])
-            rows.append(values[first:])
+            state = keep(part, temp, columns, values)
             if finished:
                 return Sweep(np.concatenate(temps), nodes, np.vstack(rows), runs)
-            state = dict(zip(nodes, values[-1]))
-            here = float(np.round(temp[-1] + np.sign(step) * (0.5 * abs(step) + PAST), 6))
+            last = float(temp[-1])
+            spacing = step
+            if fine != step:
+                here = float(temp[-1])
+                first = 1
+                end = float(np.clip(here + step, min(start, stop), max(start, stop)))
+                temp, columns, values, finished = dc_segment(bench, root, state, here, end, fine, f"{part}_fine")
+                if temp.size:
+                    state = keep(f"{part}_fine", temp, columns, values)
+                    last = float(temp[-1])
+                    spacing = fine
+                if finished:
+                    here = float(temp[-1])
+                    if abs(here - stop) < 1e-6:
+                        return Sweep(np.concatenate(temps), nodes, np.vstack(rows), runs)
+                    continue
+            here = float(np.round(last + np.sign(step) * (0.5 * abs(spacing) + PAST), 6))
         else:
             here = float(np.round(here + step, 6))
             if (stop - here) * step < 0:
                 raise SpiceError(f"{part}: no point at the end of the sweep")
         for attempt in range(RETRIES):
             length = run_time if attempt == 0 else RUN_TIME
-            end, edges, settled = past_switch(bench, root, state, here, f"{part}_past{attempt}", length)
+            end_state, edges, settled = past_switch(bench, root, state, here, f"{part}_past{attempt}", length)
             if attempt == 0:
                 runs.append((here, edges))
             if settled:
                 break
-            here = float(np.round(here + step, 6))
+            here = float(np.round(here + fine, 6))
             if (stop - here) * step < 0:
                 raise SpiceError(f"{part}: no settled state before the end of the sweep")
         else:
             raise SpiceError(f"{part}: no settled state in {RETRIES} transients")
-        state = end
+        state = end_state
         temps.append(np.array([here]))
         rows.append(np.array([[state[n] for n in nodes]]))
         first = 1

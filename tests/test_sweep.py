@@ -262,7 +262,7 @@ def test_both_ways_starts_falling_past_the_last_switch(monkeypatch):
     fake_circuit(monkeypatch, -28.6, -29.4, calls)
     monkeypatch.setattr(sweep_module, "COLD", -30.0)
     monkeypatch.setattr(sweep_module, "HOT", -26.0)
-    up, down = sweep_module.both_ways(FakeBench(), None, run_time="1u")
+    up, down = sweep_module.both_ways(FakeBench(), None, step=0.5, run_time="1u")
     assert list(down.temp) == [-26.25, -26.75, -27.25, -27.75, -28.25, -28.75, -29.25, -30.0]
     assert list(down.node("m0")) == [1.2] * 7 + [0.0]
     assert down.runs == [(-30.0, 1)]
@@ -274,7 +274,7 @@ def test_both_ways_starts_falling_past_a_change_inside_a_dc_run(monkeypatch):
     fake_circuit(monkeypatch, -28.6, -1000, calls, m1_above=-27.5)
     monkeypatch.setattr(sweep_module, "COLD", -30.0)
     monkeypatch.setattr(sweep_module, "HOT", -26.0)
-    up, down = sweep_module.both_ways(FakeBench(), None, run_time="1u")
+    up, down = sweep_module.both_ways(FakeBench(), None, step=0.5, run_time="1u")
     assert list(up.node("m1")) == [0, 0, 0, 0, 0, 1.2, 1.2, 1.2]
     assert list(down.temp[:4]) == [-26.25, -26.75, -27.25, -27.75]
     assert calls[-1] == ("dc", -27.25)
@@ -398,3 +398,14 @@ def test_output_holds_tie_each_output_to_its_level():
     lines = sweep_module.output_holds((1, 0), 104.995).splitlines()
     assert lines[0] == "rhold_c35 xfe.c35 vdd r={temper < 104.9950 ? 1k : 1e15}"
     assert lines[1] == "rhold_c75 xfe.c75 0 r={temper < 104.9950 ? 1k : 1e15}"
+
+
+def test_sweep_refines_the_last_coarse_step_before_a_switch(monkeypatch):
+    calls = []
+    state = fake_circuit(monkeypatch, -23.8, -100, calls)
+    result = sweep_module.sweep(FakeBench(), None, state, -30, -15, 2.5, "up", fine=0.5)
+    assert calls[:3] == [("dc", -30), ("dc", -25), ("past", -23.25)]
+    assert list(result.temp[:5]) == [-30, -27.5, -25, -24.5, -24]
+    assert result.temp[5] == -23.25
+    assert list(result.node("m0")[:6]) == [0, 0, 0, 0, 0, 1.2]
+    assert sweep_module.switching(result.temp, result.node("vb"), result.node("m0") > 0.6)[0][0] == -23.75
