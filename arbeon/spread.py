@@ -4,59 +4,26 @@ import math
 import sys
 from pathlib import Path
 
-from arbeon.decks import OPTIONS, echo, front_end
+from arbeon.decks import OPTIONS, echo, front_end, without_temp
 from arbeon.measure import MeasureError, spread_ratio
 from arbeon.signoff_env import BenchError, from_environment, with_hbt_card
 from arbeon.spice import SpiceError, parse_figures, run_deck
+from arbeon.sweep import APPROACH, HELD_AIDS, PIVOTS, STEADY, expected_bits, output_holds
 
 SPREAD_CARDS = ("hbt_bcs", "hbt_wcs")
 VB_RANGE = (0.3, 0.95)
 IPT_FLOOR = 0.1e-6
 
-# Every deck powers up from zero over RAMP, because an op of the whole front end fails at
-# fast 105 C and with CUT set. Vb is settled to a few uV at STOP at every corner.
-RAMP = "10u"
-STEP = "0.5u"
-EARLY = 40e-6
-STOP = 50e-6
-VB_DRIFT = 20e-6  # V, between EARLY and STOP
-IPT_DRIFT = 1e-5  # relative, between EARLY and STOP
-
-# SOLVER SETTINGS, TRIED IN ORDER
-# A power-up with Qd in use stops now and then on "timestep too small" when the Qd groups
-# or the M bits switch and Qb and Qd heat within a few ns. At the kit's reltol of 1e-4 half
-# of those at 60 and 105 C stopped; at 1e-5 few do, and a deck that stops is run again
-# with the next setting. trtol=30 wins back the steps that the tighter reltol costs, since
-# only the settled end is read. KLU, because Sparse 1.3 refactored one fast-corner deck
-# into a dense fill-in and took ten times as long. Backward Euler is the last resort: no
-# run with it has stopped so far, but it costs four times as much.
-SOLVERS = (
-    ".option method=gear reltol=1e-5 trtol=30 klu",
-    ".option method=gear reltol=1e-5 klu",
-    ".option method=gear maxord=1 reltol=1e-5 klu",
-)
-
-
-def settled(figures, name, limit, relative=False):
-    """The value of name at the end of a deck, after checking that it has stopped moving.
-
-    figures holds name (at STOP), name_early (at EARLY) and t_end. limit is the allowed
-    change between the two, in the figure's unit or, with relative set, as a fraction.
-    """
-    for key in (name, f"{name}_early", "t_end"):
-        if key not in figures or not math.isfinite(figures[key]):
-            raise MeasureError(f"no {key} printed")
-    if figures["t_end"] < STOP * (1 - 1e-6):
-        raise MeasureError(f"the transient stopped at {figures['t_end']:.4g} s")
-    late = figures[name]
-    drift = abs(late - figures[f"{name}_early"])
-    if relative:
-        if late == 0:
-            raise MeasureError(f"{name} is zero")
-        drift /= abs(late)
-    if drift > limit:
-        raise MeasureError(f"{name} still moves by {drift:.3g} between {EARLY:g} and {STOP:g} s")
-    return late
+# OPERATING POINTS
+# Each deck finds its operating point with the comparator outputs held and released one
+# dc point later, as the sweep's start does; power-ups stalled or had not settled at
+# 50 us once the PTAT's gate lines grew fourfold. With CUT set, Vs loses its Icd share and
+# falls about 24 mV, so M reads as if CUT_SHIFT warmer; Vb does not depend on M then, and
+# the other output levels are tried in turn where the first cannot be released. KLU
+# made these operating points fail where Sparse 1.3 finds them.
+CUT_SHIFT = 15.0
+LEVELS = ((0, 0), (1, 0), (1, 1))
+PTAT_STEP = 15.0  # C, largest step of the PTAT deck's walk from 27 C
 
 
 def card_difference_pct(fast, slow):
@@ -70,91 +37,94 @@ def card_difference_pct(fast, slow):
     return 100 * abs(fast - slow) / mean
 
 
-def stalled(log):
-    """True when ngspice gave up on a transient for want of a time step."""
-    return "timestep too small" in log.lower()
-
-
-def run_with_fallback(build, folder, name):
-    """Run the deck that build(solver) gives, with each solver in turn while it stalls.
-
-    Returns the log and the number of runs that stalled. Any other failure is raised at once.
-    """
-    for index, solver in enumerate(SOLVERS):
-        label = name if index == 0 else f"{name}_retry{index}"
-        try:
-            return run_deck(build(solver), folder, label), index
-        except SpiceError:
-            log = Path(folder, f"{label}.log")
-            text = log.read_text(errors="replace") if log.is_file() else ""
-            if index + 1 < len(SOLVERS) and stalled(text):
-                continue
-            raise
-    raise SpiceError(f"no solver setting left for {name}")
-
-
-def end_values(name, node):
-    """Control lines that print node as name at EARLY and at the last time point, and that time."""
-    return (
-        f"meas tran early find {node} at={EARLY:g}\n"
-        + echo(f"{name}_early", "early")
-        + "let last = length(time) - 1\n"
-        + echo(name, f"{node}[last]")
-        + echo("t_end", "time[last]")
-    )
-
-
-def transient():
-    return f"tran 0.2u {STOP:g} 0 {STEP}\n"
+def candidate_bits(temp, cut):
+    """Comparator output levels to hold, in the order to try them."""
+    first = expected_bits(temp + (CUT_SHIFT if cut else 0.0))
+    if not cut:
+        return [first]
+    return [first] + [bits for bits in LEVELS if bits != first]
 
 
 # WHOLE FRONT END
-def front_end_deck(bench, root, card, cut, solver=SOLVERS[0]):
-    header = with_hbt_card(bench.header, card)
-    control = transient() + end_values("vb", "v(vb)")
-    extra = f"{solver}\n.save v(vb)"
-    return front_end(header, bench.netlist, root, {"ramp": RAMP, "start": 0, "cut": cut}, control, extra)
+def front_end_deck(bench, root, card, cut, bits):
+    header = with_hbt_card(without_temp(bench.header), card)
+    temp = bench.temp
+    control = "\n".join(
+        [
+            HELD_AIDS,
+            f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
+            "let last = length(v(vb)) - 1",
+            echo("points", "length(v(vb))"),
+            echo("vb", "v(vb)[last]"),
+        ]
+    )
+    extra = "\n".join([PIVOTS, output_holds(bits, temp - 0.5 * APPROACH), ".save v(vb)"])
+    return front_end(header, bench.netlist, root, dict(STEADY, cut=cut), control, extra)
 
 
 def front_end_vb(bench, root, card, cut):
-    """Settled Vb of the whole front end on card, and the number of stalled runs."""
-    log, stalls = run_with_fallback(
-        lambda solver: front_end_deck(bench, root, card, cut, solver), bench.folder, f"fe_{card}_cut{cut}"
-    )
-    try:
-        vb = settled(parse_figures(log), "vb", VB_DRIFT)
-    except MeasureError as error:
-        raise SpiceError(f"{card}, cut {cut}: {error}") from error
-    if not VB_RANGE[0] < vb < VB_RANGE[1]:
-        raise SpiceError(f"Vb = {vb:.4f} V for {card}, cut {cut}: the front end did not start")
-    return vb, stalls
+    """Vb of the whole front end on card, and how many held levels failed before it."""
+    failures = []
+    for tries, bits in enumerate(candidate_bits(bench.temp, cut)):
+        name = f"fe_{card}_cut{cut}_{bits[0]}{bits[1]}"
+        try:
+            figures = parse_figures(run_deck(front_end_deck(bench, root, card, cut, bits), bench.folder, name))
+        except SpiceError as error:
+            failures.append(str(error))
+            continue
+        if figures.get("points") != 2 or "vb" not in figures:
+            raise SpiceError(f"{name}: the released point is missing")
+        vb = figures["vb"]
+        if not VB_RANGE[0] < vb < VB_RANGE[1]:
+            raise SpiceError(f"Vb = {vb:.4f} V for {card}, cut {cut}: the front end did not start")
+        return vb, tries
+    raise SpiceError(f"{card}, cut {cut}: no held level could be released ({failures[-1]})")
 
 
 # PTAT AND CORE ALONE
-def ptat_deck(header, netlist, vb_level, solver=SOLVERS[0]):
-    """PTAT and core, the Qb copy read by a source that holds it at the working Vb."""
-    control = transient() + end_values("iqb", "i(vqb)")
+def walk(temp, largest=PTAT_STEP):
+    """dc temp arguments from 27 C to temp in equal steps no larger than largest."""
+    span = temp - 27.0
+    count = max(1, math.ceil(abs(span) / largest - 1e-9))
+    step = span / count if span else 1.0
+    return f"27 {temp:.4f} {step:.4f}", count + 1 if span else 1
+
+
+def ptat_deck(header, netlist, vb_level, temp):
+    """PTAT and core, the Qb copy read by a source that holds it at the working Vb.
+
+    The sweep starts at 27 C, where an operating point from zero is found, and carries
+    each point to the next: from zero it failed at -30 C.
+    """
+    arguments, _ = walk(temp)
+    control = "\n".join(
+        [
+            "set dyngmin",
+            f"dc temp {arguments}",
+            "let last = length(i(vqb)) - 1",
+            echo("points", "length(i(vqb))"),
+            echo("iqb", "i(vqb)[last]"),
+        ]
+    )
     return "\n".join(
         [
             "arbeon Ipt copy against the HBT card",
-            header.rstrip(),
+            without_temp(header).rstrip(),
             f".include {netlist}",
-            f".param ramp={RAMP}",
-            "vdd_src vdd_pin 0 dc {vdd} pwl(0 0 {ramp} {vdd})",
+            "vdd_src vdd_pin 0 dc {vdd}",
             "rdd vdd_pin vdd 10",
-            "vref_src vref_pin 0 dc {vref} pwl(0 0 {ramp} {vref})",
+            "vref_src vref_pin 0 dc {vref}",
             "rref vref_pin vref 1k",
             "xptat vdd 0 q1 q2 ipt_qb cs nbias pbias nsteer ptat",
-            f"vqb ipt_qb 0 dc {vb_level:.6f} pwl(0 0 {{ramp}} {vb_level:.6f})",
-            f"vcb cb 0 dc {vb_level:.6f} pwl(0 0 {{ramp}} {vb_level:.6f})",
+            f"vqb ipt_qb 0 dc {vb_level:.6f}",
+            f"vcb cb 0 dc {vb_level:.6f}",
             "xcore q1 q1 q2 q2 e2 cb cs vd qd qd qd tap vd 0 core",
-            "vqd qd 0 dc 0.8 pwl(0 0 {ramp} 0.8)",
+            "vqd qd 0 dc 0.8",
             "xvd vref 0 nbias tap vd vd_gen",
             OPTIONS,
-            solver,
             ".save i(vqb)",
             ".control",
-            control.rstrip(),
+            control,
             ".endc",
             ".end",
             "",
@@ -163,34 +133,32 @@ def ptat_deck(header, netlist, vb_level, solver=SOLVERS[0]):
 
 
 def ipt_copy(bench, card, vb_level):
-    """Settled Ipt copy into Qb on card, and the number of stalled runs."""
+    """Ipt copy into Qb on card."""
     header = with_hbt_card(bench.header, card)
-    log, stalls = run_with_fallback(
-        lambda solver: ptat_deck(header, bench.netlist, vb_level, solver), bench.folder, f"ptat_{card}"
-    )
-    try:
-        current = abs(settled(parse_figures(log), "iqb", IPT_DRIFT, relative=True))
-    except MeasureError as error:
-        raise SpiceError(f"Ipt copy for {card}: {error}") from error
+    name = f"ptat_{card}"
+    figures = parse_figures(run_deck(ptat_deck(header, bench.netlist, vb_level, bench.temp), bench.folder, name))
+    _, points = walk(bench.temp)
+    if figures.get("points") != points or "iqb" not in figures:
+        raise SpiceError(f"{name}: the walk to {bench.temp:g} C did not finish")
+    current = abs(figures["iqb"])
     if current < IPT_FLOOR:
         raise SpiceError(f"Ipt copy of {current:.3g} A for {card}: the PTAT loop did not start")
-    return current, stalls
+    return current
 
 
 def main():
     vb = {}
     copies = {}
-    stalls = 0
+    retries = 0
     try:
         bench = from_environment()
         root = Path.cwd()
         for card in SPREAD_CARDS:
             for cut in (0, 1):
                 vb[(card, cut)], count = front_end_vb(bench, root, card, cut)
-                stalls += count
+                retries += count
         for card in SPREAD_CARDS:
-            copies[card], count = ipt_copy(bench, card, vb[(card, 0)])
-            stalls += count
+            copies[card] = ipt_copy(bench, card, vb[(card, 0)])
         ratio = spread_ratio(vb[("hbt_bcs", 0)], vb[("hbt_wcs", 0)], vb[("hbt_bcs", 1)], vb[("hbt_wcs", 1)])
         card_pct = card_difference_pct(copies["hbt_bcs"], copies["hbt_wcs"])
     except (BenchError, SpiceError, MeasureError) as error:
@@ -205,7 +173,7 @@ def main():
         print(f"vb_{card[4:]}_cut_v = {vb[(card, 1)]:.6f}")
         print(f"ipt_{card[4:]}_ua = {1e6 * copies[card]:.5f}")
     print(f"ipt_card_pct = {card_pct:.5f}")
-    print(f"stalls = {stalls}")
+    print(f"retries = {retries}")
     return 0
 
 

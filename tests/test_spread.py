@@ -8,16 +8,13 @@ from arbeon.measure import MeasureError
 from arbeon.signoff_env import Bench
 from arbeon.spice import SpiceError
 from arbeon.spread import (
-    EARLY,
-    SOLVERS,
-    STOP,
+    LEVELS,
+    candidate_bits,
     card_difference_pct,
-    end_values,
     front_end_deck,
+    front_end_vb,
     ptat_deck,
-    run_with_fallback,
-    settled,
-    stalled,
+    walk,
 )
 
 HEADER = """* tt
@@ -29,41 +26,6 @@ HEADER = """* tt
 
 def bench(tmp_path):
     return Bench(HEADER, tmp_path / "cells.spice", tmp_path, "tt", 27.0, 3.3, 1.2, 1.2, 1)
-
-
-# SETTLED VALUES
-def test_settled_returns_the_last_value():
-    figures = {"vb": 0.61467, "vb_early": 0.61466, "t_end": STOP}
-    assert settled(figures, "vb", 20e-6) == pytest.approx(0.61467)
-
-
-def test_settled_rejects_drift_either_way():
-    assert settled({"vb": 0.6, "vb_early": 0.60001, "t_end": STOP}, "vb", 20e-6) == 0.6
-    with pytest.raises(MeasureError):
-        settled({"vb": 0.6, "vb_early": 0.60003, "t_end": STOP}, "vb", 20e-6)
-    with pytest.raises(MeasureError):
-        settled({"vb": 0.60003, "vb_early": 0.6, "t_end": STOP}, "vb", 20e-6)
-
-
-def test_settled_relative_drift():
-    figures = {"iqb": 1.0e-6, "iqb_early": 1.000005e-6, "t_end": STOP}
-    assert settled(figures, "iqb", 1e-5, relative=True) == pytest.approx(1.0e-6)
-    figures["iqb_early"] = 1.00002e-6
-    with pytest.raises(MeasureError):
-        settled(figures, "iqb", 1e-5, relative=True)
-    with pytest.raises(MeasureError):
-        settled({"iqb": 0.0, "iqb_early": 0.0, "t_end": STOP}, "iqb", 1e-5, relative=True)
-
-
-def test_settled_rejects_a_short_or_garbled_run():
-    with pytest.raises(MeasureError):
-        settled({"vb": 0.6, "vb_early": 0.6, "t_end": 0.5 * STOP}, "vb", 20e-6)
-    with pytest.raises(MeasureError):
-        settled({"vb": 0.6, "t_end": STOP}, "vb", 20e-6)
-    with pytest.raises(MeasureError):
-        settled({"vb": math.nan, "vb_early": 0.6, "t_end": STOP}, "vb", 20e-6)
-    with pytest.raises(MeasureError):
-        settled({"vb": 0.6, "vb_early": 0.6}, "vb", 20e-6)
 
 
 # CARD DIFFERENCE
@@ -83,79 +45,75 @@ def test_card_difference_rejects_bad_currents():
         card_difference_pct("1.0", 1.0)
 
 
+# HELD LEVELS
+def test_candidate_bits_follow_temperature_and_cut():
+    assert candidate_bits(27, 0) == [(0, 0)]
+    assert candidate_bits(60, 0) == [(1, 0)]
+    assert candidate_bits(105, 0) == [(1, 1)]
+    assert candidate_bits(27, 1) == [(1, 0), (0, 0), (1, 1)]
+    assert candidate_bits(-30, 1) == [(0, 0), (1, 0), (1, 1)]
+    assert sorted(candidate_bits(60, 1)) == sorted(LEVELS)
+
+
+def test_walk_steps_from_27_in_equal_steps():
+    assert walk(105.0) == ("27 105.0000 13.0000", 7)
+    assert walk(-30.0) == ("27 -30.0000 -14.2500", 5)
+    assert walk(27.0) == ("27 27.0000 1.0000", 1)
+    assert walk(42.0) == ("27 42.0000 15.0000", 2)
+
+
 # DECKS
-def test_end_values_print_both_times():
-    lines = end_values("vb", "v(vb)")
-    assert f"at={EARLY:g}" in lines
-    assert 'echo "vb_early = $&fig_vb_early"' in lines
-    assert 'echo "vb = $&fig_vb"' in lines
-    assert 'echo "t_end = $&fig_t_end"' in lines
-
-
-def test_front_end_deck_powers_up_on_the_card(tmp_path):
-    deck = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 1)
+def test_front_end_deck_holds_the_outputs_on_the_card(tmp_path):
+    deck = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 1, (1, 0))
     assert "cornerHBT.lib hbt_wcs" in deck
     assert "hbt_typ" not in deck
-    assert "start=0" in deck and "cut=1" in deck
-    assert f"tran 0.2u {STOP:g}" in deck
-    assert SOLVERS[0] in deck
-    assert "\nop\n" not in deck
+    assert ".temp" not in deck
+    assert "start=1" in deck and "cut=1" in deck
+    assert "dc temp 26.9900 27.0000 0.0100" in deck
+    assert "rhold_c35 xfe.c35 vdd" in deck and "rhold_c75 xfe.c75 0" in deck
 
 
 def test_ptat_deck_holds_qb_at_the_level(tmp_path):
-    deck = ptat_deck(HEADER, tmp_path / "cells.spice", 0.61234)
+    deck = ptat_deck(HEADER, tmp_path / "cells.spice", 0.61234, -30.0)
     assert "xptat vdd 0 q1 q2 ipt_qb cs nbias pbias nsteer ptat" in deck
     assert "vqb ipt_qb 0 dc 0.612340" in deck
-    assert "\nop\n" not in deck
+    assert "dc temp 27 -30.0000 -14.2500" in deck
+    assert ".temp" not in deck
 
 
-# SOLVER FALLBACK
+# HELD LEVEL RETRIES
 def fake_runs(outcomes, calls):
-    """A stand-in for run_deck that writes each log and fails as outcomes say, in order."""
+    """A stand-in for run_deck that fails or prints as outcomes say, in order."""
 
     def run(deck, folder, name):
-        calls.append((deck, name))
+        calls.append(name)
         outcome = outcomes[len(calls) - 1]
-        Path(folder, f"{name}.log").write_text(outcome)
-        if outcome != "vb = 0.6":
+        if outcome is None:
             raise SpiceError(f"ngspice exited 1 on {name}")
         return outcome
 
     return run
 
 
-def test_stalled_reads_the_log():
-    assert stalled("doAnalyses: TRAN:  Timestep too small; time = 7.2e-06")
-    assert not stalled("Error: no such vector vb")
-    assert not stalled("")
-
-
-def test_fallback_moves_on_after_a_stall(tmp_path, monkeypatch):
+def test_front_end_vb_tries_the_next_level_with_cut(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["Timestep too small", "vb = 0.6"], calls))
-    log, stalls = run_with_fallback(lambda solver: solver, tmp_path, "fe")
-    assert (log, stalls) == ("vb = 0.6", 1)
-    assert calls == [(SOLVERS[0], "fe"), (SOLVERS[1], "fe_retry1")]
+    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
+    assert front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 1) == (0.59, 1)
+    assert calls == ["fe_hbt_bcs_cut1_10", "fe_hbt_bcs_cut1_00"]
 
 
-def test_fallback_takes_the_first_that_runs(tmp_path, monkeypatch):
+def test_front_end_vb_has_one_level_without_cut(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["vb = 0.6"], calls))
-    assert run_with_fallback(lambda solver: solver, tmp_path, "fe") == ("vb = 0.6", 0)
-    assert len(calls) == 1
-
-
-def test_fallback_raises_other_failures_at_once(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["Error: singular matrix", "vb = 0.6"], calls))
+    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
     with pytest.raises(SpiceError):
-        run_with_fallback(lambda solver: solver, tmp_path, "fe")
-    assert len(calls) == 1
+        front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
+    assert calls == ["fe_hbt_bcs_cut0_00"]
 
 
-def test_fallback_gives_up_after_the_last_setting(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["Timestep too small"] * len(SOLVERS), calls))
+def test_front_end_vb_rejects_a_missing_point_or_a_dead_front_end(tmp_path, monkeypatch):
+    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 1\nvb = 0.59"], []))
     with pytest.raises(SpiceError):
-        run_with_fallback(lambda solver: solver, tmp_path, "fe")
-    assert len(calls) == len(SOLVERS)
+        front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
+    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 2\nvb = 0.01"], []))
+    with pytest.raises(SpiceError):
+        front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
