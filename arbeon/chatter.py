@@ -1,82 +1,483 @@
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from arbeon.decks import hold_lines, node_lines, save_lines
 from arbeon.measure import MeasureError, code_changes, logic_levels
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError
-from arbeon.sweep import PAST, both_ways, past_switch
+from arbeon.spice import SpiceError, run_deck
+from arbeon.sweep import (
+    COLD,
+    GEAR,
+    HOT,
+    LOGIC,
+    PAST,
+    PIVOTS,
+    RETRIES,
+    RUN_STEP,
+    STEADY,
+    STOPPED,
+    TARGETS,
+    TIGHT,
+    deck,
+    held,
+    op_aids,
+    power_up,
+    quiet,
+    read_raw,
+    start_faults,
+    started,
+    voltage_columns,
+)
 
-RUN_TIME = "200u"
+RUN_TIME = 200e-6
+
+# RESOLUTION
+# A coarse dc run in COARSE steps stops at the first point before an M bit changes (or
+# where Newton cannot follow the flip). A fine dc run in FINE steps then starts from that
+# coarse point, or on a rising search from the one before, which leaves room for the kick
+# run's state. Each switching temperature is the last fine point before the change plus
+# half a fine step, good to 0.25 C, as in the sweep bench. The chatter
+# transients run PAST beyond that estimate, 0.25 to 0.75 C past the true switch. The
+# kick runs sit KICK_BELOW under the estimate, 1.25 to 1.75 C under the true switch,
+# and start from the fine point 0.25 C colder still. Edges and excursions are read at the
+# transient's own time points, at most RUN_STEP apart and crowded at every kick edge.
+COARSE = 2.5
+FINE = 0.5
+SPAN = 20.0  # C a coarse run may go past a bit's target before the search gives up
+KICK_BELOW = 1.5
+
+# CONVERTER KICK
+# The converter's discharged 2 pF joins VB once a period: a discharge phase to VSS, then
+# a sampling phase onto VB, on non-overlapping gate drives at VDD level through 1 kohm.
+# Each kick window is one whole period, discharge phase first.
+KICK_PERIOD = 10e-6  # 100 kHz
+KICK_EDGE = 10e-9
+DISCHARGE = (0.5e-6, 3e-6)  # start in the period, width
+SAMPLE = (5e-6, 2e-6)  # start in the period, width
+FALLING_KICKS = 5  # at the end of a falling run, after the expected edge
+KICK_SETTLE = 20e-6  # kick run's quiet start, while it leaves its 0.25 C colder state
+KICK_NODE = "kick"
+LOAD_LINE = "cvb"
+KICK_NETWORK = """\
+* CONVERTER KICK IN PLACE OF THE STATIC LOAD
+xkickcap kick 0 cap_cmim w=36.5u l=36.5u ; about 2 pF
+xkickshare vb kick_share kick 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkickreset kick kick_reset 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vkickshare kick_share_drive 0 pulse(0 {{vdd}} {share_delay:.9g} {edge:.9g} {edge:.9g} {share_width:.9g} {period:.9g})
+rkickshare kick_share_drive kick_share 1k
+vkickreset kick_reset_drive 0 pulse(0 {{vdd}} {reset_delay:.9g} {edge:.9g} {edge:.9g} {reset_width:.9g} {period:.9g})
+rkickreset kick_reset_drive kick_reset 1k
+"""
+
+# A kicked run that stalls is run again with the next solver setting.
+KICK_SOLVERS = ("", GEAR, ".option method=gear maxord=1")
 
 
-def pre_switch(temp, bit_voltage, threshold):
-    """Index of the last point before the first change of one M bit, and the switching temperature.
+# KICK NETWORK
+def kick_starts(first, stop, period=KICK_PERIOD):
+    """Start times of the whole kick periods from first that end by stop."""
+    if period <= 0 or first < 0:
+        raise MeasureError("a kick needs a positive period and a start at or after zero")
+    count = int(np.floor((stop - first) / period + 1e-6))
+    if count < 1:
+        raise MeasureError(f"no whole kick period between {first:g} and {stop:g} s")
+    return [first + k * period for k in range(count)]
 
-    As in the sweep figures, the change lies within one grid step after that point.
+
+def kicked_fixture(fixture_text, first):
+    """The fixture with its static VB load replaced by the kick network from first on."""
+    lines = fixture_text.splitlines()
+    hits = [i for i, line in enumerate(lines) if line.split()[:1] == [LOAD_LINE]]
+    if len(hits) != 1:
+        raise BenchError(f"expected one {LOAD_LINE} line in the fixture, found {len(hits)}")
+    network = KICK_NETWORK.format(
+        share_delay=first + SAMPLE[0],
+        share_width=SAMPLE[1],
+        reset_delay=first + DISCHARGE[0],
+        reset_width=DISCHARGE[1],
+        edge=KICK_EDGE,
+        period=KICK_PERIOD,
+    )
+    lines[hits[0]] = network.rstrip()
+    return "\n".join(lines) + "\n"
+
+
+def comparator_inputs(top_text):
+    """{comparator: node} of the node that each comparator watches, as the bench names it.
+
+    The comparator's pins are vdd vss vth vb pbias out, and the watched node is on its vb
+    pin. A port of the top cell is read on the fixture's net of the same name, any other
+    node inside xfe.
     """
-    changes = code_changes(logic_levels(bit_voltage, threshold))
-    if not changes:
-        raise MeasureError("the M bit never changes along the sweep")
-    index = changes[0]
-    spacing = temp[index] - temp[index - 1] if index > 0 else temp[index + 1] - temp[index]
-    return index, float(temp[index] + 0.5 * spacing)
+    ports = None
+    found = {}
+    for line in top_text.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 2:
+            ports = [f.lower() for f in fields[2:]]
+        elif fields[0].lower().startswith("xcmp") and len(fields) == 8 and fields[-1].lower() == "comparator":
+            found[fields[0].lower()[4:]] = fields[4].lower()
+    if ports is None:
+        raise MeasureError("no .subckt line in the top cell")
+    if sorted(found) != ["35", "75"]:
+        raise MeasureError(f"expected the comparators xcmp35 and xcmp75, found {sorted(found)}")
+    return {name: node if node in ports else f"xfe.{node}" for name, node in found.items()}
 
 
-def match_run(runs, temp):
-    """The run of the sweep at temp, if there is one, as an index into runs."""
-    for index, (run_temp, _) in enumerate(runs):
-        if abs(run_temp - temp) < 1e-6:
-            return index
-    return None
+# MEASUREMENTS
+def edge_times(time, bit, low, high):
+    """Times at which a logic waveform completes each crossing of the dead band between low and high."""
+    time = np.asarray(time, dtype=float)
+    bit = np.asarray(bit, dtype=float)
+    if time.ndim != 1 or time.shape != bit.shape or time.size < 2:
+        raise MeasureError("time and bit must be one-dimensional, of equal length, two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(bit))):
+        raise MeasureError("waveform holds a NaN or an infinity")
+    state = None
+    found = []
+    for when, value in zip(time, bit):
+        if value <= low:
+            level = 0
+        elif value >= high:
+            level = 1
+        else:
+            continue
+        if state is not None and level != state:
+            found.append(float(when))
+        state = level
+    if state is None:
+        raise MeasureError("the waveform never leaves the dead band")
+    return found
 
 
-def extra_edges(cases, others):
-    """abs(edges - 1) over the switching points, plus every edge of a run at no switching point."""
+def m_level(m0, m1, threshold):
+    """M at one instant from its two bits."""
+    for value in (m0, m1):
+        if not np.isfinite(value):
+            raise MeasureError("an M bit is not finite")
+    return 8 + int(m0 > threshold) + int(m1 > threshold)
+
+
+def kick_excursion(time, value, starts, period=KICK_PERIOD):
+    """Largest deviation of a node from its value just before each kick, within that kick's period.
+
+    The value just before a kick is the last sample at or before its start, so a slow
+    drift between kicks does not count.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be one-dimensional, of equal length, two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a NaN or an infinity")
+    if not starts:
+        raise MeasureError("no kicks to measure")
+    largest = 0.0
+    for start in starts:
+        if not time[0] <= start < time[-1]:
+            raise MeasureError(f"a kick at {start:g} s lies outside the waveform")
+        before = int(np.searchsorted(time, start, side="right")) - 1
+        window = (time >= start) & (time < start + period)
+        if not window.any():
+            raise MeasureError(f"no samples in the kick at {start:g} s")
+        largest = max(largest, float(np.max(np.abs(value[window] - value[before]))))
+    return largest
+
+
+def last_before_change(temp, bit_levels, finished):
+    """Index of the last point of a dc run before its first change of one M bit.
+
+    A run that stopped early without the change stopped where Newton could not follow
+    the flip, so its last point is taken; a run that finished without it found no switch.
+    """
+    temp = np.asarray(temp, dtype=float)
+    if temp.size == 0 or temp.size != len(bit_levels):
+        raise MeasureError("a dc run without points, or with levels of another length")
+    if temp.size > 1:
+        changes = code_changes(bit_levels)
+        if changes:
+            return changes[0]
+    if finished:
+        raise MeasureError("the M bit never changes along the dc run")
+    return temp.size - 1
+
+
+def extra_edges(cases):
+    """abs(edges - 1) summed over the four switching points."""
     if len(cases) != 4:
         raise MeasureError(f"expected four switching points, found {len(cases)}")
-    return sum(abs(edges - 1) for edges in cases.values()) + sum(others)
+    return sum(abs(edges - 1) for edges in cases.values())
 
 
-def switch_cases(bench, root, up, down):
-    """M edges at each switching point, {name: (temperature, edges)}, and those of other runs.
+def kick_figures(runs):
+    """Edges summed over the kick runs, and the largest excursion of each comparator input and of both.
 
-    A sweep's own transient past a switching point serves where there is one; a switch
-    that a dc run crossed by itself gets its own transient from the point before it.
+    runs maps a run name to (edges, {comparator: excursion in V}).
     """
+    if len(runs) != 2:
+        raise MeasureError(f"expected two kick runs, found {len(runs)}")
+    edges = 0
+    largest = {}
+    for name, (count, excursions) in runs.items():
+        if sorted(excursions) != ["35", "75"]:
+            raise MeasureError(f"{name}: expected both comparator inputs, found {sorted(excursions)}")
+        if not all(np.isfinite(v) and v >= 0 for v in excursions.values()):
+            raise MeasureError(f"{name}: an excursion is not a finite size")
+        edges += count
+        for comparator, excursion in excursions.items():
+            largest[comparator] = max(largest.get(comparator, 0.0), excursion)
+    return edges, largest, max(largest.values())
+
+
+# OPERATING POINTS
+# Most of a dc run's cost here is the point past the flip, where it stops. A fine run
+# stops just past a trip, and there the sweep's dynamic gmin stepping spent about 4
+# minutes near 71 C, typical, against about 1 minute with Newton alone for the same
+# points. A coarse run stops well past a trip, and there Newton alone was the slower,
+# 100 s against 29 s from 76 C. So a fine run tries Newton alone first and a coarse run
+# the sweep's aids, and a run that finds no first point is run again with the other.
+NEWTON = "optran 1 0 0 0 10u 0"
+
+
+# SIMULATION STEPS
+@dataclass
+class Segment:
+    temp: np.ndarray
+    nodes: list
+    values: np.ndarray
+
+    def state(self, index):
+        return dict(zip(self.nodes, (float(v) for v in self.values[index])))
+
+
+def dc_run(bench, root, state, start, stop, step, name, aids):
+    """A dc temp run from a state, as the sweep's dc_segment, with the given operating-point aids."""
+    fixed, _ = held(state)
+    release = f"temper {'<' if step > 0 else '>'} {start + 0.5 * step:.4f}"
+    control = "\n".join(
+        [aids, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"]
+    )
+    extra = "\n".join([PIVOTS, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)])
+    finished = True
+    try:
+        run_deck(deck(bench, root, control, extra), bench.folder, name)
+    except SpiceError:
+        log = (bench.folder / f"{name}.log").read_text(errors="replace")
+        if not STOPPED.search(log):
+            raise
+        finished = False
+    try:
+        names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    except SpiceError:
+        if finished:
+            raise
+        return np.empty(0), {}, np.empty((0, 0)), False
+    return values[:, 0], voltage_columns(names, kinds), values, finished
+
+
+def dc_segment(bench, root, state, start, stop, step, name, newton):
+    """A dc run with Newton alone or with the sweep's aids, and with the other if it finds no first point."""
+    aids = [NEWTON, op_aids(start)]
+    if not newton:
+        aids.reverse()
+    found = dc_run(bench, root, state, start, stop, step, name, aids[0])
+    if found[0].size:
+        return found
+    return dc_run(bench, root, state, start, stop, step, f"{name}_retry", aids[1])
+
+
+def approach(bench, root, state, start, stop, step, bit, name, newton):
+    """A dc run from a state toward stop, up to the last point before M bit changes."""
+    temp, columns, values, finished = dc_segment(bench, root, state, start, stop, step, name, newton)
+    if not temp.size:
+        raise SpiceError(f"{name}: no first point at {start:g} C")
+    if abs(temp[0] - start) > 1e-6:
+        raise SpiceError(f"{name}: starts at {temp[0]:g} C, not {start:g} C")
+    nodes = sorted(state)
+    if sorted(columns) != nodes:
+        raise SpiceError(f"{name}: saved nodes differ from the starting state")
+    values = values[:, [columns[n] for n in nodes]]
+    levels = logic_levels(values[:, nodes.index(f"m{bit}")], 0.5 * bench.vddc)
+    last = last_before_change(temp, levels, finished)
+    return Segment(temp[: last + 1], nodes, values[: last + 1])
+
+
+def find_switch(bench, root, state, start, bit, sign, name):
+    """Fine dc segment ending at the last point before M bit changes, and the switching temperature.
+
+    The coarse run goes no further than SPAN past the bit's target.
+    """
+    limit = TARGETS[bit] + sign * SPAN
+    stop = min(max(limit, COLD), HOT)
+    coarse = approach(bench, root, state, start, stop, sign * COARSE, bit, f"{name}_coarse", False)
+    back = max(len(coarse.temp) - 2, 0) if sign > 0 else len(coarse.temp) - 1
+    first = float(coarse.temp[back])
+    end = float(np.round(coarse.temp[-1] + sign * COARSE, 6))
+    fine = approach(bench, root, coarse.state(back), first, end, sign * FINE, bit, f"{name}_fine", True)
+    return fine, float(fine.temp[-1] + sign * 0.5 * FINE)
+
+
+def transient(bench, root, state, temp, name, first=None, saves=None, run_time=RUN_TIME):
+    """A transient at temp from a state held by .ic, with the kick from first on when first is given.
+
+    Returns time, {node: column} and values. A run that does not start in the held state
+    is void. A kicked run that stalls with "timestep too small" is run again with the next
+    of KICK_SOLVERS.
+    """
+    saves = set(state) if saves is None else set(saves)
+    solvers = KICK_SOLVERS if first is not None else ("",)
+    for attempt, solver in enumerate(solvers):
+        run = f"{name}_{attempt}" if attempt else name
+        control = "\n".join(
+            [op_aids(temp), "set filetype=binary", f"tran 0.1u {run_time:.9g} 0 {RUN_STEP}", f"write {run}.raw"]
+        )
+        cards = [f".temp {temp:.4f}", TIGHT, PIVOTS, solver, node_lines(".ic", state), save_lines(saves)]
+        if first is not None:
+            cards.insert(4, f".ic v({KICK_NODE})=0")
+        text = deck(bench, root, control, "\n".join(c for c in cards if c), STEADY)
+        if first is not None:
+            fixture = root / "benches" / "fixture.spice"
+            kicked = bench.folder / f"{run}_fixture.spice"
+            kicked.write_text(kicked_fixture(fixture.read_text(), first))
+            include = f".include {fixture}"
+            if text.count(include) != 1:
+                raise BenchError("the deck does not include the fixture once")
+            text = text.replace(include, f".include {kicked}")
+        try:
+            run_deck(text, bench.folder, run)
+            break
+        except SpiceError as error:
+            log = bench.folder / f"{run}.log"
+            log_text = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
+            if "timestep too small" not in log_text.lower() or attempt == len(solvers) - 1:
+                raise
+            print(f"{run}: timestep too small, run again with the next solver", file=sys.stderr)
+
+    names, kinds, values = read_raw(bench.folder / f"{run}.raw")
+    columns = voltage_columns(names, kinds)
+    start = {node: float(values[0, column]) for node, column in columns.items()}
+    faults = start_faults(held(state)[0], start, 0.5 * bench.vddc)
+    if faults:
+        raise SpiceError(f"{run} is void: {faults[0]}")
+    started(values[:, columns["vb"]], run)
+    return values[:, 0], columns, values
+
+
+def m_edges(time, columns, values, vddc):
+    """Times of every M edge in a run, both bits together, in order."""
+    low, high = LOGIC[0] * vddc, LOGIC[1] * vddc
+    return sorted(t for m in ("m0", "m1") for t in edge_times(time, values[:, columns[m]], low, high))
+
+
+def switch_run(bench, root, state, temp, name, first=None):
+    """M edges of a chatter transient, its end state and whether it settled.
+
+    With kicks, the expected edge must come before them, and the end is the last point
+    before the first kick, where Vb is judged for settling.
+    """
+    time, columns, values = transient(bench, root, state, temp, name, first)
+    edges = m_edges(time, columns, values, bench.vddc)
+    last = len(time) - 1
+    if first is not None:
+        if not (edges and edges[0] < first):
+            raise MeasureError(f"{name}: no M edge before the kicks start at {first * 1e6:g} us")
+        last = int(np.searchsorted(time, first, side="right")) - 1
+    end = {node: float(values[last, column]) for node, column in columns.items()}
+    return end, len(edges), quiet(time[: last + 1], values[: last + 1, columns["vb"]])
+
+
+def settled_state(bench, root, end, settled, temp, sign, name):
+    """A settled state past a switch for the next search: the run's end, or a further run from it."""
+    for attempt in range(RETRIES):
+        if settled:
+            return end, temp
+        temp = float(np.round(temp + sign * FINE, 6))
+        end, _, settled = switch_run(bench, root, end, temp, f"{name}_settle{attempt}")
+    raise SpiceError(f"{name}: no settled state in {RETRIES} transients")
+
+
+def kick_run(bench, root, fine, switch, bit, inputs, name):
+    """Kicks from the lower M level KICK_BELOW under a rising switch: (M at 0, edges, excursions in V)."""
+    target = float(np.round(switch - KICK_BELOW, 6))
+    below = [i for i, t in enumerate(fine.temp) if t <= target + 1e-6]
+    if not below:
+        raise MeasureError(f"{name}: no state at or below {target:g} C in the fine run")
+    state = fine.state(below[-1])
     threshold = 0.5 * bench.vddc
-    cases = {}
-    others = []
-    for direction, result, sign in (("up", up, 1), ("down", down, -1)):
-        used = set()
-        for bit in (0, 1):
-            name = f"m{bit}_{direction}"
-            index, switch = pre_switch(result.temp, result.node(f"m{bit}"), threshold)
-            temp = switch + sign * PAST
-            found = match_run(result.runs, temp)
-            if found is None:
-                _, edges, _ = past_switch(bench, root, result.state(index), temp, name, RUN_TIME)
-            else:
-                used.add(found)
-                edges = result.runs[found][1]
-            cases[name] = (temp, edges)
-        others += [edges for index, (_, edges) in enumerate(result.runs) if index not in used]
-    return cases, others
+    lower = 8 + bit
+    if m_level(state["m0"], state["m1"], threshold) != lower:
+        raise MeasureError(f"{name}: the state at {fine.temp[below[-1]]:g} C is not at M = {lower}")
+
+    saves = set(held(state)[0]) | {"vb"} | set(inputs.values())
+    run_time = KICK_SETTLE + RUN_TIME
+    time, columns, values = transient(bench, root, state, target, name, KICK_SETTLE, saves, run_time)
+    at_start = m_level(values[0, columns["m0"]], values[0, columns["m1"]], threshold)
+    print(f"kick_m{bit}_temp = {target:.2f}")
+    print(f"kick_m{bit}_m_start = {at_start}")
+    if at_start != lower:
+        raise MeasureError(f"{name} is void: M = {at_start} at t = 0, not the lower level {lower}")
+
+    edges = len(m_edges(time, columns, values, bench.vddc))
+    starts = kick_starts(KICK_SETTLE, time[-1])
+    excursions = {c: kick_excursion(time, values[:, columns[node]], starts) for c, node in inputs.items()}
+    return at_start, edges, excursions
 
 
+# BENCH
 def main():
     try:
         bench = from_environment()
         root = Path.cwd()
-        up, down = both_ways(bench, root, run_time=RUN_TIME)
-        cases, others = switch_cases(bench, root, up, down)
-        extra = extra_edges({name: edges for name, (_, edges) in cases.items()}, others)
+        inputs = comparator_inputs((root / "cells" / "arbeon_fe.spice").read_text())
+        state = power_up(bench, root, COLD, "power_up")
+        here = COLD
+        cases = {}
+        kicks = {}
+        falling_first = RUN_TIME - FALLING_KICKS * KICK_PERIOD
+
+        for bit in (0, 1):
+            name = f"m{bit}_up"
+            fine, switch = find_switch(bench, root, state, here, bit, 1, name)
+            temp = switch + PAST
+            end, edges, settled = switch_run(bench, root, fine.state(-1), temp, name)
+            cases[name] = (switch, temp, edges)
+            _, count, excursions = kick_run(bench, root, fine, switch, bit, inputs, f"kick_m{bit}")
+            kicks[f"kick_m{bit}"] = (count, excursions)
+            state, here = settled_state(bench, root, end, settled, temp, 1, name)
+
+        for bit in (1, 0):
+            name = f"m{bit}_down"
+            fine, switch = find_switch(bench, root, state, here, bit, -1, name)
+            temp = switch - PAST
+            end, edges, settled = switch_run(bench, root, fine.state(-1), temp, name, first=falling_first)
+            cases[name] = (switch, temp, edges)
+            if bit:
+                state, here = settled_state(bench, root, end, settled, temp, -1, name)
+
+        extra = extra_edges({name: edges for name, (_, _, edges) in cases.items()})
+        kick_edges, largest, excursion = kick_figures(kicks)
     except (BenchError, SpiceError, MeasureError) as error:
         print(f"chatter bench failed: {error}", file=sys.stderr)
         return 1
-    for name, (temp, edges) in cases.items():
+
+    for name, (switch, temp, edges) in cases.items():
+        print(f"switch_{name} = {switch:.2f}")
         print(f"temp_{name} = {temp:.2f}")
         print(f"edges_{name} = {edges}")
     print(f"extra_edges = {extra}")
+    for name, (count, excursions) in kicks.items():
+        print(f"{name}_edges = {count}")
+        for comparator, value in excursions.items():
+            print(f"{name}_excursion_{comparator}_mv = {1000 * value:.4f}")
+    for comparator, value in largest.items():
+        print(f"kick_excursion_{comparator}_mv = {1000 * value:.4f}")
+    print(f"kick_edges = {kick_edges}")
+    print(f"kick_excursion_mv = {1000 * excursion:.4f}")
     return 0
 
 

@@ -1,56 +1,25 @@
 import numpy as np
 import pytest
 
-from arbeon.chatter import extra_edges, match_run, pre_switch
+from arbeon import chatter
+from arbeon.chatter import (
+    DISCHARGE,
+    KICK_EDGE,
+    KICK_PERIOD,
+    SAMPLE,
+    comparator_inputs,
+    edge_times,
+    extra_edges,
+    kick_excursion,
+    kick_figures,
+    kick_starts,
+    kicked_fixture,
+    last_before_change,
+    m_level,
+)
 from arbeon.measure import MeasureError
+from arbeon.signoff_env import BenchError
 from arbeon.sweep import count_edges, start_faults
-
-
-# SWITCHING POINTS
-def test_pre_switch_on_a_rising_sweep():
-    temp = np.arange(30.0, 40.0, 0.5)
-    bit = np.where(temp >= 36.0, 1.2, 0.0)
-    index, switch = pre_switch(temp, bit, 0.6)
-    assert temp[index] == 35.5
-    assert switch == pytest.approx(35.75)
-
-
-def test_pre_switch_on_a_falling_sweep():
-    temp = np.arange(40.0, 30.0, -0.5)
-    bit = np.where(temp >= 33.0, 1.2, 0.0)
-    index, switch = pre_switch(temp, bit, 0.6)
-    assert temp[index] == 33.0
-    assert switch == pytest.approx(32.75)
-
-
-def test_pre_switch_needs_a_change():
-    temp = np.arange(30.0, 40.0, 0.5)
-    with pytest.raises(MeasureError):
-        pre_switch(temp, np.zeros_like(temp), 0.6)
-
-
-def test_pre_switch_after_a_transient_point():
-    temp = np.array([35.0, 35.5, 36.25, 36.75])
-    bit = np.array([0.0, 0.0, 1.2, 1.2])
-    index, switch = pre_switch(temp, bit, 0.6)
-    assert index == 1
-    assert switch == pytest.approx(35.75)
-
-
-def test_match_run_finds_the_transient_at_a_temperature():
-    runs = [(36.25, 1), (76.0, 3)]
-    assert match_run(runs, 76.0) == 1
-    assert match_run(runs, 36.25) == 0
-    assert match_run(runs, 36.5) is None
-
-
-def test_extra_edges_count_both_ways():
-    clean = {"m0_up": 1, "m1_up": 1, "m0_down": 1, "m1_down": 1}
-    assert extra_edges(clean, []) == 0
-    assert extra_edges(dict(clean, m1_down=3), []) == 2
-    assert extra_edges(dict(clean, m0_up=0), [2]) == 3
-    with pytest.raises(MeasureError):
-        extra_edges({"m0_up": 1}, [])
 
 
 # START STATE
@@ -91,34 +60,243 @@ def test_edges_need_a_clean_logic_level():
         count_edges(time, [stuck, np.zeros(5)], 1.2)
 
 
-# CASES
-def test_switch_cases_use_the_sweep_runs_and_fill_the_rest(monkeypatch):
-    from arbeon import chatter
-    from arbeon.sweep import Sweep
 
-    def path(temps, m0, m1, runs):
-        temps = np.asarray(temps, dtype=float)
-        values = np.column_stack([m0, m1, 0.6 - 1e-3 * temps])
-        return Sweep(temps, ["m0", "m1", "vb"], values, runs)
 
-    up = path([35.0, 35.5, 36.25, 36.75, 75.0, 75.5, 76.0], [0, 0, 1.2, 1.2, 1.2, 1.2, 1.2],
-              [0, 0, 0, 0, 0, 0, 1.2], [(36.25, 1), (80.0, 2)])
-    down = path([72.0, 71.5, 70.75, 32.0, 31.5, 31.0], [1.2, 1.2, 1.2, 1.2, 1.2, 0], [1.2, 1.2, 0, 0, 0, 0],
-                [(70.75, 3)])
+# SWITCH SEARCH
+def test_last_before_change_on_a_rising_run():
+    temp = np.arange(30.0, 40.0, 0.5)
+    levels = (temp >= 36.0).astype(int)
+    assert temp[last_before_change(temp, levels, True)] == 35.5
+
+
+def test_last_before_change_on_a_falling_run():
+    temp = np.arange(40.0, 30.0, -0.5)
+    levels = (temp >= 33.0).astype(int)
+    assert temp[last_before_change(temp, levels, True)] == 33.0
+
+
+def test_a_stopped_run_ends_before_the_switch():
+    temp = np.array([30.0, 32.5, 35.0])
+    assert last_before_change(temp, np.zeros(3, dtype=int), False) == 2
+    assert last_before_change(temp[:1], np.zeros(1, dtype=int), False) == 0
+
+
+def test_a_finished_run_without_a_change_has_no_switch():
+    temp = np.arange(30.0, 40.0, 2.5)
+    with pytest.raises(MeasureError):
+        last_before_change(temp, np.zeros(temp.size, dtype=int), True)
+    with pytest.raises(MeasureError):
+        last_before_change(np.empty(0), [], False)
+    with pytest.raises(MeasureError):
+        last_before_change(temp, [0, 0], False)
+
+
+def test_find_switch_refines_from_one_coarse_step_back(monkeypatch):
     calls = []
 
-    def past_switch(bench, root, state, temp, name, run_time):
-        calls.append((name, temp, state["m0"]))
-        return state, 1, True
+    def dc_segment(bench, root, state, start, stop, step, name, newton):
+        calls.append((name, start, stop, step))
+        count = int(round((stop - start) / step)) + 1
+        temps = start + step * np.arange(count)
+        keep = temps < 36.1 if step > 0 else temps > 30.9
+        temps = temps[keep]
+        values = np.column_stack([temps, np.zeros_like(temps), np.zeros_like(temps)])
+        return temps, {"m0": 1, "m1": 2}, values, False
 
-    monkeypatch.setattr(chatter, "past_switch", past_switch)
+    monkeypatch.setattr(chatter, "dc_segment", dc_segment)
 
     class Bench:
         vddc = 1.2
 
-    cases, others = chatter.switch_cases(Bench(), None, up, down)
-    assert cases["m0_up"] == (pytest.approx(36.25), 1)
-    assert cases["m1_down"] == (pytest.approx(70.75), 3)
-    assert calls == [("m1_up", pytest.approx(76.25), 1.2), ("m0_down", pytest.approx(30.75), 1.2)]
-    assert others == [2]
-    assert chatter.extra_edges({n: e for n, (_, e) in cases.items()}, others) == 4
+    fine, switch = chatter.find_switch(Bench(), None, {"m0": 0.0, "m1": 0.0}, -30.0, 0, 1, "up")
+    assert calls[0] == ("up_coarse", -30.0, 55.0, 2.5)
+    assert calls[1] == ("up_fine", 32.5, 37.5, 0.5)
+    assert fine.temp[-1] == 36.0
+    assert switch == pytest.approx(36.25)
+
+    calls.clear()
+    fine, switch = chatter.find_switch(Bench(), None, {"m0": 1.2, "m1": 0.0}, 38.0, 0, -1, "down")
+    assert calls[0] == ("down_coarse", 38.0, 15.0, -2.5)
+    assert calls[1] == ("down_fine", 33.0, 30.5, -0.5)
+    assert fine.temp[-1] == 31.0
+    assert switch == pytest.approx(30.75)
+
+
+# KICK NETWORK
+FIXTURE = """* LOADS
+cvb vb 0 2p
+xload0n mload0 m0 0 0 sg13_lv_nmos w=0.74u l=0.13u
+"""
+
+
+def test_kicked_fixture_replaces_the_static_load():
+    text = kicked_fixture(FIXTURE, 150e-6)
+    assert "cvb vb 0 2p" not in text
+    assert "xload0n" in text
+    assert "cap_cmim" in text
+    share = [line for line in text.splitlines() if line.startswith("vkickshare")][0]
+    reset = [line for line in text.splitlines() if line.startswith("vkickreset")][0]
+    assert "pulse(0 {vdd} 0.000155 1e-08 1e-08 2e-06 1e-05)" in share
+    assert "pulse(0 {vdd} 0.0001505 1e-08 1e-08 3e-06 1e-05)" in reset
+    for line in text.splitlines():
+        if "sg13_hv_nmos" in line:
+            assert all(f" {key}=" in line for key in ("as", "ad", "ps", "pd"))
+
+
+def test_kicked_fixture_needs_one_static_load():
+    with pytest.raises(BenchError):
+        kicked_fixture(FIXTURE.replace("cvb vb 0 2p\n", ""), 0.0)
+    with pytest.raises(BenchError):
+        kicked_fixture(FIXTURE + "cvb vb 0 2p\n", 0.0)
+
+
+def test_kick_phases_do_not_overlap():
+    reset_end = DISCHARGE[0] + DISCHARGE[1] + KICK_EDGE
+    share_end = SAMPLE[0] + SAMPLE[1] + KICK_EDGE
+    assert reset_end < SAMPLE[0]
+    assert share_end < KICK_PERIOD + DISCHARGE[0]
+
+
+def test_kick_starts_take_whole_periods():
+    assert kick_starts(20e-6, 220e-6) == pytest.approx([20e-6 + k * 10e-6 for k in range(20)])
+    assert len(kick_starts(150e-6, 200e-6 - 1e-12)) == 5
+    assert len(kick_starts(150e-6, 199e-6)) == 4
+    with pytest.raises(MeasureError):
+        kick_starts(150e-6, 155e-6)
+
+
+TOP = """.subckt arbeon_fe vdd vddc vss vref vb m0 m1 cut
+xcmp35 vdd vss vth35 {a} pbias c35 comparator
+xcmp75 vdd vss vth75 {b} pbias c75 comparator ; note
+.ends arbeon_fe
+"""
+
+
+def test_comparator_inputs_on_filtered_nodes_and_on_vb():
+    assert comparator_inputs(TOP.format(a="vsf35", b="vsf75")) == {"35": "xfe.vsf35", "75": "xfe.vsf75"}
+    assert comparator_inputs(TOP.format(a="vb", b="vb")) == {"35": "vb", "75": "vb"}
+
+
+def test_comparator_inputs_need_both_comparators():
+    with pytest.raises(MeasureError):
+        comparator_inputs(TOP.format(a="vb", b="vb").replace("xcmp75", "xamp75"))
+    with pytest.raises(MeasureError):
+        comparator_inputs("xcmp35 vdd vss vth35 vb pbias c35 comparator\n")
+
+
+# KICK FIGURES
+def kicked_wave(sizes, base=0.6, first=20e-6, period=10e-6):
+    time = np.arange(0, first + period * len(sizes) + 1e-12, 0.1e-6)
+    value = np.full_like(time, base) + 1e-5 * time / time[-1]
+    for k, size in enumerate(sizes):
+        start = first + k * period
+        hit = (time >= start + 5e-6) & (time < start + 5.5e-6)
+        value[hit] -= size
+    return time, value, [first + k * period for k in range(len(sizes))]
+
+
+def test_kick_excursion_takes_the_largest_kick_either_way():
+    time, value, starts = kicked_wave([0.2e-3, 0.1e-3, 0.7e-3])
+    assert kick_excursion(time, value, starts) == pytest.approx(0.7e-3, abs=2e-6)
+    time, value, starts = kicked_wave([0.7e-3, 0.1e-3, 0.2e-3])
+    assert kick_excursion(time, value, starts) == pytest.approx(0.7e-3, abs=2e-6)
+
+
+def test_kick_excursion_counts_rises_too():
+    time, value, starts = kicked_wave([-0.4e-3, 0.1e-3])
+    assert kick_excursion(time, value, starts) == pytest.approx(0.4e-3, abs=2e-6)
+
+
+def test_kick_excursion_leaves_out_the_drift_before_a_kick():
+    time = np.linspace(0, 40e-6, 401)
+    drift = 0.6 + 100.0 * time
+    assert kick_excursion(time, drift, [20e-6, 30e-6]) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_kick_excursion_rejects_garbled_input():
+    time, value, starts = kicked_wave([0.2e-3])
+    broken = value.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasureError):
+        kick_excursion(time, broken, starts)
+    with pytest.raises(MeasureError):
+        kick_excursion(time, value[:-1], starts)
+    with pytest.raises(MeasureError):
+        kick_excursion(time, value, [])
+    with pytest.raises(MeasureError):
+        kick_excursion(time, value, [time[-1] + 1e-6])
+
+
+def test_kick_figures_sum_edges_and_take_the_worst_input_either_way():
+    first = {"kick_m0": (0, {"35": 0.3e-3, "75": 0.1e-3}), "kick_m1": (2, {"35": 0.2e-3, "75": 0.6e-3})}
+    edges, largest, worst = kick_figures(first)
+    assert edges == 2
+    assert largest == {"35": pytest.approx(0.3e-3), "75": pytest.approx(0.6e-3)}
+    assert worst == pytest.approx(0.6e-3)
+    second = {"kick_m1": first["kick_m1"], "kick_m0": first["kick_m0"]}
+    assert kick_figures(second)[2] == pytest.approx(0.6e-3)
+
+
+def test_kick_figures_need_both_runs_and_both_inputs():
+    good = (0, {"35": 0.3e-3, "75": 0.1e-3})
+    with pytest.raises(MeasureError):
+        kick_figures({"kick_m0": good})
+    with pytest.raises(MeasureError):
+        kick_figures({"kick_m0": good, "kick_m1": (0, {"35": 0.3e-3})})
+    with pytest.raises(MeasureError):
+        kick_figures({"kick_m0": good, "kick_m1": (0, {"35": float("nan"), "75": 0.1e-3})})
+
+
+# M LEVELS AND EDGE TIMES
+def test_m_level_from_the_bits():
+    assert m_level(0.0, 0.0, 0.6) == 8
+    assert m_level(1.2, 0.0, 0.6) == 9
+    assert m_level(1.2, 1.2, 0.6) == 10
+    with pytest.raises(MeasureError):
+        m_level(float("nan"), 0.0, 0.6)
+
+
+def test_edge_times_in_order():
+    time = np.arange(8) * 1e-6
+    bit = np.array([0, 0, 0.6, 1.2, 1.2, 0.6, 0.0, 0.0])
+    assert edge_times(time, bit, 0.36, 0.84) == [3e-6, 6e-6]
+    bit = np.array([1.2, 0.6, 0, 0, 1.2, 1.2, 0.6, 0.6])
+    assert edge_times(time, bit, 0.36, 0.84) == [2e-6, 4e-6]
+
+
+def test_edge_times_reject_garbled_input():
+    time = np.arange(4) * 1e-6
+    with pytest.raises(MeasureError):
+        edge_times(time, np.full(4, 0.6), 0.36, 0.84)
+    with pytest.raises(MeasureError):
+        edge_times(time, np.array([0, np.nan, 1.2, 1.2]), 0.36, 0.84)
+    with pytest.raises(MeasureError):
+        edge_times(time, np.zeros(3), 0.36, 0.84)
+
+
+def test_extra_edges_over_the_four_switching_points():
+    clean = {"m0_up": 1, "m1_up": 1, "m0_down": 1, "m1_down": 1}
+    assert extra_edges(clean) == 0
+    assert extra_edges(dict(clean, m1_down=3)) == 2
+    assert extra_edges(dict(clean, m0_up=0)) == 1
+    with pytest.raises(MeasureError):
+        extra_edges({"m0_up": 1})
+
+
+def test_dc_segment_falls_back_to_the_other_aids_without_a_first_point(monkeypatch):
+    calls = []
+
+    def dc_run(bench, root, state, start, stop, step, name, aids):
+        calls.append((name, aids))
+        if len(calls) == 1:
+            return np.empty(0), {}, np.empty((0, 0)), False
+        return np.array([start]), {"m0": 1}, np.array([[start, 0.0]]), True
+
+    monkeypatch.setattr(chatter, "dc_run", dc_run)
+    temp, _, _, finished = chatter.dc_segment(None, None, {}, 40.0, 45.0, 0.5, "run", True)
+    assert calls == [("run", chatter.NEWTON), ("run_retry", chatter.op_aids(40.0))]
+    assert list(temp) == [40.0] and finished
+
+    calls.clear()
+    chatter.dc_segment(None, None, {}, 40.0, 45.0, 0.5, "run", False)
+    assert calls == [("run", chatter.op_aids(40.0)), ("run_retry", chatter.NEWTON)]
