@@ -235,13 +235,11 @@ def kick_figures(runs):
 
 
 # OPERATING POINTS
-# Most of a dc run's cost here is the point past the flip, where it stops. A fine run
-# stops just past a trip, and there the sweep's dynamic gmin stepping spent about 4
-# minutes near 71 C, typical, against about 1 minute with Newton alone for the same
-# points. A coarse run stops well past a trip, and there Newton alone was the slower,
-# 100 s against 29 s from 76 C. So a fine run tries Newton alone first and a coarse run
-# the sweep's aids, and a run that finds no first point is run again with the other.
-NEWTON = "optran 1 0 0 0 10u 0"
+# A dc run here steps gmin where Newton fails and gives no optran command. The sweep's
+# aids give one with a zero step, which switches the transient op on: at the point past
+# a flip it ran for minutes (over 9 at slow from 72.25 C, against 126 s for the whole run
+# without it). A run that finds no first point is run again with the sweep's aids.
+STEPPING = ".option srcsteps=0"
 
 
 # SIMULATION STEPS
@@ -255,17 +253,18 @@ class Segment:
         return dict(zip(self.nodes, (float(v) for v in self.values[index])))
 
 
-def dc_run(bench, root, state, start, stop, step, name, aids):
+def dc_run(bench, root, state, start, stop, step, name, aids, options=""):
     """A dc temp run from a state, as the sweep's dc_segment, with the given operating-point aids."""
     fixed, _ = held(state)
     release = f"temper {'<' if step > 0 else '>'} {start + 0.5 * step:.4f}"
     control = "\n".join(
-        [aids, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"]
+        [line for line in (aids, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}") if line]
+        + [f"write {name}.raw"]
     )
-    extra = "\n".join([PIVOTS, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)])
+    cards = [PIVOTS, options, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)]
     finished = True
     try:
-        run_deck(deck(bench, root, control, extra), bench.folder, name)
+        run_deck(deck(bench, root, control, "\n".join(c for c in cards if c)), bench.folder, name)
     except SpiceError:
         log = (bench.folder / f"{name}.log").read_text(errors="replace")
         if not STOPPED.search(log):
@@ -280,20 +279,17 @@ def dc_run(bench, root, state, start, stop, step, name, aids):
     return values[:, 0], voltage_columns(names, kinds), values, finished
 
 
-def dc_segment(bench, root, state, start, stop, step, name, newton):
-    """A dc run with Newton alone or with the sweep's aids, and with the other if it finds no first point."""
-    aids = [NEWTON, op_aids(start)]
-    if not newton:
-        aids.reverse()
-    found = dc_run(bench, root, state, start, stop, step, name, aids[0])
+def dc_segment(bench, root, state, start, stop, step, name):
+    """A dc run with gmin stepping alone, and again with the sweep's aids when it finds no first point."""
+    found = dc_run(bench, root, state, start, stop, step, name, "", STEPPING)
     if found[0].size:
         return found
-    return dc_run(bench, root, state, start, stop, step, f"{name}_retry", aids[1])
+    return dc_run(bench, root, state, start, stop, step, f"{name}_retry", op_aids(start))
 
 
-def approach(bench, root, state, start, stop, step, bit, name, newton):
+def approach(bench, root, state, start, stop, step, bit, name):
     """A dc run from a state toward stop, up to the last point before M bit changes."""
-    temp, columns, values, finished = dc_segment(bench, root, state, start, stop, step, name, newton)
+    temp, columns, values, finished = dc_segment(bench, root, state, start, stop, step, name)
     if not temp.size:
         raise SpiceError(f"{name}: no first point at {start:g} C")
     if abs(temp[0] - start) > 1e-6:
@@ -314,11 +310,11 @@ def find_switch(bench, root, state, start, bit, sign, name):
     """
     limit = TARGETS[bit] + sign * SPAN
     stop = min(max(limit, COLD), HOT)
-    coarse = approach(bench, root, state, start, stop, sign * COARSE, bit, f"{name}_coarse", False)
+    coarse = approach(bench, root, state, start, stop, sign * COARSE, bit, f"{name}_coarse")
     back = max(len(coarse.temp) - 2, 0) if sign > 0 else len(coarse.temp) - 1
     first = float(coarse.temp[back])
     end = float(np.round(coarse.temp[-1] + sign * COARSE, 6))
-    fine = approach(bench, root, coarse.state(back), first, end, sign * FINE, bit, f"{name}_fine", True)
+    fine = approach(bench, root, coarse.state(back), first, end, sign * FINE, bit, f"{name}_fine")
     return fine, float(fine.temp[-1] + sign * 0.5 * FINE)
 
 

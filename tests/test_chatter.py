@@ -94,7 +94,7 @@ def test_a_finished_run_without_a_change_has_no_switch():
 def test_find_switch_refines_from_one_coarse_step_back(monkeypatch):
     calls = []
 
-    def dc_segment(bench, root, state, start, stop, step, name, newton):
+    def dc_segment(bench, root, state, start, stop, step, name):
         calls.append((name, start, stop, step))
         count = int(round((stop - start) / step)) + 1
         temps = start + step * np.arange(count)
@@ -283,20 +283,16 @@ def test_extra_edges_over_the_four_switching_points():
         extra_edges({"m0_up": 1})
 
 
-def test_dc_segment_falls_back_to_the_other_aids_without_a_first_point(monkeypatch):
+def test_dc_segment_falls_back_to_the_sweep_aids_without_a_first_point(monkeypatch):
     calls = []
 
-    def dc_run(bench, root, state, start, stop, step, name, aids):
-        calls.append((name, aids))
+    def dc_run(bench, root, state, start, stop, step, name, aids, options=""):
+        calls.append((name, aids, options))
         if len(calls) == 1:
             return np.empty(0), {}, np.empty((0, 0)), False
         return np.array([start]), {"m0": 1}, np.array([[start, 0.0]]), True
 
     monkeypatch.setattr(chatter, "dc_run", dc_run)
-    temp, _, _, finished = chatter.dc_segment(None, None, {}, 40.0, 45.0, 0.5, "run", True)
-    assert calls == [("run", chatter.NEWTON), ("run_retry", chatter.op_aids(40.0))]
+    temp, _, _, finished = chatter.dc_segment(None, None, {}, 40.0, 45.0, 0.5, "run")
+    assert calls == [("run", "", chatter.STEPPING), ("run_retry", chatter.op_aids(40.0), "")]
     assert list(temp) == [40.0] and finished
-
-    calls.clear()
-    chatter.dc_segment(None, None, {}, 40.0, 45.0, 0.5, "run", False)
-    assert calls == [("run", chatter.op_aids(40.0)), ("run_retry", chatter.NEWTON)]
