@@ -235,11 +235,13 @@ def kick_figures(runs):
 
 
 # OPERATING POINTS
-# A dc run here steps gmin where Newton fails and gives no optran command. The sweep's
-# aids give one with a zero step, which switches the transient op on: at the point past
-# a flip it ran for minutes (over 9 at slow from 72.25 C, against 126 s for the whole run
-# without it). A run that finds no first point is run again with the sweep's aids.
-STEPPING = ".option srcsteps=0"
+# Most of a dc run's cost here is the point past a comparator flip, where it stops, and
+# no set of aids was cheap there every time. With the sweep's aids, fine runs near 71 C
+# took 4 minutes at typical and over 15 at slow, and a coarse run from 72.25 C over 9 at
+# slow; with gmin stepping and no optran command a coarse run from -30 C, typical, took
+# over 8. Newton alone first ran all three corners in 15 to 23 CPU-minutes a bench. A run
+# whose first point Newton cannot reach is run again with the sweep's aids.
+NEWTON = "optran 1 0 0 0 10u 0"
 
 
 # SIMULATION STEPS
@@ -253,18 +255,17 @@ class Segment:
         return dict(zip(self.nodes, (float(v) for v in self.values[index])))
 
 
-def dc_run(bench, root, state, start, stop, step, name, aids, options=""):
+def dc_run(bench, root, state, start, stop, step, name, aids):
     """A dc temp run from a state, as the sweep's dc_segment, with the given operating-point aids."""
     fixed, _ = held(state)
     release = f"temper {'<' if step > 0 else '>'} {start + 0.5 * step:.4f}"
     control = "\n".join(
-        [line for line in (aids, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}") if line]
-        + [f"write {name}.raw"]
+        [aids, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"]
     )
-    cards = [PIVOTS, options, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)]
+    cards = [PIVOTS, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)]
     finished = True
     try:
-        run_deck(deck(bench, root, control, "\n".join(c for c in cards if c)), bench.folder, name)
+        run_deck(deck(bench, root, control, "\n".join(cards)), bench.folder, name)
     except SpiceError:
         log = (bench.folder / f"{name}.log").read_text(errors="replace")
         if not STOPPED.search(log):
@@ -280,8 +281,8 @@ def dc_run(bench, root, state, start, stop, step, name, aids, options=""):
 
 
 def dc_segment(bench, root, state, start, stop, step, name):
-    """A dc run with gmin stepping alone, and again with the sweep's aids when it finds no first point."""
-    found = dc_run(bench, root, state, start, stop, step, name, "", STEPPING)
+    """A dc run with Newton alone, and again with the sweep's aids when it finds no first point."""
+    found = dc_run(bench, root, state, start, stop, step, name, NEWTON)
     if found[0].size:
         return found
     return dc_run(bench, root, state, start, stop, step, f"{name}_retry", op_aids(start))
