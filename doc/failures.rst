@@ -142,3 +142,42 @@ Operating points near a switch failed from nodesets
   given as .nodeset, and with only the comparators held by .ic at 70.75 C. Holding every
   node by .ic passed, as did dc runs with the comparators held by resistors for their
   first point. A singular matrix at an HBT substrate node went away with pivrel = 0.1.
+
+Converter kick latched M on the design without the sense replica
+  We ran the chatter bench with the converter's kick (a 2 pF cap_cmim discharged to VSS
+  and joined to VB once every 10 us by two sg13_hv_nmos switches, gates at VDD through
+  1 kohm with 10 ns edges) once on the design of 973ced9, k_p = 8, whose comparators watch
+  VB itself, at tt. Each kick took VB to 0.075 V. The kick run at 34.25 C started at M = 8
+  and latched M = 9 at its first kick, while the 75 C comparator flipped and came back at
+  every kick (41 edges); the run at 74 C started at M = 9 and latched M = 10 at its first
+  kick (1 edge). kick_edges read 42 and the comparators' input moved 529 mV. The five kicks
+  at the end of the falling runs re-tripped M as well, 1 and 11 extra edges, so the chatter
+  row read 12. This is the case of R12: a kick on VB reaches a comparator that watches VB.
+  The comparators now watch the sense replica Vs through their own RC filters (174a657).
+  There, at tt, kick_edges reads 0, the filtered inputs move 0.130 mV (35 C) and 0.129 mV
+  (75 C) at most, and the chatter row reads 0 with the kicks in the falling runs.
+
+Chatter dc runs stuck past a comparator flip
+  The chatter bench's dc searches first took the sweep's operating-point aids (dynamic
+  gmin stepping and an optran command with a zero step). A fine run from 71.25 C, typical,
+  took 281 s, its twin at slow ran past 15 minutes, and a coarse run from 72.25 C at slow
+  past 9 minutes, each at the point past a comparator flip. The same fine deck with Newton
+  alone took 65 s. The stuck coarse deck at slow, with the optran command left out and
+  source stepping off, took 126 s and went through the flip, which points to the transient
+  op that ngspice runs at a failed point once the command is given; but that setting then
+  spent over 8 minutes on the coarse run from -30 C at typical. No setting was cheap past
+  every flip. The bench tries Newton alone first in every dc run and reruns one that finds
+  no first point with the sweep's aids (at fast, the runs from 75 and 72.5 C did, losing
+  about 100 s each); so set, it ran at tt, slow and fast in 18.7, 15.0 and 22.9
+  CPU-minutes. The sweep bench still gives the optran command; we left it as it is.
+
+Timing of a kicked run, and stalls
+  One kicked run at tt, from the power-up state at -30 C, 220 us with 20 kicks, took
+  79 CPU-seconds (4184 time points) with trapezoidal integration and trtol = 1, with no
+  stall although VB fell to 0.046 V at each kick. In the bench the two kick runs took 85
+  to 145 s each and the falling runs with five kicks 50 to 130 s, at tt, slow and fast, on
+  a shared machine. We met no "timestep too small" in a kicked run, so the bench's remedy,
+  a rerun with gear and then with backward Euler (solver options only, no HBT instance
+  parameter), has not been needed yet. The power-up at -30 C, typical, of the k_p = 32
+  design did stall with gear at 4.07 us on a Q1 instance, and the sweep's backward Euler
+  retry completed it (about 70 s).

@@ -48,6 +48,8 @@ the named bench on this machine.
 | hysteresis at 35 and 75 C | 7.47 and 7.67 mV (tt), 7.32 and 8.65 mV (slow), 7.54 and 7.74 mV (fast) | sweep bench | schematic |
 | largest Vb step when M changes | 1.98 mV (tt), 1.85 mV (slow), 2.04 mV (fast), at most 5 | sweep bench | schematic |
 | extra M edges past each switching point | 0 at tt, slow and fast; 183 at tt with the low-hysteresis fault | chatter bench | schematic |
+| M edges under the converter's kick, 1.5 C below each rising switch, k_p = 32 | 0 at tt, slow and fast; 42 at tt on the design before the sense replica (k_p = 8) | chatter bench | schematic |
+| largest excursion of a comparator's filtered input during a kick, k_p = 32 | 0.130 mV (tt), 0.117 mV (slow), 0.159 mV (fast), at most 1; 529 mV on VB before the sense replica | chatter bench | schematic |
 | supply current at 3.3 V, 27 C | 11.9 uA (at most 16) | settle bench, tt | schematic |
 | largest HBT Vce during and after the ramp | 0.96 V (tt), 1.01 V (slow), 0.84 V (fast) | settle bench | schematic |
 | Vb change over 2.97 to 3.63 V at 27 C | 0.009 mV (tt), 0.005 mV (slow), 0.016 mV (fast) | supply bench | schematic |
@@ -72,6 +74,12 @@ sweep and chatter benches at three corners as the largest parts. That run's faul
 a power-up stall at the slow corner, which the sweep's power-up now retries with backward
 Euler, so a full run costs a few CPU-minutes more. On two cores the same work fits in CI's
 two hours.
+
+That time predates k_p = 32 and the converter's kick. The chatter bench now takes 15 to 23
+CPU-minutes a corner at k_p = 32 (5 to 7 of them in its two kick runs and two kicked
+falling runs, 9 to 14 in its dc searches, much of that at the points past comparator
+flips), and its low-hysteresis fault runs it again at each corner, so the chatter bench
+alone costs about 110 CPU-minutes of a full run.
 
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
