@@ -239,7 +239,7 @@ def kick_figures(runs):
 # no set of aids was cheap there every time. With the sweep's aids, fine runs near 71 C
 # took 4 minutes at typical and over 15 at slow, and a coarse run from 72.25 C over 9 at
 # slow; with gmin stepping and no optran command a coarse run from -30 C, typical, took
-# over 8. Newton alone first ran all three corners in 15 to 23 CPU-minutes a bench. A run
+# over 8. Newton alone first ran all three corners in 14 to 23 CPU-minutes a bench. A run
 # whose first point Newton cannot reach is run again with the sweep's aids.
 NEWTON = "optran 1 0 0 0 10u 0"
 

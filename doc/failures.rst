@@ -168,7 +168,7 @@ Chatter dc runs stuck past a comparator flip
   spent over 8 minutes on the coarse run from -30 C at typical. No setting was cheap past
   every flip. The bench tries Newton alone first in every dc run and reruns one that finds
   no first point with the sweep's aids (at fast, the runs from 75 and 72.5 C did, losing
-  about 100 s each); so set, it ran at tt, slow and fast in 18.7, 15.0 and 22.9
+  about 100 s each); so set, it ran at tt, slow and fast in 16.6, 14.2 and 22.9
   CPU-minutes. The sweep bench still gives the optran command; we left it as it is.
 
 Timing of a kicked run, and stalls

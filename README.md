@@ -75,7 +75,7 @@ a power-up stall at the slow corner, which the sweep's power-up now retries with
 Euler, so a full run costs a few CPU-minutes more. On two cores the same work fits in CI's
 two hours.
 
-That time predates k_p = 32 and the converter's kick. The chatter bench now takes 15 to 23
+That time predates k_p = 32 and the converter's kick. The chatter bench now takes 14 to 23
 CPU-minutes a corner at k_p = 32 (5 to 7 of them in its two kick runs and two kicked
 falling runs, 9 to 14 in its dc searches, much of that at the points past comparator
 flips), and its low-hysteresis fault runs it again at each corner, so the chatter bench
