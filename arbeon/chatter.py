@@ -21,10 +21,11 @@ from arbeon.sweep import (
     STOPPED,
     TARGETS,
     TIGHT,
+    dc_segment,
     deck,
     held,
     op_aids,
-    power_up,
+    held_start,
     quiet,
     read_raw,
     start_faults,
@@ -234,16 +235,6 @@ def kick_figures(runs):
     return edges, largest, max(largest.values())
 
 
-# OPERATING POINTS
-# Most of a dc run's cost here is the point past a comparator flip, where it stops, and
-# no set of aids was cheap there every time. With the sweep's aids, fine runs near 71 C
-# took 4 minutes at typical and over 15 at slow, and a coarse run from 72.25 C over 9 at
-# slow; with gmin stepping and no optran command a coarse run from -30 C, typical, took
-# over 8. Newton alone first ran all three corners in 14 to 23 CPU-minutes a bench. A run
-# whose first point Newton cannot reach is run again with the sweep's aids.
-NEWTON = "optran 1 0 0 0 10u 0"
-
-
 # SIMULATION STEPS
 @dataclass
 class Segment:
@@ -253,39 +244,6 @@ class Segment:
 
     def state(self, index):
         return dict(zip(self.nodes, (float(v) for v in self.values[index])))
-
-
-def dc_run(bench, root, state, start, stop, step, name, aids):
-    """A dc temp run from a state, as the sweep's dc_segment, with the given operating-point aids."""
-    fixed, _ = held(state)
-    release = f"temper {'<' if step > 0 else '>'} {start + 0.5 * step:.4f}"
-    control = "\n".join(
-        [aids, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"]
-    )
-    cards = [PIVOTS, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)]
-    finished = True
-    try:
-        run_deck(deck(bench, root, control, "\n".join(cards)), bench.folder, name)
-    except SpiceError:
-        log = (bench.folder / f"{name}.log").read_text(errors="replace")
-        if not STOPPED.search(log):
-            raise
-        finished = False
-    try:
-        names, kinds, values = read_raw(bench.folder / f"{name}.raw")
-    except SpiceError:
-        if finished:
-            raise
-        return np.empty(0), {}, np.empty((0, 0)), False
-    return values[:, 0], voltage_columns(names, kinds), values, finished
-
-
-def dc_segment(bench, root, state, start, stop, step, name):
-    """A dc run with Newton alone, and again with the sweep's aids when it finds no first point."""
-    found = dc_run(bench, root, state, start, stop, step, name, NEWTON)
-    if found[0].size:
-        return found
-    return dc_run(bench, root, state, start, stop, step, f"{name}_retry", op_aids(start))
 
 
 def approach(bench, root, state, start, stop, step, bit, name):
@@ -431,7 +389,7 @@ def main():
         bench = from_environment()
         root = Path.cwd()
         inputs = comparator_inputs((root / "cells" / "arbeon_fe.spice").read_text())
-        state = power_up(bench, root, COLD, "power_up")
+        state = held_start(bench, root, COLD, "start")
         here = COLD
         cases = {}
         kicks = {}

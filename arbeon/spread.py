@@ -85,9 +85,10 @@ def front_end_vb(bench, root, card, cut):
 def walk(temp, largest=PTAT_STEP):
     """dc temp arguments from 27 C to temp in equal steps no larger than largest."""
     span = temp - 27.0
-    count = max(1, math.ceil(abs(span) / largest - 1e-9))
-    step = span / count if span else 1.0
-    return f"27 {temp:.4f} {step:.4f}", count + 1 if span else 1
+    if abs(span) < 1e-6:
+        return f"26 {temp:.4f} 1.0000", 2  # one point would give scalars
+    count = math.ceil(abs(span) / largest - 1e-9)
+    return f"27 {temp:.4f} {span / count:.4f}", count + 1
 
 
 def ptat_deck(header, netlist, vb_level, temp):

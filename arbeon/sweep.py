@@ -34,18 +34,17 @@ VB_RANGE = (0.3, 0.95)
 SETTLED = 20e-6  # Vb movement over the saved end of a transient, V
 
 # OPERATING POINTS
-# Newton alone fails above about 21 C on HBTs at or near zero bias, such as the core's
-# dummies: the kit's self-heating model meets NaN at zero power. Above NEWTON_LIMIT an
-# operating point therefore goes straight to dynamic gmin stepping, about 15 s; below
-# it, Newton alone. Source stepping, true gmin stepping and the transient op stay off:
-# they ran for minutes on a failed point.
+# Above NEWTON_LIMIT an operating point goes to dynamic gmin stepping when Newton fails,
+# which the self-heating model's NaN at near-zero power makes common there. No optran
+# command: in ngspice it switches the transient operating point on, and a failed point
+# then ran for many minutes.
 NEWTON_LIMIT = 20.0
 
 
 def op_aids(temp):
     if temp > NEWTON_LIMIT:
-        return "set dyngmin\noptran 0 1 0 0 10u 0"
-    return "optran 1 0 0 0 10u 0"
+        return "set dyngmin"
+    return ""
 
 
 # TRANSIENTS
@@ -200,7 +199,7 @@ def power_up(bench, root, temp, name, solvers=POWER_UP_SOLVERS):
 # next dc point, APPROACH further on, releases them and starts from the held solution,
 # so the comparators keep or leave that state by themselves.
 APPROACH = 0.01
-HELD_AIDS = "set dyngmin\noptran 0 1 0 0 10u 0"  # Newton alone met NaN at -30 C
+HELD_AIDS = "set dyngmin"  # Newton alone met NaN at -30 C
 COMPARATOR_OUTPUTS = ("xfe.c35", "xfe.c75")
 
 
@@ -288,7 +287,13 @@ def past_switch(bench, root, state, temp, name, run_time=RUN_TIME):
     return end, edges, quiet(time, vb)
 
 
-def dc_segment(bench, root, state, start, stop, step, name):
+# A dc run's cost is mostly the point past a comparator flip, where it stops. Newton alone
+# first stops there cheaply; a run whose first point Newton cannot reach is run again with
+# gmin stepping.
+NEWTON = "optran 1 0 0 0 10u 0"
+
+
+def dc_run(bench, root, state, start, stop, step, name, aids):
     """A dc temp sweep from a state, as (temperatures, {node: column}, values, finished).
 
     The comparators and M paths are held at the state by resistors for the first point
@@ -298,9 +303,7 @@ def dc_segment(bench, root, state, start, stop, step, name):
     """
     fixed, _ = held(state)
     release = f"temper {'<' if step > 0 else '>'} {start + 0.5 * step:.4f}"
-    control = "\n".join(
-        [op_aids(start), "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"]
-    )
+    control = "\n".join([aids, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"])
     extra = "\n".join([PIVOTS, hold_lines(fixed, release), node_lines(".nodeset", state), save_lines(state)])
     finished = True
     try:
@@ -314,6 +317,14 @@ def dc_segment(bench, root, state, start, stop, step, name):
         finished = False
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
     return values[:, 0], voltage_columns(names, kinds), values, finished
+
+
+def dc_segment(bench, root, state, start, stop, step, name):
+    """A dc run with Newton alone, and again with gmin stepping when it finds no first point."""
+    found = dc_run(bench, root, state, start, stop, step, name, NEWTON)
+    if found[0].size:
+        return found
+    return dc_run(bench, root, state, start, stop, step, f"{name}_retry", op_aids(start))
 
 
 def sweep(bench, root, state, start, stop, step, name, run_time=RUN_TIME, fine=FINE):

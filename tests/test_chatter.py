@@ -283,16 +283,3 @@ def test_extra_edges_over_the_four_switching_points():
         extra_edges({"m0_up": 1})
 
 
-def test_dc_segment_falls_back_to_the_sweep_aids_without_a_first_point(monkeypatch):
-    calls = []
-
-    def dc_run(bench, root, state, start, stop, step, name, aids):
-        calls.append((name, aids))
-        if len(calls) == 1:
-            return np.empty(0), {}, np.empty((0, 0)), False
-        return np.array([start]), {"m0": 1}, np.array([[start, 0.0]]), True
-
-    monkeypatch.setattr(chatter, "dc_run", dc_run)
-    temp, _, _, finished = chatter.dc_segment(None, None, {}, 40.0, 45.0, 0.5, "run")
-    assert calls == [("run", chatter.NEWTON), ("run_retry", chatter.op_aids(40.0))]
-    assert list(temp) == [40.0] and finished

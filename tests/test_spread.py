@@ -58,7 +58,7 @@ def test_candidate_bits_follow_temperature_and_cut():
 def test_walk_steps_from_27_in_equal_steps():
     assert walk(105.0) == ("27 105.0000 13.0000", 7)
     assert walk(-30.0) == ("27 -30.0000 -14.2500", 5)
-    assert walk(27.0) == ("27 27.0000 1.0000", 1)
+    assert walk(27.0) == ("26 27.0000 1.0000", 2)
     assert walk(42.0) == ("27 42.0000 15.0000", 2)
 
 

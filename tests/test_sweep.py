@@ -409,3 +409,18 @@ def test_sweep_refines_the_last_coarse_step_before_a_switch(monkeypatch):
     assert result.temp[5] == -23.25
     assert list(result.node("m0")[:6]) == [0, 0, 0, 0, 0, 1.2]
     assert sweep_module.switching(result.temp, result.node("vb"), result.node("m0") > 0.6)[0][0] == -23.75
+
+
+def test_dc_segment_falls_back_to_gmin_stepping_without_a_first_point(monkeypatch):
+    calls = []
+
+    def dc_run(bench, root, state, start, stop, step, name, aids):
+        calls.append((name, aids))
+        if len(calls) == 1:
+            return np.empty(0), {}, np.empty((0, 0)), False
+        return np.array([start]), {"m0": 1}, np.array([[start, 0.0]]), True
+
+    monkeypatch.setattr(sweep_module, "dc_run", dc_run)
+    temp, _, _, finished = sweep_module.dc_segment(None, None, {}, 40.0, 45.0, 0.5, "run")
+    assert calls == [("run", sweep_module.NEWTON), ("run_retry", sweep_module.op_aids(40.0))]
+    assert list(temp) == [40.0] and finished
