@@ -1,33 +1,29 @@
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from arbeon.decks import hold_lines, node_lines, save_lines
-from arbeon.measure import MeasureError, code_changes, logic_levels
+from arbeon.decks import node_lines, save_lines
+from arbeon.measure import MeasureError
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, run_deck
 from arbeon.sweep import (
     COLD,
     GEAR,
-    HOT,
+    LEGS,
     LOGIC,
     PAST,
     PIVOTS,
-    RETRIES,
     RUN_STEP,
     STEADY,
-    STOPPED,
-    TARGETS,
     TIGHT,
-    dc_segment,
     deck,
     held,
-    op_aids,
     held_start,
+    op_aids,
     quiet,
     read_raw,
+    run_leg,
     start_faults,
     started,
     voltage_columns,
@@ -36,18 +32,13 @@ from arbeon.sweep import (
 RUN_TIME = 200e-6
 
 # RESOLUTION
-# A coarse dc run in COARSE steps stops at the first point before an M bit changes (or
-# where Newton cannot follow the flip). A fine dc run in FINE steps then starts from that
-# coarse point, or on a rising search from the one before, which leaves room for the kick
-# run's state. Each switching temperature is the last fine point before the change plus
-# half a fine step, good to 0.25 C, as in the sweep bench. The chatter
-# transients run PAST beyond that estimate, 0.25 to 0.75 C past the true switch. The
-# kick runs sit KICK_BELOW under the estimate, 1.25 to 1.75 C under the true switch,
-# and start from the fine point 0.25 C colder still. Edges and excursions are read at the
-# transient's own time points, at most RUN_STEP apart and crowded at every kick edge.
-COARSE = 2.5
-FINE = 0.5
-SPAN = 20.0  # C a coarse run may go past a bit's target before the search gives up
+# The switching points come from the sweep bench's open-loop legs (M held, the comparators
+# free), good to 0.25 C. Each chatter transient starts from the leg's last state before
+# the comparator decides otherwise and runs PAST beyond the switching point, so 0.25 to
+# 0.75 C past the true switch. The kick runs sit KICK_BELOW under the
+# switching point and start from the leg's last state at or below that temperature.
+# Edges and excursions are read at the transient's own time points, at most RUN_STEP
+# apart and crowded at every kick edge.
 KICK_BELOW = 1.5
 
 # CONVERTER KICK
@@ -190,24 +181,6 @@ def kick_excursion(time, value, starts, period=KICK_PERIOD):
     return largest
 
 
-def last_before_change(temp, bit_levels, finished):
-    """Index of the last point of a dc run before its first change of one M bit.
-
-    A run that stopped early without the change stopped where Newton could not follow
-    the flip, so its last point is taken; a run that finished without it found no switch.
-    """
-    temp = np.asarray(temp, dtype=float)
-    if temp.size == 0 or temp.size != len(bit_levels):
-        raise MeasureError("a dc run without points, or with levels of another length")
-    if temp.size > 1:
-        changes = code_changes(bit_levels)
-        if changes:
-            return changes[0]
-    if finished:
-        raise MeasureError("the M bit never changes along the dc run")
-    return temp.size - 1
-
-
 def extra_edges(cases):
     """abs(edges - 1) summed over the four switching points."""
     if len(cases) != 4:
@@ -236,47 +209,6 @@ def kick_figures(runs):
 
 
 # SIMULATION STEPS
-@dataclass
-class Segment:
-    temp: np.ndarray
-    nodes: list
-    values: np.ndarray
-
-    def state(self, index):
-        return dict(zip(self.nodes, (float(v) for v in self.values[index])))
-
-
-def approach(bench, root, state, start, stop, step, bit, name):
-    """A dc run from a state toward stop, up to the last point before M bit changes."""
-    temp, columns, values, finished = dc_segment(bench, root, state, start, stop, step, name)
-    if not temp.size:
-        raise SpiceError(f"{name}: no first point at {start:g} C")
-    if abs(temp[0] - start) > 1e-6:
-        raise SpiceError(f"{name}: starts at {temp[0]:g} C, not {start:g} C")
-    nodes = sorted(state)
-    if sorted(columns) != nodes:
-        raise SpiceError(f"{name}: saved nodes differ from the starting state")
-    values = values[:, [columns[n] for n in nodes]]
-    levels = logic_levels(values[:, nodes.index(f"m{bit}")], 0.5 * bench.vddc)
-    last = last_before_change(temp, levels, finished)
-    return Segment(temp[: last + 1], nodes, values[: last + 1])
-
-
-def find_switch(bench, root, state, start, bit, sign, name):
-    """Fine dc segment ending at the last point before M bit changes, and the switching temperature.
-
-    The coarse run goes no further than SPAN past the bit's target.
-    """
-    limit = TARGETS[bit] + sign * SPAN
-    stop = min(max(limit, COLD), HOT)
-    coarse = approach(bench, root, state, start, stop, sign * COARSE, bit, f"{name}_coarse")
-    back = max(len(coarse.temp) - 2, 0) if sign > 0 else len(coarse.temp) - 1
-    first = float(coarse.temp[back])
-    end = float(np.round(coarse.temp[-1] + sign * COARSE, 6))
-    fine = approach(bench, root, coarse.state(back), first, end, sign * FINE, bit, f"{name}_fine")
-    return fine, float(fine.temp[-1] + sign * 0.5 * FINE)
-
-
 def transient(bench, root, state, temp, name, first=None, saves=None, run_time=RUN_TIME):
     """A transient at temp from a state held by .ic, with the kick from first on when first is given.
 
@@ -346,14 +278,12 @@ def switch_run(bench, root, state, temp, name, first=None):
     return end, len(edges), quiet(time[: last + 1], values[: last + 1, columns["vb"]])
 
 
-def settled_state(bench, root, end, settled, temp, sign, name):
-    """A settled state past a switch for the next search: the run's end, or a further run from it."""
-    for attempt in range(RETRIES):
-        if settled:
-            return end, temp
-        temp = float(np.round(temp + sign * FINE, 6))
-        end, _, settled = switch_run(bench, root, end, temp, f"{name}_settle{attempt}")
-    raise SpiceError(f"{name}: no settled state in {RETRIES} transients")
+def found_leg(bench, root, name, nodes):
+    """The sweep bench's leg name, which must find its switching point."""
+    leg = run_leg(bench, root, name, nodes)
+    if not np.isfinite(leg.trip):
+        raise MeasureError(f"{name}: the comparator never switches between {LEGS[name][2]:g} and {LEGS[name][3]:g} C")
+    return leg
 
 
 def kick_run(bench, root, fine, switch, bit, inputs, name):
@@ -361,7 +291,7 @@ def kick_run(bench, root, fine, switch, bit, inputs, name):
     target = float(np.round(switch - KICK_BELOW, 6))
     below = [i for i, t in enumerate(fine.temp) if t <= target + 1e-6]
     if not below:
-        raise MeasureError(f"{name}: no state at or below {target:g} C in the fine run")
+        raise MeasureError(f"{name}: no state at or below {target:g} C in the leg")
     state = fine.state(below[-1])
     threshold = 0.5 * bench.vddc
     lower = 8 + bit
@@ -389,30 +319,26 @@ def main():
         bench = from_environment()
         root = Path.cwd()
         inputs = comparator_inputs((root / "cells" / "arbeon_fe.spice").read_text())
-        state = held_start(bench, root, COLD, "start")
-        here = COLD
+        nodes = sorted(held_start(bench, root, COLD, "start"))
         cases = {}
         kicks = {}
         falling_first = RUN_TIME - FALLING_KICKS * KICK_PERIOD
 
         for bit in (0, 1):
             name = f"m{bit}_up"
-            fine, switch = find_switch(bench, root, state, here, bit, 1, name)
-            temp = switch + PAST
-            end, edges, settled = switch_run(bench, root, fine.state(-1), temp, name)
-            cases[name] = (switch, temp, edges)
-            _, count, excursions = kick_run(bench, root, fine, switch, bit, inputs, f"kick_m{bit}")
+            leg = found_leg(bench, root, name, nodes)
+            temp = leg.trip + PAST
+            _, edges, _ = switch_run(bench, root, leg.state(-1), temp, name)
+            cases[name] = (leg.trip, temp, edges)
+            _, count, excursions = kick_run(bench, root, leg, leg.trip, bit, inputs, f"kick_m{bit}")
             kicks[f"kick_m{bit}"] = (count, excursions)
-            state, here = settled_state(bench, root, end, settled, temp, 1, name)
 
         for bit in (1, 0):
             name = f"m{bit}_down"
-            fine, switch = find_switch(bench, root, state, here, bit, -1, name)
-            temp = switch - PAST
-            end, edges, settled = switch_run(bench, root, fine.state(-1), temp, name, first=falling_first)
-            cases[name] = (switch, temp, edges)
-            if bit:
-                state, here = settled_state(bench, root, end, settled, temp, -1, name)
+            leg = found_leg(bench, root, name, nodes)
+            temp = leg.trip - PAST
+            _, edges, _ = switch_run(bench, root, leg.state(-1), temp, name, first=falling_first)
+            cases[name] = (leg.trip, temp, edges)
 
         extra = extra_edges({name: edges for name, (_, _, edges) in cases.items()})
         kick_edges, largest, excursion = kick_figures(kicks)

@@ -14,12 +14,11 @@ from arbeon.chatter import (
     kick_figures,
     kick_starts,
     kicked_fixture,
-    last_before_change,
     m_level,
 )
 from arbeon.measure import MeasureError
 from arbeon.signoff_env import BenchError
-from arbeon.sweep import count_edges, start_faults
+from arbeon.sweep import start_faults
 
 
 # START STATE
@@ -43,86 +42,6 @@ def test_a_run_that_starts_elsewhere_is_void():
 
 
 # EDGES
-def test_edges_add_over_both_bits():
-    time = np.linspace(0, 200e-6, 9)
-    quiet = np.zeros(9)
-    once = np.array([0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])
-    chatter = np.array([0, 1.2, 0, 1.2, 0, 1.2, 1.2, 1.2, 1.2])
-    assert count_edges(time, [once, quiet], 1.2) == 1
-    assert count_edges(time, [quiet, once], 1.2) == 1
-    assert count_edges(time, [chatter, once], 1.2) == 6
-
-
-def test_edges_need_a_clean_logic_level():
-    time = np.linspace(0, 200e-6, 5)
-    stuck = np.full(5, 0.6)
-    with pytest.raises(MeasureError):
-        count_edges(time, [stuck, np.zeros(5)], 1.2)
-
-
-
-
-# SWITCH SEARCH
-def test_last_before_change_on_a_rising_run():
-    temp = np.arange(30.0, 40.0, 0.5)
-    levels = (temp >= 36.0).astype(int)
-    assert temp[last_before_change(temp, levels, True)] == 35.5
-
-
-def test_last_before_change_on_a_falling_run():
-    temp = np.arange(40.0, 30.0, -0.5)
-    levels = (temp >= 33.0).astype(int)
-    assert temp[last_before_change(temp, levels, True)] == 33.0
-
-
-def test_a_stopped_run_ends_before_the_switch():
-    temp = np.array([30.0, 32.5, 35.0])
-    assert last_before_change(temp, np.zeros(3, dtype=int), False) == 2
-    assert last_before_change(temp[:1], np.zeros(1, dtype=int), False) == 0
-
-
-def test_a_finished_run_without_a_change_has_no_switch():
-    temp = np.arange(30.0, 40.0, 2.5)
-    with pytest.raises(MeasureError):
-        last_before_change(temp, np.zeros(temp.size, dtype=int), True)
-    with pytest.raises(MeasureError):
-        last_before_change(np.empty(0), [], False)
-    with pytest.raises(MeasureError):
-        last_before_change(temp, [0, 0], False)
-
-
-def test_find_switch_refines_from_one_coarse_step_back(monkeypatch):
-    calls = []
-
-    def dc_segment(bench, root, state, start, stop, step, name):
-        calls.append((name, start, stop, step))
-        count = int(round((stop - start) / step)) + 1
-        temps = start + step * np.arange(count)
-        keep = temps < 36.1 if step > 0 else temps > 30.9
-        temps = temps[keep]
-        values = np.column_stack([temps, np.zeros_like(temps), np.zeros_like(temps)])
-        return temps, {"m0": 1, "m1": 2}, values, False
-
-    monkeypatch.setattr(chatter, "dc_segment", dc_segment)
-
-    class Bench:
-        vddc = 1.2
-
-    fine, switch = chatter.find_switch(Bench(), None, {"m0": 0.0, "m1": 0.0}, -30.0, 0, 1, "up")
-    assert calls[0] == ("up_coarse", -30.0, 55.0, 2.5)
-    assert calls[1] == ("up_fine", 32.5, 37.5, 0.5)
-    assert fine.temp[-1] == 36.0
-    assert switch == pytest.approx(36.25)
-
-    calls.clear()
-    fine, switch = chatter.find_switch(Bench(), None, {"m0": 1.2, "m1": 0.0}, 38.0, 0, -1, "down")
-    assert calls[0] == ("down_coarse", 38.0, 15.0, -2.5)
-    assert calls[1] == ("down_fine", 33.0, 30.5, -0.5)
-    assert fine.temp[-1] == 31.0
-    assert switch == pytest.approx(30.75)
-
-
-# KICK NETWORK
 FIXTURE = """* LOADS
 cvb vb 0 2p
 xload0n mload0 m0 0 0 sg13_lv_nmos w=0.74u l=0.13u
