@@ -3,7 +3,10 @@
 import re
 from pathlib import Path
 
-OPTIONS = ".option reltol=1e-4"
+# An operating point from zero met singular matrices inside the resistor chains, where
+# the kit's r3_cmc units leave a node without conductance in the first iterations; 1 pA
+# per volt to ground on every node removes them and moves no figure.
+OPTIONS = ".option reltol=1e-4 rshunt=1e12"
 
 
 def front_end(header, netlist, root, params, control, extra=""):
