@@ -14,7 +14,6 @@ from arbeon.sweep import (
     LOGIC,
     PAST,
     PIVOTS,
-    RUN_STEP,
     STEADY,
     TIGHT,
     deck,
@@ -40,6 +39,11 @@ RUN_TIME = 200e-6
 # Edges and excursions are read at the transient's own time points, at most RUN_STEP
 # apart and crowded at every kick edge.
 KICK_BELOW = 1.5
+
+# TRANSIENT STEP
+# A largest step of 0.5 us cost about 3 CPU-minutes a 200 us run at k_p = 32; the time
+# step control still crowds the points at every flip and kick edge.
+RUN_STEP = "2u"
 
 # CONVERTER KICK
 # The converter's discharged 2 pF joins VB once a period: a discharge phase to VSS, then
@@ -328,7 +332,7 @@ def main():
             name = f"m{bit}_up"
             leg = found_leg(bench, root, name, nodes)
             temp = leg.trip + PAST
-            _, edges, _ = switch_run(bench, root, leg.state(-1), temp, name)
+            _, edges, _ = switch_run(bench, root, leg.state(leg.last), temp, name)
             cases[name] = (leg.trip, temp, edges)
             _, count, excursions = kick_run(bench, root, leg, leg.trip, bit, inputs, f"kick_m{bit}")
             kicks[f"kick_m{bit}"] = (count, excursions)
@@ -337,7 +341,7 @@ def main():
             name = f"m{bit}_down"
             leg = found_leg(bench, root, name, nodes)
             temp = leg.trip - PAST
-            _, edges, _ = switch_run(bench, root, leg.state(-1), temp, name, first=falling_first)
+            _, edges, _ = switch_run(bench, root, leg.state(leg.last), temp, name, first=falling_first)
             cases[name] = (leg.trip, temp, edges)
 
         extra = extra_edges({name: edges for name, (_, _, edges) in cases.items()})

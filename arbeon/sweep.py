@@ -62,7 +62,6 @@ def op_aids(temp):
 # HBTs; trtol = 1 passed.
 GEAR = ".option method=gear"
 TIGHT = ".option trtol=1"
-RUN_STEP = "0.5u"  # maximum step of a transient past a switching point
 PAST = 0.5  # C beyond the estimated switching point at which a transient runs
 LOGIC = (0.3, 0.7)  # dead band of an M bit, fractions of VDDC
 HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value
@@ -239,11 +238,12 @@ def start_faults(expected, start, threshold):
 # OPEN-LOOP LEGS
 @dataclass
 class Leg:
-    temp: np.ndarray  # coarse points, then the fine points up to the last before the change
+    temp: np.ndarray  # in the leg's direction, the fine points in place of the coarse ones
     nodes: list
     values: np.ndarray
     trip: float  # nan when the comparator never decides otherwise
     changes: dict  # decision changes of each comparator over the coarse run
+    last: int  # the last point before the change
 
     def node(self, name):
         return self.values[:, self.nodes.index(name)]
@@ -289,7 +289,7 @@ def run_leg(bench, root, name, nodes):
     changes = {b: len(code_changes(decisions(values, nodes, b, bench.vdd))) for b in DECISIONS}
     index = first_change(decisions(values, nodes, bit, bench.vdd))
     if index is None:
-        return Leg(temp, nodes, values, float("nan"), changes)
+        return Leg(temp, nodes, values, float("nan"), changes, len(temp) - 1)
     back = max(index - BACK, 0)
     fine_temp, fine_values = held_run(
         bench, root, bits, temp[back], temp[index], sign * TRIP_STEP, f"{name}_fine", nodes
@@ -299,11 +299,12 @@ def run_leg(bench, root, name, nodes):
         raise SpiceError(f"{name}: the fine run misses the change between {temp[back]:g} and {temp[index]:g} C")
     trip = float(0.5 * (fine_temp[fine_index - 1] + fine_temp[fine_index]))
     return Leg(
-        np.concatenate([temp[:back], fine_temp[:fine_index]]),
+        np.concatenate([temp[:back], fine_temp, temp[index + 1:]]),
         nodes,
-        np.vstack([values[:back], fine_values[:fine_index]]),
+        np.vstack([values[:back], fine_values, values[index + 1:]]),
         trip,
         changes,
+        back + fine_index - 1,
     )
 
 

@@ -119,7 +119,7 @@ def test_output_holds_tie_each_output_to_its_level():
 def leg(temps, vb, trip, changes=(1, 0)):
     temps = np.asarray(temps, dtype=float)
     values = np.column_stack([np.asarray(vb, dtype=float)])
-    return Leg(temps, ["vb"], values, trip, {0: changes[0], 1: changes[1]})
+    return Leg(temps, ["vb"], values, trip, {0: changes[0], 1: changes[1]}, len(temps) - 1)
 
 
 def clean_legs(step35=1.9e-3, step75=1.8e-3, hyst=8e-3):
@@ -221,5 +221,8 @@ def test_run_leg_refines_the_step_that_holds_the_change(monkeypatch):
     assert calls[1] == ("m0_up_fine", (0, 0), 27.5, 37.5, 0.5)
     assert result.trip == pytest.approx(36.25)
     assert result.changes == {0: 1, 1: 0}
-    assert result.temp[-1] == pytest.approx(36.0)
-    assert result.state(-1)["xfe.xcmp35.outb"] == 3.3
+    assert list(result.temp[21:25]) == [22.5, 25.0, 27.5, 28.0]
+    assert result.temp[result.last] == pytest.approx(36.0)
+    assert result.state(result.last)["xfe.xcmp35.outb"] == 3.3
+    assert result.state(result.last + 1)["xfe.xcmp35.outb"] == 0.0
+    assert result.temp[-1] == pytest.approx(50.0)

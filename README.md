@@ -6,17 +6,20 @@ at least in half without per-die trim, from -30 to 105 C on a 2.97 to 3.63 V sup
 so by piecewise Is-replica compensation: a replica npn13G2, Qd, has its base held at a
 straight CTAT line Vd that does not depend on Is, so its collector current tracks Is, and a
 PMOS mirror of gain 8 adds that current to the bias of the output HBT Qb. Qd steps through 8,
-9 and 10 units as two comparators see Vb cross the 35 C and 75 C thresholds, and the step is
-reported on M[1:0].
+9 and 10 units as two comparators see the sense replica Vs cross the 35 C and 75 C
+thresholds, and the step is reported on M[1:0]. Vs is the base-emitter voltage of Qs, a
+unit on half of Qb's currents, so a converter's sampling kick on VB never reaches the
+comparators.
 
 ## Block diagram
 
     VREF -+-> thresholds --vth35,vth75--> comparator x2 --c35,c75--> level_down --> M[1:0] (VDDC)
-          |                                  ^ Vb                |
-          +-> vd_gen --Vd--> core:Qd(8/9/10) |                  +--> qd_switch selects
-                   ^ 3*Ipt        | cd8,cd9,cd10                |
+          |                                  ^ Vs through 1 Mohm, 1 pF each
+          +-> vd_gen --Vd--> core:Qd(8/9/10) |                 +--> qd_switch selects
+                   ^ 3*Ipt        | cd8,cd9,cd10               |
     ptat --Ipt--> ---------> qd_switch: steer to mirror or dump; PMOS mirror x8 --> core:Qb --> VB
-     ^ core:Q1,Q2,Rpt                                 CUT (VDDC) --> level_up --> qd_switch
+     ^ core:Q1,Q2,Rpt --Ipt/2-->                     PMOS mirror x4 --> core:Qs --> Vs
+                                                     CUT (VDDC) --> level_up --> qd_switch
 
 | pin | type | range |
 |---|---|---|
