@@ -10,15 +10,16 @@ xr a b vss rhigh w=1u l=2u ; 3.12 kohm, a 1.52 mV step or about 0.95 C of Vb
 
 * The taps sit at Vb(35 C, M = 8) and Vb(75 C, M = 9) plus half the hysteresis,
 * because the trip on rising temperature is at the tap less half the hysteresis.
-* With Vb at 0.6045 and 0.5461 V (16 Qb instances, typical card) and 3.9 mV added,
-* they are 0.6084 and 0.5500 V on a 1.2 V reference.
+* The taps were set on the first cut's Vb and then moved up by 2 (35 C) and 3 (75 C)
+* fine units once the Vd line was refitted on the PTAT cell, which raised Vb by about
+* 2.3 mV at 27 C.
 * A tap moves by one fine unit when its name is swapped with the next node, and the
 * total, so the current, stays the same.
 * One sheet resistance sets every unit, so the taps depend on ratios only. rhigh
 * keeps the 2.46 Mohm string small. Its current moves from 0.34 to 0.78 uA over
 * the corners, and the taps do not.
 
-* BELOW VTH75, 23 coarse + 12 fine
+* BELOW VTH75, 23 coarse + 15 fine
 xc1 n1 vss vss thresholds_coarse
 xc2 n2 n1 vss thresholds_coarse
 xc3 n3 n2 vss thresholds_coarse
@@ -53,24 +54,24 @@ xf31 n31 n30 vss thresholds_fine
 xf32 n32 n31 vss thresholds_fine
 xf33 n33 n32 vss thresholds_fine
 xf34 n34 n33 vss thresholds_fine
-xf35 vth75 n34 vss thresholds_fine
-
-* VTH75 TO VTH35, 4 fine + 2 coarse + 4 fine
-xf36 n36 vth75 vss thresholds_fine
+xf35 n35 n34 vss thresholds_fine
+xf36 n36 n35 vss thresholds_fine
 xf37 n37 n36 vss thresholds_fine
-xf38 n38 n37 vss thresholds_fine
-xf39 n39 n38 vss thresholds_fine
+xf38 vth75 n37 vss thresholds_fine
+
+* VTH75 TO VTH35, 1 fine + 2 coarse + 6 fine
+xf39 n39 vth75 vss thresholds_fine
 xc40 n40 n39 vss thresholds_coarse
 xc41 n41 n40 vss thresholds_coarse
 xf42 n42 n41 vss thresholds_fine
 xf43 n43 n42 vss thresholds_fine
 xf44 n44 n43 vss thresholds_fine
-xf45 vth35 n44 vss thresholds_fine
+xf45 n45 n44 vss thresholds_fine
+xf46 n46 n45 vss thresholds_fine
+xf47 vth35 n46 vss thresholds_fine
 
-* ABOVE VTH35, 9 fine + 25 coarse
-xf46 n46 vth35 vss thresholds_fine
-xf47 n47 n46 vss thresholds_fine
-xf48 n48 n47 vss thresholds_fine
+* ABOVE VTH35, 7 fine + 25 coarse
+xf48 n48 vth35 vss thresholds_fine
 xf49 n49 n48 vss thresholds_fine
 xf50 n50 n49 vss thresholds_fine
 xf51 n51 n50 vss thresholds_fine
@@ -107,6 +108,6 @@ xc79 vref n78 vss thresholds_coarse
 * Each tap sees about 600 kohm. A comparator's input pair kicks its tap when it
 * switches, by 1.4 mV without the capacitor and 0.9 mV with it, after the decision
 * and against it, so the kick must stay well inside the hysteresis.
-xcap35 vth35 vss cap_cmim w=26u l=26u ; 1 pF against kickback
-xcap75 vth75 vss cap_cmim w=26u l=26u ; 1 pF against kickback
+xcap35 n47 vss cap_cmim w=26u l=26u ; 1 pF against kickback
+xcap75 n38 vss cap_cmim w=26u l=26u ; 1 pF against kickback
 .ends thresholds
