@@ -32,13 +32,15 @@ RUN_TIME = 200e-6
 
 # RESOLUTION
 # The switching points come from the sweep bench's open-loop legs (M held, the comparators
-# free), good to 0.25 C. Each chatter transient starts from the leg's last state before
+# free), here in LEG_STEP steps and only as far as LEG_STOPS, good to 0.25 C. Each chatter transient starts from the leg's last state before
 # the comparator decides otherwise and runs PAST beyond the switching point, so 0.25 to
 # 0.75 C past the true switch. The kick runs sit KICK_BELOW under the
 # switching point and start from the leg's last state at or below that temperature.
 # Edges and excursions are read at the transient's own time points, at most RUN_STEP
 # apart and crowded at every kick edge.
 KICK_BELOW = 1.5
+LEG_STEP = 0.5
+LEG_STOPS = {"m0_up": 45.0, "m1_up": 85.0, "m1_down": 65.0, "m0_down": 25.0}  # target +-10 C
 
 # TRANSIENT STEP
 # A largest step of 0.5 us cost about 3 CPU-minutes a 200 us run at k_p = 32; the time
@@ -284,9 +286,9 @@ def switch_run(bench, root, state, temp, name, first=None):
 
 def found_leg(bench, root, name, nodes):
     """The sweep bench's leg name, which must find its switching point."""
-    leg = run_leg(bench, root, name, nodes)
+    leg = run_leg(bench, root, name, nodes, LEG_STEP, LEG_STOPS[name])
     if not np.isfinite(leg.trip):
-        raise MeasureError(f"{name}: the comparator never switches between {LEGS[name][2]:g} and {LEGS[name][3]:g} C")
+        raise MeasureError(f"{name}: the comparator never switches between {LEGS[name][2]:g} and {LEG_STOPS[name]:g} C")
     return leg
 
 

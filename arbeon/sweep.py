@@ -22,17 +22,16 @@ HOT = 105.0
 # it failed on cost minutes of gmin stepping at k_p = 32. Each switching point is
 # therefore found with M held open: the comparator outputs are tied to the levels before
 # the switch through 1 kohm, the comparators themselves stay free, and each leg steps in
-# STEP until the comparator's own decision (the inverse of its output stage's input)
-# changes, then covers the last BACK steps again in TRIP_STEP. The fine run starts that far
-# back because an operating point inside the comparator's hysteresis band, where its
-# latch has two states, took minutes of gmin stepping. Vb has no jump in a leg, since M
-# is held. A switching temperature is the middle of the fine step that holds the change,
-# good to 0.25 C. Trip levels and the Vb step come from Vb with M held at each level,
-# interpolated at the switching temperatures, to about 0.05 mV. The closed loop (one
-# clean edge, no chatter, the kick) is the chatter bench's.
-STEP = 2.5
-TRIP_STEP = 0.5
-BACK = 4
+# STEP from a start whose operating point is found in seconds, until the comparator's own
+# decision (the inverse of its output stage's input) changes. A second operating point
+# nearer the switch would be cheaper, but inside a comparator's hysteresis band it took
+# from 40 s to over 5 minutes. Vb has no jump in a leg, since M is held. A switching
+# temperature is the middle of the step that holds the change, good to half a STEP
+# (0.5 C). Trip levels and the Vb step come from Vb with M held at each level,
+# interpolated at the switching temperatures, so the hysteresis reads within about
+# 1.6 mV and the step within 0.05 mV. The closed loop (one clean edge, no chatter, the
+# kick) is the chatter bench's.
+STEP = 1.0
 LEGS = {
     "m0_up": (0, (0, 0), COLD, 50.0),
     "m1_up": (1, (1, 0), 40.0, HOT),
@@ -280,32 +279,19 @@ def first_change(levels):
     return int(moved[0]) if moved.size else None
 
 
-def run_leg(bench, root, name, nodes):
-    """One leg of LEGS: the coarse run, the fine run over the step that holds the change, the trip."""
-    bit, bits, start, stop = LEGS[name]
+def run_leg(bench, root, name, nodes, step=STEP, stop=None):
+    """One leg of LEGS, up to stop if given: its points and the switching temperature."""
+    bit, bits, start, leg_stop = LEGS[name]
+    stop = leg_stop if stop is None else stop
     sign = 1.0 if stop > start else -1.0
     nodes = sorted(set(nodes) | set(DECISIONS.values()) | {"vb"})
-    temp, values = held_run(bench, root, bits, start, stop, sign * STEP, f"{name}_coarse", nodes)
+    temp, values = held_run(bench, root, bits, start, stop, sign * abs(step), name, nodes)
     changes = {b: len(code_changes(decisions(values, nodes, b, bench.vdd))) for b in DECISIONS}
     index = first_change(decisions(values, nodes, bit, bench.vdd))
     if index is None:
         return Leg(temp, nodes, values, float("nan"), changes, len(temp) - 1)
-    back = max(index - BACK, 0)
-    fine_temp, fine_values = held_run(
-        bench, root, bits, temp[back], temp[index], sign * TRIP_STEP, f"{name}_fine", nodes
-    )
-    fine_index = first_change(decisions(fine_values, nodes, bit, bench.vdd))
-    if not fine_index:
-        raise SpiceError(f"{name}: the fine run misses the change between {temp[back]:g} and {temp[index]:g} C")
-    trip = float(0.5 * (fine_temp[fine_index - 1] + fine_temp[fine_index]))
-    return Leg(
-        np.concatenate([temp[:back], fine_temp, temp[index + 1:]]),
-        nodes,
-        np.vstack([values[:back], fine_values, values[index + 1:]]),
-        trip,
-        changes,
-        back + fine_index - 1,
-    )
+    trip = float(0.5 * (temp[index - 1] + temp[index]))
+    return Leg(temp, nodes, values, trip, changes, index - 1)
 
 
 # FIGURES

@@ -1,5 +1,5 @@
 vd_gen line against the need of one Qd group
-.option gear reltol=1e-4
+.option gear reltol=1e-4 rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 vdd_src vdd 0 dc {vdd}

@@ -228,3 +228,36 @@ Timing of a kicked run, and stalls
   parameter), has not been needed yet. The power-up at -30 C, typical, of the k_p = 32
   design did stall with gear at 4.07 us on a Q1 instance, and the sweep's backward Euler
   retry completed it (about 70 s).
+
+Closed-loop temperature sweeps too slow at k_p = 32
+  With the sweep's dc runs following the whole loop, every point past a comparator flip
+  failed, and ngspice then spent minutes in gmin stepping on it; the first point of every
+  run after a flip needed the same, and one fine run at 77.5 C, typical, did not finish in
+  ten minutes. A typical sweep ran past 30 minutes. The optran command made it worse: it
+  switches the transient operating point on, so a failed point also ran a transient. The
+  sweep and chatter benches now find each switching point with M held open (comparator
+  outputs tied to the old level through 1 kohm, the comparators free), where no dc point
+  has to follow the loop's jump: 33 coarse points took 36 s at typical. The closed loop is
+  judged by the chatter bench's transients from the legs' states.
+
+KLU stopped the held operating points
+  The spread bench's held operating points failed with dynamic gmin stepping under
+  ".option klu" and passed in 13 s with Sparse 1.3 (hbt_bcs, 27 C). KLU is no longer set.
+
+Singular matrices inside the resistor chains
+  Operating points from zero at -30 C (hbt_bcs) and of the PTAT deck at 27 C stopped on
+  singular matrices at nodes between r3_cmc units (xcore.rx_2_1, xvd.xrtopa14.n1) and then
+  failed every stepping method after minutes. One teraohm from every node to ground
+  (rshunt) found both in 5 and 12 s. It draws 1 pA per volt, far below any current here.
+
+Switching points late after the Vd line refit
+  The refit raised Vb by about 2.3 mV at 27 C, and the typical open-loop sweep put the
+  rising switches at 36.75 and 77.75 C, against R2's 1 C. The taps moved up by two and
+  three fine units.
+
+Low-hysteresis fault on the comparator row
+  The planted comparator with 1.02 in place of 1.09 fails the chatter row (183 extra edges
+  at tt and 229 at fast at k_p = 8; 17 edges at the first rising switch at k_p = 32 in a
+  partial run). A fault reruns its row at every corner, and the chatter bench takes about
+  25 CPU-minutes a corner at k_p = 32, so CI registers the fault against the comparator's
+  hysteresis row, which its block bench judges in under a minute a corner.

@@ -205,7 +205,7 @@ class LegBench:
     folder = Path(".")
 
 
-def test_run_leg_refines_the_step_that_holds_the_change(monkeypatch):
+def test_run_leg_finds_the_step_that_holds_the_change(monkeypatch):
     calls = []
 
     def held_run(bench, root, bits, start, stop, step, name, nodes):
@@ -217,12 +217,12 @@ def test_run_leg_refines_the_step_that_holds_the_change(monkeypatch):
 
     monkeypatch.setattr(sweep_module, "held_run", held_run)
     result = sweep_module.run_leg(LegBench(), None, "m0_up", ["vb"])
-    assert calls[0] == ("m0_up_coarse", (0, 0), -30.0, 50.0, 2.5)
-    assert calls[1] == ("m0_up_fine", (0, 0), 27.5, 37.5, 0.5)
-    assert result.trip == pytest.approx(36.25)
+    assert calls[0] == ("m0_up", (0, 0), -30.0, 50.0, 1.0)
+    assert result.trip == pytest.approx(36.5)
     assert result.changes == {0: 1, 1: 0}
-    assert list(result.temp[21:25]) == [22.5, 25.0, 27.5, 28.0]
     assert result.temp[result.last] == pytest.approx(36.0)
     assert result.state(result.last)["xfe.xcmp35.outb"] == 3.3
     assert result.state(result.last + 1)["xfe.xcmp35.outb"] == 0.0
-    assert result.temp[-1] == pytest.approx(50.0)
+    short = sweep_module.run_leg(LegBench(), None, "m0_down", ["vb"], 0.5, 25.0)
+    assert calls[1] == ("m0_down", (1, 0), 60.0, 25.0, -0.5)
+    assert short.trip == pytest.approx(36.25) and short.temp[short.last] == pytest.approx(36.5)
