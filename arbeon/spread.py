@@ -18,8 +18,9 @@ IPT_FLOOR = 0.1e-6
 # Each deck finds its operating point with the comparator outputs held and released one
 # dc point later, as the sweep's start does; power-ups stalled or had not settled at
 # 50 us once the PTAT's gate lines grew fourfold. With CUT set, Vs loses its Icd share and
-# falls about 24 mV, so M reads as if CUT_SHIFT warmer; Vb does not depend on M then, and
-# the other output levels are tried in turn where the first cannot be released. KLU
+# falls about 24 mV, so M reads as if CUT_SHIFT warmer. Vb does not depend on M then, so
+# the outputs stay held: a release at 27 C, hbt_wcs, ran for over 20 minutes. The other
+# output levels are tried in turn where the first fails. KLU
 # made these operating points fail where Sparse 1.3 finds them.
 CUT_SHIFT = 15.0
 LEVELS = ((0, 0), (1, 0), (1, 1))
@@ -58,7 +59,8 @@ def front_end_deck(bench, root, card, cut, bits):
             echo("vb", "v(vb)[last]"),
         ]
     )
-    extra = "\n".join([PIVOTS, output_holds(bits, temp - 0.5 * APPROACH), ".save v(vb)"])
+    release = None if cut else temp - 0.5 * APPROACH
+    extra = "\n".join([PIVOTS, output_holds(bits, release), ".save v(vb)"])
     return front_end(header, bench.netlist, root, dict(STEADY, cut=cut), control, extra)
 
 

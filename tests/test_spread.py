@@ -70,7 +70,9 @@ def test_front_end_deck_holds_the_outputs_on_the_card(tmp_path):
     assert ".temp" not in deck
     assert "start=1" in deck and "cut=1" in deck
     assert "dc temp 26.9900 27.0000 0.0100" in deck
-    assert "rhold_c35 xfe.c35 vdd" in deck and "rhold_c75 xfe.c75 0" in deck
+    assert "rhold_c35 xfe.c35 vdd r=1k" in deck and "rhold_c75 xfe.c75 0 r=1k" in deck
+    released = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 0, (0, 0))
+    assert "rhold_c35 xfe.c35 0 r={temper < 26.9950 ? 1k : 1e15}" in released
 
 
 def test_ptat_deck_holds_qb_at_the_level(tmp_path):
