@@ -25,7 +25,11 @@ xcas10 vdd nsteer cd10 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * DEVICE UNDER TEST
 xvd vref 0 nbias tap vd vd_gen
-itest 0 vd dc 0
+* NODE RESISTANCE PROBE
+* 10 nA into vd at every other point of the sweeps below (27 C plus an odd multiple of
+* 3 C), so no second sweep needs an operating point of its own: at slow one from zero
+* failed with the probe set.
+bprobe 0 vd i = 5n * (1 - cos(3.14159265358979 * (temper - 27) / 3))
 
 * NEED OF ONE QD GROUP
 * A 64-instance copy of Qd8 at the collector voltage of cd8 is servoed to carry
@@ -106,24 +110,25 @@ xneed62 colr needcard 0 0 npn13G2
 xneed63 colr needcard 0 0 npn13G2
 .nodeset v(nneed)=0.5
 
+* PTAT START
+* The loop also holds at zero current in dc. From zero, its operating point failed at
+* slow with every stepping method, so the loop's nodes start near their working levels.
+.nodeset v(q1_core)=0.6 v(q2_core)=0.6 v(e2)=0.09 v(xptat.ngate)=1.5 v(pbias)={vdd-1.1}
+
 .control
 save v(vd) v(need) v(ipt) i(vam8) v(xvd.source_sink0) v(xvd.source_diode) v(nbias) @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
 
 * SWEEPS FROM 27 C
 * An operating point from zero failed at -30 C with the PTAT cell in, and at 105 C with
-* the whole core, so each sweep starts at 27 C and carries each point to the next. The
-* second pair repeats the first with 10 nA into vd for the node resistance. Steps of
-* 6.5 and 5.7 C hold the bench near a minute; the line is smooth on that grid.
-dc temp 27 105 6.5
-let headroom = vecmin(v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss])
-let icd27 = i(vam8)[0] / v(ipt)[0]
+* the whole core, so both sweeps start at 27 C and carry each point to the next.
+dc temp 27 105 3
+let margin = v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
+let line = v(vd) - v(need)
 wrdata vd_line_up.txt v(vd) v(need) v(ipt)
-dc temp 27 -30 -5.7
-let headroom = vecmin(v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss])
+dc temp 27 -30 -3
+let margin = v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
+let line = v(vd) - v(need)
 wrdata vd_line_down.txt v(vd) v(need) v(ipt)
-alter itest dc=10e-9
-dc temp 27 105 6.5
-dc temp 27 -30 -5.7
 
 * START-UP CHECK
 * The loop also holds at zero current, and an operating point could land there.
@@ -134,21 +139,49 @@ if ipt_min lt 0.3e-6
 end
 
 * FIGURES
-let err_up = vecmax(abs(dc1.v(vd) - dc1.v(need)))
-let err_down = vecmax(abs(dc2.v(vd) - dc2.v(need)))
-let vd_err = 1000 * max(err_up, err_down)
+* Even points carry no probe; an odd point's Vd less the mean of its neighbours is the
+* probe's 10 nA times the node resistance.
+let vd_err = 0
+let rnode = 0
+let headroom = min(vecmin(dc1.margin), vecmin(dc2.margin))
 let vd27 = dc1.v(vd)[0]
 let vd105 = dc1.v(vd)[length(dc1.v(vd)) - 1]
-let sink = min(dc1.headroom, dc2.headroom)
-let icd = dc1.icd27
-let rise_up = vecmax(dc3.v(vd) - dc1.v(vd))
-let rise_down = vecmax(dc4.v(vd) - dc2.v(vd))
-let rnode_k = max(rise_up, rise_down) / 10e-9 / 1000
-echo "vd_err_mv = $&vd_err"
+let icd27 = dc1.i(vam8)[0] / dc1.v(ipt)[0]
+let vd_a = dc1.v(vd)
+let line_a = dc1.line
+let vd_b = dc2.v(vd)
+let line_b = dc2.line
+let sweep = 0
+while sweep lt 2
+  if sweep eq 0
+    let vd_s = vd_a
+    let line_s = line_a
+  else
+    let vd_s = vd_b
+    let line_s = line_b
+  end
+  let points = length(vd_s)
+  let index = 0
+  while index lt points
+    if index - 2 * floor(index / 2) eq 0
+      let vd_err = max(vd_err, abs(line_s[index]))
+    else
+      if index lt points - 1
+        let rise = vd_s[index] - 0.5 * (vd_s[index - 1] + vd_s[index + 1])
+        let rnode = max(rnode, rise / 10e-9)
+      end
+    end
+    let index = index + 1
+  end
+  let sweep = sweep + 1
+end
+let vd_err_mv = 1000 * vd_err
+let rnode_k = rnode / 1000
+echo "vd_err_mv = $&vd_err_mv"
 echo "vd_27_v = $&vd27"
 echo "vd_105_v = $&vd105"
-echo "sink_headroom_v = $&sink"
-echo "icd_ratio = $&icd"
+echo "sink_headroom_v = $&headroom"
+echo "icd_ratio = $&icd27"
 echo "rnode_kohm = $&rnode_k"
 .endc
 .end
