@@ -232,16 +232,34 @@ These hold their rows but are close, or have no row:
 - At fast_low, the Vb step of an M change in the qd_switch bench (ideal PTAT) is 2.81 mV,
   and the CUT shifter draws 6.85 nA from VDDC. Neither has a row on these benches.
 
-Proposed pending line
----------------------
+The vd_gen case after the run
+-----------------------------
 
-One case is listed, not mended::
+We then changed the vd_gen bench: the PTAT loop's nodes start from nodesets near their
+working levels, and the node resistance comes from a 10 nA probe at every other point of
+the two sweeps instead of a second pair of sweeps, whose operating points failed at slow
+with the probe set. The bench was run again at slow alone (``signoff sim`` on
+``signoff/arbeon.toml``, schematic core), not at the other crossings:
 
-    crossing-vd-gen-slow             the vd_gen bench finds no operating point at slow (ss, wcs cards): gmin and source stepping fail at its 27 C start at 2.97 and 3.3 V, and the transient op after them at 2.97 V on a Q2 instance, so sink_headroom and vd_node have no value there (crossings run, extracted core and schematic)
+.. list-table::
+   :header-rows: 1
 
-Since slow is also a locked corner, the same two rows fail in ``signoff/arbeon.toml``, where
-they would stand as arbeon:spec:sink_headroom and arbeon:spec:vd_node until the bench
-starts from a power-up.
+   * - Figure, slow
+     - Value
+     - Row
+   * - sink_headroom_v
+     - 0.113 V
+     - holds (at least 0.1 V)
+   * - rnode_kohm
+     - 203 kohm
+     - holds (at most 300)
+   * - vd_err_mv
+     - 4.37 mV
+     - not judged at slow (vd_line is a typical row)
+
+The case is kept as the locked slow corner's vd_gen rows in ``signoff/arbeon.toml``, which
+CI runs. The other crossings' vd_gen figures above come from the earlier form of the
+bench.
 
 Not run
 -------
