@@ -251,10 +251,17 @@ class Leg:
         return dict(zip(self.nodes, (float(v) for v in self.values[index])))
 
 
+# FOLDS
+# At a comparator's trip its latch jumps. Newton from the point before failed there in 50
+# iterations, and the gmin stepping that followed ran for over ten minutes at 74 C,
+# typical; with 500 iterations the same leg crossed the jump with no stepping.
+FOLD_ITERATIONS = ".option itl2=500"
+
+
 def held_run(bench, root, bits, start, stop, step, name, nodes):
     """A dc temp run with the comparator outputs held at bits, as (temperatures, nodes' values)."""
     control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"])
-    extra = "\n".join([PIVOTS, output_holds(bits), save_lines(nodes)])
+    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, output_holds(bits), save_lines(nodes)])
     run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
     columns = voltage_columns(names, kinds)
