@@ -261,3 +261,9 @@ Low-hysteresis fault on the comparator row
   partial run). A fault reruns its row at every corner, and the chatter bench takes about
   25 CPU-minutes a corner at k_p = 32, so CI registers the fault against the comparator's
   hysteresis row, which its block bench judges in under a minute a corner.
+
+Legs stuck at a comparator's jump
+  In the first full run with the open-loop legs, the typical falling leg stopped at 74 C,
+  where the 75 C comparator's latch jumps: Newton failed there within its 50 dc iterations
+  and the gmin stepping that followed ran for over ten minutes. With 500 iterations a
+  point the same leg (80 to 70 C) crossed the jump with no stepping in 88 s.

@@ -42,7 +42,32 @@ CI prints.
 
 ![core layout](doc/core_layout.png)
 
-RESULTS_TABLE
+The figures below name the run that made them and its view. "CI run" is the one full
+`.ci/run` on a clean clone made at the end of this work (extracted core); "sim" is a
+`signoff sim` of one bench at one corner (schematic core, with the same cells).
+
+| figure | value | run | view |
+|---|---|---|---|
+| Ipt at 27 C (tt), -30 C (slow), 105 C (fast) | 1.021, 0.723, 1.495 uA | ptat bench, sim, three corners | schematic |
+| Ipt that the drawn core sets with Q1 forced to 4 times Q2, 27 C | 1.021 uA (0.95 to 1.05) | core bench, signoff run of signoff/core.toml | extracted |
+| core DRC errors, LVS | 0, match (851 devices, 14 ports) | signoff run of signoff/core.toml | layout |
+| spread ratio, compensated over cut out, 27 and 105 C | 0.411 and 0.363 (tt), 0.448 and 0.394 (fast), 0.337 at 105 C (slow), at most 0.5 | spread bench, CI run | extracted |
+| spread ratio at -30 and 60 C, tt | 0.426 and 0.371 | spread bench, sim, tt | schematic |
+| Ipt copy into Qb between the fast and slow HBT cards | 0.02% (at most 0.05%) | spread bench, sim, tt | schematic |
+| Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.41 mV (at most 2) | vb bench, sim with 30 samples | extracted |
+| the same on the schematic core | 1.85 mV | vb bench, sim with 30 samples | schematic |
+| first and second rising switching temperature less target | -0.5 and -0.5 C (tt, sim), -0.5 and -0.5 C (fast, CI run), within +-8 | sweep bench | schematic (tt), extracted (fast) |
+| hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt, sim); 9.32, 9.61, 2.16 mV, 4.44 (fast, CI run) | sweep bench | schematic (tt), extracted (fast) |
+| M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.130 mV (tt), 0.117 mV (slow), 0.159 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, before the open-loop legs | schematic |
+| supply current at 3.3 V, 27 C | 13.37 uA (at most 16, and 15.5 for the front end alone) | settle bench, CI run | extracted |
+| Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow (at most 1) | settle bench, CI run | extracted |
+| largest HBT Vce during and after the ramp | 1.07 V (tt), 1.24 V (slow, above the 1.2 V limit) | settle bench, CI run | extracted |
+| Vb change over 2.97 to 3.63 V at 27 C | 0.0045 mV (tt, at most 3) | supply bench, sim | schematic |
+| Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim | schematic |
+| Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow) | vd_gen bench, sim | schematic |
+| comparator hysteresis at the 35 C tap | 7.95 mV tt, 6.65 mV slow, 9.15 mV fast (at least 4) | comparator bench, sim | schematic |
+| Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.013 (fast), within 3.92 to 4.08 | qd_switch bench, sim | schematic |
+| Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
 
 Notes on the method:
 
