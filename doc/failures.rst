@@ -267,3 +267,18 @@ Legs stuck at a comparator's jump
   where the 75 C comparator's latch jumps: Newton failed there within its 50 dc iterations
   and the gmin stepping that followed ran for over ten minutes. With 500 iterations a
   point the same leg (80 to 70 C) crossed the jump with no stepping in 88 s.
+
+Held operating points stuck at 60 C and 40 C
+  In the full run, the held operating points that start the typical falling 35 C leg
+  (60 C) and the slow rising 75 C leg (40 C) ran in gmin stepping for over 20 minutes,
+  while the same decks had found their points in seconds on the schematic core. The PTAT
+  loop also holds at zero current in dc. With .nodeset on the loop's nodes near their
+  working levels (q1, q2, e2, the pair's gate line and the mirror gate), the 60 C leg
+  found its first point and ran on. Every whole-front-end deck that carries no .ic or
+  .nodeset of its own now starts that way.
+
+Qd collector above 1.2 V at slow during the power-up
+  The full run read 1.24 V as the largest HBT Vce at slow (settle bench, extracted core),
+  against 1.01 V before the PTAT's gate lines grew fourfold: the slower start leaves a Qd
+  group starved while its steering gate is already up. Listed in signoff/pending (first
+  attempt); the steering bias's power-up is to be reworked.
