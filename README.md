@@ -86,7 +86,13 @@ Two commands do all the set-up on a fresh machine:
     make sim       # the whole front end at one corner (CORNER=tt|slow|fast, TEMP=-30..105)
     make test      # what CI runs: unit tests, then signoff run on each configuration
 
-CI_TIME
+The CI time of this design is not measured yet. The last full `make test` on a clean
+clone that finished (k_p = 8, before the sense replica) took 24 minutes of wall time and
+99.9 CPU-minutes on 8 cores. At k_p = 32 with the extracted core, a full run started on a
+clean clone had not finished after 20 minutes on 8 cores: the chatter bench takes about
+25 to 45 CPU-minutes a corner (four 200 us transients, two kick runs and its legs), and a
+dc point of the whole front end about 1 s. That is above the 150 CPU-minutes that CI's two
+hours on two cores allow, and the chatter bench must get cheaper before the next landing.
 
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
