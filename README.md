@@ -56,8 +56,8 @@ The figures below name the run that made them and its view. "CI run" is the one 
 | Ipt copy into Qb between the fast and slow HBT cards | 0.02% (at most 0.05%) | spread bench, sim, tt | schematic |
 | Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.41 mV (at most 2) | vb bench, sim with 30 samples | extracted |
 | the same on the schematic core | 1.85 mV | vb bench, sim with 30 samples | schematic |
-| first and second rising switching temperature less target | -0.5 and -0.5 C (tt, sim), -0.5 and -0.5 C (fast, CI run), within +-8 | sweep bench | schematic (tt), extracted (fast) |
-| hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt, sim); 9.32, 9.61, 2.16 mV, 4.44 (fast, CI run) | sweep bench | schematic (tt), extracted (fast) |
+| first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run | extracted |
+| hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run | extracted |
 | M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.130 mV (tt), 0.117 mV (slow), 0.159 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, before the open-loop legs | schematic |
 | supply current at 3.3 V, 27 C | 13.37 uA (at most 16, and 15.5 for the front end alone) | settle bench, CI run | extracted |
 | Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow (at most 1) | settle bench, CI run | extracted |
