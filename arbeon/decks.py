@@ -8,9 +8,10 @@ from pathlib import Path
 # per volt to ground on every node removes them and moves no figure.
 OPTIONS = ".option reltol=1e-4 rshunt=1e12"
 
-# The PTAT loop also holds at zero current in dc. An operating point of the whole front
-# end from zero ran for over 20 minutes of gmin stepping at 60 C, typical, and found its
-# point in seconds with the loop's nodes started near their working levels.
+# The PTAT loop also holds at zero current in dc. The first point of an open-loop leg ran
+# for over 20 minutes of gmin stepping at 60 C, typical, and found its point in seconds
+# with the loop's nodes started near their working levels. A spread deck at fast, 105 C,
+# ran longer with these nodesets than without, so only the legs take them.
 PTAT_START = ".nodeset v(xfe.q1)=0.55 v(xfe.q2)=0.55 v(xfe.e2)=0.1 v(xfe.xptat.ngate)=1.45 v(xfe.pbias)={vdd-1.1}"
 
 
@@ -28,7 +29,6 @@ def front_end(header, netlist, root, params, control, extra=""):
             f".include {root / 'cells' / 'arbeon_fe.spice'}",
             OPTIONS,
             extra.rstrip(),
-            PTAT_START if ".nodeset" not in extra and ".ic " not in extra else "",
             ".control",
             control.rstrip(),
             ".endc",

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arbeon.decks import front_end, save_lines, without_temp
+from arbeon.decks import PTAT_START, front_end, save_lines, without_temp
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, run_deck
@@ -261,7 +261,7 @@ FOLD_ITERATIONS = ".option itl2=500"
 def held_run(bench, root, bits, start, stop, step, name, nodes):
     """A dc temp run with the comparator outputs held at bits, as (temperatures, nodes' values)."""
     control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"])
-    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, output_holds(bits), save_lines(nodes)])
+    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, PTAT_START, output_holds(bits), save_lines(nodes)])
     run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
     columns = voltage_columns(names, kinds)

@@ -274,8 +274,10 @@ Held operating points stuck at 60 C and 40 C
   while the same decks had found their points in seconds on the schematic core. The PTAT
   loop also holds at zero current in dc. With .nodeset on the loop's nodes near their
   working levels (q1, q2, e2, the pair's gate line and the mirror gate), the 60 C leg
-  found its first point and ran on. Every whole-front-end deck that carries no .ic or
-  .nodeset of its own now starts that way.
+  found its first point and ran on, and all three corners' legs finished in the next full
+  run. In that run, though, a spread deck at fast, 105 C (hbt_wcs, CUT set) ran for over
+  20 minutes with the same nodesets, where the run before, without them, had passed. Only
+  the legs take the nodesets now; that split has not been through a full run.
 
 Qd collector above 1.2 V at slow during the power-up
   The full run read 1.24 V as the largest HBT Vce at slow (settle bench, extracted core),
