@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from arbeon.decks import node_lines, save_lines
-from arbeon.measure import MeasureError
+from arbeon.measure import MeasureError, edge_times, waveform
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, run_deck
 from arbeon.sweep import (
@@ -128,31 +128,6 @@ def comparator_inputs(top_text):
 
 
 # MEASUREMENTS
-def edge_times(time, bit, low, high):
-    """Times at which a logic waveform completes each crossing of the dead band between low and high."""
-    time = np.asarray(time, dtype=float)
-    bit = np.asarray(bit, dtype=float)
-    if time.ndim != 1 or time.shape != bit.shape or time.size < 2:
-        raise MeasureError("time and bit must be one-dimensional, of equal length, two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(bit))):
-        raise MeasureError("waveform holds a NaN or an infinity")
-    state = None
-    found = []
-    for when, value in zip(time, bit):
-        if value <= low:
-            level = 0
-        elif value >= high:
-            level = 1
-        else:
-            continue
-        if state is not None and level != state:
-            found.append(float(when))
-        state = level
-    if state is None:
-        raise MeasureError("the waveform never leaves the dead band")
-    return found
-
-
 def m_level(m0, m1, threshold):
     """M at one instant from its two bits."""
     for value in (m0, m1):
@@ -167,12 +142,7 @@ def kick_excursion(time, value, starts, period=KICK_PERIOD):
     The value just before a kick is the last sample at or before its start, so a slow
     drift between kicks does not count.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise MeasureError("time and value must be one-dimensional, of equal length, two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a NaN or an infinity")
+    time, value = waveform(time, value)
     if not starts:
         raise MeasureError("no kicks to measure")
     largest = 0.0

@@ -9,7 +9,8 @@ class MeasureError(ValueError):
     """A waveform that cannot give the figure asked of it."""
 
 
-def _arrays(x, y):
+def waveform(x, y):
+    """Two equal one-dimensional float arrays of two points or more, all finite."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
     if x.ndim != 1 or x.shape != y.shape:
@@ -28,7 +29,7 @@ def crossings(x, y, level, direction="both"):
     """
     if direction not in ("rise", "fall", "both"):
         raise MeasureError(f"unknown direction {direction!r}")
-    x, y = _arrays(x, y)
+    x, y = waveform(x, y)
     above = y >= level
     found = []
     for index in np.nonzero(above[1:] != above[:-1])[0]:
@@ -43,18 +44,18 @@ def crossings(x, y, level, direction="both"):
     return found
 
 
-def digital_edges(t, v, low, high):
-    """Count transitions of a logic waveform with a dead band between low and high.
+def edge_times(t, v, low, high):
+    """Times at which a logic waveform completes each crossing of the dead band between low and high.
 
     A transition is counted when the signal, having been below low, goes above high,
     or the reverse. Glitches inside the band are not edges.
     """
     if not low < high:
         raise MeasureError("low must be below high")
-    _, v = _arrays(t, v)
+    t, v = waveform(t, v)
     state = None
-    edges = 0
-    for value in v:
+    found = []
+    for when, value in zip(t, v):
         if value <= low:
             level = 0
         elif value >= high:
@@ -62,11 +63,16 @@ def digital_edges(t, v, low, high):
         else:
             continue
         if state is not None and level != state:
-            edges += 1
+            found.append(float(when))
         state = level
     if state is None:
         raise MeasureError("the waveform never leaves the dead band")
-    return edges
+    return found
+
+
+def digital_edges(t, v, low, high):
+    """Count transitions of a logic waveform with a dead band between low and high."""
+    return len(edge_times(t, v, low, high))
 
 
 def logic_levels(v, threshold):
@@ -91,7 +97,7 @@ def step_at(x, y, index, fit_points=4):
     The slope is taken from up to fit_points points on each side of the jump, so a
     steep but smooth curve adds nothing to the step.
     """
-    x, y = _arrays(x, y)
+    x, y = waveform(x, y)
     if not 0 <= index < x.size - 1:
         raise MeasureError("index out of range")
     before = slice(max(0, index - fit_points + 1), index + 1)
@@ -117,7 +123,7 @@ def spread_ratio(comp_fast, comp_slow, cut_fast, cut_slow):
 
 def settle_error(t, v, start):
     """Largest distance of v from its last value at or after time start."""
-    t, v = _arrays(t, v)
+    t, v = waveform(t, v)
     if start > t[-1]:
         raise MeasureError("the waveform ends before the settling window")
     window = t >= start

@@ -46,6 +46,12 @@ def write_spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def print_figures(figures):
+    """Print each figure as "name = number", the form signoff reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def parse_figures(text):
     """name = number lines of a log, in order; a later line replaces an earlier one."""
     figures = {}

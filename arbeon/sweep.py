@@ -9,7 +9,7 @@ import numpy as np
 from arbeon.decks import PTAT_START, front_end, save_lines, without_temp
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, run_deck
+from arbeon.spice import SpiceError, print_figures, run_deck
 
 TARGETS = {0: 35.0, 1: 75.0}
 PARAMS = {"ramp": "10u", "start": 0, "cut": 0}
@@ -350,8 +350,7 @@ def main():
     except (BenchError, SpiceError, MeasureError) as error:
         print(f"sweep bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

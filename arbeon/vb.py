@@ -3,7 +3,7 @@ from pathlib import Path
 
 from arbeon.decks import echo, front_end, without_temp
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, parse_figures, run_deck
+from arbeon.spice import SpiceError, parse_figures, print_figures, run_deck
 from arbeon.sweep import APPROACH, HELD_AIDS, PIVOTS, STEADY, expected_bits, output_holds
 
 
@@ -47,8 +47,7 @@ def main():
     except (BenchError, SpiceError) as error:
         print(f"vb bench failed: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

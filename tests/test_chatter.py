@@ -8,7 +8,6 @@ from arbeon.chatter import (
     KICK_PERIOD,
     SAMPLE,
     comparator_inputs,
-    edge_times,
     extra_edges,
     kick_excursion,
     kick_figures,
@@ -16,7 +15,7 @@ from arbeon.chatter import (
     kicked_fixture,
     m_level,
 )
-from arbeon.measure import MeasureError
+from arbeon.measure import MeasureError, edge_times
 from arbeon.signoff_env import BenchError
 from arbeon.sweep import start_faults
 

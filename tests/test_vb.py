@@ -20,3 +20,12 @@ def test_figures_fail_on_a_missing_figure():
 def test_figures_fail_when_the_released_point_is_missing():
     with pytest.raises(SpiceError):
         figures(dict(PRINTED, points=1), 1.2)
+
+
+def test_print_figures_in_the_form_signoff_reads(capsys):
+    from arbeon.spice import parse_figures, print_figures
+
+    print_figures({"vb_mv": 614.5432, "m_code": 1})
+    printed = capsys.readouterr().out
+    assert printed == "vb_mv = 614.543\nm_code = 1\n"
+    assert parse_figures(printed) == {"vb_mv": 614.543, "m_code": 1.0}
