@@ -62,8 +62,8 @@ LOAD_LINE = "cvb"
 KICK_NETWORK = """\
 * CONVERTER KICK IN PLACE OF THE STATIC LOAD
 xkickcap kick 0 cap_cmim w=36.5u l=36.5u ; about 2 pF
-xkickshare vb kick_share kick 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkickreset kick kick_reset 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkickshare vb kick_share kick 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; near the shortest hv gate, a few kohm on, so 2 pF meets VB within a few ns
+xkickreset kick kick_reset 0 0 sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as xkickshare, empties the 2 pF in the 2.5 us discharge phase
 vkickshare kick_share_drive 0 pulse(0 {{vdd}} {share_delay:.9g} {edge:.9g} {edge:.9g} {share_width:.9g} {period:.9g})
 rkickshare kick_share_drive kick_share 1k
 vkickreset kick_reset_drive 0 pulse(0 {{vdd}} {reset_delay:.9g} {edge:.9g} {edge:.9g} {reset_width:.9g} {period:.9g})
