@@ -3,23 +3,21 @@ from pathlib import Path
 
 import numpy as np
 
-from arbeon.decks import node_lines, save_lines
+from arbeon.decks import save_lines
 from arbeon.measure import MeasureError, edge_times, waveform
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, run_deck
 from arbeon.sweep import (
     COLD,
     GEAR,
-    LEGS,
     LOGIC,
+    PARAMS,
     PAST,
     PIVOTS,
-    STEADY,
     TIGHT,
     deck,
     held,
     held_start,
-    op_aids,
     quiet,
     read_raw,
     run_leg,
@@ -32,20 +30,38 @@ RUN_TIME = 200e-6
 
 # RESOLUTION
 # The switching points come from the sweep bench's open-loop legs (M held, the comparators
-# free), here in LEG_STEP steps and only as far as LEG_STOPS, good to 0.25 C. Each chatter transient starts from the leg's last state before
-# the comparator decides otherwise and runs PAST beyond the switching point, so 0.25 to
-# 0.75 C past the true switch. The kick runs sit KICK_BELOW under the
-# switching point and start from the leg's last state at or below that temperature.
-# Edges and excursions are read at the transient's own time points, at most RUN_STEP
-# apart and crowded at every kick edge.
+# free), in the sweep's 1 C steps from LEG_STARTS to LEG_STOPS, good to 0.5 C. Each
+# chatter transient starts from the leg's last state before the comparator decides
+# otherwise and runs PAST beyond the switching point, so 0 to 1 C past the true switch.
+# The kick runs sit KICK_BELOW under the switching point and start from the leg's last
+# state at or below that temperature. Edges and excursions are read at the transient's
+# own time points, at most RUN_STEP apart and crowded at every kick edge.
 KICK_BELOW = 1.5
-LEG_STEP = 0.5
+LEG_STEP = 1.0
+LEG_STARTS = {"m0_up": 20.0, "m1_up": 40.0, "m1_down": 90.0, "m0_down": 50.0}  # target +-15 C or more
 LEG_STOPS = {"m0_up": 45.0, "m1_up": 85.0, "m1_down": 65.0, "m0_down": 25.0}  # target +-10 C
 
 # TRANSIENT STEP
 # A largest step of 0.5 us cost about 3 CPU-minutes a 200 us run at k_p = 32; the time
 # step control still crowds the points at every flip and kick edge.
 RUN_STEP = "2u"
+
+# HELD START
+# The operating point of a transient from .ic lines on every saved node cost one to
+# three minutes of gmin stepping at k_p = 32, since Newton failed even from the solution,
+# while the 200 us after it took seconds. A run therefore skips the operating point
+# (uic) and starts from zero, a consistent state: the supplies ramp up over HOLD_RAMP
+# while every saved node is driven to its state along the same ramp through HOLD_ON, so
+# the devices' internal nodes follow, and the nodes are let go at HOLD over HOLD_EDGE.
+# Starting at the state with uic instead left the internal nodes at zero, and a kick run
+# stopped at its first step on NaN in an HBT's self-heating. Time in a run is counted
+# from the start of the release, where the start state is judged, since a comparator
+# node 1 C past its switch moved 1.1 mV within the edge.
+HOLD_RAMP = 0.5e-6
+HOLD = 2e-6
+HOLD_EDGE = 0.1e-6
+HOLD_ON = "10"
+HOLD_CONTROL = "hold_ctrl"
 
 # CONVERTER KICK
 # The converter's discharged 2 pF joins VB once a period: a discharge phase to VSS, then
@@ -56,8 +72,7 @@ KICK_EDGE = 10e-9
 DISCHARGE = (0.5e-6, 3e-6)  # start in the period, width
 SAMPLE = (5e-6, 2e-6)  # start in the period, width
 FALLING_KICKS = 5  # at the end of a falling run, after the expected edge
-KICK_SETTLE = 20e-6  # kick run's quiet start, while it leaves its 0.25 C colder state
-KICK_NODE = "kick"
+KICK_SETTLE = 20e-6  # kick run's quiet start, while it leaves its state up to 1 C colder
 LOAD_LINE = "cvb"
 KICK_NETWORK = """\
 * CONVERTER KICK IN PLACE OF THE STATIC LOAD
@@ -127,6 +142,31 @@ def comparator_inputs(top_text):
     return {name: node if node in ports else f"xfe.{node}" for name, node in found.items()}
 
 
+def hold_network(state, ramp=HOLD_RAMP, hold=HOLD, edge=HOLD_EDGE):
+    """A switch and a source for every node of a state: ramped from zero, closed until hold, open after hold + edge."""
+    if not state:
+        raise ValueError("no nodes to hold")
+    if not 0 < ramp < hold or edge <= 0:
+        raise ValueError("a hold needs 0 < ramp < hold and a positive edge")
+    lines = [
+        f".model holdsw sw vt=0.5 vh=0.1 ron={HOLD_ON} roff=1e15",
+        f"vholdctrl {HOLD_CONTROL} 0 pwl(0 1 {hold:.9g} 1 {hold + edge:.9g} 0)",
+    ]
+    for index, (node, value) in enumerate(sorted(state.items())):
+        lines.append(f"shold{index} {node} held{index} {HOLD_CONTROL} 0 holdsw")
+        lines.append(f"vheld{index} held{index} 0 pwl(0 0 {ramp:.9g} {value:.9g})")
+    return "\n".join(lines)
+
+
+def released(time, values, release):
+    """The points from release on, with time counted from it."""
+    time = np.asarray(time, dtype=float)
+    first = int(np.searchsorted(time, release * (1 - 1e-9)))
+    if first >= len(time) or abs(time[first] - release) > 1e-3 * release:
+        raise MeasureError(f"no time point at the release, {release:g} s")
+    return time[first:] - time[first], values[first:]
+
+
 # MEASUREMENTS
 def m_level(m0, m1, threshold):
     """M at one instant from its two bits."""
@@ -186,27 +226,26 @@ def kick_figures(runs):
 
 # SIMULATION STEPS
 def transient(bench, root, state, temp, name, first=None, saves=None, run_time=RUN_TIME):
-    """A transient at temp from a state held by .ic, with the kick from first on when first is given.
+    """A transient at temp from a held state, with the kick from first on when first is given.
 
-    Returns time, {node: column} and values. A run that does not start in the held state
-    is void. A kicked run that stalls with "timestep too small" is run again with the next
-    of KICK_SOLVERS.
+    Returns time from the release, {node: column} and values. A run that does not start
+    in the held state is void. A kicked run that stalls with "timestep too small" is run
+    again with the next of KICK_SOLVERS.
     """
     saves = set(state) if saves is None else set(saves)
+    release = HOLD
     solvers = KICK_SOLVERS if first is not None else ("",)
     for attempt, solver in enumerate(solvers):
         run = f"{name}_{attempt}" if attempt else name
         control = "\n".join(
-            [op_aids(temp), "set filetype=binary", f"tran 0.1u {run_time:.9g} 0 {RUN_STEP}", f"write {run}.raw"]
+            ["set filetype=binary", f"tran 0.1u {release + run_time:.9g} 0 {RUN_STEP} uic", f"write {run}.raw"]
         )
-        cards = [f".temp {temp:.4f}", TIGHT, PIVOTS, solver, node_lines(".ic", state), save_lines(saves)]
-        if first is not None:
-            cards.insert(4, f".ic v({KICK_NODE})=0")
-        text = deck(bench, root, control, "\n".join(c for c in cards if c), STEADY)
+        cards = [f".temp {temp:.4f}", TIGHT, PIVOTS, solver, hold_network(state), save_lines(saves)]
+        text = deck(bench, root, control, "\n".join(c for c in cards if c), dict(PARAMS, ramp=f"{HOLD_RAMP:.9g}"))
         if first is not None:
             fixture = root / "benches" / "fixture.spice"
             kicked = bench.folder / f"{run}_fixture.spice"
-            kicked.write_text(kicked_fixture(fixture.read_text(), first))
+            kicked.write_text(kicked_fixture(fixture.read_text(), release + first))
             include = f".include {fixture}"
             if text.count(include) != 1:
                 raise BenchError("the deck does not include the fixture once")
@@ -223,12 +262,13 @@ def transient(bench, root, state, temp, name, first=None, saves=None, run_time=R
 
     names, kinds, values = read_raw(bench.folder / f"{run}.raw")
     columns = voltage_columns(names, kinds)
+    time, values = released(values[:, 0], values, release)
     start = {node: float(values[0, column]) for node, column in columns.items()}
     faults = start_faults(held(state)[0], start, 0.5 * bench.vddc)
     if faults:
         raise SpiceError(f"{run} is void: {faults[0]}")
     started(values[:, columns["vb"]], run)
-    return values[:, 0], columns, values
+    return time, columns, values
 
 
 def m_edges(time, columns, values, vddc):
@@ -256,9 +296,9 @@ def switch_run(bench, root, state, temp, name, first=None):
 
 def found_leg(bench, root, name, nodes):
     """The sweep bench's leg name, which must find its switching point."""
-    leg = run_leg(bench, root, name, nodes, LEG_STEP, LEG_STOPS[name])
+    leg = run_leg(bench, root, name, nodes, LEG_STEP, LEG_STOPS[name], LEG_STARTS[name])
     if not np.isfinite(leg.trip):
-        raise MeasureError(f"{name}: the comparator never switches between {LEGS[name][2]:g} and {LEG_STOPS[name]:g} C")
+        raise MeasureError(f"{name}: the comparator never switches between {LEG_STARTS[name]:g} and {LEG_STOPS[name]:g} C")
     return leg
 
 

@@ -286,9 +286,10 @@ def first_change(levels):
     return int(moved[0]) if moved.size else None
 
 
-def run_leg(bench, root, name, nodes, step=STEP, stop=None):
-    """One leg of LEGS, up to stop if given: its points and the switching temperature."""
-    bit, bits, start, leg_stop = LEGS[name]
+def run_leg(bench, root, name, nodes, step=STEP, stop=None, start=None):
+    """One leg of LEGS, from start and up to stop if given: its points and the switching temperature."""
+    bit, bits, leg_start, leg_stop = LEGS[name]
+    start = leg_start if start is None else start
     stop = leg_stop if stop is None else stop
     sign = 1.0 if stop > start else -1.0
     nodes = sorted(set(nodes) | set(DECISIONS.values()) | {"vb"})

@@ -140,8 +140,8 @@ printed and judged with the specification's rows.
        starts at M = 9 can never show an edge, so the kick row would pass whatever the
        coupling.
      - medium
-     - Each kick run starts from an .ic at the lower M level and prints M at t = 0; a run
-       that does not start there is void and fails the bench.
+     - Each kick run starts from a held state at the lower M level and prints M at the
+       release; a run that does not start there is void and fails the bench.
      - The kick row, shown able to fail by the first run with the comparators on VB.
    * - R17
      - With CUT = 1, Qs loses its Icd share and Vs falls about 24 mV, so M reads one level

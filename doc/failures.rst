@@ -258,9 +258,23 @@ Switching points late after the Vd line refit
 Low-hysteresis fault on the comparator row
   The planted comparator with 1.02 in place of 1.09 fails the chatter row (183 extra edges
   at tt and 229 at fast at k_p = 8; 17 edges at the first rising switch at k_p = 32 in a
-  partial run). A fault reruns its row at every corner, and the chatter bench takes about
-  25 CPU-minutes a corner at k_p = 32, so CI registers the fault against the comparator's
-  hysteresis row, which its block bench judges in under a minute a corner.
+  partial run). While the chatter bench took about 25 CPU-minutes a corner at k_p = 32,
+  CI registered the fault against the comparator's hysteresis row alone. With the held
+  start below, the fault is registered against the chatter row as well.
+
+Chatter bench past its time-out at k_p = 32
+  Each chatter and kick transient began with an operating point from .ic lines on all
+  2,523 saved nodes. At k_p = 32 Newton failed there even from the solution, and the gmin
+  stepping that followed took 100 to 170 s, while the 200 us transient itself took about
+  10 s. An op iteration cost about 70 ms against 4 ms in the transient, and the cost fell
+  with fewer nodeset lines, so it lies in ngspice's handling of the lines, not in the
+  devices. Starting with uic at the state instead left the devices' internal nodes at
+  zero: Vb started 20 mV off, and a kick run stopped at its first step on NaN in an HBT's
+  self-heating. Each run now starts from zero with uic and drives every saved node to its
+  state along the 0.5 us supply ramp through 10 ohm switches, which open at 2 us. With
+  the legs in the sweep's 1 C steps and started 15 C or more from their switches, the
+  bench took 7.3 to 7.9 CPU-minutes a corner (signoff sim, extracted core, three corners
+  at once) and met all three rows at tt, slow and fast.
 
 Legs stuck at a comparator's jump
   In the first full run with the open-loop legs, the typical falling leg stopped at 74 C,

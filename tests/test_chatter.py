@@ -9,11 +9,13 @@ from arbeon.chatter import (
     SAMPLE,
     comparator_inputs,
     extra_edges,
+    hold_network,
     kick_excursion,
     kick_figures,
     kick_starts,
     kicked_fixture,
     m_level,
+    released,
 )
 from arbeon.measure import MeasureError, edge_times
 from arbeon.signoff_env import BenchError
@@ -38,6 +40,37 @@ def test_a_run_that_starts_elsewhere_is_void():
     assert any("m1" in fault for fault in faults)
     missing = {k: v for k, v in HELD.items() if k != "xfe.c35"}
     assert start_faults(HELD, missing, 0.6) == ["xfe.c35 not saved"]
+
+
+# HELD START
+def test_hold_network_ties_each_node_to_its_state():
+    lines = hold_network({"vb": 0.605, "xfe.q1": 0.58}, ramp=0.5e-6, hold=1e-6, edge=0.1e-6).splitlines()
+    assert lines[1] == "vholdctrl hold_ctrl 0 pwl(0 1 1e-06 1 1.1e-06 0)"
+    assert "shold0 vb held0 hold_ctrl 0 holdsw" in lines
+    assert "vheld1 held1 0 pwl(0 0 5e-07 0.58)" in lines
+    assert len(lines) == 2 + 2 * 2
+
+
+def test_hold_network_needs_nodes_and_a_hold():
+    with pytest.raises(ValueError):
+        hold_network({})
+    with pytest.raises(ValueError):
+        hold_network({"vb": 0.6}, ramp=1e-6, hold=1e-6)
+
+
+def test_released_counts_time_from_the_release():
+    time = np.array([0.0, 0.5e-6, 1.1e-6, 2.1e-6])
+    values = np.arange(8.0).reshape(4, 2)
+    shifted, kept = released(time, values, 1.1e-6)
+    assert np.allclose(shifted, [0.0, 1e-6])
+    assert kept.tolist() == [[4.0, 5.0], [6.0, 7.0]]
+
+
+def test_released_needs_a_point_at_the_release():
+    with pytest.raises(MeasureError):
+        released(np.array([0.0, 1e-6, 2e-6]), np.zeros((3, 1)), 1.5e-6)
+    with pytest.raises(MeasureError):
+        released(np.array([0.0, 1e-6]), np.zeros((2, 1)), 3e-6)
 
 
 # EDGES
