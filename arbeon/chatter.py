@@ -85,8 +85,9 @@ vkickreset kick_reset_drive 0 pulse(0 {{vdd}} {reset_delay:.9g} {edge:.9g} {edge
 rkickreset kick_reset_drive kick_reset 1k
 """
 
-# A kicked run that stalls is run again with the next solver setting.
-KICK_SOLVERS = ("", GEAR, ".option method=gear maxord=1")
+# A run that stalls is run again with the next solver setting. On the low-hysteresis fault
+# a chattering run stopped with "timestep too small" on NaN in a Qb unit's self-heating.
+SOLVERS = ("", GEAR, ".option method=gear maxord=1")
 
 
 # KICK NETWORK
@@ -229,13 +230,12 @@ def transient(bench, root, state, temp, name, first=None, saves=None, run_time=R
     """A transient at temp from a held state, with the kick from first on when first is given.
 
     Returns time from the release, {node: column} and values. A run that does not start
-    in the held state is void. A kicked run that stalls with "timestep too small" is run
-    again with the next of KICK_SOLVERS.
+    in the held state is void. A run that stalls with "timestep too small" is run again
+    with the next of SOLVERS.
     """
     saves = set(state) if saves is None else set(saves)
     release = HOLD
-    solvers = KICK_SOLVERS if first is not None else ("",)
-    for attempt, solver in enumerate(solvers):
+    for attempt, solver in enumerate(SOLVERS):
         run = f"{name}_{attempt}" if attempt else name
         control = "\n".join(
             ["set filetype=binary", f"tran 0.1u {release + run_time:.9g} 0 {RUN_STEP} uic", f"write {run}.raw"]
@@ -256,7 +256,7 @@ def transient(bench, root, state, temp, name, first=None, saves=None, run_time=R
         except SpiceError as error:
             log = bench.folder / f"{run}.log"
             log_text = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
-            if "timestep too small" not in log_text.lower() or attempt == len(solvers) - 1:
+            if "timestep too small" not in log_text.lower() or attempt == len(SOLVERS) - 1:
                 raise
             print(f"{run}: timestep too small, run again with the next solver", file=sys.stderr)
 
@@ -283,7 +283,7 @@ def switch_run(bench, root, state, temp, name, first=None):
     With kicks, the expected edge must come before them, and the end is the last point
     before the first kick, where Vb is judged for settling.
     """
-    time, columns, values = transient(bench, root, state, temp, name, first)
+    time, columns, values = transient(bench, root, state, temp, f"{name}_switch", first)
     edges = m_edges(time, columns, values, bench.vddc)
     last = len(time) - 1
     if first is not None:

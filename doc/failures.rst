@@ -256,11 +256,14 @@ Switching points late after the Vd line refit
   three fine units.
 
 Low-hysteresis fault on the comparator row
-  The planted comparator with 1.02 in place of 1.09 fails the chatter row (183 extra edges
-  at tt and 229 at fast at k_p = 8; 17 edges at the first rising switch at k_p = 32 in a
-  partial run). While the chatter bench took about 25 CPU-minutes a corner at k_p = 32,
-  CI registered the fault against the comparator's hysteresis row alone. With the held
-  start below, the fault is registered against the chatter row as well.
+  The planted comparator with 1.02 in place of 1.09 fails the chatter row: 183 extra edges
+  at tt and 229 at fast at k_p = 8, and 38 at tt at k_p = 32 with the held start below
+  (signoff sim of the chatter bench on the patched tree, extracted core, 21 CPU-minutes,
+  three of its transients stalled and were rerun with gear). At fast the same bench ran
+  past its 30-minute time-out in the rising 75 C leg, where the nearly bistable latch
+  slows every dc point. A fault reruns its row at every corner, so CI registers the fault
+  against the comparator's hysteresis row, which its block bench judges in under a minute
+  a corner. The registration against the chatter row is listed in signoff/pending.
 
 Chatter bench past its time-out at k_p = 32
   Each chatter and kick transient began with an operating point from .ic lines on all

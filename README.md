@@ -76,8 +76,10 @@ Notes on the method:
   one dc point later, because an operating point from zero failed at 105 C.
 - The sweep bench finds each switching point with M held open and the comparators free
   (1 C steps, so each switching temperature is good to 0.5 C). The chatter bench takes its
-  states from the same legs in 0.5 C steps and judges the closed loop in 200 us transients,
-  two of them with the converter's kick, and two kick runs 1.5 C below each rising switch.
+  states from shorter legs in the same steps and judges the closed loop in 200 us
+  transients, two of them with the converter's kick, and two kick runs 1.5 C below each
+  rising switch. Each transient starts from zero with every saved node driven to its state
+  for 2 us and then let go, because an operating point from .ic lines cost minutes.
 
 ## Use
 
