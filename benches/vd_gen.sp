@@ -130,6 +130,20 @@ let margin = v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
 let line = v(vd) - v(need)
 wrdata vd_line_down.txt v(vd) v(need) v(ipt)
 
+* SWEEP CHECK
+* A sweep whose first operating point failed leaves its plot short or missing, and the
+* figures below would then read zero.
+let complete = 0
+if length(dc1.v(vd)) eq 27
+  if length(dc2.v(vd)) eq 20
+    let complete = 1
+  end
+end
+if complete eq 0
+  echo "error: a temperature sweep stopped before its last point"
+  quit 1
+end
+
 * START-UP CHECK
 * The loop also holds at zero current, and an operating point could land there.
 let ipt_min = min(vecmin(dc1.v(ipt)), vecmin(dc2.v(ipt)))

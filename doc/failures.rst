@@ -284,3 +284,30 @@ Qd collector above 1.2 V at slow during the power-up
   against 1.01 V before the PTAT's gate lines grew fourfold: the slower start leaves a Qd
   group starved while its steering gate is already up. Listed in signoff/pending (first
   attempt); the steering bias's power-up is to be reworked.
+
+Comparator bench gave no hysteresis at slow
+  When the taps moved after the Vd line refit, the two tap capacitors stayed on the old
+  node numbers n47 and n38, which the move had taken out of the threshold string. Each
+  was then a capacitor with no DC path. Every operating point of the comparator bench met
+  a singular matrix there and fell back to the transient op. At slow that start left the
+  35 C comparator in the wrong state, its output fell at 5 us, and the bench found an edge
+  out of its window and printed no figure. At tt and fast it passed, with the taps 0.06 mV
+  off their DC values and no kickback capacitor on them. The capacitors now sit on vth35
+  and vth75, and the bench runs at tt, slow and fast (signoff sim, schematic) with a
+  static hysteresis of 7.90, 6.65 and 9.15 mV. The tap kick of both comparators on one
+  tap reads 1.95 mV at tt, against 2.83 mV with the capacitors floating.
+
+vd_gen bench finds no operating point at slow on the extracted core
+  With the core extracted from build/gds/core.gds, the first point (27 C) of the vd_gen
+  sweeps at slow fails dynamic and true gmin stepping, source stepping, and the
+  transient op ("timestep too small" on a Q2 instance). The schematic core converges
+  there by dynamic gmin stepping. The bench's need servo is the cause: the same extracted
+  deck with the servo and its 64 copies of Qd8 left out converged at 27 C in 7 s.
+  Neither more nodesets (the PTAT's cascode lines, nbias, vd, cd8), 1000 Newton
+  iterations, a power-up transient op (10 us ramp, 110 us), nor a clamp on the servo's
+  base drive found the point. Starting both sweeps at 21 C passed at slow (extracted and
+  schematic) and at tt (extracted), but failed at tt on the schematic core, and with the
+  clamp added it ran past signoff's 30-minute time-out at slow, so neither was kept. The
+  bench now stops with an error when a sweep is short, where it used to print a zero
+  vd_err_mv and rnode_kohm. Not fixed yet: the need is to be found in a way that Newton
+  can start, for example from a diode-connected copy held at the cd8 level.
