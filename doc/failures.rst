@@ -284,3 +284,30 @@ Qd collector above 1.2 V at slow during the power-up
   against 1.01 V before the PTAT's gate lines grew fourfold: the slower start leaves a Qd
   group starved while its steering gate is already up. Listed in signoff/pending (first
   attempt); the steering bias's power-up is to be reworked.
+
+Every operating point of the whole front end starts on NaN
+  The supply bench's dc sweep of VDD stopped at typical with "The operating point could
+  not be simulated successfully" (CI run, extracted core). Newton limited to one iteration
+  already returned NaN on every node of the PTAT and core at -30, 0, 15, 20, 27 and
+  105 C, with or without the comparator holds, pivrel = 0.1, shunts of 1 Mohm, or all 806
+  HBT thermal nodes tied to ground. The first iteration of any operating point uses the
+  junction guesses, so spice3 gmin stepping, source stepping and the transient operating
+  point (with or without its supply ramp) all start from that NaN and fail. Only dynamic
+  gmin stepping recovers, because it restarts from zero after the first failure, and its
+  step count has no bound, which is how a vb draw at 105 C ran for 30 minutes. A lone
+  npn13G2 shows the same NaN at 27 C and not at 15 C. A transient started with uic from
+  zero never meets it. The supply bench now powers up once with uic at 2.97 V, holds the
+  comparator outputs at VSS until 40 us, and steps VDD to 3.30 and 3.63 V in the same
+  transient, 100 us a level. It reads 0.0042, 0.0030 and 0.0073 mV at tt, slow and fast
+  (signoff sim, extracted core), with at most 8.3 uV of movement over the last 20 us of a
+  level, in about 85 to 95 CPU-seconds a corner.
+
+Mismatch draws stuck in gmin stepping
+  The vb bench's held operating point relies on dynamic gmin stepping (see above). In the
+  last CI run draw 15 at 27 C ended with ngspice error 1, and draw 1 at 105 C had not
+  finished after 30 minutes, so the stretch row was not measured. When Newton, gmin and
+  source stepping all fail, ngspice 45 also runs its default transient operating point,
+  which spent 35,000 iterations (about 200 s) before "timestep too small" in a scratch
+  run. A uic power-up with the holds converges for draw 1 at 27 and 105 C, but costs 188
+  and 122 CPU-seconds a draw (3,760 and 2,554 time points, half as many rejected), against
+  the 20 s a draw that the 60 draws allow. Not fixed yet.
