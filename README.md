@@ -58,11 +58,12 @@ The figures below name the run that made them and its view. "CI run" is the one 
 | the same on the schematic core | 1.85 mV | vb bench, sim with 30 samples | schematic |
 | first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run | extracted |
 | hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run | extracted |
-| M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.130 mV (tt), 0.117 mV (slow), 0.159 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, before the open-loop legs | schematic |
+| M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, three corners | extracted |
+| extra M edges past the four switching points | 0 at tt, slow and fast (at most 0); 38 at tt with the low-hysteresis fault | chatter bench, sim | extracted |
 | supply current at 3.3 V, 27 C | 13.37 uA (at most 16, and 15.5 for the front end alone) | settle bench, CI run | extracted |
 | Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow (at most 1) | settle bench, CI run | extracted |
 | largest HBT Vce during and after the ramp | 1.07 V (tt), 1.24 V (slow, above the 1.2 V limit) | settle bench, CI run | extracted |
-| Vb change over 2.97 to 3.63 V at 27 C | 0.0045 mV (tt, at most 3) | supply bench, sim | schematic |
+| Vb change over 2.97 to 3.63 V at 27 C | 0.0042 mV (tt), 0.0030 mV (slow), 0.0073 mV (fast), at most 3 | supply bench, sim | extracted |
 | Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim | schematic |
 | Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow) | vd_gen bench, sim | schematic |
 | comparator hysteresis at the 35 C tap | 7.95 mV tt, 6.65 mV slow, 9.15 mV fast (at least 4) | comparator bench, sim | schematic |
