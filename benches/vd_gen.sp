@@ -41,10 +41,7 @@ ecol colx 0 cd8 0 1
 vamneed colx colr dc 0
 fneed nneed 0 vamneed 1
 gneed 0 nneed ipt 0 0.19
-* A finite servo gain: with 1e12 ohm no operating point was found at slow on the extracted
-* core. 1e8 ohm leaves a loop gain near 700, so the copy's current is 0.14% short and its
-* base about 40 uV low.
-rneed nneed 0 1e8
+rneed nneed 0 1e12
 ebase needcard 0 nneed 0 1
 bneedtt need 0 v = v(needcard) + 1.018*(1 + 1.5e-4*(temper - 27)) * 8.617333e-5*(temper + 273.15) * ln(vbic_is)
 xneed0 colr needcard 0 0 npn13G2

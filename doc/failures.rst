@@ -326,11 +326,12 @@ vd_gen bench finds no operating point at slow on the extracted core
   schematic) and at tt (extracted), but failed at tt on the schematic core, and with the
   clamp added it ran past signoff's 30-minute time-out at slow, so neither was kept. The
   bench now stops with an error when a sweep is short, where it used to print a zero
-  vd_err_mv and rnode_kohm. The servo's 1e12 ohm integrator was then cut to 1e8 ohm, a
-  loop gain near 700 that leaves the copy's base about 40 uV low: the bench ran at slow
-  on the extracted core in 62 CPU-seconds (sink headroom 0.113 V, node 203 kohm, signoff
-  sim). tt and fast were not rerun before the CI run.
-
+  vd_err_mv and rnode_kohm. A servo of 1e8 ohm in place of 1e12 (a loop gain near 700)
+  ran at slow on the extracted core in 62 CPU-seconds (sink headroom 0.113 V, node
+  203 kohm, signoff sim) and at fast in the CI run, but at tt in the same CI run its first
+  point fell through every stepping method into the transient op, which was stopped by
+  hand after about 15 minutes. The 1e12 ohm servo is back, and the rows sink_headroom and
+  vd_node are listed in signoff/pending for the slow corner (second attempt).
 
 Every operating point of the whole front end starts on NaN
   The supply bench's dc sweep of VDD stopped at typical with "The operating point could
