@@ -60,9 +60,9 @@ The figures below name the run that made them and its view. "CI run" is the one 
 | hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run | extracted |
 | M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, three corners | extracted |
 | extra M edges past the four switching points | 0 at tt, slow and fast (at most 0); 38 at tt with the low-hysteresis fault | chatter bench, sim | extracted |
-| supply current at 3.3 V, 27 C | 13.37 uA (at most 16, and 15.5 for the front end alone) | settle bench, CI run | extracted |
+| supply current at 3.3 V, 27 C | 13.45 uA (at most 16, and 15.5 for the front end alone) | settle bench, CI run of a5e4b02 | extracted |
 | Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow (at most 1) | settle bench, CI run | extracted |
-| largest HBT Vce during and after the ramp | 1.07 V (tt), 1.24 V (slow, above the 1.2 V limit) | settle bench, CI run | extracted |
+| largest HBT Vce during and after the ramp | 1.08 V (tt), 1.25 V (slow, above the 1.2 V limit), 0.88 V (fast) | settle bench, CI run of a5e4b02 | extracted |
 | Vb change over 2.97 to 3.63 V at 27 C | 0.0042 mV (tt), 0.0030 mV (slow), 0.0073 mV (fast), at most 3 | supply bench, sim | extracted |
 | Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim | schematic |
 | Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow) | vd_gen bench, sim | schematic |
@@ -89,13 +89,17 @@ Two commands do all the set-up on a fresh machine:
     make sim       # the whole front end at one corner (CORNER=tt|slow|fast, TEMP=-30..105)
     make test      # what CI runs: unit tests, then signoff run on each configuration
 
-The CI time of this design is not measured yet. The last full `make test` on a clean
-clone that finished (k_p = 8, before the sense replica) took 24 minutes of wall time and
-99.9 CPU-minutes on 8 cores. At k_p = 32 with the extracted core, a full run started on a
-clean clone had not finished after 20 minutes on 8 cores: the chatter bench takes about
-25 to 45 CPU-minutes a corner (four 200 us transients, two kick runs and its legs), and a
-dc point of the whole front end about 1 s. That is above the 150 CPU-minutes that CI's two
-hours on two cores allow, and the chatter bench must get cheaper before the next landing.
+CI time is not yet shown for a passing run of this design. The full `.ci/run` on a clean
+clone of commit a5e4b02, with an empty HOME on 8 cores, took 46.5 minutes of wall time and
+131 CPU-minutes (user plus system) and failed. In it, the sweep bench at tt, the spread
+bench at tt and 105 C and the chatter bench at slow stopped producing output partway
+through with no error, while other simulations on the machine were being stopped, and
+each was then held until signoff's 30-minute time-out; their cause was not found. Two vb
+draws at 105 C ran in gmin stepping until the same time-out (about 60 CPU-minutes), and
+the vd_gen bench at tt, with a need servo since reverted, was stopped by hand. The
+chatter bench costs about 7.5 CPU-minutes a corner (signoff sim, extracted core), against
+25 to 45 before its held start. Until the vb bench's start is bounded, a full run stays
+close to the 150 CPU-minutes that CI's two hours on two cores allow.
 
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
