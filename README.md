@@ -42,9 +42,10 @@ CI prints.
 
 ![core layout](doc/core_layout.png)
 
-The figures below name the run that made them and its view. "CI run" is the one full
-`.ci/run` on a clean clone made at the end of this work (extracted core); "sim" is a
-`signoff sim` of one bench at one corner (schematic core, with the same cells).
+The figures below name the run that made them and its view. "CI run" is the unfinished
+full `.ci/run` on a clean clone of commit 756eca9 (extracted core), and "CI run of a5e4b02"
+the failed one described under Use; "sim" is a `signoff sim` of one bench at one corner,
+with the view given in the last column.
 
 | figure | value | run | view |
 |---|---|---|---|
