@@ -359,3 +359,15 @@ Mismatch draws stuck in gmin stepping
   run. A uic power-up with the holds converges for draw 1 at 27 and 105 C, but costs 188
   and 122 CPU-seconds a draw (3,760 and 2,554 time points, half as many rejected), against
   the 20 s a draw that the 60 draws allow. Not fixed yet.
+
+Operating points stuck after the tap capacitors moved
+  In the full runs of commits a5e4b02 and 1e42071 three dc operating points ran in gmin
+  stepping until signoff's 30-minute time-out: the first point of the sweep bench's
+  falling 35 C leg at tt (60 C), of the chatter bench's falling 75 C leg at slow (90 C),
+  and a spread deck at tt, 105 C (hbt_bcs, Qd in use). The sweep deck had passed in the
+  run of 756eca9 and the chatter deck in a signoff sim earlier the same day, before the
+  two tap capacitors moved onto vth35 and vth75. The capacitors change no dc solution,
+  but the matrix and its pivots change, and every operating point of the whole front end
+  starts on NaN and leans on dynamic gmin stepping. Not fixed yet: the legs and the
+  spread decks need a start that does not rest on an operating point, such as the held
+  power-up that the chatter transients use.

@@ -92,15 +92,16 @@ Two commands do all the set-up on a fresh machine:
 
 CI time is not yet shown for a passing run of this design. The full `.ci/run` on a clean
 clone of commit a5e4b02, with an empty HOME on 8 cores, took 46.5 minutes of wall time and
-131 CPU-minutes (user plus system) and failed. In it, the sweep bench at tt, the spread
-bench at tt and 105 C and the chatter bench at slow stopped producing output partway
-through with no error, while other simulations on the machine were being stopped, and
-each was then held until signoff's 30-minute time-out; their cause was not found. Two vb
-draws at 105 C ran in gmin stepping until the same time-out (about 60 CPU-minutes), and
-the vd_gen bench at tt, with a need servo since reverted, was stopped by hand. The
-chatter bench costs about 7.5 CPU-minutes a corner (signoff sim, extracted core), against
-25 to 45 before its held start. Until the vb bench's start is bounded, a full run stays
-close to the 150 CPU-minutes that CI's two hours on two cores allow.
+131 CPU-minutes (user plus system) and failed. Three dc operating points ran in gmin
+stepping until signoff's 30-minute time-out: the first point of the sweep bench's falling
+35 C leg at tt (60 C), of the chatter bench's falling 75 C leg at slow (90 C), and one
+spread deck at tt, 105 C (hbt_bcs, Qd in use). A second run on commit 1e42071 stalled at
+the same three points and was stopped after 28 minutes. The sweep deck at tt had passed
+in the run before (756eca9), and the chatter deck at slow in a signoff sim earlier this
+session; both stalled only after the tap capacitors were moved onto vth35 and vth75. Two
+vb draws at 105 C also ran in gmin stepping until the time-out (about 60 CPU-minutes). The
+chatter bench costs about 7.5 CPU-minutes a corner when its legs start (signoff sim,
+extracted core), against 25 to 45 before its held start.
 
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
