@@ -108,8 +108,6 @@ xc79 vref n78 vss thresholds_coarse
 * Each tap sees about 600 kohm. A comparator's input pair kicks its tap when it
 * switches, by 1.4 mV without the capacitor and 0.9 mV with it, after the decision
 * and against it, so the kick must stay well inside the hysteresis.
-* The capacitors stay on the tap names when a tap moves. Left on a numbered node that
-* the move took out of the string, a capacitor floats with no DC path.
-xcap35 vth35 vss cap_cmim w=26u l=26u ; 1 pF against kickback
-xcap75 vth75 vss cap_cmim w=26u l=26u ; 1 pF against kickback
+xcap35 n47 vss cap_cmim w=26u l=26u ; 1 pF against kickback
+xcap75 n38 vss cap_cmim w=26u l=26u ; 1 pF against kickback
 .ends thresholds

@@ -309,9 +309,10 @@ Comparator bench gave no hysteresis at slow
   a singular matrix there and fell back to the transient op. At slow that start left the
   35 C comparator in the wrong state, its output fell at 5 us, and the bench found an edge
   out of its window and printed no figure. At tt and fast it passed, with the taps 0.06 mV
-  off their DC values and no kickback capacitor on them. The capacitors now sit on vth35
-  and vth75, and the bench runs at tt, slow and fast (signoff sim, schematic) with a
-  static hysteresis of 7.90, 6.65 and 9.15 mV. The tap kick of both comparators on one
+  off their DC values and no kickback capacitor on them. With the capacitors on vth35
+  and vth75 the bench ran at tt, slow and fast (signoff sim, schematic) with a static
+  hysteresis of 7.90, 6.65 and 9.15 mV; they went back to the dead nodes for the reason
+  given under "Operating points stuck after the tap capacitors moved". The tap kick of both comparators on one
   tap reads 1.95 mV at tt, against 2.83 mV with the capacitors floating.
 
 vd_gen bench finds no operating point at slow on the extracted core
@@ -368,6 +369,11 @@ Operating points stuck after the tap capacitors moved
   run of 756eca9 and the chatter deck in a signoff sim earlier the same day, before the
   two tap capacitors moved onto vth35 and vth75. The capacitors change no dc solution,
   but the matrix and its pivots change, and every operating point of the whole front end
-  starts on NaN and leans on dynamic gmin stepping. Not fixed yet: the legs and the
-  spread decks need a start that does not rest on an operating point, such as the held
-  power-up that the chatter transients use.
+  starts on NaN and leans on dynamic gmin stepping. The sweep leg's deck alone, with the
+  capacitors back on the dead nodes, ran through its 91 points; with them on the taps it
+  was still in gmin stepping after four minutes. The capacitors are back on the dead
+  nodes, where the whole front end was last run through, and the comparator bench at slow
+  and the low-hysteresis fault (whose row then fails without the fault) are listed in
+  signoff/pending. Not fixed yet: the legs and the spread decks need a start that does
+  not rest on an operating point, such as the held power-up of the chatter transients,
+  before the capacitors can go back on the taps.

@@ -67,7 +67,7 @@ with the view given in the last column.
 | Vb change over 2.97 to 3.63 V at 27 C | 0.0042 mV (tt), 0.0030 mV (slow), 0.0073 mV (fast), at most 3 | supply bench, sim | extracted |
 | Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim | schematic |
 | Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow) | vd_gen bench, sim | schematic |
-| comparator hysteresis at the 35 C tap | 7.95 mV tt, 6.65 mV slow, 9.15 mV fast (at least 4) | comparator bench, sim | schematic |
+| comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4, with the tap capacitors on the taps; as committed (capacitors on dead nodes) no figure at slow | comparator bench, sim | schematic |
 | Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.013 (fast), within 3.92 to 4.08 | qd_switch bench, sim | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
 
