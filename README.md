@@ -98,7 +98,9 @@ stepping until signoff's 30-minute time-out: the first point of the sweep bench'
 spread deck at tt, 105 C (hbt_bcs, Qd in use). A second run on commit 1e42071 stalled at
 the same three points and was stopped after 28 minutes. The sweep deck at tt had passed
 in the run before (756eca9), and the chatter deck at slow in a signoff sim earlier this
-session; both stalled only after the tap capacitors were moved onto vth35 and vth75. Two
+session; both stalled only after the tap capacitors were moved onto vth35 and vth75, so
+the final commit puts them back where the whole front end last ran through. That commit
+has not been through a full run. Two
 vb draws at 105 C also ran in gmin stepping until the time-out (about 60 CPU-minutes). The
 chatter bench costs about 7.5 CPU-minutes a corner when its legs start (signoff sim,
 extracted core), against 25 to 45 before its held start.
