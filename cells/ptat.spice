@@ -61,8 +61,13 @@ xmsb nsmid nsmid vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.
 * START-UP
 * The capacitor holds startup_gate near VDD through the ramp, so xms pulls the mirror gate
 * down while the loop is off. Once the pair's gate line is up, xmsk discharges
-* startup_gate and both devices carry no current.
-xcs vdd startup_gate cap_cmim w=10u l=10u ; 150 fF against about 30 fF on startup_gate
+* startup_gate and the start-up devices carry no current.
+* xmsc pulls pcas down with pbias so the PMOS cascodes conduct from the start. Left to its
+* weak diode, pcas comes up last and xms drags pbias far down meanwhile. Ipt then
+* overshoots three to four times, and the Vd sink's copy holds Vd low for some 30 us while
+* the starved Qd collectors float above 1.2 V.
+xcs vdd startup_gate cap_cmim w=10u l=10u ; 150 fF against about 80 fF on startup_gate
 xms pbias startup_gate vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long, so a few uA at most
+xmsc pcas startup_gate vss vss sg13_hv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; its gate load on startup_gate eases xms, so Ipt overshoots by a third at slow
 xmsk startup_gate ngate vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on once ngate passes its Vt, 0.6 V below its working level
 .ends ptat
