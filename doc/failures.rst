@@ -298,9 +298,48 @@ Held operating points stuck at 60 C and 40 C
 
 Qd collector above 1.2 V at slow during the power-up
   The full run read 1.24 V as the largest HBT Vce at slow (settle bench, extracted core),
-  against 1.01 V before the PTAT's gate lines grew fourfold: the slower start leaves a Qd
-  group starved while its steering gate is already up. Listed in signoff/pending (first
-  attempt); the steering bias's power-up is to be reworked.
+  against 1.01 V before the PTAT's gate lines grew fourfold. A settle run at slow with the
+  node waveforms saved put it on Qd9, an unselected group, at 34 us. The PMOS cascode bias
+  pcas came up last through its weak diode, so the cascodes stayed cut off while the
+  start-up dragged pbias down, and Ipt reached about 2.5 uA against 0.72 uA (ptat bench).
+  The Vd sink's copy of it held Vd near 0.15 V from 16 to 25 us, every Qd group starved,
+  and the collectors floated to nsteer less a cut-off Vgs (1.12 V). As Vd then recovered
+  over some 20 us, each floating collector followed it through Cbc by about a third of its
+  rise. The same happened at tt (1.07 V) and fast (0.89 V) with more margin.
+
+  The start-up now pulls pcas down together with pbias (xmsc in the ptat cell), so the
+  cascodes conduct from the start and the loop leaves the start-up near its working
+  current. At the end of the settle run, Vb, Vs, Vd, the supply current, the Qd mirror
+  gains into Qb and Qs and the Ipt copies move by less than one part in a million at tt,
+  slow and fast, and xmsc carries 1.3 fA at tt, 1 aA at slow and 0.78 pA at fast.
+
+  =========  ===============================================  ============================
+  attempt    change                                           largest Vce, settle bench
+  =========  ===============================================  ============================
+  1          steering gates on their own bias, 0.27 V below   1.24 V at slow (full run)
+             ncas (see above)
+  2          xmsc of 0.5u x 20u                               0.90 V slow, 0.74 V tt
+  3          xmsc of 1u x 20u                                 0.83 V slow, 0.73 V tt,
+                                                              0.66 V fast
+  =========  ===============================================  ============================
+
+  Attempt 2 met the row, but the ptat bench at slow then stopped with "timestep too small"
+  at 12.9 us on a Qd10 instance (second-order gear), so ptat_copy gave no value. Lengths
+  of 10, 30 and 40 um and the 1u x 20u device all ran that bench through. The wider gate
+  also lowers startup_gate during the ramp from 2.52 to about 1.96 V at slow, which eases
+  xms, and Ipt then peaks at 1.36 times its final value at slow instead of 1.74 (ptat
+  bench with the settle bench's backward Euler, scratch runs). Figures of attempts 2 and 3
+  are from single settle runs with the extracted core. With attempt 3, the settle,
+  startup, startup_off and ptat_copy rows hold at tt, slow and fast, the supply rows at tt,
+  and the qd_switch bench, which has its own PTAT stand-in, reads as before.
+
+Power-up M glitch moved from typical to fast
+  With the start-up of attempt 3 above, the settle run at tt holds M from 15.5 us on,
+  where M had gone to 9 from 30.5 to 66.5 us before. At fast, Ipt now comes up from below,
+  Vd leads it and Qd saturates longer, and M drops from 10 to 8 at 20.5 us and is back at
+  10 at 45.4 us (settle deck at fast with the node saves added, extracted core). Before,
+  M was back at 10 by 15.7 us there. The remedy of the earlier M glitch entry (hold the
+  comparators until Ipt is up) covers this case as well and is still open.
 
 Comparator bench gave no hysteresis at slow
   When the taps moved after the Vd line refit, the two tap capacitors stayed on the old
