@@ -32,17 +32,16 @@ xvd vref 0 nbias tap vd vd_gen
 bprobe 0 vd i = 5n * (1 - cos(3.14159265358979 * (temper - 27) / 3))
 
 * NEED OF ONE QD GROUP
-* A 64-instance copy of Qd8 at the collector voltage of cd8 is servoed to carry
-* 0.19*Ipt; its base voltage is the line that vd must follow. At the slow and fast
-* HBT cards the need is moved back by nf*VT*ln(vbic_is), so vd is judged against the
-* typical card's need. Ipt still follows the resistor corner there, which moves the need
-* by nf*VT*ln(Ipt/Ipt_tt), about 3 mV, so vd_err_mv is a design figure at tt only.
-ecol colx 0 cd8 0 1
-vamneed colx colr dc 0
-fneed nneed 0 vamneed 1
-gneed 0 nneed ipt 0 0.19
-rneed nneed 0 1e12
-ebase needcard 0 nneed 0 1
+* A 64-instance copy of Qd8 is forced with 0.19*Ipt at its collector, and its base is
+* held below the collector by cd8's collector-base voltage, so the copy is diode-connected
+* at cd8's bias. Its base voltage is the line that vd must follow. The base current comes
+* from the level, not from the forced current, so the collector carries 0.19*Ipt exactly.
+* At the slow and fast HBT cards the need is moved back by nf*VT*ln(vbic_is), so vd is
+* judged against the typical card's need. Ipt still follows the resistor corner there,
+* which moves the need by nf*VT*ln(Ipt/Ipt_tt), about 3 mV, so vd_err_mv is a design
+* figure at tt only.
+gneed 0 colr ipt 0 0.19
+bbase needcard 0 v = v(colr) - v(cd8) + v(vd)
 bneedtt need 0 v = v(needcard) + 1.018*(1 + 1.5e-4*(temper - 27)) * 8.617333e-5*(temper + 273.15) * ln(vbic_is)
 xneed0 colr needcard 0 0 npn13G2
 xneed1 colr needcard 0 0 npn13G2
@@ -108,7 +107,6 @@ xneed60 colr needcard 0 0 npn13G2
 xneed61 colr needcard 0 0 npn13G2
 xneed62 colr needcard 0 0 npn13G2
 xneed63 colr needcard 0 0 npn13G2
-.nodeset v(nneed)=0.5
 
 * PTAT START
 * The loop also holds at zero current in dc. From zero, its operating point failed at
