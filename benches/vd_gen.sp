@@ -32,10 +32,11 @@ xvd vref 0 nbias tap vd vd_gen
 bprobe 0 vd i = 5n * (1 - cos(3.14159265358979 * (temper - 27) / 3))
 
 * NEED OF ONE QD GROUP
-* A 64-instance copy of Qd8 is forced with 0.19*Ipt at its collector, and its base is
-* held below the collector by cd8's collector-base voltage, so the copy is diode-connected
-* at cd8's bias. Its base voltage is the line that vd must follow. The base current comes
-* from the level, not from the forced current, so the collector carries 0.19*Ipt exactly.
+* A 64-instance copy of Qd8 is forced with 0.19*Ipt at its collector, and its base sits
+* below the collector by cd8's collector-base voltage, so its base voltage is the line
+* that vd must follow. The copy is diode-connected through that level, with no servo,
+* because a servo on its base found no operating point at slow on the extracted core.
+* The level supplies the base current, so the collector carries 0.19*Ipt exactly.
 * At the slow and fast HBT cards the need is moved back by nf*VT*ln(vbic_is), so vd is
 * judged against the typical card's need. Ipt still follows the resistor corner there,
 * which moves the need by nf*VT*ln(Ipt/Ipt_tt), about 3 mV, so vd_err_mv is a design
