@@ -330,9 +330,29 @@ vd_gen bench finds no operating point at slow on the extracted core
   vd_err_mv and rnode_kohm. A servo of 1e8 ohm in place of 1e12 (a loop gain near 700)
   ran at slow on the extracted core in 62 CPU-seconds (sink headroom 0.113 V, node
   203 kohm, signoff sim) and at fast in the CI run, but at tt in the same CI run its first
-  point fell through every stepping method into the transient op, which was stopped by
-  hand after about 15 minutes. The 1e12 ohm servo is back, and the rows sink_headroom and
-  vd_node are listed in signoff/pending for the slow corner (second attempt).
+  point fell through every stepping method into the transient op, which was stopped
+  after about 15 minutes. With the 1e12 ohm servo back, the bench at slow again ended in
+  a failed transient op after 516 CPU-seconds and printed no figure (signoff sim of
+  160568a, extracted core).
+
+  The bench now reads the need open-loop, with no servo. The 64-instance copy of Qd8 is
+  forced with 0.19*Ipt at its collector, and a level holds its base below the collector
+  by cd8's collector-base voltage, so the copy is diode-connected at cd8's bias and its
+  base voltage is the need. The level supplies the base current, so the collector
+  carries exactly 0.19*Ipt, as under the servo. The level takes cd8's collector-base
+  voltage against vd rather than the need, which moves the copy's Vce by the line error,
+  a few mV, and its current by a negligible amount through the Early effect. At tt on
+  the extracted core the bench reads vd_err_mv 2.1465 against 2.1467 with the servo
+  (signoff sim of 160568a), and the same sink headroom and node resistance.
+
+  Run one corner at a time with signoff sim of 9e36b7f on the extracted core, the bench
+  took 57, 61 and 57 CPU-seconds at tt, slow and fast, extraction included. It read a
+  sink headroom of 0.111, 0.113 and 0.108 V (at least 0.1), a node resistance of 182, 203
+  and 161 kohm (at most 300), and a line error of 2.15, 4.37 and 6.22 mV. The vd_line row
+  judges the line at tt only (3 mV at most), since the slow and fast figures carry the
+  resistor corner's shift of Ipt. The same deck on the schematic core (signoff sim
+  with --schematic) gave the same figures at all three corners. Both sweeps still start on the NaN described in the next note and reach their
+  first point through dynamic gmin stepping, whose step count has no bound.
 
 Every operating point of the whole front end starts on NaN
   The supply bench's dc sweep of VDD stopped at typical with "The operating point could

@@ -65,8 +65,8 @@ with the view given in the last column.
 | Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow (at most 1) | settle bench, CI run | extracted |
 | largest HBT Vce during and after the ramp | 1.08 V (tt), 1.25 V (slow, above the 1.2 V limit), 0.88 V (fast) | settle bench, CI run of a5e4b02 | extracted |
 | Vb change over 2.97 to 3.63 V at 27 C | 0.0042 mV (tt), 0.0030 mV (slow), 0.0073 mV (fast), at most 3 | supply bench, sim | extracted |
-| Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim | schematic |
-| Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow) | vd_gen bench, sim | schematic |
+| Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim of 9e36b7f | extracted |
+| Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow), 161 kohm and 0.108 V (fast), at most 300 kohm and at least 0.1 V | vd_gen bench, sim of 9e36b7f, three corners | extracted |
 | comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4, with the tap capacitors on the taps; as committed (capacitors on dead nodes) no figure at slow | comparator bench, sim | schematic |
 | Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.013 (fast), within 3.92 to 4.08 | qd_switch bench, sim | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
