@@ -351,8 +351,9 @@ vd_gen bench finds no operating point at slow on the extracted core
   and 161 kohm (at most 300), and a line error of 2.15, 4.37 and 6.22 mV. The vd_line row
   judges the line at tt only (3 mV at most), since the slow and fast figures carry the
   resistor corner's shift of Ipt. The same deck on the schematic core (signoff sim
-  with --schematic) gave the same figures at all three corners. Both sweeps still start on the NaN described in the next note and reach their
-  first point through dynamic gmin stepping, whose step count has no bound.
+  with --schematic) gave the same figures at all three corners. Both sweeps still start
+  on the NaN described in the next note and reach their first point through dynamic gmin
+  stepping, whose step count has no bound.
 
 Every operating point of the whole front end starts on NaN
   The supply bench's dc sweep of VDD stopped at typical with "The operating point could
