@@ -1,5 +1,6 @@
 """Decks that the command benches build around signoff's header and netlist."""
 
+import math
 import re
 from pathlib import Path
 
@@ -84,3 +85,17 @@ def hold_lines(voltages, condition, strong="1k", open_value="1e15"):
         lines.append(f"vhold{index} hold{index} 0 {value:.9g}")
         lines.append(f"rhold{index} {node} hold{index} r={{{condition} ? {strong} : {open_value}}}")
     return "\n".join(lines)
+
+
+def walk(temp, origin, largest):
+    """dc temp arguments from near origin to temp in equal steps no larger than largest, and the point count.
+
+    The step is rounded to 1e-4 C and the start moved to suit, so the sweep lands on temp
+    exactly and ngspice's end test cannot drop the last point.
+    """
+    span = temp - origin
+    if abs(span) < 1e-6:
+        return f"{temp - 1.0:.4f} {temp:.4f} 1.0000", 2  # one point would give scalars
+    count = math.ceil(abs(span) / largest - 1e-9)
+    step = round(span / count, 4)
+    return f"{temp - count * step:.4f} {temp:.4f} {step:.4f}", count + 1

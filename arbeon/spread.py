@@ -4,19 +4,19 @@ import math
 import sys
 from pathlib import Path
 
-from arbeon.decks import OPTIONS, echo, front_end, without_temp
+from arbeon.decks import OPTIONS, echo, front_end, walk, without_temp
 from arbeon.measure import MeasureError, spread_ratio
 from arbeon.signoff_env import BenchError, from_environment, with_hbt_card
 from arbeon.spice import SpiceError, parse_figures, run_deck
-from arbeon.sweep import APPROACH, HELD_AIDS, PIVOTS, STEADY, expected_bits, output_holds
+from arbeon.sweep import FOLD_ITERATIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 SPREAD_CARDS = ("hbt_bcs", "hbt_wcs")
 VB_RANGE = (0.3, 0.95)
 IPT_FLOOR = 0.1e-6
 
 # OPERATING POINTS
-# Each deck finds its operating point with the comparator outputs held and released one
-# dc point later, as the sweep's start does; power-ups stalled or had not settled at
+# Each deck finds its operating point with the sweep's held walk, the comparator outputs
+# released at its last point; power-ups stalled or had not settled at
 # 50 us once the PTAT's gate lines grew fourfold. With CUT set, Vs loses its Icd share and
 # falls about 24 mV, so M reads as if CUT_SHIFT warmer. Vb does not depend on M then, so
 # the outputs stay held: a release at 27 C, hbt_wcs, ran for over 20 minutes. The other
@@ -49,18 +49,17 @@ def candidate_bits(temp, cut):
 # WHOLE FRONT END
 def front_end_deck(bench, root, card, cut, bits):
     header = with_hbt_card(without_temp(bench.header), card)
-    temp = bench.temp
+    arguments, _, release = held_walk(bench.temp)
     control = "\n".join(
         [
             HELD_AIDS,
-            f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
+            f"dc temp {arguments}",
             "let last = length(v(vb)) - 1",
             echo("points", "length(v(vb))"),
             echo("vb", "v(vb)[last]"),
         ]
     )
-    release = None if cut else temp - 0.5 * APPROACH
-    extra = "\n".join([PIVOTS, output_holds(bits, release), ".save v(vb)"])
+    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, output_holds(bits, None if cut else release), ".save v(vb)"])
     return front_end(header, bench.netlist, root, dict(STEADY, cut=cut), control, extra)
 
 
@@ -74,8 +73,8 @@ def front_end_vb(bench, root, card, cut):
         except SpiceError as error:
             failures.append(str(error))
             continue
-        if figures.get("points") != 2 or "vb" not in figures:
-            raise SpiceError(f"{name}: the released point is missing")
+        if figures.get("points") != held_walk(bench.temp)[1] or "vb" not in figures:
+            raise SpiceError(f"{name}: the walk to the released point did not finish")
         vb = figures["vb"]
         if not VB_RANGE[0] < vb < VB_RANGE[1]:
             raise SpiceError(f"Vb = {vb:.4f} V for {card}, cut {cut}: the front end did not start")
@@ -84,22 +83,13 @@ def front_end_vb(bench, root, card, cut):
 
 
 # PTAT AND CORE ALONE
-def walk(temp, largest=PTAT_STEP):
-    """dc temp arguments from 27 C to temp in equal steps no larger than largest."""
-    span = temp - 27.0
-    if abs(span) < 1e-6:
-        return f"26 {temp:.4f} 1.0000", 2  # one point would give scalars
-    count = math.ceil(abs(span) / largest - 1e-9)
-    return f"27 {temp:.4f} {span / count:.4f}", count + 1
-
-
 def ptat_deck(header, netlist, vb_level, temp):
     """PTAT and core, the Qb copy read by a source that holds it at the working Vb.
 
     The sweep starts at 27 C, where an operating point from zero is found, and carries
     each point to the next: from zero it failed at -30 C.
     """
-    arguments, _ = walk(temp)
+    arguments, _ = walk(temp, 27.0, PTAT_STEP)
     control = "\n".join(
         [
             "set dyngmin",
@@ -140,7 +130,7 @@ def ipt_copy(bench, card, vb_level):
     header = with_hbt_card(bench.header, card)
     name = f"ptat_{card}"
     figures = parse_figures(run_deck(ptat_deck(header, bench.netlist, vb_level, bench.temp), bench.folder, name))
-    _, points = walk(bench.temp)
+    _, points = walk(bench.temp, 27.0, PTAT_STEP)
     if figures.get("points") != points or "iqb" not in figures:
         raise SpiceError(f"{name}: the walk to {bench.temp:g} C did not finish")
     current = abs(figures["iqb"])

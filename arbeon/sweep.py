@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arbeon.decks import PTAT_START, front_end, save_lines, without_temp
+from arbeon.decks import PTAT_START, front_end, save_lines, walk, without_temp
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, print_figures, run_deck
@@ -171,12 +171,18 @@ def quiet(time, vb, window=20e-6):
 
 # HELD START
 # A power-up at -30 C, typical, stalled with gear and left Vb still moving after 80 us
-# with backward Euler once the PTAT's gate lines had grown fourfold. An operating point
-# from zero fails at 105 C after minutes of stepping. With the comparator outputs held
-# at the level that rising temperature gives, Newton finds the point in seconds; the
-# next dc point, APPROACH further on, releases them and starts from the held solution,
-# so the comparators keep or leave that state by themselves.
+# with backward Euler once the PTAT's gate lines had grown fourfold. With the comparator
+# outputs held at the level that rising temperature gives, Newton finds the point in
+# seconds at 10 C and below, and the held state is then carried up in dc steps to a
+# warmer start, because operating points from zero at 105 C ran into gmin stepping with no
+# end (two of 30 mismatch draws in one CI run). Starting cold also puts each comparator's
+# latch on its rising-temperature branch: a draw whose Vs lay inside the hysteresis band
+# at 27 C found the other branch from zero. Where the outputs are to be free, they are
+# released at the last point, so the comparators keep or leave the held state by
+# themselves.
 APPROACH = 0.01
+WALK_ORIGIN = 10.0  # C
+WALK_STEP = 12.0  # C, largest dc step of the walk
 HELD_AIDS = "set dyngmin"  # Newton alone met NaN at -30 C
 COMPARATOR_OUTPUTS = ("xfe.c35", "xfe.c75")
 
@@ -197,18 +203,25 @@ def output_holds(bits, release=None, strong="1k", open_value="1e15"):
     return "\n".join(lines)
 
 
+def held_walk(temp):
+    """dc temp arguments of a held start at temp, its point count and the temperature that releases the outputs."""
+    if temp <= WALK_ORIGIN:
+        arguments, points = f"{temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}", 2
+    else:
+        arguments, points = walk(temp, WALK_ORIGIN, WALK_STEP)
+    step = float(arguments.split()[2])
+    return arguments, points, temp - 0.5 * step
+
+
 def held_start(bench, root, temp, name):
-    """State of every node at temp, from an operating point with the comparator outputs held."""
-    release = temp - 0.5 * APPROACH
-    control = "\n".join(
-        [HELD_AIDS, "set filetype=binary", f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
-         f"write {name}.raw"]
-    )
-    extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release)])
+    """State of every node at temp, from a held walk whose last point releases the comparator outputs."""
+    arguments, points, release = held_walk(temp)
+    control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {arguments}", f"write {name}.raw"])
+    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, output_holds(expected_bits(temp), release)])
     run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
-    if values.shape[0] != 2:
-        raise SpiceError(f"{name}: {values.shape[0]} of 2 points")
+    if values.shape[0] != points:
+        raise SpiceError(f"{name}: {values.shape[0]} of {points} points")
     columns = voltage_columns(names, kinds)
     started(values[:, columns["vb"]], name)
     return {node: float(values[-1, column]) for node, column in columns.items()}

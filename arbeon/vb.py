@@ -4,46 +4,52 @@ from pathlib import Path
 from arbeon.decks import echo, front_end, without_temp
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, parse_figures, print_figures, run_deck
-from arbeon.sweep import APPROACH, HELD_AIDS, PIVOTS, STEADY, expected_bits, output_holds
+from arbeon.sweep import DECISIONS, FOLD_ITERATIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 
 # DECK
-# The held start of the sweep bench: a power-up cost about 90 s a draw at k_p = 32.
+# The held walk of the sweep bench, with the comparator outputs held to the end: a
+# power-up cost about 90 s a draw at k_p = 32, and a release at the last point failed for
+# a draw whose Vs lay inside the hysteresis band at 27 C. Each comparator's own decision
+# is read instead and must agree with the held level.
 def deck(bench, root):
-    temp = bench.temp
-    release = temp - 0.5 * APPROACH
+    arguments, _, _ = held_walk(bench.temp)
     control = "\n".join(
         [
             HELD_AIDS,
-            f"dc temp {temp - APPROACH:.4f} {temp:.4f} {APPROACH:.4f}",
+            f"dc temp {arguments}",
             "let last = length(v(vb)) - 1",
             echo("points", "length(v(vb))"),
             echo("vb_mv", "1000 * v(vb)[last]"),
             echo("vs_mv", "1000 * v(xfe.vs)[last]"),
-            echo("m0_v", "v(m0)[last]"),
-            echo("m1_v", "v(m1)[last]"),
+            echo("decision35_v", f"v({DECISIONS[0]})[last]"),
+            echo("decision75_v", f"v({DECISIONS[1]})[last]"),
         ]
     )
-    extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release), ".save v(vb) v(xfe.vs) v(m0) v(m1)"])
+    saves = f".save v(vb) v(xfe.vs) v({DECISIONS[0]}) v({DECISIONS[1]})"
+    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, output_holds(expected_bits(bench.temp)), saves])
     return front_end(without_temp(bench.header), bench.netlist, root, STEADY, control, extra)
 
 
-def figures(printed, vddc):
-    """vb_mv, vs_mv and m_code from what the deck printed."""
-    for name in ("points", "vb_mv", "vs_mv", "m0_v", "m1_v"):
+def figures(printed, temp, vdd):
+    """vb_mv, vs_mv and m_code from what the deck printed at temp."""
+    for name in ("points", "vb_mv", "vs_mv", "decision35_v", "decision75_v"):
         if name not in printed:
             raise SpiceError(f"the vb deck printed no {name}")
-    if printed["points"] != 2:
-        raise SpiceError(f"the vb deck reached {printed['points']:g} of 2 points")
-    code = int(printed["m0_v"] > 0.5 * vddc) + int(printed["m1_v"] > 0.5 * vddc)
-    return {"vb_mv": printed["vb_mv"], "vs_mv": printed["vs_mv"], "m_code": code}
+    points = held_walk(temp)[1]
+    if printed["points"] != points:
+        raise SpiceError(f"the vb deck reached {printed['points']:g} of {points} points")
+    decided = tuple(int(printed[name] < 0.5 * vdd) for name in ("decision35_v", "decision75_v"))
+    if decided != expected_bits(temp):
+        raise SpiceError(f"the comparators decide {decided} at {temp:g} C against the held {expected_bits(temp)}")
+    return {"vb_mv": printed["vb_mv"], "vs_mv": printed["vs_mv"], "m_code": sum(decided)}
 
 
 def main():
     try:
         bench = from_environment()
         log = run_deck(deck(bench, Path.cwd()), bench.folder, "vb")
-        result = figures(parse_figures(log), bench.vddc)
+        result = figures(parse_figures(log), bench.temp, bench.vdd)
     except (BenchError, SpiceError) as error:
         print(f"vb bench failed: {error}", file=sys.stderr)
         return 1

@@ -103,11 +103,4 @@ xc76 n76 n75 vss thresholds_coarse
 xc77 n77 n76 vss thresholds_coarse
 xc78 n78 n77 vss thresholds_coarse
 xc79 vref n78 vss thresholds_coarse
-
-* TAP CAPACITORS
-* Each tap sees about 600 kohm. A comparator's input pair kicks its tap when it
-* switches, by 1.4 mV without the capacitor and 0.9 mV with it, after the decision
-* and against it, so the kick must stay well inside the hysteresis.
-xcap35 n47 vss cap_cmim w=26u l=26u ; 1 pF against kickback
-xcap75 n38 vss cap_cmim w=26u l=26u ; 1 pF against kickback
 .ends thresholds

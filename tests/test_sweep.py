@@ -226,3 +226,13 @@ def test_run_leg_finds_the_step_that_holds_the_change(monkeypatch):
     short = sweep_module.run_leg(LegBench(), None, "m0_down", ["vb"], 0.5, 25.0)
     assert calls[1] == ("m0_down", (1, 0), 60.0, 25.0, -0.5)
     assert short.trip == pytest.approx(36.25) and short.temp[short.last] == pytest.approx(36.5)
+
+
+def test_held_walk_starts_cold_and_releases_at_the_last_point():
+    arguments, points, release = sweep_module.held_walk(105.0)
+    start, stop, step = (float(field) for field in arguments.split())
+    assert (start, stop, points) == (10.0, 105.0, 9) and step <= sweep_module.WALK_STEP
+    assert stop - step < release < stop
+    arguments, points, release = sweep_module.held_walk(-30.0)
+    assert arguments == "-30.0100 -30.0000 0.0100" and points == 2
+    assert -30.01 < release < -30.0
