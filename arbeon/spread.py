@@ -8,7 +8,7 @@ from arbeon.decks import OPTIONS, echo, front_end, walk, without_temp
 from arbeon.measure import MeasureError, spread_ratio
 from arbeon.signoff_env import BenchError, from_environment, with_hbt_card
 from arbeon.spice import SpiceError, parse_figures, run_deck
-from arbeon.sweep import FOLD_ITERATIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
+from arbeon.sweep import HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 SPREAD_CARDS = ("hbt_bcs", "hbt_wcs")
 VB_RANGE = (0.3, 0.95)
@@ -59,7 +59,7 @@ def front_end_deck(bench, root, card, cut, bits):
             echo("vb", "v(vb)[last]"),
         ]
     )
-    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, output_holds(bits, None if cut else release), ".save v(vb)"])
+    extra = "\n".join([PIVOTS, output_holds(bits, None if cut else release), ".save v(vb)"])
     return front_end(header, bench.netlist, root, dict(STEADY, cut=cut), control, extra)
 
 

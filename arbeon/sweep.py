@@ -173,16 +173,15 @@ def quiet(time, vb, window=20e-6):
 # A power-up at -30 C, typical, stalled with gear and left Vb still moving after 80 us
 # with backward Euler once the PTAT's gate lines had grown fourfold. With the comparator
 # outputs held at the level that rising temperature gives, Newton finds the point in
-# seconds at 10 C and below, and the held state is then carried up in dc steps to a
-# warmer start, because operating points from zero at 105 C ran into gmin stepping with no
-# end (two of 30 mismatch draws in one CI run). Starting cold also puts each comparator's
-# latch on its rising-temperature branch: a draw whose Vs lay inside the hysteresis band
-# at 27 C found the other branch from zero. Where the outputs are to be free, they are
-# released at the last point, so the comparators keep or leave the held state by
-# themselves.
+# seconds at 27 C and below. The held state is carried up to a warmer start in dc steps,
+# because operating points from zero at 105 C ran into gmin stepping with no end (two of
+# 30 mismatch draws in one CI run), and so did some from 10 C. Where the outputs are to be
+# free, they are released at the last point, so the comparators keep or leave the held
+# state by themselves. No raised itl2 here: gmin stepping runs each of its steps to that
+# limit, and 500 made two draws' first points run for minutes.
 APPROACH = 0.01
-WALK_ORIGIN = 10.0  # C
-WALK_STEP = 12.0  # C, largest dc step of the walk
+WALK_ORIGIN = 27.0  # C
+WALK_STEP = 13.0  # C, largest dc step of the walk
 HELD_AIDS = "set dyngmin"  # Newton alone met NaN at -30 C
 COMPARATOR_OUTPUTS = ("xfe.c35", "xfe.c75")
 
@@ -217,7 +216,7 @@ def held_start(bench, root, temp, name):
     """State of every node at temp, from a held walk whose last point releases the comparator outputs."""
     arguments, points, release = held_walk(temp)
     control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {arguments}", f"write {name}.raw"])
-    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, output_holds(expected_bits(temp), release)])
+    extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release)])
     run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
     if values.shape[0] != points:

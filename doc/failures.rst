@@ -354,6 +354,13 @@ Comparator bench gave no hysteresis at slow
   given under "Operating points stuck after the tap capacitors moved". The tap kick of both comparators on one
   tap reads 1.95 mV at tt, against 2.83 mV with the capacitors floating.
 
+  The capacitors are now taken out of the threshold cell. On the dead nodes they did
+  nothing, and every whole front end run that met the chatter, kick and sweep rows had
+  them there, so the circuit as verified is unchanged. The comparator bench then ran at
+  tt, slow and fast (signoff sim, schematic) with a static hysteresis of 7.90, 6.65 and
+  9.15 mV and a tap kick of 2.83, 2.97 and 1.72 mV, which stays inside the hysteresis.
+  With the low-hysteresis fault applied to a copy, the same bench at slow read 1.15 mV.
+
 vd_gen bench finds no operating point at slow on the extracted core
   With the core extracted from build/gds/core.gds, the first point (27 C) of the vd_gen
   sweeps at slow fails dynamic and true gmin stepping, source stepping, and the

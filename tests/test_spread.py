@@ -81,10 +81,10 @@ def test_front_end_deck_holds_the_outputs_on_the_card(tmp_path):
     assert "hbt_typ" not in deck
     assert ".temp" not in deck
     assert "start=1" in deck and "cut=1" in deck
-    assert "dc temp 10.0000 27.0000 8.5000" in deck
+    assert "dc temp 26.9900 27.0000 0.0100" in deck
     assert "rhold_c35 xfe.c35 vdd r=1k" in deck and "rhold_c75 xfe.c75 0 r=1k" in deck
     released = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 0, (0, 0))
-    assert "rhold_c35 xfe.c35 0 r={temper < 22.7500 ? 1k : 1e15}" in released
+    assert "rhold_c35 xfe.c35 0 r={temper < 26.9950 ? 1k : 1e15}" in released
 
 
 def test_ptat_deck_holds_qb_at_the_level(tmp_path):
@@ -111,23 +111,23 @@ def fake_runs(outcomes, calls):
 
 def test_front_end_vb_tries_the_next_level_with_cut(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 3\nvb = 0.59"], calls))
+    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
     assert front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 1) == (0.59, 1)
     assert calls == ["fe_hbt_bcs_cut1_10", "fe_hbt_bcs_cut1_00"]
 
 
 def test_front_end_vb_has_one_level_without_cut(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 3\nvb = 0.59"], calls))
+    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
     assert calls == ["fe_hbt_bcs_cut0_00"]
 
 
 def test_front_end_vb_rejects_a_missing_point_or_a_dead_front_end(tmp_path, monkeypatch):
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 2\nvb = 0.59"], []))
+    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 1\nvb = 0.59"], []))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 3\nvb = 0.01"], []))
+    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 2\nvb = 0.01"], []))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)

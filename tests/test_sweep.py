@@ -228,10 +228,10 @@ def test_run_leg_finds_the_step_that_holds_the_change(monkeypatch):
     assert short.trip == pytest.approx(36.25) and short.temp[short.last] == pytest.approx(36.5)
 
 
-def test_held_walk_starts_cold_and_releases_at_the_last_point():
+def test_held_walk_starts_at_27_and_releases_at_the_last_point():
     arguments, points, release = sweep_module.held_walk(105.0)
     start, stop, step = (float(field) for field in arguments.split())
-    assert (start, stop, points) == (10.0, 105.0, 9) and step <= sweep_module.WALK_STEP
+    assert (start, stop, points) == (27.0, 105.0, 7) and step <= sweep_module.WALK_STEP
     assert stop - step < release < stop
     arguments, points, release = sweep_module.held_walk(-30.0)
     assert arguments == "-30.0100 -30.0000 0.0100" and points == 2
