@@ -7,7 +7,7 @@ CORNERS := tt slow fast
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all tables core sim spread gds layout model datasheet unit test check-args clean
+.PHONY: all tables core sim spread gds layout logic flow model datasheet unit test check-args clean
 
 all: core tables
 
@@ -37,6 +37,13 @@ gds:
 
 layout:
 	$(PYTHON) layout/core.py --out build/gds/core.gds --png doc/core_layout.png
+
+# CONTROLLER
+logic:
+	$(PYTHON) -m arbeon.logic
+
+flow:
+	$(PYTHON) -m arbeon.flow
 
 # NOT BUILT YET
 model datasheet:

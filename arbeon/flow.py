@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -41,10 +42,15 @@ def corner_power_w(report, corner):
                 total = float(match.group(4))
             except ValueError as error:
                 raise FlowError(f"unreadable total power line: {line.strip()}") from error
-            if not total > 0:
+            if not (math.isfinite(total) and total > 0):
                 raise FlowError(f"total power of corner {corner} is {total}")
             return total
     raise FlowError(f"the power table of corner {corner} has no Total line")
+
+
+def vddc_current_ua(report):
+    """VDDC current in uA of the routed controller at the typical library."""
+    return 1e6 * corner_power_w(report, POWER_CORNER) / VDDC_TYPICAL
 
 
 def worst_slacks(text, corners=CORNERS):
@@ -57,6 +63,8 @@ def worst_slacks(text, corners=CORNERS):
             found[(kind, corner)] = float(value)
         except ValueError as error:
             raise FlowError(f"{kind} slack at {corner} is {value!r}") from error
+        if not math.isfinite(found[(kind, corner)]):
+            raise FlowError(f"{kind} slack at {corner} is {value}")
     worst = {}
     for kind in ("setup", "hold"):
         values = []
@@ -69,17 +77,20 @@ def worst_slacks(text, corners=CORNERS):
 
 
 def metric(metrics, key):
+    """A count from the flow's metrics."""
     if key not in metrics:
         raise FlowError(f"the flow's metrics hold no {key}")
     value = metrics[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise FlowError(f"{key} is {value!r}")
+    if not math.isfinite(value) or value < 0 or value != int(value):
+        raise FlowError(f"{key} is {value!r}, not a count")
     return int(value)
 
 
 def drc_items(lyrdb_text):
     """Items of a KLayout report database; one that holds no items list is not a report."""
-    if "<report-database>" not in lyrdb_text or "<items" not in lyrdb_text:
+    if "<report-database>" not in lyrdb_text or "<items" not in lyrdb_text or "</report-database>" not in lyrdb_text:
         raise FlowError("the DRC report is not a KLayout report database")
     return lyrdb_text.count("<item>")
 
@@ -155,8 +166,7 @@ def main():
             "density_items": drc_items((reports / "6_drc.lyrdb").read_text()) - drc_items(local_drc.read_text()),
         }
         figures["violations"] = figures["route_drc"] + figures["antenna_nets"] + figures["drv"] + figures["drc_items"]
-        power = corner_power_w((reports / "6_finish.rpt").read_text(), POWER_CORNER)
-        figures["vddc_current_ua"] = 1e6 * power / VDDC_TYPICAL
+        figures["vddc_current_ua"] = vddc_current_ua((reports / "6_finish.rpt").read_text())
     except (FlowError, OSError, ValueError) as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1

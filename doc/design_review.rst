@@ -82,8 +82,8 @@ printed and judged with the specification's rows.
      - medium
      - During reset the filtered code loads the synchronised M; m_event waits for the first
        stable window.
-     - Logic bench cases that release reset at M = 9 and M = 10. Not built yet: listed in
-       signoff/pending with the logic.
+     - Logic bench cases that release reset at M = 8, 9 and 10 and allow no m_event (row
+       logic_bench).
    * - R10
      - The headroom line added to 2.5 V (0.47 V left at 2.97 V, not 0.8 V), and Vb falls by 1.5
        to 1.7 mV/C.
@@ -99,8 +99,8 @@ printed and judged with the specification's rows.
      - high
      - Controller clock lowered to 250 kHz (R13). The analog supply and the controller's
        VDDC current each get a project row at tt.
-     - Project row analog_supply (settle.isupply_ua, 15.5 uA at most at tt). The flow's
-       VDDC row (0.5 uA at most) comes with the logic and is listed in signoff/pending.
+     - Project rows analog_supply (settle.isupply_ua, 15.5 uA at most at tt) and
+       controller_current (flow.vddc_current_ua, 0.5 uA at most at tt).
    * - R12
      - VB is unbuffered and the converter connects a discharged 2 pF. At 33 C, rising, the
        kick drops Vb by hundreds of mV for about 0.5 us, a comparator on VB trips, and its
@@ -117,7 +117,7 @@ printed and judged with the specification's rows.
      - high
      - Clock at 250 kHz. The Vd sink's reference from VDD is one Ipt; its 3*Ipt comes from
        VREF. The 15.5 uA row is at tt only.
-     - The flow's VDDC row, with the logic (listed in signoff/pending).
+     - Project row controller_current, from the routed netlist's power report.
    * - R14
      - A kick takes VB from 0.61 V to about 0.07 V in one 10 ns edge. Every fF from VB to Vs
        moves Vs by 0.5 to 1 mV for tens of ns, enough to re-trip a comparator just past a
@@ -150,5 +150,5 @@ printed and judged with the specification's rows.
      - low
      - The controller holds its code and m_event while CUT is set and for one filter window
        after it clears. The datasheet says M is not valid while CUT is set.
-     - A logic bench case that sets and clears CUT at M = 8. Not built yet: listed in
-       signoff/pending with the logic.
+     - Logic bench cases that set and clear CUT at M = 8 and at M = 9 and allow no m_event
+       (row logic_bench).
