@@ -19,7 +19,8 @@ module arbeon_ctrl_tb;
   logic [1:0] m_code;
   logic       m_event;
 
-  arbeon_fe_logic front_end (.temp_c, .cut, .glitch, .m);
+  // M keeps reading high for 45 us after CUT clears, most of a 64 us window.
+  arbeon_fe_logic #(.RELEASE_NS(40000.0)) front_end (.temp_c, .cut, .glitch, .m);
 
   arbeon_ctrl dut (.clk, .rst_n, .m, .cut_set, .cut, .m_code, .m_event);
 
