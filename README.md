@@ -36,9 +36,9 @@ comparators.
 Every block is in cells/ as transistors, and the core (HBT array, Rpt and Rx) is drawn by
 layout/core.py. The whole front end runs with the extracted core in ngspice at the typical,
 slow and fast corners, with k_p = 32 and k = 8. `signoff run signoff/core.toml` judges the
-drawn core alone (DRC, LVS, extraction and core.ipt_ua). The model, the controller with its
-flow and the datasheet are not built yet; open items are listed in signoff/pending, which
-CI prints.
+drawn core alone (DRC, LVS, extraction and core.ipt_ua). The controller is in rtl/ with its
+testbench and its flow (see Controller). The model and the datasheet are not built yet;
+open items are listed in signoff/pending, which CI prints.
 
 ![core layout](doc/core_layout.png)
 
@@ -83,6 +83,85 @@ Notes on the method:
   rising switch. Each transient starts from zero with every saved node driven to its state
   for 2 us and then let go, because an operating point from .ic lines cost minutes.
 
+## Controller
+
+rtl/arbeon_ctrl.sv runs on VDDC at 250 kHz, the radio's crystal clock divided. It
+synchronises M in two stages, filters it, reports the filtered level as m_code with a
+one-cycle m_event on each change, and drives the front end's CUT pin from a register.
+
+| port | direction | width | use |
+|---|---|---|---|
+| clk | in | 1 | 250 kHz |
+| rst_n | in | 1 | asynchronous reset, active low, held for at least 4 cycles with the clock running |
+| m | in | 2 | the front end's M[1:0], asynchronous |
+| cut_set | in | 1 | requested CUT level, synchronous to clk |
+| cut | out | 1 | to the front end's CUT pin, cut_set one cycle later, 0 in reset |
+| m_code | out | 2 | popcount of the filtered M, so M = 8 + m_code |
+| m_event | out | 1 | high for one cycle with each change of m_code |
+
+| register | bits | reset |
+|---|---|---|
+| reset_meta, reset_n | 2 | asynchronous, released two cycles after rst_n |
+| m_meta, m_sync, m_last | 6 | none, so that the filtered code can load M while reset is held |
+| cut | 1 | 0 |
+| stable_count | 4 | 0 |
+| m_filtered | 2 | loads m_last while reset is held |
+| m_event | 1 | 0 |
+
+- The filtered code takes a new M once m_last has held it for 16 consecutive samples
+  (64 us), so m_code and m_event follow a step of M by about 19 cycles and a glitch of up
+  to 15 cycles is dropped.
+- In reset the filtered code loads the synchronised M. An event needs a full window, so a
+  release of reset at a steady M = 9 or 10 gives none. A glitch that reset happens to load
+  is corrected by the first window, with an m_event.
+- stable_count is held at zero while cut is set, so m_code and m_event hold while CUT is
+  set and for a whole window after it clears. The window also counts the samples still in
+  the synchroniser, so M must be back within about 13 cycles (50 us) of CUT clearing. The
+  testbench's front end lets it read high for 45 us, and with 52 us the CUT cases fail.
+  The recovery of Vs after CUT on transistors has not been simulated.
+
+The testbench (benches/arbeon_ctrl_tb.sv) drives the controller from a behavioural front
+end (benches/arbeon_fe_logic.sv) with thresholds at 35 and 75 C, 4.7 C of hysteresis and
+Vs reading 15 C warmer while CUT is set. It checks releases of reset at M = 8, 9 and 10 and
+inside a glitch, each step up and down with its latency, glitches of 1 and 15 cycles
+against a pulse of 16, and CUT set and cleared at M = 8 and at M = 9, once with a step while
+it is set. A monitor requires m_event with every change of m_code and never longer than a
+cycle. The reset test (benches/arbeon_ctrl_reset_tb.sv) starts three copies from unknown
+registers at M = 8, 9 and 10 and counts the output bits that are unknown in the 64 cycles
+after a 4-cycle reset. arbeon/logic.py runs both in Icarus on the RTL and again on a Yosys
+netlist of the kit's typical cells.
+
+arbeon/flow.py runs the stock ORFS flow (flow/config.mk, platform ihp-sg13g2) to a routed
+layout in build/flow, with the slow and fast libraries for repair and the typical one for
+power. The SDC derates cells and nets by 5% early and late, and gives M and rst_n a 20 ns
+bound into their synchronisers. The kit's minimal DRC deck runs twice, once whole as the
+flow's `make drc` does and once without the global density rules, which the die's fill
+must meet. The violation count adds the router's DRC, antenna nets, slew, capacitance
+and fanout violations and the DRC items without density. flow/report.tcl times the routed
+netlist with its extracted parasitics at slow and at fast. The VDDC current is the typical
+corner's total from the flow's power report over 1.2 V, with OpenSTA's default input
+activity, which is far above the rate at which M changes.
+
+The figures below come from `signoff sim signoff/arbeon.toml logic` and `... flow` on
+commit e926939.
+
+| figure | value | limit |
+|---|---|---|
+| failed checks of the testbench, RTL and gate netlist | 0 and 0 | 0 |
+| unknown outputs after reset, RTL and gate netlist | 0 and 0 | 0 |
+| failed checks with the unfiltered-event fault, RTL and gate netlist | 44 and 44 | must fail |
+| worst setup slack, slow and fast | 19.72 ns, on the 20 ns bound of M and rst_n (clocked paths have more than 3000 ns) | at least 0 |
+| worst hold slack, slow and fast | 0.159 ns at fast | at least 0 |
+| router DRC, antenna, slew, capacitance and fanout violations, DRC items without density | 0 | 0 |
+| global density items of the bare block | 15 | left to the die's fill |
+| VDDC current at typical, 1.2 V, 250 kHz | 0.28 uA | 0.5 uA |
+| cells, of which flip-flops | 87 (16 flip-flops, 23 hold buffers), 1602 um2 in a 100 x 100 um die | |
+| CPU time, user plus system | flow 62 to 80 s, logic bench about 1 s | |
+
+The fault (tests/faults/logic_event_unfiltered.patch) raises m_event from the synchronised M
+instead of the filtered code. It was applied to a copy of the tree and the logic bench run
+there.
+
 ## Use
 
 Two commands do all the set-up on a fresh machine:
@@ -108,15 +187,18 @@ extracted core), against 25 to 45 before its held start.
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
 scripts/gen_core.py), `make gds` (build/gds/core.gds) and `make layout` (the GDS and
-doc/core_layout.png). `make model` and `make datasheet` are not built yet and stop with a
-message.
+doc/core_layout.png), `make logic` (the controller's testbench and reset test into
+build/logic) and `make flow` (the stock flow into build/flow). `make model` and
+`make datasheet` are not built yet and stop with a message. The logic bench and the flow
+add about 1.5 CPU-minutes to CI, and the controller's fault about 2 s.
 
 ## Tools
 
 The project needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3 with numpy,
 pytest and matplotlib (Debian packages, installed by .ci/run), gdstk 1.0.2 from PyPI (installed
 by .ci/run), KLayout's Python in $PYTHON_EXE for the kit's resistor PCells, and `signoff`, the project's
-sign-off command. `signoff run signoff/arbeon.toml` judges every row of the specification;
+sign-off command. The controller needs Icarus Verilog 13, Yosys 0.69 with its built-in
+read_slang, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME, and KLayout. `signoff run signoff/arbeon.toml` judges every row of the specification;
 its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -126,8 +208,10 @@ everything that failed is on the pending list.
 |---|---|
 | cells/ | one SPICE subcircuit per block; arbeon_fe.spice is the top with estimated wire loads; core.spice is written by scripts/gen_core.py |
 | layout/ | core.py, the gdstk script that draws the core |
-| benches/ | ngspice decks; fixture.spice is the shared supply, reference and load network |
-| arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables) |
+| rtl/ | the controller in SystemVerilog |
+| flow/ | the controller's flow configuration, SDC and timing report |
+| benches/ | ngspice decks, with fixture.spice the shared supply, reference and load network; the controller's testbench, reset test and behavioural front end |
+| arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables, logic, flow) |
 | tests/ | unit tests of the measurement code; faults/ holds planted test bugs; cases/ the crossings configuration |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review, design failures, crossings run, sizing tables, layout picture |
