@@ -9,7 +9,8 @@ export SDC_FILE           = $(FLOW_DIR)/arbeon_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # CORNERS
-# Timing is repaired at slow and fast; typ is loaded for the power report at 1.2 V.
+# The flow repairs timing with all three libraries. Slack is judged at slow and fast, and
+# power at the typical one, 1.2 V.
 export CORNERS           = slow fast typ
 export HOLD_SLACK_MARGIN = 0.1
 
@@ -23,7 +24,7 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # ROUTING
-# Tracks on the cells' grid and a light layer adjustment cut the router's time to a third.
+# The platform's tracks miss the cells' grid, so these follow it.
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2

@@ -53,6 +53,8 @@ module arbeon_ctrl (
 
   // FILTERED CODE
   // An event needs a full window, so none can follow a release of reset at a steady M.
+  // reset_n also selects the load of m_filtered, so its asynchronous assertion can upset
+  // m_filtered for one cycle, inside reset and with m_event held low.
   logic [1:0] m_filtered;
 
   always_ff @(posedge clk)
