@@ -143,7 +143,7 @@ corner's total from the flow's power report over 1.2 V, with OpenSTA's default i
 activity, which is far above the rate at which M changes.
 
 The figures below come from `signoff sim signoff/arbeon.toml logic` and `... flow` on
-commit e926939.
+commit 127dd33.
 
 | figure | value | limit |
 |---|---|---|
@@ -159,8 +159,8 @@ commit e926939.
 | CPU time, user plus system | flow 62 to 80 s, logic bench about 1 s | |
 
 The fault (tests/faults/logic_event_unfiltered.patch) raises m_event from the synchronised M
-instead of the filtered code. It was applied to a copy of the tree and the logic bench run
-there.
+instead of the filtered code. It was applied to a copy of commit 127dd33 and the logic bench
+run there with signoff sim.
 
 ## Use
 
