@@ -8,7 +8,7 @@ from arbeon.decks import OPTIONS, echo, front_end, walk, without_temp
 from arbeon.measure import MeasureError, spread_ratio
 from arbeon.signoff_env import BenchError, from_environment, with_hbt_card
 from arbeon.spice import SpiceError, parse_figures, run_deck
-from arbeon.sweep import HELD_AIDS, PIVOTS, STEADY, expected_bits, following_holds, held_walk, output_holds
+from arbeon.sweep import HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 SPREAD_CARDS = ("hbt_bcs", "hbt_wcs")
 VB_RANGE = (0.3, 0.95)
@@ -39,11 +39,11 @@ def card_difference_pct(fast, slow):
 
 
 def candidate_bits(temp, cut):
-    """Comparator output levels to hold, in the order to try them; None follows the walk's temperature."""
+    """Comparator output levels to hold, in the order to try them."""
+    first = expected_bits(temp + (CUT_SHIFT if cut else 0.0))
     if not cut:
-        return [None]
-    first = expected_bits(temp + CUT_SHIFT)
-    return [None] + [bits for bits in LEVELS if bits != first]
+        return [first]
+    return [first] + [bits for bits in LEVELS if bits != first]
 
 
 # WHOLE FRONT END
@@ -59,11 +59,7 @@ def front_end_deck(bench, root, card, cut, bits):
             echo("vb", "v(vb)[last]"),
         ]
     )
-    if bits is None:
-        holds = following_holds(CUT_SHIFT if cut else 0.0, None if cut else release)
-    else:
-        holds = output_holds(bits, None if cut else release)
-    extra = "\n".join([PIVOTS, holds, ".save v(vb)"])
+    extra = "\n".join([PIVOTS, output_holds(bits, None if cut else release), ".save v(vb)"])
     return front_end(header, bench.netlist, root, dict(STEADY, cut=cut), control, extra)
 
 
@@ -71,7 +67,7 @@ def front_end_vb(bench, root, card, cut):
     """Vb of the whole front end on card, and how many held levels failed before it."""
     failures = []
     for tries, bits in enumerate(candidate_bits(bench.temp, cut)):
-        name = f"fe_{card}_cut{cut}_" + ("follow" if bits is None else f"{bits[0]}{bits[1]}")
+        name = f"fe_{card}_cut{cut}_{bits[0]}{bits[1]}"
         try:
             figures = parse_figures(run_deck(front_end_deck(bench, root, card, cut, bits), bench.folder, name))
         except SpiceError as error:

@@ -174,9 +174,8 @@ def quiet(time, vb, window=20e-6):
 # with backward Euler once the PTAT's gate lines had grown fourfold. With the comparator
 # outputs held at the level that rising temperature gives, Newton finds the point in
 # seconds at 27 C and below. The held state is carried up to a warmer start in dc steps,
-# the held level following each point, because operating points from zero at 105 C ran
-# into gmin stepping with no end (two of 30 mismatch draws in one CI run), and so did
-# some from 10 C, and one at 27 C with the outputs held at the 105 C level. Where the outputs are to be
+# because operating points from zero at 105 C ran into gmin stepping with no end (two of
+# 30 mismatch draws in one CI run), and so did some from 10 C. Where the outputs are to be
 # free, they are released at the last point, so the comparators keep or leave the held
 # state by themselves. No raised itl2 here: gmin stepping runs each of its steps to that
 # limit, and 500 made two draws' first points run for minutes.
@@ -203,24 +202,6 @@ def output_holds(bits, release=None, strong="1k", open_value="1e15"):
     return "\n".join(lines)
 
 
-def following_holds(shift=0.0, release=None, strong="1k", open_value="1e15"):
-    """Resistors that tie each comparator output to the level that rising temperature gives at temper + shift.
-
-    The level follows each dc point, so a walk's first point at 27 C is the same circuit
-    whatever its end. With release, the outputs are let go from that temperature on.
-    """
-    lines = []
-    for node, bit in zip(COMPARATOR_OUTPUTS, sorted(TARGETS)):
-        target = TARGETS[bit] - shift
-        name = node.split(".")[-1]
-        for rail, level, above, below in (("vdd", "high", strong, open_value), ("0", "low", open_value, strong)):
-            value = f"temper > {target:.4f} ? {above} : {below}"
-            if release is not None:
-                value = f"temper < {release:.4f} ? ({value}) : {open_value}"
-            lines.append(f"rhold_{name}_{level} {node} {rail} r={{{value}}}")
-    return "\n".join(lines)
-
-
 def held_walk(temp):
     """dc temp arguments of a held start at temp, its point count and the temperature that releases the outputs."""
     if temp <= WALK_ORIGIN:
@@ -235,7 +216,7 @@ def held_start(bench, root, temp, name):
     """State of every node at temp, from a held walk whose last point releases the comparator outputs."""
     arguments, points, release = held_walk(temp)
     control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {arguments}", f"write {name}.raw"])
-    extra = "\n".join([PIVOTS, following_holds(release=release)])
+    extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release)])
     run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
     if values.shape[0] != points:

@@ -4,7 +4,7 @@ from pathlib import Path
 from arbeon.decks import echo, front_end, without_temp
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, parse_figures, print_figures, run_deck
-from arbeon.sweep import DECISIONS, HELD_AIDS, PIVOTS, STEADY, following_holds, held_walk
+from arbeon.sweep import DECISIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 
 # DECK
@@ -28,7 +28,7 @@ def deck(bench, root):
         ]
     )
     saves = f".save v(vb) v(xfe.vs) v({DECISIONS[0]}) v({DECISIONS[1]})"
-    extra = "\n".join([PIVOTS, following_holds(), saves])
+    extra = "\n".join([PIVOTS, output_holds(expected_bits(bench.temp)), saves])
     return front_end(without_temp(bench.header), bench.netlist, root, STEADY, control, extra)
 
 

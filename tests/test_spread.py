@@ -47,11 +47,12 @@ def test_card_difference_rejects_bad_currents():
 
 # HELD LEVELS
 def test_candidate_bits_follow_temperature_and_cut():
-    assert candidate_bits(27, 0) == [None]
-    assert candidate_bits(105, 0) == [None]
-    assert candidate_bits(27, 1) == [None, (0, 0), (1, 1)]
-    assert candidate_bits(-30, 1) == [None, (1, 0), (1, 1)]
-    assert candidate_bits(60, 1) == [None, (0, 0), (1, 1)]
+    assert candidate_bits(27, 0) == [(0, 0)]
+    assert candidate_bits(60, 0) == [(1, 0)]
+    assert candidate_bits(105, 0) == [(1, 1)]
+    assert candidate_bits(27, 1) == [(1, 0), (0, 0), (1, 1)]
+    assert candidate_bits(-30, 1) == [(0, 0), (1, 0), (1, 1)]
+    assert sorted(candidate_bits(60, 1)) == sorted(LEVELS)
 
 
 def test_walk_steps_from_27_in_equal_steps():
@@ -82,11 +83,8 @@ def test_front_end_deck_holds_the_outputs_on_the_card(tmp_path):
     assert "start=1" in deck and "cut=1" in deck
     assert "dc temp 26.9900 27.0000 0.0100" in deck
     assert "rhold_c35 xfe.c35 vdd r=1k" in deck and "rhold_c75 xfe.c75 0 r=1k" in deck
-    released = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 0, None)
-    assert "rhold_c35_low xfe.c35 0 r={temper < 26.9950 ? (temper > 35.0000 ? 1e15 : 1k) : 1e15}" in released
-    assert "rhold_c35_high xfe.c35 vdd r={temper < 26.9950 ? (temper > 35.0000 ? 1k : 1e15) : 1e15}" in released
-    shifted = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 1, None)
-    assert "rhold_c35_high xfe.c35 vdd r={temper > 20.0000 ? 1k : 1e15}" in shifted
+    released = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 0, (0, 0))
+    assert "rhold_c35 xfe.c35 0 r={temper < 26.9950 ? 1k : 1e15}" in released
 
 
 def test_ptat_deck_holds_qb_at_the_level(tmp_path):
@@ -115,7 +113,7 @@ def test_front_end_vb_tries_the_next_level_with_cut(tmp_path, monkeypatch):
     calls = []
     monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
     assert front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 1) == (0.59, 1)
-    assert calls == ["fe_hbt_bcs_cut1_follow", "fe_hbt_bcs_cut1_00"]
+    assert calls == ["fe_hbt_bcs_cut1_10", "fe_hbt_bcs_cut1_00"]
 
 
 def test_front_end_vb_has_one_level_without_cut(tmp_path, monkeypatch):
@@ -123,7 +121,7 @@ def test_front_end_vb_has_one_level_without_cut(tmp_path, monkeypatch):
     monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
-    assert calls == ["fe_hbt_bcs_cut0_follow"]
+    assert calls == ["fe_hbt_bcs_cut0_00"]
 
 
 def test_front_end_vb_rejects_a_missing_point_or_a_dead_front_end(tmp_path, monkeypatch):

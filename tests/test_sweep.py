@@ -236,13 +236,3 @@ def test_held_walk_starts_at_27_and_releases_at_the_last_point():
     arguments, points, release = sweep_module.held_walk(-30.0)
     assert arguments == "-30.0100 -30.0000 0.0100" and points == 2
     assert -30.01 < release < -30.0
-
-
-def test_following_holds_switch_each_output_at_its_target():
-    lines = sweep_module.following_holds().splitlines()
-    assert "rhold_c35_high xfe.c35 vdd r={temper > 35.0000 ? 1k : 1e15}" in lines
-    assert "rhold_c35_low xfe.c35 0 r={temper > 35.0000 ? 1e15 : 1k}" in lines
-    assert "rhold_c75_high xfe.c75 vdd r={temper > 75.0000 ? 1k : 1e15}" in lines
-    assert len(lines) == 4
-    shifted = sweep_module.following_holds(15.0, 104.5).splitlines()
-    assert "rhold_c75_low xfe.c75 0 r={temper < 104.5000 ? (temper > 60.0000 ? 1e15 : 1k) : 1e15}" in shifted
