@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from arbeon.decks import echo, front_end, without_temp
+from arbeon.decks import PTAT_START, echo, front_end, without_temp
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, parse_figures, print_figures, run_deck
 from arbeon.sweep import DECISIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
@@ -12,7 +12,9 @@ from arbeon.sweep import DECISIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, he
 # power-up cost about 90 s a draw at k_p = 32, and a release at the last point failed for
 # a draw whose Vs lay inside the hysteresis band at 27 C. Vb is taken at the M that rising
 # temperature gives, which a held M fixes whatever branch each comparator's latch found.
-# m_code is the comparators' own decision, for reading beside it.
+# m_code is the comparators' own decision, for reading beside it. The PTAT nodesets of
+# the sweep's legs found the first point of a draw whose walk to 105 C otherwise ran in
+# gmin stepping at 27 C for minutes.
 def deck(bench, root):
     arguments, _, _ = held_walk(bench.temp)
     control = "\n".join(
@@ -28,7 +30,7 @@ def deck(bench, root):
         ]
     )
     saves = f".save v(vb) v(xfe.vs) v({DECISIONS[0]}) v({DECISIONS[1]})"
-    extra = "\n".join([PIVOTS, output_holds(expected_bits(bench.temp)), saves])
+    extra = "\n".join([PIVOTS, PTAT_START, output_holds(expected_bits(bench.temp)), saves])
     return front_end(without_temp(bench.header), bench.netlist, root, STEADY, control, extra)
 
 
