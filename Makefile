@@ -7,7 +7,7 @@ CORNERS := tt slow fast
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all tables core sim spread gds layout model datasheet unit test check-args clean
+.PHONY: all tables core sim spread gds layout model mc datasheet unit test check-args clean
 
 all: core tables
 
@@ -38,8 +38,26 @@ gds:
 layout:
 	$(PYTHON) layout/core.py --out build/gds/core.gds --png doc/core_layout.png
 
+# MODEL
+# The model bench fits the Verilog-A model to block benches at typical and holds it
+# against the whole front end. make mc takes that run's parameters, header and cells.
+MODEL_RUN := build/model/sim/spec/model/tt
+
+model: gds
+	mkdir -p build/model
+	openvaf model/arbeon_vb.va -o build/model/arbeon_vb.osdi
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model/sim
+	cp $(MODEL_RUN)/model.json $(MODEL_RUN)/header.spice $(MODEL_RUN)/cells.spice build/model/
+
+build/model/model.json:
+	$(MAKE) model
+
+mc: build/model/model.json
+	$(PYTHON) -m arbeon.mc --record build/model/model.json --header build/model/header.spice \
+		--netlist build/model/cells.spice --out build/mc
+
 # NOT BUILT YET
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
 
 unit:

@@ -108,6 +108,11 @@ def cpu_of_children():
     return usage.ru_utime + usage.ru_stime
 
 
+def cpu_of_all():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return own.ru_utime + own.ru_stime + cpu_of_children()
+
+
 def run(record, core_text, root, out, draws=DRAWS, seed=SEED):
     parameters = record["parameters"]
     counts = instance_counts(core_text)
@@ -207,12 +212,12 @@ def main(argv=None):
     try:
         record = json.loads(Path(arguments.record).read_text())
         core = (root / "cells" / "core.spice").read_text()
-        start, cpu = time.time(), cpu_of_children()
+        start, cpu = time.time(), cpu_of_all()
         temp, vb, switches, summary = run(record, core, root, out)
         sigma = write_tables(out, temp, vb, switches, summary)
         plot(out, temp, sigma, switches)
         summary["model_wall_s"] = time.time() - start
-        summary["model_cpu_s"] = cpu_of_children() - cpu
+        summary["model_cpu_s"] = cpu_of_all() - cpu
         summary["transistor_sweep_cpu_s"] = transistor_sweep(arguments.header, arguments.netlist, root, out / "transistor")
         (out / "summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     except (OSError, ValueError, KeyError, BenchError, SpiceError, FitError) as error:
