@@ -192,7 +192,7 @@ def plot(out, temp, sigma, switches, targets=(35.0, 75.0)):
 
 def transistor_sweep(header, netlist, root, folder):
     """CPU seconds of one transistor sweep over the same temperatures, M held at 8."""
-    bench = Bench(header=Path(header).read_text(), netlist=Path(netlist), folder=Path(folder), corner="tt",
+    bench = Bench(header=Path(header).read_text(), netlist=Path(netlist).resolve(), folder=Path(folder), corner="tt",
                   temp=27.0, vdd=3.3, vddc=1.2, vref=1.2, seed=0)
     before = cpu_of_children()
     held_run(bench, root, SELECTS[8], COLD, HOT, STEP, "front_end_m8", ["vb"])

@@ -377,3 +377,23 @@ Operating points stuck after the tap capacitors moved
   signoff/pending. Not fixed yet: the legs and the spread decks need a start that does
   not rest on an operating point, such as the held power-up of the chatter transients,
   before the capacitors can go back on the taps.
+
+Ipt above its PTAT law above 85 C
+  The model bench first fitted Ipt (the copy into Qb) as nf*VT*ln(32)/Rpt with a
+  quadratic Rpt. It missed by 0.28% at 105 C, which would put the model's Vd 1.8 mV off,
+  because Ipt bends up above 85 C. The cause is the collector-substrate leakage of Q2's
+  512 instances: with c2 and e2 both held at 0.43 V, an operating point at 105 C, tt,
+  drew 8.0 nA from c2 (extracted core, scratch deck). Q2's branch loses that current and
+  the loop replaces it, so it adds to every Ipt copy, and the Vd sink's three copies pull
+  Vd down by about 4.4 mV at 105 C. This is the bend that the Vd line showed above 85 C.
+  The circuit is unchanged. The model carries the leakage as its own term of Ipt with an
+  activation energy, fitted with Rpt (1.21 eV, 0.56 pA at 27 C), and then meets Ipt
+  within 0.0012% and Vd within 0.073 mV from -30 to 105 C (model bench, tt).
+
+Comparator trip levels read 2.2 mV high in the model bench
+  The first comparator deck fed the threshold string alone through the reference's
+  1 kohm. In the front end the Vd line draws 4.3 to 4.7 uA more from the same pin, which
+  lowers both taps by about 2.2 mV, and the model's first rising switch read 33.5 C
+  against 34.5 C from the sweep bench (CI run, extracted core, good to 0.5 C). The deck
+  now draws the PTAT deck's reference current at each target temperature from VREF, and
+  its tails take the PTAT deck's Ipt. The model's first rising switch then reads 35.0 C.

@@ -36,9 +36,10 @@ comparators.
 Every block is in cells/ as transistors, and the core (HBT array, Rpt and Rx) is drawn by
 layout/core.py. The whole front end runs with the extracted core in ngspice at the typical,
 slow and fast corners, with k_p = 32 and k = 8. `signoff run signoff/core.toml` judges the
-drawn core alone (DRC, LVS, extraction and core.ipt_ua). The model, the controller with its
-flow and the datasheet are not built yet; open items are listed in signoff/pending, which
-CI prints.
+drawn core alone (DRC, LVS, extraction and core.ipt_ua). The Verilog-A model of Vb(T),
+model/arbeon_vb.va, is fitted to block benches at typical and held against the whole front
+end by the model bench. The controller with its flow and the datasheet are not built yet;
+open items are listed in signoff/pending, which CI prints.
 
 ![core layout](doc/core_layout.png)
 
@@ -70,6 +71,12 @@ with the view given in the last column.
 | comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4, with the tap capacitors on the taps; as committed (capacitors on dead nodes) no figure at slow | comparator bench, sim | schematic |
 | Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.013 (fast), within 3.92 to 4.08 | qd_switch bench, sim | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
+| largest Vb difference of the model from the transistors, -30 to 105 C, M = 8, 9 and 10 | 0.35, 0.37, 0.38 mV (at most 1.5); Vs 0.38 mV | model bench, make model, tt | model against the whole front end with the extracted core |
+| the same with the Qb and Qs ports of the top swapped (planted fault) | 23.2 mV | model bench, sim on the patched tree, tt | as above |
+| model fits: HBT units, Ipt, Vd line, largest error, -30 to 105 C | 0.093 mV, 0.0012%, 0.073 mV | model bench, make model, tt | block benches, extracted core |
+| rising switching temperatures from the model's Vs and the comparators' trip levels | 35.0 and 75.1 C; falling 70.6 and 30.8 C | model bench, make model, tt | model |
+| Vb sigma under mismatch, 200 draws, at 27 C (M = 8) and 105 C (M = 10) | 1.41 mV (set to the vb bench's figure), 1.90 mV | make mc, seed 1 | model |
+| sigma of the four switching temperatures under mismatch, before comparator and string offsets | 1.04, 1.20, 1.22, 1.05 C (35 C and 75 C rising, 75 C and 35 C falling) | make mc, seed 1 | model |
 
 Notes on the method:
 
@@ -105,15 +112,31 @@ vb draws at 105 C also ran in gmin stepping until the time-out (about 60 CPU-min
 chatter bench costs about 7.5 CPU-minutes a corner when its legs start (signoff sim,
 extracted core), against 25 to 45 before its held start.
 
+`make model` compiles the model with OpenVAF and runs the model bench at typical. It took
+3.3 minutes of wall time, of which the bench itself took 181 CPU-seconds, most of them in
+the three temperature sweeps of the whole front end that it compares against. `make mc`
+then sweeps the model from -30 to 105 C in 1 C steps with 200 fixed-seed mismatch draws and
+writes the spread of Vb and of each switching temperature to build/mc, with build/mc/mc.png
+for the datasheet. In the same run it times one transistor sweep over the same points
+(whole front end, M held at 8). The 200 model draws took 1.1 CPU-seconds and the one
+transistor sweep 168 CPU-seconds, with `make mc` at 2.8 minutes of wall time.
+
+The mismatch draws take each HBT group's emission area from the instance sigma of the
+sizing tables (10.0%) over the square root of its instance count in the core, with Qs
+drawn apart from Qb, so each switching temperature follows Vs against its tap. The rest of
+the vb bench's sigma at 27 C (Ipt copies, mirror ratios, Rx/Rpt and the VREF string) is
+drawn as one 0.086% error of Rxt, which brings the model to the bench's 1.41 mV. Comparator
+offsets and tap errors are not drawn. With seed 1 the Qb and Qs draws happen to be
+correlated by -0.21, so Vs against Vb reads 1.33 mV where 1.15 mV is expected.
+
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
 scripts/gen_core.py), `make gds` (build/gds/core.gds) and `make layout` (the GDS and
-doc/core_layout.png). `make model` and `make datasheet` are not built yet and stop with a
-message.
+doc/core_layout.png). `make datasheet` is not built yet and stops with a message.
 
 ## Tools
 
-The project needs ngspice 45, the ihp-sg13g2 kit under $PDK_ROOT, Python 3 with numpy,
+The project needs ngspice 45, OpenVAF for the Verilog-A model, the ihp-sg13g2 kit under $PDK_ROOT, Python 3 with numpy,
 pytest and matplotlib (Debian packages, installed by .ci/run), gdstk 1.0.2 from PyPI (installed
 by .ci/run), KLayout's Python in $PYTHON_EXE for the kit's resistor PCells, and `signoff`, the project's
 sign-off command. `signoff run signoff/arbeon.toml` judges every row of the specification;
@@ -127,7 +150,8 @@ everything that failed is on the pending list.
 | cells/ | one SPICE subcircuit per block; arbeon_fe.spice is the top with estimated wire loads; core.spice is written by scripts/gen_core.py |
 | layout/ | core.py, the gdstk script that draws the core |
 | benches/ | ngspice decks; fixture.spice is the shared supply, reference and load network |
-| arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables) |
+| arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables, model fit and mismatch sweep) |
+| model/ | arbeon_vb.va, the Verilog-A model of Vb(T) and Vs(T) for each M |
 | tests/ | unit tests of the measurement code; faults/ holds planted test bugs; cases/ the crossings configuration |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | design review, design failures, crossings run, sizing tables, layout picture |
