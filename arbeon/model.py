@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arbeon.decks import OPTIONS, PTAT_START, without_temp
+from arbeon.decks import OPTIONS, without_temp
 from arbeon.fit import (
     FitError,
     diode_points,
@@ -23,6 +23,7 @@ from arbeon.fit import (
     resistance,
     saturation_shape,
     switching_temperature,
+    thermal_voltage,
     trip_level,
 )
 from arbeon.measure import MeasureError
@@ -316,18 +317,22 @@ def measure_trips(bench, ptat):
 
 
 # FIT
-def fit_parameters(units, ptat, gains, vref, n=3, p=4.0):
-    """Model parameters and the largest residual of each fit."""
-    temp = TEMPS
-    nf_d, is_d, bias_d = units["qd8"]
-    nf0, tnf = fit_emission(temp, nf_d)
-    nf = emission(temp, nf0, tnf)
-    vt = 8.617333262e-5 * (temp + 273.15)
+def middle(bias):
+    """Voltage and current halfway, on a log scale, between a unit's two bias points."""
+    (v1, i1), (v2, i2) = bias
+    return 0.5 * (v1 + v2), np.sqrt(i1 * i2)
 
-    # Is at the middle of each unit's bias points, with the fitted nf
-    def middle(bias):
-        (v1, i1), (v2, i2) = bias
-        return 0.5 * (v1 + v2), np.sqrt(i1 * i2)
+
+def fit_parameters(units, ptat, gains, vref, n=3, p=4.0):
+    """Model parameters and the largest residual of each fit.
+
+    nf(T) is the Qd unit's, whose collector current carries no base current. Each
+    device's Is is then taken halfway between its bias points with that nf.
+    """
+    temp = TEMPS
+    nf0, tnf = fit_emission(temp, units["qd8"][0])
+    nf = emission(temp, nf0, tnf)
+    vt = thermal_voltage(temp)
 
     saturations = {}
     for device in ("qd8", "qb", "qs"):
@@ -350,7 +355,7 @@ def fit_parameters(units, ptat, gains, vref, n=3, p=4.0):
     ipt_error = 100 * np.max(np.abs(ipt_model / ipt - 1))
 
     # Vd line, with Rx's own temperature law
-    rx, tcx1, tcx2 = fit_resistance(temp, units["rx"])
+    _, tcx1, tcx2 = fit_resistance(temp, units["rx"])
     a, rxt = fit_line(ptat["vd"], vref, n * ipt_model * resistance(temp, 1.0, tcx1, tcx2))
     vd_model = a * vref - n * ipt_model * resistance(temp, rxt, tcx1, tcx2)
     vd_error = largest_difference(vd_model, ptat["vd"])

@@ -333,3 +333,44 @@ def test_switching_table_per_draw():
     table = mc.switching_table(TEMPS, runs, 2, trips)
     assert table[0] == pytest.approx([32.5, 71.25, 66.25, 28.75])
     assert table[1] == pytest.approx([33.5, 72.25, 67.25, 29.75])
+
+
+def test_fit_parameters_recovers_a_known_front_end():
+    temp = bench.TEMPS
+    truth = PARAMETERS
+    nf = emission(temp, truth["nf"], truth["tnf"])
+    shape = saturation_shape(temp, truth["xis"], truth["ea"], truth["nf"])
+    units = {}
+    for device, key, currents in (("qd8", "is_d", (0.15e-7, 0.3e-7)), ("qb", "is_b", (1.1e-6, 1.6e-6)),
+                                  ("qs", "is_s", (1.1e-6, 1.6e-6))):
+        saturation = truth[key] * shape
+        bias = [(diode_voltage(np.full_like(temp, i), saturation, nf, temp), np.full_like(temp, i)) for i in currents]
+        units[device] = (nf, saturation, bias)
+    units["rx"] = resistance(temp, 78.7e3, truth["tcx1"], truth["tcx2"])
+    ipt = ipt_law(temp, nf, math.log(32), truth["rpt"], truth["tc1"], truth["tc2"], truth["ileak"], truth["eal"])
+    vd = truth["a"] * 1.2 - 3 * ipt * resistance(temp, truth["rxt"], truth["tcx1"], truth["tcx2"])
+    ptat = {"ipt_qb": ipt, "ipt_qs": truth["copy_s"] * ipt, "vd": vd}
+    gains = {m: (np.full_like(temp, truth["gain"]), np.full_like(temp, truth["gain_s"])) for m in bench.SELECTS}
+    found, residuals = bench.fit_parameters(units, ptat, gains, 1.2)
+    for name in ("nf", "is_b", "is_s", "is_d", "rpt", "a", "rxt", "gain", "gain_s", "copy_s"):
+        assert found[name] == pytest.approx(truth[name], rel=1e-3), name
+    assert found["tnf"] == pytest.approx(truth["tnf"], rel=1e-2)
+    assert residuals["unit_fit_mv"] < 0.01
+    assert residuals["ipt_fit_pct"] < 1e-3
+    assert residuals["vd_fit_mv"] < 0.01
+    ptat["vd"] = vd[:-1]
+    with pytest.raises(FitError):
+        bench.fit_parameters(units, ptat, gains, 1.2)
+
+
+def test_table_checks_its_points(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("".join(f"{t:g} {0.6 - 0.001 * t:g} {t:g} {1e-6:g}\n" for t in (-30, -25, -20)))
+    data = bench.table(tmp_path, "sweep.txt", ["vd", "ipt"], 3)
+    assert data["vd"] == pytest.approx([0.63, 0.625, 0.62])
+    with pytest.raises(bench.SpiceError):
+        bench.table(tmp_path, "sweep.txt", ["vd", "ipt"], 4)
+    with pytest.raises(bench.SpiceError):
+        bench.table(tmp_path, "sweep.txt", ["vd"], 3)
+    with pytest.raises(bench.SpiceError):
+        bench.table(tmp_path, "missing.txt", ["vd", "ipt"], 3)

@@ -110,7 +110,9 @@ the final commit puts them back where the whole front end last ran through. That
 has not been through a full run. Two
 vb draws at 105 C also ran in gmin stepping until the time-out (about 60 CPU-minutes). The
 chatter bench costs about 7.5 CPU-minutes a corner when its legs start (signoff sim,
-extracted core), against 25 to 45 before its held start.
+extracted core), against 25 to 45 before its held start. The model bench adds about 3 CPU-minutes at typical
+(181 CPU-seconds in `make model`), and its planted fault as much again (186 CPU-seconds
+on the patched tree); neither has been through a full run yet.
 
 `make model` compiles the model with OpenVAF and runs the model bench at typical. It took
 3.3 minutes of wall time, of which the bench itself took 181 CPU-seconds, most of them in
