@@ -72,11 +72,8 @@ def failure_lines(text, allowed=()):
     return found
 
 
-def run_deck(deck_text, folder, name, limit_steps=None):
-    """Run one deck in folder with ngspice -b and return its log text.
-
-    Raises SpiceError when ngspice exits non-zero or its log reports a failure.
-    """
+def start_deck(deck_text, folder, name):
+    """Write one deck in folder and start ngspice -b on it; returns the process, the deck and its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / ".spiceinit").is_file():
@@ -86,9 +83,14 @@ def run_deck(deck_text, folder, name, limit_steps=None):
     log = folder / f"{name}.log"
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(log, "w") as out:
-        code = subprocess.call(
+        process = subprocess.Popen(
             ["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, env=env
         )
+    return process, deck, log
+
+
+def finished_log(code, deck, log):
+    """The log of a finished run, or SpiceError when it exited non-zero or reports a failure."""
     text = log.read_text(errors="replace")
     if code != 0:
         raise SpiceError(f"ngspice exited {code} on {deck}")
@@ -96,6 +98,46 @@ def run_deck(deck_text, folder, name, limit_steps=None):
     if bad:
         raise SpiceError(f"{deck}: {bad[0]}")
     return text
+
+
+def run_deck(deck_text, folder, name):
+    """Run one deck in folder with ngspice -b and return its log text.
+
+    Raises SpiceError when ngspice exits non-zero or its log reports a failure.
+    """
+    process, deck, log = start_deck(deck_text, folder, name)
+    return finished_log(process.wait(), deck, log)
+
+
+def run_first(decks, folder):
+    """Run several decks side by side and return (name, log) of the first to finish cleanly.
+
+    The others are stopped then. Each deck must reach the same answer by another start,
+    so which one finishes first does not change the figures.
+    """
+    if not decks:
+        raise SpiceError("no decks to run")
+    running = {}
+    for name, text in decks:
+        process, deck, log = start_deck(text, folder, name)
+        running[process.pid] = (name, process, deck, log)
+    failures = []
+    try:
+        while running:
+            pid, status = os.wait()
+            if pid not in running:
+                continue
+            name, process, deck, log = running.pop(pid)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            try:
+                return name, finished_log(process.returncode, deck, log)
+            except SpiceError as error:
+                failures.append(str(error))
+    finally:
+        for _, process, _, _ in running.values():
+            process.kill()
+            process.wait()
+    raise SpiceError("; ".join(failures))
 
 
 def read_wrdata(path, columns):

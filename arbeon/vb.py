@@ -3,7 +3,7 @@ from pathlib import Path
 
 from arbeon.decks import PTAT_START, echo, front_end, without_temp
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, parse_figures, print_figures, run_deck
+from arbeon.spice import SpiceError, parse_figures, print_figures, run_first
 from arbeon.sweep import DECISIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 
@@ -12,10 +12,16 @@ from arbeon.sweep import DECISIONS, HELD_AIDS, PIVOTS, STEADY, expected_bits, he
 # power-up cost about 90 s a draw at k_p = 32, and a release at the last point failed for
 # a draw whose Vs lay inside the hysteresis band at 27 C. Vb is taken at the M that rising
 # temperature gives, which a held M fixes whatever branch each comparator's latch found.
-# m_code is the comparators' own decision, for reading beside it. The PTAT nodesets of
-# the sweep's legs found the first point of a draw whose walk to 105 C otherwise ran in
-# gmin stepping at 27 C for minutes.
-def deck(bench, root):
+# m_code is the comparators' own decision, for reading beside it.
+#
+# Every operating point here starts on a NaN at Newton's first iteration and leans on
+# dynamic gmin stepping, which has no bound on its steps, and about one draw in 30 ran in
+# it for many minutes with either start below while the other start found the same point
+# in seconds. Both decks therefore run side by side and the first to finish is taken.
+STARTS = {"vb": "", "vb_ptat": PTAT_START}
+
+
+def deck(bench, root, start=""):
     arguments, _, _ = held_walk(bench.temp)
     control = "\n".join(
         [
@@ -30,7 +36,7 @@ def deck(bench, root):
         ]
     )
     saves = f".save v(vb) v(xfe.vs) v({DECISIONS[0]}) v({DECISIONS[1]})"
-    extra = "\n".join([PIVOTS, PTAT_START, output_holds(expected_bits(bench.temp)), saves])
+    extra = "\n".join([PIVOTS, start, output_holds(expected_bits(bench.temp)), saves])
     return front_end(without_temp(bench.header), bench.netlist, root, STEADY, control, extra)
 
 
@@ -49,12 +55,14 @@ def figures(printed, temp, vdd):
 def main():
     try:
         bench = from_environment()
-        log = run_deck(deck(bench, Path.cwd()), bench.folder, "vb")
+        decks = [(name, deck(bench, Path.cwd(), start)) for name, start in STARTS.items()]
+        name, log = run_first(decks, bench.folder)
         result = figures(parse_figures(log), bench.temp, bench.vdd)
     except (BenchError, SpiceError) as error:
         print(f"vb bench failed: {error}", file=sys.stderr)
         return 1
     print_figures(result)
+    print(f"start = {list(STARTS).index(name)}")
     return 0
 
 
