@@ -4,10 +4,10 @@ import math
 import sys
 from pathlib import Path
 
-from arbeon.decks import OPTIONS, echo, front_end, walk, without_temp
+from arbeon.decks import OPTIONS, PTAT_START, echo, front_end, walk, without_temp
 from arbeon.measure import MeasureError, spread_ratio
 from arbeon.signoff_env import BenchError, from_environment, with_hbt_card
-from arbeon.spice import SpiceError, parse_figures, run_deck
+from arbeon.spice import SpiceError, parse_figures, run_deck, run_first
 from arbeon.sweep import HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 SPREAD_CARDS = ("hbt_bcs", "hbt_wcs")
@@ -20,7 +20,8 @@ IPT_FLOOR = 0.1e-6
 # 50 us once the PTAT's gate lines grew fourfold. With CUT set, Vs loses its Icd share and
 # falls about 24 mV, so M reads as if CUT_SHIFT warmer. Vb does not depend on M then, so
 # the outputs stay held: a release at 27 C, hbt_wcs, ran for over 20 minutes. The other
-# output levels are tried in turn where the first fails. KLU
+# output levels are tried in turn where the first fails. Each deck runs from two starts side
+# by side, as the vb bench's do, and the first to finish is taken. KLU
 # made these operating points fail where Sparse 1.3 finds them.
 CUT_SHIFT = 15.0
 LEVELS = ((0, 0), (1, 0), (1, 1))
@@ -68,8 +69,10 @@ def front_end_vb(bench, root, card, cut):
     failures = []
     for tries, bits in enumerate(candidate_bits(bench.temp, cut)):
         name = f"fe_{card}_cut{cut}_{bits[0]}{bits[1]}"
+        text = front_end_deck(bench, root, card, cut, bits)
+        decks = [(name, text), (name + "_ptat", text.replace(PIVOTS, PIVOTS + "\n" + PTAT_START, 1))]
         try:
-            figures = parse_figures(run_deck(front_end_deck(bench, root, card, cut, bits), bench.folder, name))
+            figures = parse_figures(run_first(decks, bench.folder)[1])
         except SpiceError as error:
             failures.append(str(error))
             continue

@@ -97,37 +97,40 @@ def test_ptat_deck_holds_qb_at_the_level(tmp_path):
 
 # HELD LEVEL RETRIES
 def fake_runs(outcomes, calls):
-    """A stand-in for run_deck that fails or prints as outcomes say, in order."""
+    """A stand-in for run_first that fails or prints as outcomes say, in order, and checks the two starts."""
 
-    def run(deck, folder, name):
+    def run(decks, folder):
+        name = decks[0][0]
         calls.append(name)
+        assert [deck_name for deck_name, _ in decks] == [name, name + "_ptat"]
+        assert "xfe.xptat.ngate" in decks[1][1] and "xfe.xptat.ngate" not in decks[0][1]
         outcome = outcomes[len(calls) - 1]
         if outcome is None:
             raise SpiceError(f"ngspice exited 1 on {name}")
-        return outcome
+        return name, outcome
 
     return run
 
 
 def test_front_end_vb_tries_the_next_level_with_cut(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
+    monkeypatch.setattr(spread, "run_first", fake_runs([None, "points = 2\nvb = 0.59"], calls))
     assert front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 1) == (0.59, 1)
     assert calls == ["fe_hbt_bcs_cut1_10", "fe_hbt_bcs_cut1_00"]
 
 
 def test_front_end_vb_has_one_level_without_cut(tmp_path, monkeypatch):
     calls = []
-    monkeypatch.setattr(spread, "run_deck", fake_runs([None, "points = 2\nvb = 0.59"], calls))
+    monkeypatch.setattr(spread, "run_first", fake_runs([None, "points = 2\nvb = 0.59"], calls))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
     assert calls == ["fe_hbt_bcs_cut0_00"]
 
 
 def test_front_end_vb_rejects_a_missing_point_or_a_dead_front_end(tmp_path, monkeypatch):
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 1\nvb = 0.59"], []))
+    monkeypatch.setattr(spread, "run_first", fake_runs(["points = 1\nvb = 0.59"], []))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
-    monkeypatch.setattr(spread, "run_deck", fake_runs(["points = 2\nvb = 0.01"], []))
+    monkeypatch.setattr(spread, "run_first", fake_runs(["points = 2\nvb = 0.01"], []))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
