@@ -426,7 +426,38 @@ Mismatch draws stuck in gmin stepping
   which spent 35,000 iterations (about 200 s) before "timestep too small" in a scratch
   run. A uic power-up with the holds converges for draw 1 at 27 and 105 C, but costs 188
   and 122 CPU-seconds a draw (3,760 and 2,554 time points, half as many rejected), against
-  the 20 s a draw that the 60 draws allow. Not fixed yet.
+  the 20 s a draw that the 60 draws allow. The remedy is in the next entry.
+
+Held operating points at 105 C and the mismatch draws
+  The vb bench found its operating point at the target temperature from zero, with the
+  comparator outputs held and released one point later. In the last CI run draw 15 at
+  27 C failed at the release, because its Vs lay 3.6 mV above the tap, inside the
+  hysteresis band, and the operating point had put the 35 C comparator's latch on its
+  upper branch. Draws 6 and 20 at 105 C ran in gmin stepping until the time-out.
+
+  Attempts, each a signoff sim of the vb bench at tt on the extracted core unless said:
+
+  - A walk in dc steps from 27 C, outputs held at the end's level, release dropped: draws
+    6 and 20 at 105 C reached 501.077 and 499.052 mV in 12 s (scratch decks of the CI
+    run's draws), and 59 of 60 draws of the bench passed. Draw 6 at 105 C (after the PTAT
+    start-up change moved the draws) then ran in gmin stepping at 27 C for minutes.
+  - A walk from 10 C: two of 30 draws at 27 C ran in gmin stepping for over 8 minutes with
+    itl2 = 500. Without it one of them took 7 s. Dynamic gmin stepping runs each of its
+    steps to itl2, so the held starts keep the default.
+  - Held levels that follow each walk point (low at 27 C, high past 35 and 75 C): draw 6
+    passed, but four draws at 105 C took 3.5 to over 10 minutes at the points where M
+    steps. Reverted.
+  - A larger gmin (1e-10 and 1e-11) ended the stepping early but moved Vb by 10 and
+    1.4 mV. Not kept.
+  - The sweep's PTAT nodesets: draw 6 at 105 C passed in 15 s, but draw 9 at 27 C then ran
+    for minutes, where it took 7 s without them.
+
+  Which start runs long changes from draw to draw and is not predictable, and no ngspice
+  option bounds the number of dynamic gmin steps. The vb bench therefore walks from 27 C
+  with the outputs held to the end, runs the plain start and the PTAT-nodeset start side by
+  side, and takes the first to finish. The sweep and chatter legs and the spread decks do
+  the same. Vb is taken at the M that rising temperature gives, and the comparators' own
+  decision is printed as m_code beside it.
 
 Operating points stuck after the tap capacitors moved
   In the full runs of commits a5e4b02 and 1e42071 three dc operating points ran in gmin
@@ -441,9 +472,9 @@ Operating points stuck after the tap capacitors moved
   was still in gmin stepping after four minutes. The capacitors are back on the dead
   nodes, where the whole front end was last run through, and the comparator bench at slow
   and the low-hysteresis fault (whose row then fails without the fault) are listed in
-  signoff/pending. Not fixed yet: the legs and the spread decks need a start that does
-  not rest on an operating point, such as the held power-up of the chatter transients,
-  before the capacitors can go back on the taps.
+  signoff/pending. The capacitors have since been taken out of the threshold cell (see
+  "Comparator bench gave no hysteresis at slow"), and every leg and spread deck now runs
+  from two starts side by side (see the entry above).
 
 Ipt above its PTAT law above 85 C
   The model bench first fitted Ipt (the copy into Qb) as nf*VT*ln(32)/Rpt with a
