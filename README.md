@@ -82,8 +82,12 @@ with the view given in the last column.
 Notes on the method:
 
 - Operating points of the whole front end are found with the comparator outputs held at
-  the level that the temperature gives (1 kohm to a rail) and, where M matters, released
-  one dc point later, because an operating point from zero failed at 105 C.
+  the level that rising temperature gives (1 kohm to a rail), at 27 C or colder, and are
+  carried to a warmer point in dc steps of at most 13 C. Where M matters the outputs are
+  released at the last point. Each such deck, and each sweep leg, runs from two starts side
+  by side (with and without nodesets on the PTAT loop) and the first to finish is taken,
+  because dynamic gmin stepping ran for many minutes from either start on about one draw
+  in 30 while the other found the same point in seconds.
 - The sweep bench finds each switching point with M held open and the comparators free
   (1 C steps, so each switching temperature is good to 0.5 C). The chatter bench takes its
   states from shorter legs in the same steps and judges the closed loop in 200 us
