@@ -259,7 +259,10 @@ with the probe set. The bench was run again at slow alone (``signoff sim`` on
 
 The case is kept as the locked slow corner's vd_gen rows in ``signoff/arbeon.toml``, which
 CI runs. The other crossings' vd_gen figures above come from the earlier form of the
-bench.
+bench. The bench has changed again since: the need is now read from a copy of Qd8 forced
+with 0.19 Ipt, with no servo loop, and it runs at tt, slow and fast on the extracted core
+(design failures, "vd_gen bench finds no operating point at slow on the extracted core").
+The crossings were not rerun with that form.
 
 Not run
 -------
