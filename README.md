@@ -57,8 +57,8 @@ with the view given in the last column.
 | spread ratio, compensated over cut out, 27 and 105 C | 0.411 and 0.363 (tt), 0.448 and 0.394 (fast), 0.337 at 105 C (slow), at most 0.5 | spread bench, CI run | extracted |
 | spread ratio at -30 and 60 C, tt | 0.426 and 0.371 | spread bench, sim, tt | schematic |
 | Ipt copy into Qb between the fast and slow HBT cards | 0.02% (at most 0.05%) | spread bench, sim, tt | schematic |
-| Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.41 mV (at most 2) | vb bench, sim with 30 samples | extracted |
-| the same on the schematic core | 1.85 mV | vb bench, sim with 30 samples | schematic |
+| Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.59 mV (at most 2) | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
+| Vb sigma under mismatch, 30 seeds, tt, 105 C (stretch row) | 2.01 mV, above the stretch limit of 1.5 mV, unmet | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
 | first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run | extracted |
 | hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run | extracted |
 | M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, three corners | extracted |
@@ -69,15 +69,15 @@ with the view given in the last column.
 | Vb change over 2.97 to 3.63 V at 27 C | 0.0042 mV (tt), 0.0030 mV (slow), 0.0073 mV (fast), at most 3 | supply bench, sim | extracted |
 | Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim of 9e36b7f | extracted |
 | Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow), 161 kohm and 0.108 V (fast), at most 300 kohm and at least 0.1 V | vd_gen bench, sim of 9e36b7f, three corners | extracted |
-| comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4, with the tap capacitors on the taps; as committed (capacitors on dead nodes) no figure at slow | comparator bench, sim | schematic |
+| comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4; 1.15 mV at slow with the low-hysteresis fault | comparator bench, sim of ff02a29, three corners | schematic |
 | Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.013 (fast), within 3.92 to 4.08 | qd_switch bench, sim | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
 | largest Vb difference of the model from the transistors, -30 to 105 C, M = 8, 9 and 10 | 0.35, 0.37, 0.38 mV (at most 1.5); Vs 0.38 mV | model bench, make model, tt | model against the whole front end with the extracted core |
 | the same with the Qb and Qs ports of the top swapped (planted fault) | 23.2 mV | model bench, sim on the patched tree, tt | as above |
 | model fits: HBT units, Ipt, Vd line, largest error, -30 to 105 C | 0.093 mV, 0.0012%, 0.073 mV | model bench, make model, tt | block benches, extracted core |
 | rising switching temperatures from the model's Vs and the comparators' trip levels | 35.0 and 75.1 C; falling 70.6 and 30.8 C | model bench, make model, tt | model |
-| Vb sigma under mismatch, 200 draws, at 27 C (M = 8) and 105 C (M = 10) | 1.41 mV (set to the vb bench's figure), 1.90 mV | make mc, seed 1 | model |
-| sigma of the four switching temperatures under mismatch, before comparator and string offsets | 1.04, 1.20, 1.22, 1.05 C (35 C and 75 C rising, 75 C and 35 C falling) | make mc, seed 1 | model |
+| Vb sigma under mismatch, 200 draws, at 27 C (M = 8) and 105 C (M = 10) | 1.59 mV (set to the vb bench's figure), 2.15 mV | make mc, seed 1, commit 213742c | model |
+| sigma of the four switching temperatures under mismatch, before comparator and string offsets | 1.17, 1.35, 1.38, 1.19 C (35 C and 75 C rising, 75 C and 35 C falling) | make mc, seed 1, commit 213742c | model |
 
 Notes on the method:
 
@@ -205,13 +205,14 @@ then sweeps the model from -30 to 105 C in 1 C steps with 200 fixed-seed mismatc
 writes the spread of Vb and of each switching temperature to build/mc, with build/mc/mc.png
 for the datasheet. In the same run it times one transistor sweep over the same points
 (whole front end, M held at 8). The 200 model draws took 1.1 CPU-seconds and the one
-transistor sweep 168 CPU-seconds, with `make mc` at 2.8 minutes of wall time.
+transistor sweep 168 CPU-seconds, with `make mc` at 2.8 minutes of wall time. A rerun on
+commit 213742c, on a machine loaded by a CI run, took 1.0 and 297 CPU-seconds.
 
 The mismatch draws take each HBT group's emission area from the instance sigma of the
 sizing tables (10.0%) over the square root of its instance count in the core, with Qs
 drawn apart from Qb, so each switching temperature follows Vs against its tap. The rest of
 the vb bench's sigma at 27 C (Ipt copies, mirror ratios, Rx/Rpt and the VREF string) is
-drawn as one 0.086% error of Rxt, which brings the model to the bench's 1.41 mV. Comparator
+drawn as one 0.25% error of Rxt, which brings the model to the bench's 1.59 mV. Comparator
 offsets and tap errors are not drawn. With seed 1 the Qb and Qs draws happen to be
 correlated by -0.21, so Vs against Vb reads 1.33 mV where 1.15 mV is expected.
 
