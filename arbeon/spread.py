@@ -7,7 +7,7 @@ from pathlib import Path
 from arbeon.decks import OPTIONS, PTAT_START, echo, front_end, walk, without_temp
 from arbeon.measure import MeasureError, spread_ratio
 from arbeon.signoff_env import BenchError, from_environment, with_hbt_card
-from arbeon.spice import SpiceError, parse_figures, run_deck, run_first
+from arbeon.spice import SpiceError, parse_figures, run_first
 from arbeon.sweep import HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
 
 SPREAD_CARDS = ("hbt_bcs", "hbt_wcs")
@@ -26,6 +26,11 @@ IPT_FLOOR = 0.1e-6
 CUT_SHIFT = 15.0
 LEVELS = ((0, 0), (1, 0), (1, 1))
 PTAT_STEP = 15.0  # C, largest step of the PTAT deck's walk from 27 C
+
+# The PTAT deck's walk at slow, 105 C, ran in gmin stepping at its first point until
+# signoff's time-out in a CI run, and found it in 13 s with these nodesets, so it too runs
+# from both starts side by side.
+PTAT_NODESETS = ".nodeset v(q1)=0.55 v(q2)=0.55 v(e2)=0.1 v(xptat.ngate)=1.45 v(pbias)={vdd-1.1}"
 
 
 def card_difference_pct(fast, slow):
@@ -132,7 +137,9 @@ def ipt_copy(bench, card, vb_level):
     """Ipt copy into Qb on card."""
     header = with_hbt_card(bench.header, card)
     name = f"ptat_{card}"
-    figures = parse_figures(run_deck(ptat_deck(header, bench.netlist, vb_level, bench.temp), bench.folder, name))
+    text = ptat_deck(header, bench.netlist, vb_level, bench.temp)
+    decks = [(name, text), (name + "_nodesets", text.replace(".save i(vqb)", PTAT_NODESETS + "\n.save i(vqb)", 1))]
+    figures = parse_figures(run_first(decks, bench.folder)[1])
     _, points = walk(bench.temp, 27.0, PTAT_STEP)
     if figures.get("points") != points or "iqb" not in figures:
         raise SpiceError(f"{name}: the walk to {bench.temp:g} C did not finish")

@@ -9,7 +9,7 @@ import numpy as np
 from arbeon.decks import PTAT_START, front_end, save_lines, walk, without_temp
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, print_figures, run_deck, run_first
+from arbeon.spice import SpiceError, print_figures, run_first
 
 TARGETS = {0: 35.0, 1: 75.0}
 PARAMS = {"ramp": "10u", "start": 0, "cut": 0}
@@ -215,10 +215,13 @@ def held_walk(temp):
 def held_start(bench, root, temp, name):
     """State of every node at temp, from a held walk whose last point releases the comparator outputs."""
     arguments, points, release = held_walk(temp)
-    control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {arguments}", f"write {name}.raw"])
-    extra = "\n".join([PIVOTS, output_holds(expected_bits(temp), release)])
-    run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
-    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    decks = []
+    for suffix, nodeset in (("", ""), ("_ptat", PTAT_START)):
+        control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {arguments}", f"write {name}{suffix}.raw"])
+        extra = "\n".join([PIVOTS, nodeset, output_holds(expected_bits(temp), release)])
+        decks.append((name + suffix, deck(bench, root, control, extra, STEADY)))
+    winner, _ = run_first(decks, bench.folder)
+    names, kinds, values = read_raw(bench.folder / f"{winner}.raw")
     if values.shape[0] != points:
         raise SpiceError(f"{name}: {values.shape[0]} of {points} points")
     columns = voltage_columns(names, kinds)

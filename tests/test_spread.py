@@ -134,3 +134,19 @@ def test_front_end_vb_rejects_a_missing_point_or_a_dead_front_end(tmp_path, monk
     monkeypatch.setattr(spread, "run_first", fake_runs(["points = 2\nvb = 0.01"], []))
     with pytest.raises(SpiceError):
         front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
+
+
+def test_ipt_copy_runs_both_starts_and_checks_the_walk(tmp_path, monkeypatch):
+    seen = []
+
+    def run(decks, folder):
+        seen.extend(name for name, _ in decks)
+        assert "v(xptat.ngate)=1.45" in decks[1][1] and "v(xptat.ngate)" not in decks[0][1]
+        return decks[1][0], "points = 2\niqb = -1.02e-6"
+
+    monkeypatch.setattr(spread, "run_first", run)
+    assert spread.ipt_copy(bench(tmp_path), "hbt_bcs", 0.61) == pytest.approx(1.02e-6)
+    assert seen == ["ptat_hbt_bcs", "ptat_hbt_bcs_nodesets"]
+    monkeypatch.setattr(spread, "run_first", lambda decks, folder: (decks[0][0], "points = 1\niqb = -1.02e-6"))
+    with pytest.raises(SpiceError):
+        spread.ipt_copy(bench(tmp_path), "hbt_bcs", 0.61)
