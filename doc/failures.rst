@@ -463,8 +463,8 @@ Held operating points at 105 C and the mismatch draws
   of the vb, sweep, chatter and settle benches, but the spread bench's PTAT deck at slow,
   105 C, which still had a single start, ran in gmin stepping until the time-out. With the
   PTAT nodesets the same deck finished in 13 s, so it and the chatter's held start also
-  run from both starts now. That run took 34.4 minutes and 167 CPU-minutes, 60 of them in
-  the two stalled starts of that one spread run.
+  run from both starts now. That run took 34.4 minutes and 167 CPU-minutes, about 30 in
+  that one stalled deck.
 
 Operating points stuck after the tap capacitors moved
   In the full runs of commits a5e4b02 and 1e42071 three dc operating points ran in gmin
