@@ -181,22 +181,18 @@ Two commands do all the set-up on a fresh machine:
     make sim       # the whole front end at one corner (CORNER=tt|slow|fast, TEMP=-30..105)
     make test      # what CI runs: unit tests, then signoff run on each configuration
 
-CI time is not yet shown for a passing run of this design. The full `.ci/run` on a clean
-clone of commit a5e4b02, with an empty HOME on 8 cores, took 46.5 minutes of wall time and
-131 CPU-minutes (user plus system) and failed. Three dc operating points ran in gmin
-stepping until signoff's 30-minute time-out: the first point of the sweep bench's falling
-35 C leg at tt (60 C), of the chatter bench's falling 75 C leg at slow (90 C), and one
-spread deck at tt, 105 C (hbt_bcs, Qd in use). A second run on commit 1e42071 stalled at
-the same three points and was stopped after 28 minutes. The sweep deck at tt had passed
-in the run before (756eca9), and the chatter deck at slow in a signoff sim earlier this
-session; both stalled only after the tap capacitors were moved onto vth35 and vth75, so
-the final commit puts them back where the whole front end last ran through. That commit
-has not been through a full run. Two
-vb draws at 105 C also ran in gmin stepping until the time-out (about 60 CPU-minutes). The
-chatter bench costs about 7.5 CPU-minutes a corner when its legs start (signoff sim,
-extracted core), against 25 to 45 before its held start. The model bench adds about 3 CPU-minutes at typical
-(181 CPU-seconds in `make model`), and its planted fault as much again (186 CPU-seconds
-on the patched tree); neither has been through a full run yet.
+CI runs `make test` through .ci/run: the unit tests, the core's layout, then `signoff run`
+on signoff/arbeon.toml and signoff/core.toml. The full `.ci/run` on a clean clone of
+commit 90630c9, with an empty HOME on 8 cores, ended SIGNOFF PASS on both configurations
+(36 of 36 spec items, 3 of 3 faults, and DRC, LVS, extraction, spec and the layout fault
+of the core) in 31.0 minutes of wall time and 192.7 CPU-minutes (user plus system). Other
+simulations shared the machine during that run, so both figures are high. Its sweep and
+chatter legs ran from two starts side by side, and they were then put back to one start
+to cut the CPU time (see the design failures); that change has not been through a full
+run yet. The run before it (commit 5ce2547) took 34.4 minutes and 167 CPU-minutes and
+failed on one spread deck at slow, 105 C, which ran in gmin stepping until signoff's
+time-out. On a 2-core machine the CPU time alone would take about 96 minutes of wall time
+at the rate of the 8-core run, which was not measured.
 
 `make model` compiles the model with OpenVAF and runs the model bench at typical. It took
 3.3 minutes of wall time, of which the bench itself took 181 CPU-seconds, most of them in
