@@ -45,8 +45,8 @@ open items are listed in signoff/pending, which CI prints.
 ![core layout](doc/core_layout.png)
 
 The figures below name the run that made them and its view. "CI run" is the unfinished
-full `.ci/run` on a clean clone of commit 756eca9 (extracted core), and "CI run of a5e4b02"
-the failed one described under Use; "sim" is a `signoff sim` of one bench at one corner,
+full `.ci/run` on a clean clone of commit 756eca9 (extracted core), and "CI run of 90630c9"
+the passing one described under Use; "sim" is a `signoff sim` of one bench at one corner,
 with the view given in the last column.
 
 | figure | value | run | view |
@@ -54,19 +54,19 @@ with the view given in the last column.
 | Ipt at 27 C (tt), -30 C (slow), 105 C (fast) | 1.021, 0.723, 1.495 uA | ptat bench, sim, three corners | schematic |
 | Ipt that the drawn core sets with Q1 forced to 4 times Q2, 27 C | 1.021 uA (0.95 to 1.05) | core bench, signoff run of signoff/core.toml | extracted |
 | core DRC errors, LVS | 0, match (851 devices, 14 ports) | signoff run of signoff/core.toml | layout |
-| spread ratio, compensated over cut out, 27 and 105 C | 0.411 and 0.363 (tt), 0.448 and 0.394 (fast), 0.337 at 105 C (slow), at most 0.5 | spread bench, CI run | extracted |
+| spread ratio, compensated over cut out, 27 and 105 C | 0.411 and 0.363 (tt), 0.379 and 0.337 (slow), 0.448 and 0.395 (fast), at most 0.5 | spread bench, CI run of 90630c9 | extracted |
 | spread ratio at -30 and 60 C, tt | 0.426 and 0.371 | spread bench, sim, tt | schematic |
 | Ipt copy into Qb between the fast and slow HBT cards | 0.02% (at most 0.05%) | spread bench, sim, tt | schematic |
 | Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.59 mV (at most 2) | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
 | Vb sigma under mismatch, 30 seeds, tt, 105 C (stretch row) | 2.01 mV, above the stretch limit of 1.5 mV, unmet | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
-| first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run | extracted |
+| first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run of 90630c9 | extracted |
 | hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run | extracted |
 | M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, three corners | extracted |
 | extra M edges past the four switching points | 0 at tt, slow and fast (at most 0); 38 at tt with the low-hysteresis fault | chatter bench, sim | extracted |
-| supply current at 3.3 V, 27 C | 13.45 uA (at most 16, and 15.5 for the front end alone) | settle bench, CI run of a5e4b02 | extracted |
-| Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow (at most 1) | settle bench, CI run | extracted |
-| largest HBT Vce during and after the ramp | 1.08 V (tt), 1.25 V (slow, above the 1.2 V limit), 0.88 V (fast) | settle bench, CI run of a5e4b02 | extracted |
-| Vb change over 2.97 to 3.63 V at 27 C | 0.0042 mV (tt), 0.0030 mV (slow), 0.0073 mV (fast), at most 3 | supply bench, sim | extracted |
+| supply current at 3.3 V, 27 C | 13.45 uA for the front end (at most 15.5), 0.28 uA on VDDC for the controller (at most 0.5), 13.73 uA in all (at most 16) | settle and flow benches, CI run of 90630c9 | extracted core, routed controller |
+| Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow, 0.0 at fast (at most 1) | settle bench, CI run of 90630c9 | extracted |
+| largest HBT Vce during and after the ramp | 0.725 V (tt), 0.826 V (slow), 0.657 V (fast), at most 1.2 | settle bench, CI run of 90630c9 | extracted |
+| Vb change over 2.97 to 3.63 V at 27 C | 0.0044 mV (tt), 0.0019 mV (slow), 0.0080 mV (fast), at most 3 | supply bench, CI run of 90630c9 | extracted |
 | Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim of 9e36b7f | extracted |
 | Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow), 161 kohm and 0.108 V (fast), at most 300 kohm and at least 0.1 V | vd_gen bench, sim of 9e36b7f, three corners | extracted |
 | comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4; 1.15 mV at slow with the low-hysteresis fault | comparator bench, sim of ff02a29, three corners | schematic |
