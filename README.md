@@ -60,8 +60,8 @@ with the view given in the last column.
 | Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.59 mV (at most 2) | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
 | Vb sigma under mismatch, 30 seeds, tt, 105 C (stretch row) | 2.01 mV, above the stretch limit of 1.5 mV, unmet | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
 | first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run of 90630c9 | extracted |
-| hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run | extracted |
-| M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, sim, three corners | extracted |
+| hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run of 90630c9 | extracted |
+| M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, CI run of 90630c9, three corners (42 edges: sim, k_p = 8) | extracted |
 | extra M edges past the four switching points | 0 at tt, slow and fast (at most 0); 38 at tt with the low-hysteresis fault | chatter bench, sim | extracted |
 | supply current at 3.3 V, 27 C | 13.45 uA for the front end (at most 15.5), 0.28 uA on VDDC for the controller (at most 0.5), 13.73 uA in all (at most 16) | settle and flow benches, CI run of 90630c9 | extracted core, routed controller |
 | Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow, 0.0 at fast (at most 1) | settle bench, CI run of 90630c9 | extracted |
