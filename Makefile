@@ -39,8 +39,20 @@ layout:
 	$(PYTHON) layout/core.py --out build/gds/core.gds --png doc/core_layout.png
 
 # NOT BUILT YET
-model datasheet:
+model:
 	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+
+# DATASHEET
+# Reads the sign-off runs of signoff/arbeon.toml and signoff/core.toml and the model sweep
+# of make mc from build/, and runs the datasheet's own configuration for the VREF figures.
+MODEL_SWEEP := build/mc/vb.csv build/mc/switching.csv
+
+datasheet:
+	@for file in $(MODEL_SWEEP); do \
+		test -f $$file || { echo "make datasheet: missing $$file, which make mc writes"; exit 1; }; \
+	done
+	$(SIGNOFF) run tests/cases/datasheet.toml
+	$(PYTHON) -m arbeon.datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,1147 @@
+import argparse
+import csv
+import hashlib
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from arbeon.spice import SpiceError, parse_figures
+from arbeon.sweep import LEGS, TARGETS, read_raw, voltage_columns
+
+CONFIG = "signoff/arbeon.toml"
+CORE_CONFIG = "signoff/core.toml"
+REFERENCE_CONFIG = "tests/cases/datasheet.toml"
+PENDING = "signoff/pending"
+DOCUMENT = "doc/datasheet.rst"
+PLOTS = {"cards": "doc/datasheet_cards.png", "switching": "doc/datasheet_switching.png",
+         "mismatch": "doc/datasheet_mismatch.png"}
+MODEL_SWEEP = "mc/vb.csv"  # under the build folder
+MODEL_SWITCHING = "mc/switching.csv"
+CORNERS = ("tt", "slow", "fast")
+CARDS = ("hbt_bcs", "hbt_typ", "hbt_wcs")
+LEVELS = (8, 9, 10)
+NOMINAL_VREF = 1.2
+FLOW_CURRENT = "flow.vddc_current_ua"
+SUPPLY_CURRENT = "settle.isupply_ua"
+
+
+class DatasheetError(RuntimeError):
+    """An input that the datasheet cannot be made from."""
+
+
+# SPECIFICATION ROWS
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    about: str = ""
+    unit: str = ""
+    minimum: float | None = None
+    maximum: float | None = None
+    stretch: bool = False
+    locked: bool = False
+    corners: tuple = ()
+    statistic: str = ""
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    def margin(self, value):
+        """Distance of value inside its limits, negative outside; zero for a row with no limit."""
+        bars = [value - self.minimum] if self.minimum is not None else []
+        bars += [self.maximum - value] if self.maximum is not None else []
+        return min(bars, default=0.0)
+
+    @property
+    def limit(self):
+        words = []
+        if self.minimum is not None and self.maximum is not None and self.minimum == -self.maximum:
+            return f"within ±{number(self.maximum)}"
+        if self.minimum is not None:
+            words.append(f"at least {number(self.minimum)}")
+        if self.maximum is not None:
+            words.append(f"at most {number(self.maximum)}")
+        return ", ".join(words) or "no limit"
+
+
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+
+
+def load_rows(config, root):
+    """Rows of a configuration and of the files it includes, the locked ones first."""
+    settings = read_toml(Path(root) / config)
+    included = settings.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    rows = []
+    for path in included:
+        rows += spec_rows(read_toml(Path(root) / path), locked=path.endswith(".limits.toml"))
+    rows += spec_rows(settings, locked=False)
+    names = [row.name for row in rows]
+    if len(set(names)) != len(names):
+        raise DatasheetError(f"{config}: a row name is used twice")
+    return rows
+
+
+def spec_rows(settings, locked):
+    rows = []
+    for entry in settings.get("spec", []):
+        if "name" not in entry or "figure" not in entry:
+            raise DatasheetError(f"a [[spec]] row lacks its name or figure: {entry}")
+        rows.append(Row(
+            name=entry["name"], figure=entry["figure"], about=entry.get("about", entry["name"]),
+            unit=entry.get("unit", ""), minimum=entry.get("min"), maximum=entry.get("max"),
+            stretch=bool(entry.get("stretch", False)), locked=locked, corners=tuple(entry.get("corners", ())),
+            statistic=entry.get("statistic", ""),
+        ))
+    return rows
+
+
+def corner_table(root, config=CONFIG):
+    """The [[corner]] entries that a configuration includes, by name."""
+    settings = read_toml(Path(root) / config)
+    included = settings.get("include", [])
+    found = list(settings.get("corner", []))
+    for path in [included] if isinstance(included, str) else included:
+        found += read_toml(Path(root) / path).get("corner", [])
+    return {entry["name"]: entry for entry in found}
+
+
+# SIGN-OFF TABLES
+@dataclass(frozen=True)
+class Where:
+    corner: str
+    conditions: tuple = ()  # (name, value) pairs as printed
+    statistic: str = ""
+
+    def condition(self, name):
+        for key, value in self.conditions:
+            if key == name:
+                return value
+        raise DatasheetError(f"{self.text()} has no {name}")
+
+    def text(self):
+        return " ".join([self.corner] + [f"{key}={value}" for key, value in self.conditions])
+
+
+WHERE = re.compile(r"^(\w+)((?: [A-Za-z_]\w*=[^\s,=]+)*)(?:, (\S.*))?$")
+
+
+def parse_where(text):
+    """Corner, conditions and statistic of a 'where' entry such as 'tt temp=27, sigma of 30 samples'."""
+    match = WHERE.match(text.strip())
+    if not match:
+        raise DatasheetError(f"cannot read the place {text!r}")
+    conditions = tuple(tuple(pair.split("=", 1)) for pair in match.group(2).split())
+    return Where(match.group(1), conditions, match.group(3) or "")
+
+
+VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = ("schematic", "configured", "layout")
+
+
+def read_values(path):
+    """{row: [(Where, value)]} from a sign-off run's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: run signoff first")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUE_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(VALUE_HEADER)}")
+    values = {}
+    for number_of_line, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUE_HEADER):
+            raise DatasheetError(f"{path}:{number_of_line}: {len(line)} fields")
+        row, where, text, _, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number_of_line}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number_of_line}: {text} is not finite")
+        if netlist not in NETLISTS:
+            raise DatasheetError(f"{path}:{number_of_line}: unknown netlist {netlist!r}")
+        values.setdefault(row, []).append((parse_where(where), value))
+    return values
+
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+STATUS = re.compile(r"^(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?$")
+
+
+def table_cells(line):
+    if not (line.startswith("|") and line.endswith("|")):
+        raise DatasheetError(f"not a table line: {line!r}")
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
+def read_statuses(path):
+    """{about: status} from a sign-off run's table.md, the status less its 'on the schematic'."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: run signoff first")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or table_cells(lines[0]) != TABLE_HEADER:
+        raise DatasheetError(f"{path}: the header is not the sign-off table's")
+    statuses = {}
+    for line in lines[2:]:
+        cells = table_cells(line)
+        if len(cells) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}: {len(cells)} cells in {line!r}")
+        match = STATUS.match(cells[-1])
+        if not match:
+            raise DatasheetError(f"{path}: unknown status {cells[-1]!r}")
+        if cells[0] in statuses:
+            raise DatasheetError(f"{path}: two lines for {cells[0]!r}")
+        statuses[cells[0]] = match.group(1)
+    return statuses
+
+
+# RESULTS
+@dataclass
+class Result:
+    row: Row
+    status: str
+    values: list = field(default_factory=list)  # (Where, value)
+    view: str = ""
+
+    @property
+    def worst(self):
+        return worst(self.row, self.values)
+
+
+def worst(row, values):
+    """The (Where, value) with the least margin to the row's limits."""
+    if not values:
+        raise DatasheetError(f"{row.name} has no value")
+    return min(values, key=lambda pair: row.margin(pair[1]))
+
+
+def results(rows, values, statuses, views):
+    """One Result a row, each checked against the status that signoff gave it."""
+    found = []
+    for row in rows:
+        if row.about not in statuses:
+            raise DatasheetError(f"the sign-off table has no line for {row.name}")
+        status = statuses[row.about]
+        measured = values.get(row.name, [])
+        if (status == "not measured") != (not measured):
+            raise DatasheetError(f"{row.name} is {status} with {len(measured)} values")
+        if measured and status in ("met", "missed"):
+            within = row.margin(worst(row, measured)[1]) >= 0
+            if within != (status == "met"):
+                raise DatasheetError(f"{row.name}: signoff says {status}, its values say otherwise")
+        view = ""
+        if measured:
+            if row.bench not in views:
+                raise DatasheetError(f"no run folder tells the view of bench {row.bench}")
+            view = views[row.bench]
+        found.append(Result(row, status, measured, view))
+    unknown = sorted(set(values) - {row.name for row in rows})
+    if unknown:
+        raise DatasheetError(f"values of rows that the configuration does not have: {', '.join(unknown)}")
+    return found
+
+
+# VIEWS
+# A bench of kind models reports "schematic" for any bench with one cell not drawn, so
+# the view comes from the cells that each run simulated.
+EXTRACTED = re.compile(r"^\* (\S+), extracted\b", re.M)
+COMMAND_VIEWS = {"model": "model", "logic": "RTL", "flow": "routed logic"}
+
+
+def view_of_cells(text, library):
+    """'schematic', 'extracted' or 'NAMES extracted' from a run's cells.spice."""
+    if not text.startswith("* The cells of bench"):
+        raise DatasheetError("cells.spice does not start with its bench's title")
+    extracted = set(EXTRACTED.findall(text))
+    present = {name for name in library if re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", text)}
+    if not present:
+        raise DatasheetError("cells.spice holds none of the library's cells")
+    unknown = extracted - present
+    if unknown:
+        raise DatasheetError(f"cells.spice names {', '.join(sorted(unknown))} as extracted with no subcircuit")
+    if not extracted:
+        return "schematic"
+    if extracted == present:
+        return "extracted"
+    return " and ".join(sorted(extracted)) + " extracted"
+
+
+def bench_views(spec_folder, library):
+    """{bench: view} over every run folder of a sign-off run."""
+    views = {}
+    for bench in sorted(path for path in Path(spec_folder).iterdir() if path.is_dir()):
+        found = set()
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            cells = run / "cells.spice"
+            if cells.is_file():
+                found.add(view_of_cells(cells.read_text(errors="replace"), library))
+        if not found and bench.name in COMMAND_VIEWS:
+            found.add(COMMAND_VIEWS[bench.name])
+        if len(found) > 1:
+            raise DatasheetError(f"bench {bench.name} ran on different views: {', '.join(sorted(found))}")
+        if found:
+            views[bench.name] = found.pop()
+    return views
+
+
+# RUN AND COMMIT
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def read_report(folder):
+    import json
+
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: the sign-off run did not finish")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    for key in ("verdict", "inputs", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{path} has no {key}")
+    return report
+
+
+def changed_inputs(inputs, root):
+    """Inputs of a run, other than build products, whose files differ now from what it read."""
+    changed = []
+    for name, digest in sorted(inputs.items()):
+        if name.startswith("build/") or Path(name).is_absolute():
+            continue
+        path = Path(root) / name
+        if not path.is_file() or sha256(path) != digest:
+            changed.append(name)
+    return changed
+
+
+def git(root, *arguments):
+    done = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise DatasheetError(f"git {' '.join(arguments)}: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def design_commit(root, paths):
+    """The last commit that changed any of paths, which must be committed as they are."""
+    paths = sorted(paths)
+    if git(root, "status", "--porcelain", "--", *paths):
+        raise DatasheetError("the files that the runs read have uncommitted changes")
+    commit = git(root, "log", "-1", "--format=%h", "--", *paths)
+    if not commit:
+        raise DatasheetError("no commit holds the files that the runs read")
+    return commit
+
+
+# Besides the files that the runs list, the bench modules and the other views, less the
+# datasheet's own generator.
+DESIGN = {CONFIG, CORE_CONFIG, REFERENCE_CONFIG, "arbeon", "model", "rtl", "flow", ":(exclude)arbeon/datasheet.py"}
+
+
+def check_run(folder, root):
+    """A finished sign-off run of the tree as it is now: its report and the inputs it read."""
+    report = read_report(folder)
+    changed = changed_inputs(report["inputs"], root)
+    if changed:
+        raise DatasheetError(f"{folder} was run on other files than these ({', '.join(changed[:4])}): run signoff again")
+    return report
+
+
+# PENDING LIST
+PENDING_LINE = re.compile(r"^(\S+)\s+(\S.*)$")
+
+
+def read_pending(path):
+    """{key: reason} of the pending list, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}")
+    pending = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = PENDING_LINE.match(line)
+        if not match:
+            raise DatasheetError(f"{path}: a pending row needs a key and a reason: {line!r}")
+        pending[match.group(1)] = match.group(2).strip()
+    return pending
+
+
+# BENCH FIGURES
+def run_figures(folder, names):
+    """Figures that a run printed, from its command.log or run.log; every name must be there."""
+    folder = Path(folder)
+    logs = [folder / name for name in ("command.log", "run.log") if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"no log in {folder}")
+    printed = parse_figures(logs[0].read_text(errors="replace"))
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{logs[0]} has no {', '.join(missing)}")
+    return {name: printed[name] for name in names}
+
+
+def sample_runs(spec_folder, bench, prefix):
+    """Run folders of a bench's mismatch samples at one point, in sample order."""
+    pattern = re.compile(rf"^{re.escape(prefix)}_sample_(\d+)$")
+    runs = []
+    folder = Path(spec_folder) / bench
+    if folder.is_dir():
+        runs = [(int(match.group(1)), path) for path in folder.iterdir() if (match := pattern.match(path.name))]
+    if not runs:
+        raise DatasheetError(f"no {prefix} samples of bench {bench} in {spec_folder}")
+    return [path for _, path in sorted(runs)]
+
+
+# MEASUREMENTS
+def sample_sigma(values):
+    """Sample standard deviation, as signoff takes it for a sigma row."""
+    values = [float(value) for value in values]
+    if len(values) < 2:
+        raise DatasheetError("a sigma needs two values or more")
+    if not all(math.isfinite(value) for value in values):
+        raise DatasheetError("a value is not finite")
+    return statistics.stdev(values)
+
+
+def reference_slope(points):
+    """Change of a figure for a 1% move of VREF, from {vref: figure} at two VREF values or more."""
+    if len(points) < 2:
+        raise DatasheetError("the VREF slope needs two VREF values or more")
+    vref = np.array(sorted(points), dtype=float)
+    figure = np.array([points[key] for key in sorted(points)], dtype=float)
+    if not np.all(np.isfinite(figure)) or np.ptp(vref) <= 0:
+        raise DatasheetError("the VREF points are not finite or not apart")
+    slope = np.polyfit(vref, figure, 1)[0]
+    return float(slope * 0.01 * NOMINAL_VREF)
+
+
+def level_curves(legs):
+    """Vb(T) with M held at 8, 9 and 10, as sorted (temperatures, Vb) from the sweep's four legs.
+
+    M = 9 is held on the rising 75 C leg and on the falling 35 C leg, which overlap, so their
+    union covers the whole range.
+    """
+    for name in LEGS:
+        if name not in legs:
+            raise DatasheetError(f"no {name} leg")
+    parts = {8: [legs["m0_up"]], 9: [legs["m0_down"], legs["m1_up"]], 10: [legs["m1_down"]]}
+    curves = {}
+    for level, pieces in parts.items():
+        temp = np.concatenate([piece[0] for piece in pieces])
+        vb = np.concatenate([piece[1] for piece in pieces])
+        temp, unique = np.unique(np.round(temp, 6), return_index=True)
+        curves[level] = (temp, vb[unique])
+    return curves
+
+
+def closed_loop(curves, trips, rising):
+    """Vb(T) along a rising or falling sweep that steps M at the given switching temperatures.
+
+    trips holds the 35 C and 75 C switching temperatures of that direction. The path runs
+    over the temperatures of the curves in use; every point must lie inside its curve.
+    """
+    low, high = trips
+    if not low < high:
+        raise DatasheetError("the 35 C switch must lie below the 75 C switch")
+    temp = np.unique(np.concatenate([curves[level][0] for level in LEVELS]))
+    levels = np.where(temp < low, 8, np.where(temp < high, 9, 10))
+    if not rising:
+        levels = np.where(temp > high, 10, np.where(temp > low, 9, 8))
+    vb = np.empty_like(temp)
+    for level in LEVELS:
+        x, y = curves[level]
+        chosen = levels == level
+        if np.any(temp[chosen] < x[0] - 1e-9) or np.any(temp[chosen] > x[-1] + 1e-9):
+            raise DatasheetError(f"the M = {level} curve does not cover its part of the path")
+        vb[chosen] = np.interp(temp[chosen], x, y)
+    return temp, vb, levels
+
+
+def straight_line(temp, vb):
+    """Slope and intercept of a least-squares line through Vb(T)."""
+    temp, vb = np.asarray(temp, dtype=float), np.asarray(vb, dtype=float)
+    if temp.size < 2 or temp.shape != vb.shape or np.ptp(temp) <= 0:
+        raise DatasheetError("a line needs two temperatures or more")
+    slope, intercept = np.polyfit(temp, vb, 1)
+    return float(slope), float(intercept)
+
+
+def total_current(front_end_ua, controller_ua):
+    """Supply current of front end and controller together, each a finite positive figure."""
+    for value in (front_end_ua, controller_ua):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+            raise DatasheetError(f"a supply current of {value!r} uA cannot be summed")
+    return front_end_ua + controller_ua
+
+
+# MODEL SWEEP
+MODEL_HEADER = ["draw", "card", "cut", "m", "temp_c", "vb_mv"]
+SWITCHING_HEADER = ["draw", "t35_rise_c", "t35_fall_c", "t75_rise_c", "t75_fall_c"]
+
+
+def read_csv(path, header, what):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: the {what} is made by make mc, which has not been run")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{path}: the header is not {','.join(header)}")
+    if len(lines) < 2:
+        raise DatasheetError(f"{path} holds no data")
+    for number_of_line, line in enumerate(lines[1:], start=2):
+        if len(line) != len(header):
+            raise DatasheetError(f"{path}:{number_of_line}: {len(line)} fields")
+    return path, lines[1:]
+
+
+def as_number(text, path, number_of_line):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}:{number_of_line}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}:{number_of_line}: {text} is not finite")
+    return value
+
+
+def read_model_sweep(path):
+    """{(draw, card, cut, m): (temperatures, Vb in mV)} from the model's sweep.
+
+    Draw 0 has no mismatch and is given at every card, with Qd in use (cut 0) and cut out
+    (cut 1). Draws 1 and up are mismatch draws at hbt_typ with Qd in use. Every curve
+    covers -30 to 105 C.
+    """
+    path, lines = read_csv(path, MODEL_HEADER, "model sweep")
+    points = {}
+    for number_of_line, (draw, card, cut, level, temp, vb) in enumerate(lines, start=2):
+        if card not in CARDS or cut not in ("0", "1") or level not in ("8", "9", "10") or not draw.isdigit():
+            raise DatasheetError(f"{path}:{number_of_line}: unknown draw, card, cut or M")
+        key = (int(draw), card, int(cut), int(level))
+        points.setdefault(key, []).append((as_number(temp, path, number_of_line), as_number(vb, path, number_of_line)))
+    sweep = {}
+    for key, pairs in points.items():
+        pairs.sort()
+        temp = np.array([pair[0] for pair in pairs])
+        if temp[0] > -30 or temp[-1] < 105 or np.any(np.diff(temp) <= 0):
+            raise DatasheetError(f"{path}: the curve of draw {key[0]}, {key[1]}, cut {key[2]}, M = {key[3]} "
+                                 "does not cover -30 to 105 C once")
+        sweep[key] = (temp, np.array([pair[1] for pair in pairs]))
+    for card in CARDS:
+        for cut in (0, 1):
+            for level in LEVELS:
+                if (0, card, cut, level) not in sweep:
+                    raise DatasheetError(f"{path}: no nominal curve at {card}, cut {cut}, M = {level}")
+    draws = mismatch_draws(sweep)
+    for draw in draws:
+        for level in LEVELS:
+            if (draw, "hbt_typ", 0, level) not in sweep:
+                raise DatasheetError(f"{path}: draw {draw} has no curve at M = {level}")
+    return sweep
+
+
+def mismatch_draws(sweep):
+    draws = sorted({key[0] for key in sweep if key[0] > 0})
+    if len(draws) < 2:
+        raise DatasheetError("the model sweep holds fewer than two mismatch draws")
+    return draws
+
+
+def model_vb(sweep, draw, temp, level, card="hbt_typ", cut=0):
+    x, y = sweep[(draw, card, cut, level)]
+    return float(np.interp(temp, x, y))
+
+
+def model_spread(sweep, temp, cut):
+    """Vb at hbt_bcs less Vb at hbt_wcs, in mV, with M as rising temperature sets it."""
+    level = 8 + sum(temp > target for target in TARGETS.values())
+    return model_vb(sweep, 0, temp, level, "hbt_bcs", cut) - model_vb(sweep, 0, temp, level, "hbt_wcs", cut)
+
+
+def read_model_switching(path):
+    """{column: values over the mismatch draws} of the model's switching temperatures."""
+    path, lines = read_csv(path, SWITCHING_HEADER, "model's switching sweep")
+    table = {name: [] for name in SWITCHING_HEADER[1:]}
+    draws = []
+    for number_of_line, line in enumerate(lines, start=2):
+        if not line[0].isdigit():
+            raise DatasheetError(f"{path}:{number_of_line}: {line[0]!r} is not a draw")
+        draws.append(int(line[0]))
+        for name, text in zip(SWITCHING_HEADER[1:], line[1:]):
+            table[name].append(as_number(text, path, number_of_line))
+    if len(set(draws)) != len(draws):
+        raise DatasheetError(f"{path}: a draw is listed twice")
+    mismatch = [index for index, draw in enumerate(draws) if draw > 0]
+    if len(mismatch) < 2:
+        raise DatasheetError(f"{path} holds fewer than two mismatch draws")
+    return {name: [values[index] for index in mismatch] for name, values in table.items()}
+
+
+# TEXT
+def number(value, digits=4):
+    if value is None:
+        return ""
+    text = f"{value:.{digits}g}"
+    return text.replace("e-0", "e-").replace("e+0", "e")
+
+
+def quantity(value, unit, digits=4):
+    return f"{number(value, digits)} {unit}".strip()
+
+
+def list_table(header, lines, widths=None):
+    """An RST list-table."""
+    text = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append("   :widths: " + " ".join(str(width) for width in widths))
+    text.append("")
+    for line in [header] + lines:
+        if len(line) != len(header):
+            raise DatasheetError(f"a table line has {len(line)} cells, its header {len(header)}")
+        for index, cell in enumerate(line):
+            text.append(("   * - " if index == 0 else "     - ") + (str(cell) if str(cell) else " "))
+    return "\n".join(text)
+
+
+def condition_text(where):
+    words = []
+    for key, value in where.conditions:
+        if key == "temp":
+            words.append(f"{value} C")
+        elif key == "tramp":
+            words.append(f"{value.replace('u', ' us').replace('m', ' ms')} ramp")
+        elif key == "vref":
+            words.append(f"VREF {value} V")
+        else:
+            words.append(f"{key} {value}")
+    return ", ".join(words)
+
+
+def point_groups(result):
+    """{conditions text: {corner: (value, statistic)}}, in the order of the values."""
+    groups = {}
+    for where, value in result.values:
+        groups.setdefault(condition_text(where), {})[where.corner] = (value, where.statistic)
+    return groups
+
+
+def result_lines(result_list):
+    lines = []
+    for result in result_list:
+        row = result.row
+        groups = point_groups(result) or {"": {}}
+        for conditions, by_corner in groups.items():
+            label = row.about[:1].upper() + row.about[1:]
+            statistics_used = {statistic for _, statistic in by_corner.values() if statistic}
+            extra = [conditions] + sorted(statistics_used)
+            label += "".join(f" ({part})" for part in extra if part)
+            cells = []
+            for corner in CORNERS:
+                if corner in by_corner:
+                    cells.append(number(by_corner[corner][0]))
+                elif result.status == "not measured":
+                    cells.append("not measured")
+                else:
+                    cells.append("")
+            status = result.status + (", stretch" if row.stretch else "")
+            lines.append([label, row.limit, row.unit] + cells + [status, result.view])
+    return lines
+
+
+RESULT_HEADER = ["Row", "Limit", "Unit", "tt", "slow", "fast", "Status", "View"]
+RESULT_WIDTHS = [34, 12, 6, 9, 9, 9, 10, 11]
+
+
+# GENERATED PARTS
+BEGIN = ".. BEGIN GENERATED {name}"
+END = ".. END GENERATED {name}"
+
+
+def replace_generated(text, name, body):
+    """text with the part between the markers of name replaced by body."""
+    begin, end = BEGIN.format(name=name), END.format(name=name)
+    starts = [index for index, line in enumerate(text.splitlines()) if line.startswith(begin)]
+    ends = [index for index, line in enumerate(text.splitlines()) if line.strip() == end]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise DatasheetError(f"the document needs one '{begin}' line and one '{end}' line after it")
+    lines = text.splitlines()
+    return "\n".join(lines[: starts[0] + 1] + ["", body.strip(), ""] + lines[ends[0]:]) + "\n"
+
+
+def generated_names(text):
+    return re.findall(r"(?m)^\.\. BEGIN GENERATED (\w+)", text)
+
+
+# INPUTS
+@dataclass
+class Inputs:
+    root: Path
+    build: Path
+    rows: list
+    results: list
+    pending: dict
+    commit: str
+    views: dict
+    core_report: dict
+    core_results: list
+    reference: dict  # {corner: {vref: (vb_mv, iref_ua)}}
+    sweeps: dict  # {corner: (figures, curves)}
+    samples_27: list  # Vb in mV of each mismatch sample at tt, 27 C
+    model: dict | None = None
+    switching: dict | None = None
+
+    def result(self, name):
+        for result in self.results:
+            if result.row.name == name:
+                return result
+        raise DatasheetError(f"no row {name}")
+
+    def by_figure(self, figure):
+        return [result for result in self.results if result.row.figure == figure]
+
+
+SWEEP_FIGURES = ["t35_err_c", "t35_fall_c", "t75_err_c", "t75_fall_c", "hyst35_mv", "hyst75_mv", "step_mv"]
+
+
+def read_sweeps(spec_folder):
+    sweeps = {}
+    for corner in CORNERS:
+        folder = Path(spec_folder) / "sweep" / corner
+        figures = run_figures(folder, SWEEP_FIGURES)
+        legs = {}
+        for name in LEGS:
+            try:
+                names, kinds, values = read_raw(folder / f"{name}.raw")
+                columns = voltage_columns(names, kinds)
+            except SpiceError as error:
+                raise DatasheetError(str(error)) from error
+            if "vb" not in columns:
+                raise DatasheetError(f"{folder / name}.raw has no Vb")
+            legs[name] = (values[:, 0], values[:, columns["vb"]])
+        sweeps[corner] = (figures, level_curves(legs))
+    return sweeps
+
+
+def read_reference(build):
+    folder = Path(build) / "signoff" / "datasheet"
+    values = read_values(folder / "spec" / "values.csv")
+    found = {}
+    for name, column in (("vref_vb", 0), ("vref_load", 1)):
+        if name not in values:
+            raise DatasheetError(f"the datasheet run has no {name} figures")
+        for where, value in values[name]:
+            found.setdefault(where.corner, {}).setdefault(float(where.condition("vref")), [None, None])[column] = value
+    for corner in CORNERS:
+        points = found.get(corner, {})
+        if len(points) != 3 or any(None in pair for pair in points.values()):
+            raise DatasheetError(f"the datasheet run lacks a VREF point at {corner}")
+    return {corner: {vref: tuple(pair) for vref, pair in points.items()} for corner, points in found.items()}
+
+
+def mismatch_samples(spec_folder, mismatch):
+    """Vb in mV of each draw of the mismatch row, which must give the row's sigma; empty if it was not measured."""
+    if not mismatch or not mismatch[0].values:
+        return []
+    samples = [run_figures(path, ["vb_mv"])["vb_mv"] for path in sample_runs(spec_folder, "vb", "tt_temp_27")]
+    sigma, row = sample_sigma(samples), mismatch[0].values[0][1]
+    if not math.isclose(sigma, row, rel_tol=1e-4):
+        raise DatasheetError(f"the vb samples give a sigma of {sigma:.5g} mV, the mismatch row {row:.5g} mV")
+    return samples
+
+
+def gather(root, build, partial):
+    root, build = Path(root), Path(build)
+    folder = build / "signoff" / "arbeon"
+    settings = read_toml(root / CONFIG)
+    library = settings.get("library", {}).get("cells", [])
+    rows = load_rows(CONFIG, root)
+    reports = [check_run(folder, root), check_run(build / "signoff" / "core", root),
+               check_run(build / "signoff" / "datasheet", root)]
+    inputs = {name for report in reports for name in report["inputs"] if not name.startswith("build/")}
+    commit = design_commit(root, sorted(inputs | DESIGN))
+    views = bench_views(folder / "spec", library)
+    found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"), views)
+    core_rows = load_rows(CORE_CONFIG, root)
+    core_folder = build / "signoff" / "core"
+    core_views = {row.bench: "extracted" for row in core_rows}
+    core_found = results(core_rows, read_values(core_folder / "spec" / "values.csv"),
+                         read_statuses(core_folder / "spec" / "table.md"), core_views)
+    samples = mismatch_samples(folder / "spec", [result for result in found if result.row.name == "mismatch"])
+    model = switching = None
+    try:
+        model = read_model_sweep(build / MODEL_SWEEP)
+        switching = read_model_switching(build / MODEL_SWITCHING)
+    except DatasheetError:
+        if not partial:
+            raise
+    return Inputs(root, build, rows, found, read_pending(root / PENDING), commit, views, reports[1], core_found,
+                  read_reference(build), read_sweeps(folder / "spec"), samples, model, switching)
+
+
+# DOCUMENT PARTS
+def view_words(view):
+    if view.endswith(" extracted") and view != "extracted":
+        return f"schematic blocks with the {view[:-len(' extracted')]} extracted"
+    return {"extracted": "extracted layout", "schematic": "schematic"}.get(view, view)
+
+
+def run_name(inputs):
+    return f"sign-off run of commit {inputs.commit}"
+
+
+def corners_part(inputs):
+    corners = corner_table(inputs.root)
+    lines = []
+    for name in CORNERS:
+        if name not in corners:
+            raise DatasheetError(f"no corner {name} in the configuration")
+        entry = corners[name]
+        params = entry.get("params", {})
+        lines.append([name, entry.get("process", ""), quantity(entry["vdd"], "V"), quantity(params.get("vddc"), "V"),
+                      quantity(params.get("vref"), "V"), quantity(entry["temp"], "C"),
+                      ", ".join(entry.get(part, "typ") for part in ("res", "cap", "hbt"))])
+    return list_table(["Corner", "MOS", "VDD", "VDDC", "VREF", "Temperature", "res, cap, hbt"], lines)
+
+
+def results_part(inputs):
+    spec = [result for result in inputs.results if result.row.locked]
+    own = [result for result in inputs.results if not result.row.locked]
+    core = inputs.core_results
+    drc = inputs.core_report["checks"].get("drc", {}).get("status", "not run")
+    lvs = inputs.core_report["checks"].get("lvs", {}).get("status", "not run")
+    return "\n\n".join([
+        f"These tables are written by ``make datasheet`` from the {run_name(inputs)} "
+        f"(``signoff run`` of the whole front end and of the drawn core). The view column gives the "
+        "netlist that each bench simulated. A row that holds at typical alone leaves the other corners empty.",
+        "Rows of the specification:",
+        list_table(RESULT_HEADER, result_lines(spec), RESULT_WIDTHS),
+        "Rows of the project:",
+        list_table(RESULT_HEADER, result_lines(own), RESULT_WIDTHS),
+        f"The drawn core alone (its DRC {drc}, its LVS {lvs}):",
+        list_table(RESULT_HEADER, result_lines(core), RESULT_WIDTHS),
+    ])
+
+
+def supply_sentence(inputs, lacks):
+    front = [result for result in inputs.by_figure(SUPPLY_CURRENT) if result.row.locked and result.values]
+    if not front:
+        lacks.append("the supply current of the front end (settle bench) was not measured")
+        return "The supply current of the front end was not measured in this run."
+    front_value = worst(front[0].row, front[0].values)[1]
+    controller = [result for result in inputs.by_figure(FLOW_CURRENT) if result.values]
+    text = (f"The front end draws {quantity(front_value, 'uA')} from VDD and VDDC together at typical, 3.3 V "
+            f"and 27 C (settle bench, {view_words(front[0].view)}).")
+    if not controller:
+        lacks.append(f"the controller's VDDC current ({FLOW_CURRENT}) is not in the sign-off run yet")
+        return text + (" The controller's VDDC current from the routed netlist is not in this run yet, "
+                       "so the total of front end and controller is not given here.")
+    controller_value = worst(controller[0].row, controller[0].values)[1]
+    total = total_current(front_value, controller_value)
+    return text + (f" The controller adds {quantity(controller_value, 'uA')} on VDDC (power report of the "
+                   f"routed netlist at typical), so front end and controller draw {quantity(total, 'uA')} "
+                   "together, against the specification's 16 uA.")
+
+
+def figures_part(inputs, lacks):
+    lines = []
+    vb = [number(inputs.reference[corner][NOMINAL_VREF][0]) for corner in CORNERS]
+    lines.append(["Vb at the corner's temperature", "mV"] + vb + ["datasheet run"])
+    slopes = [number(1000 * straight_line(*inputs.sweeps[corner][1][9])[0], 3) for corner in CORNERS]
+    lines.append(["Vb slope with M = 9 held, -30 to 105 C", "mV/C"] + slopes + ["sweep bench"])
+    dvref = [number(reference_slope({vref: pair[0] for vref, pair in inputs.reference[corner].items()}), 3)
+             for corner in CORNERS]
+    lines.append(["Vb change for a 1% rise of VREF", "mV"] + dvref + ["datasheet run"])
+    load = [number(inputs.reference[corner][NOMINAL_VREF][1], 3) for corner in CORNERS]
+    lines.append(["current drawn from VREF at 1.2 V", "uA"] + load + ["datasheet run"])
+    header = ["Figure", "Unit", "tt, 27 C", "slow, -30 C", "fast, 105 C", "Run"]
+    reference_view = view_words(inputs.views.get("sweep", ""))
+    return "\n\n".join([
+        list_table(header, lines, [36, 8, 12, 12, 12, 20]),
+        f"The sweep bench's figures come from the {run_name(inputs)}. The datasheet run is ``signoff run`` "
+        "of the datasheet's own configuration (the reference bench, which holds the front end's operating "
+        "point as the vb bench does and moves VREF to 1.188, 1.2 and 1.212 V) on the same commit. Both "
+        f"simulate {reference_view}.",
+        supply_sentence(inputs, lacks),
+    ])
+
+
+def switching_part(inputs, lacks):
+    lines = []
+    for corner in CORNERS:
+        figures = inputs.sweeps[corner][0]
+        rise35, rise75 = TARGETS[0] + figures["t35_err_c"], TARGETS[1] + figures["t75_err_c"]
+        lines.append([corner, number(rise35), number(figures["t35_fall_c"]), number(rise35 - figures["t35_fall_c"]),
+                      number(figures["hyst35_mv"], 3), number(rise75), number(figures["t75_fall_c"]),
+                      number(rise75 - figures["t75_fall_c"]), number(figures["hyst75_mv"], 3)])
+    header = ["Corner", "35 C rising", "35 C falling", "width, C", "width, mV",
+              "75 C rising", "75 C falling", "width, C", "width, mV"]
+    parts = [
+        "Switching temperatures in C, from the sweep bench's open-loop legs (1 C steps, so each is good "
+        f"to 0.5 C), {run_name(inputs)}, {view_words(inputs.views.get('sweep', ''))}. The width in mV is "
+        "the hysteresis seen at Vb:",
+        list_table(header, lines),
+    ]
+    if inputs.switching is None:
+        lacks.append("the sigma of each switching temperature under mismatch (model sweep, make mc)")
+        parts.append("The sigma of each switching temperature under mismatch comes from the model sweep "
+                     "(``make mc``), which was not in the build tree when this was written.")
+    else:
+        sigmas = [number(sample_sigma(inputs.switching[name]), 3) for name in SWITCHING_HEADER[1:]]
+        count = len(inputs.switching[SWITCHING_HEADER[1]])
+        parts.append(f"Under mismatch ({count} draws of the model, typical, ``make mc`` on commit {inputs.commit}) "
+                     "the switching temperatures have these sigmas, in C:")
+        parts.append(list_table(["35 C rising", "35 C falling", "75 C rising", "75 C falling"], [sigmas]))
+    return "\n\n".join(parts)
+
+
+def unmet_part(inputs, lacks):
+    items = []
+    stretch = []
+    for result in inputs.results + inputs.core_results:
+        if result.status in ("met", "measured"):
+            continue
+        row = result.row
+        if result.values:
+            where, value = worst(row, result.values)
+            best = f"{quantity(value, row.unit)} at {where.text()}" + (f", {where.statistic}" if where.statistic else "")
+            best = f"reads {best} ({row.limit}) in the {run_name(inputs)}"
+        else:
+            best = f"has no figure in the {run_name(inputs)}"
+        if row.stretch:
+            stretch.append(f"The stretch row ``{row.name}`` {best}. It gates nothing.")
+            continue
+        reason = inputs.pending.get(f"arbeon:spec:{row.name}")
+        reason = f"Pending: {reason}." if reason else "It is not on the pending list, so CI fails on it."
+        items.append(f"- ``{row.name}`` {best}. {reason}")
+    parts = []
+    if items:
+        lacks.extend(f"the row {line.split('``')[1]} stands unmet" for line in items)
+        parts.append("These rows stand unmet:")
+        parts.append("\n".join(items))
+    else:
+        parts.append("Every binding and project row is met in this run.")
+    parts += stretch
+    open_parts = [f"- {key}: {reason}" for key, reason in inputs.pending.items() if ":" not in key]
+    if open_parts:
+        parts.append("Parts still open on the pending list:")
+        parts.append("\n".join(open_parts))
+    return "\n\n".join(parts)
+
+
+def plots_part(inputs, lacks):
+    sweep_view = view_words(inputs.views.get("sweep", ""))
+    spread_view = view_words(inputs.views.get("spread", ""))
+    vb_view = view_words(inputs.views.get("vb", ""))
+    cards = (f"Spread of Vb between the fast and slow HBT cards with Qd in use and cut out. Points: spread "
+             f"bench, {run_name(inputs)}, {spread_view}.")
+    mismatch = (f"Vb at 27 C, typical, under mismatch, about each set's mean. Transistors: the vb bench's "
+                f"{len(inputs.samples_27)} draws, {run_name(inputs)}, {vb_view}.")
+    if inputs.model is None:
+        lacks.append("the model curves of Vb(T) at the three HBT cards and the model's mismatch histogram (make mc)")
+        cards += " The model's curves at the three cards wait for the model sweep (``make mc``)."
+        mismatch += " The model's draws wait for the model sweep (``make mc``)."
+    else:
+        draws = len(mismatch_draws(inputs.model))
+        cards = ("Left: Vb(T) from the model at the three HBT cards for each M, with Qd in use (solid) and cut "
+                 "out (dashed), less a straight line through the typical M = 9 curve. Right: " + cards[0].lower()
+                 + cards[1:] + f" Lines: the model, ``make mc`` on commit {inputs.commit}.")
+        mismatch += f" Model: {draws} draws of ``make mc`` on commit {inputs.commit}."
+    switching = ("Vb less a straight line along a rising (solid) and a falling (dashed) temperature sweep, "
+                 "with M held at each level in grey, from the sweep bench's open-loop legs, "
+                 f"{run_name(inputs)}, {sweep_view}.")
+    parts = []
+    for name, caption in (("switching", switching), ("cards", cards), ("mismatch", mismatch)):
+        parts.append(f".. figure:: {Path(PLOTS[name]).name}\n   :width: 100%\n\n   {caption}")
+    return "\n\n".join(parts)
+
+
+def lacks_part(lacks):
+    if not lacks:
+        return "Nothing is missing from this datasheet."
+    return "This datasheet still lacks:\n\n" + "\n".join(f"- {item}" for item in lacks)
+
+
+# PLOTS
+def new_figure(width, height, panels=1):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, panels, figsize=(width, height), squeeze=False)
+    return pyplot, figure, list(axes[0])
+
+
+def save(pyplot, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90, metadata={"Software": None})
+    pyplot.close(figure)
+
+
+def plot_switching(inputs, path):
+    pyplot, figure, axes = new_figure(9.0, 3.2, len(CORNERS))
+    for axis, corner in zip(axes, CORNERS):
+        figures, curves = inputs.sweeps[corner]
+        slope, intercept = straight_line(*curves[9])
+        for level in LEVELS:
+            temp, vb = curves[level]
+            axis.plot(temp, 1000 * (vb - slope * temp - intercept), color="0.75", linewidth=0.8)
+        rising = (TARGETS[0] + figures["t35_err_c"], TARGETS[1] + figures["t75_err_c"])
+        falling = (figures["t35_fall_c"], figures["t75_fall_c"])
+        for trips, up, style, colour in ((rising, True, "-", "tab:red"), (falling, False, "--", "tab:blue")):
+            temp, vb, _ = closed_loop(curves, trips, up)
+            axis.plot(temp, 1000 * (vb - slope * temp - intercept), style, color=colour, linewidth=1.2,
+                      label="rising" if up else "falling")
+        axis.set_title(corner)
+        axis.set_xlabel("temperature, C")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("Vb less a line, mV")
+    axes[0].legend(fontsize=8)
+    save(pyplot, figure, path)
+
+
+def spread_points(inputs):
+    """{corner: [(temp, comp_mv, cut_mv)]} from the spread bench's runs."""
+    folder = inputs.build / "signoff" / "arbeon" / "spec" / "spread"
+    points = {}
+    for result in inputs.results:
+        if result.row.figure != "spread.ratio":
+            continue
+        for where, _ in result.values:
+            run = folder / f"{where.corner}_temp_{where.condition('temp')}"
+            figures = run_figures(run, ["comp_mv", "cut_mv"])
+            point = (float(where.condition("temp")), figures["comp_mv"], figures["cut_mv"])
+            if point not in points.setdefault(where.corner, []):
+                points[where.corner].append(point)
+    if not points:
+        raise DatasheetError("the spread bench gave no points")
+    return points
+
+
+def plot_cards(inputs, path):
+    panels = 1 if inputs.model is None else 2
+    pyplot, figure, axes = new_figure(4.6 * panels, 3.4, panels)
+    spread_axis = axes[-1]
+    markers = {"tt": "o", "slow": "v", "fast": "^"}
+    for corner, points in spread_points(inputs).items():
+        temp = [point[0] for point in points]
+        spread_axis.plot(temp, [point[1] for point in points], markers[corner], color="tab:green",
+                         label=f"in use, {corner}")
+        spread_axis.plot(temp, [point[2] for point in points], markers[corner], color="tab:grey", mfc="none",
+                         label=f"cut out, {corner}")
+    if inputs.model is not None:
+        temp = np.arange(-30.0, 105.5, 1.0)
+        for cut, style in ((0, "-"), (1, "--")):
+            spread_axis.plot(temp, [model_spread(inputs.model, t, cut) for t in temp], style, color="k",
+                             linewidth=0.8)
+        reference = inputs.model[(0, "hbt_typ", 0, 9)]
+        slope, intercept = straight_line(*reference)
+        colours = {"hbt_bcs": "tab:red", "hbt_typ": "k", "hbt_wcs": "tab:blue"}
+        for card in CARDS:
+            for cut, style in ((0, "-"), (1, "--")):
+                for level in LEVELS if cut == 0 else (8,):
+                    x, y = inputs.model[(0, card, cut, level)]
+                    axes[0].plot(x, y - slope * x - intercept, style, color=colours[card], linewidth=0.8,
+                                 label=card if cut == 0 and level == 8 else None)
+        axes[0].set_xlabel("temperature, C")
+        axes[0].set_ylabel("Vb less a line, mV")
+        axes[0].legend(fontsize=7)
+        axes[0].grid(alpha=0.3)
+    spread_axis.set_xlabel("temperature, C")
+    spread_axis.set_ylabel("Vb(hbt_bcs) - Vb(hbt_wcs), mV")
+    spread_axis.legend(fontsize=7, ncol=2)
+    spread_axis.grid(alpha=0.3)
+    save(pyplot, figure, path)
+
+
+def plot_mismatch(inputs, path):
+    pyplot, figure, axes = new_figure(4.8, 3.2)
+    axis = axes[0]
+    samples = np.array(inputs.samples_27)
+    sets = [(samples - samples.mean(), f"transistors, {len(samples)} draws, sigma {number(sample_sigma(samples), 3)} mV",
+             "tab:green")]
+    if inputs.model is not None:
+        draws = mismatch_draws(inputs.model)
+        model = np.array([model_vb(inputs.model, draw, 27.0, 8) for draw in draws])
+        sets.append((model - model.mean(), f"model, {len(model)} draws, sigma {number(sample_sigma(model), 3)} mV",
+                     "k"))
+    edges = np.linspace(-6.0, 6.0, 25)
+    for values, label, colour in sets:
+        axis.hist(np.clip(values, edges[0], edges[-1]), bins=edges, density=True, histtype="step", color=colour,
+                  linewidth=1.4, label=label)
+    axis.set_xlabel("Vb less its mean, mV")
+    axis.set_ylabel("density, 1/mV")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    save(pyplot, figure, path)
+
+
+# MAIN
+def write(inputs):
+    """Regenerate the plots and the document's generated parts; returns what the datasheet still lacks."""
+    lacks = []
+    document = inputs.root / DOCUMENT
+    if not document.is_file():
+        raise DatasheetError(f"missing {document}")
+    parts = {
+        "corners": corners_part(inputs),
+        "figures": figures_part(inputs, lacks),
+        "switching": switching_part(inputs, lacks),
+        "results": results_part(inputs),
+        "plots": plots_part(inputs, lacks),
+        "unmet": unmet_part(inputs, lacks),
+    }
+    parts["lacks"] = lacks_part(lacks)
+    text = document.read_text()
+    if sorted(generated_names(text)) != sorted(parts):
+        raise DatasheetError(f"{document} has the generated parts {generated_names(text)}, not {sorted(parts)}")
+    for name, body in parts.items():
+        text = replace_generated(text, name, body)
+    plot_switching(inputs, inputs.root / PLOTS["switching"])
+    plot_cards(inputs, inputs.root / PLOTS["cards"])
+    plot_mismatch(inputs, inputs.root / PLOTS["mismatch"])
+    document.write_text(text)
+    return lacks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m arbeon.datasheet")
+    parser.add_argument("--build", default="build", help="folder of the sign-off runs and the model sweep")
+    parser.add_argument("--partial", action="store_true",
+                        help="write the datasheet without the model sweep, saying so in its text")
+    args = parser.parse_args(argv)
+    root = Path.cwd()
+    try:
+        inputs = gather(root, root / args.build, args.partial)
+        lacks = write(inputs)
+    except DatasheetError as error:
+        print(f"make datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {DOCUMENT} and {', '.join(PLOTS.values())} from the {run_name(inputs)}")
+    for item in lacks:
+        print(f"lacks {item}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,74 @@
+# Figures for the datasheet that no sign-off row gives: Vb and the VREF current with
+# VREF moved by 1% each way. Kept out of signoff/ so that CI does not run it. Library,
+# core layout key, options and corners are copied from signoff/arbeon.toml and
+# signoff/arbeon.limits.toml, and tests/test_datasheet.py holds them equal.
+
+kind = "models"
+kit = "ihp-sg13g2"
+
+[models]
+no_liberty = "arbeon is an analog front end with no timing views: these rows only measure the whole front end for its datasheet"
+
+[library]
+cells = ["core", "ptat", "vd_gen", "qd_switch", "comparator", "thresholds", "level_down", "level_up"]
+schematic = "cells/{cell}.spice"
+
+[[cell]]
+name = "core"
+layout = "build/gds/core.gds"
+
+[spice]
+options = "reltol=1e-4"
+
+# CORNERS
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {vddc = 1.2, vref = 1.2}
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 2.97
+temp = -30
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vddc = 1.08, vref = 1.2}
+
+[[corner]]
+name = "fast"
+process = "ff"
+vdd = 3.63
+temp = 105
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = {vddc = 1.32, vref = 1.2}
+
+# WHOLE FRONT END
+[[bench]]
+name = "reference"
+command = "/usr/bin/python3 -m arbeon.reference"
+cell = ["core", "ptat", "vd_gen", "qd_switch", "comparator", "thresholds", "level_down", "level_up"]
+
+# MEASURED ROWS
+# Each row is a stretch row because signoff asks every other row for a limit, and these
+# rows only measure.
+[[spec]]
+name = "vref_vb"
+figure = "reference.vb_mv"
+unit = "mV"
+at = {vref = [1.188, 1.2, 1.212]}
+stretch = true
+about = "Vb with VREF at 1.188, 1.2 and 1.212 V"
+
+[[spec]]
+name = "vref_load"
+figure = "reference.iref_ua"
+unit = "uA"
+at = {vref = [1.188, 1.2, 1.212]}
+stretch = true
+about = "current drawn from VREF"
