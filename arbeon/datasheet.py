@@ -6,6 +6,7 @@ import re
 import statistics
 import subprocess
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -29,6 +30,7 @@ CARDS = ("hbt_bcs", "hbt_typ", "hbt_wcs")
 LEVELS = (8, 9, 10)
 NOMINAL_VREF = 1.2
 FLOW_CURRENT = "flow.vddc_current_ua"
+WIDTH = 96
 SUPPLY_CURRENT = "settle.isupply_ua"
 
 
@@ -65,6 +67,8 @@ class Row:
         words = []
         if self.minimum is not None and self.maximum is not None and self.minimum == -self.maximum:
             return f"within ±{number(self.maximum)}"
+        if self.minimum is not None and self.minimum == self.maximum:
+            return f"equal to {number(self.minimum)}"
         if self.minimum is not None:
             words.append(f"at least {number(self.minimum)}")
         if self.maximum is not None:
@@ -598,6 +602,15 @@ def read_model_switching(path):
 
 
 # TEXT
+def paragraph(text):
+    return textwrap.fill(text, WIDTH, break_long_words=False, break_on_hyphens=False)
+
+
+def bullet(text):
+    return textwrap.fill(text, WIDTH, initial_indent="- ", subsequent_indent="  ", break_long_words=False,
+                         break_on_hyphens=False)
+
+
 def number(value, digits=4):
     if value is None:
         return ""
@@ -653,8 +666,8 @@ def result_lines(result_list):
         for conditions, by_corner in groups.items():
             label = row.about[:1].upper() + row.about[1:]
             statistics_used = {statistic for _, statistic in by_corner.values() if statistic}
-            extra = [conditions] + sorted(statistics_used)
-            label += "".join(f" ({part})" for part in extra if part)
+            extra = ", ".join(part for part in [conditions] + sorted(statistics_used) if part)
+            label += f" ({extra})" if extra else ""
             cells = []
             for corner in CORNERS:
                 if corner in by_corner:
@@ -707,6 +720,7 @@ class Inputs:
     reference: dict  # {corner: {vref: (vb_mv, iref_ua)}}
     sweeps: dict  # {corner: (figures, curves)}
     samples_27: list  # Vb in mV of each mismatch sample at tt, 27 C
+    reference_view: str
     model: dict | None = None
     switching: dict | None = None
 
@@ -794,8 +808,12 @@ def gather(root, build, partial):
     except DatasheetError:
         if not partial:
             raise
+    reference_views = bench_views(build / "signoff" / "datasheet" / "spec", library)
+    if "reference" not in reference_views:
+        raise DatasheetError("the datasheet run has no reference bench folder")
     return Inputs(root, build, rows, found, read_pending(root / PENDING), commit, views, reports[1], core_found,
-                  read_reference(build), read_sweeps(folder / "spec"), samples, model, switching)
+                  read_reference(build), read_sweeps(folder / "spec"), samples, reference_views["reference"],
+                  model, switching)
 
 
 # DOCUMENT PARTS
@@ -830,14 +848,15 @@ def results_part(inputs):
     drc = inputs.core_report["checks"].get("drc", {}).get("status", "not run")
     lvs = inputs.core_report["checks"].get("lvs", {}).get("status", "not run")
     return "\n\n".join([
-        f"These tables are written by ``make datasheet`` from the {run_name(inputs)} "
-        f"(``signoff run`` of the whole front end and of the drawn core). The view column gives the "
-        "netlist that each bench simulated. A row that holds at typical alone leaves the other corners empty.",
+        paragraph(f"These tables are written by ``make datasheet`` from the {run_name(inputs)} (``signoff run`` "
+                  "of the whole front end and of the drawn core). The view column gives the netlists that each "
+                  "bench simulated: core extracted means the drawn core from its extraction and the other "
+                  "blocks as schematics. A row that holds at typical alone leaves the other corners empty."),
         "Rows of the specification:",
         list_table(RESULT_HEADER, result_lines(spec), RESULT_WIDTHS),
         "Rows of the project:",
         list_table(RESULT_HEADER, result_lines(own), RESULT_WIDTHS),
-        f"The drawn core alone (its DRC {drc}, its LVS {lvs}):",
+        f"The drawn core alone (DRC {drc}, LVS {lvs}):",
         list_table(RESULT_HEADER, result_lines(core), RESULT_WIDTHS),
     ])
 
@@ -845,21 +864,22 @@ def results_part(inputs):
 def supply_sentence(inputs, lacks):
     front = [result for result in inputs.by_figure(SUPPLY_CURRENT) if result.row.locked and result.values]
     if not front:
-        lacks.append("the supply current of the front end (settle bench) was not measured")
-        return "The supply current of the front end was not measured in this run."
+        lacks.append("the supply current of the front end, which the settle bench did not measure")
+        return paragraph("The supply current of the front end was not measured in this run.")
     front_value = worst(front[0].row, front[0].values)[1]
     controller = [result for result in inputs.by_figure(FLOW_CURRENT) if result.values]
     text = (f"The front end draws {quantity(front_value, 'uA')} from VDD and VDDC together at typical, 3.3 V "
             f"and 27 C (settle bench, {view_words(front[0].view)}).")
     if not controller:
-        lacks.append(f"the controller's VDDC current ({FLOW_CURRENT}) is not in the sign-off run yet")
-        return text + (" The controller's VDDC current from the routed netlist is not in this run yet, "
-                       "so the total of front end and controller is not given here.")
+        lacks.append(f"the controller's VDDC current ({FLOW_CURRENT}), which is not in the sign-off run yet, and "
+                     "so the total supply current")
+        return paragraph(text + " The controller's VDDC current from the routed netlist is not in this run yet, "
+                         "so the total of front end and controller is not given here.")
     controller_value = worst(controller[0].row, controller[0].values)[1]
     total = total_current(front_value, controller_value)
-    return text + (f" The controller adds {quantity(controller_value, 'uA')} on VDDC (power report of the "
-                   f"routed netlist at typical), so front end and controller draw {quantity(total, 'uA')} "
-                   "together, against the specification's 16 uA.")
+    return paragraph(text + f" The controller adds {quantity(controller_value, 'uA')} on VDDC (power report of "
+                     f"the routed netlist at typical), so front end and controller draw {quantity(total, 'uA')} "
+                     "together, against the specification's 16 uA.")
 
 
 def figures_part(inputs, lacks):
@@ -874,13 +894,14 @@ def figures_part(inputs, lacks):
     load = [number(inputs.reference[corner][NOMINAL_VREF][1], 3) for corner in CORNERS]
     lines.append(["current drawn from VREF at 1.2 V", "uA"] + load + ["datasheet run"])
     header = ["Figure", "Unit", "tt, 27 C", "slow, -30 C", "fast, 105 C", "Run"]
-    reference_view = view_words(inputs.views.get("sweep", ""))
     return "\n\n".join([
         list_table(header, lines, [36, 8, 12, 12, 12, 20]),
-        f"The sweep bench's figures come from the {run_name(inputs)}. The datasheet run is ``signoff run`` "
-        "of the datasheet's own configuration (the reference bench, which holds the front end's operating "
-        "point as the vb bench does and moves VREF to 1.188, 1.2 and 1.212 V) on the same commit. Both "
-        f"simulate {reference_view}.",
+        paragraph(f"The sweep bench's figures come from the {run_name(inputs)}, on "
+                  f"{view_words(inputs.views.get('sweep', ''))}. The datasheet run is ``signoff run`` of the "
+                  "datasheet's own configuration on the same commit, on "
+                  f"{view_words(inputs.reference_view)}. Its reference bench holds the front end's operating point "
+                  "as the vb bench does, with VREF at 1.188, 1.2 and 1.212 V, and the VREF change is the slope "
+                  "of a line through the three."),
         supply_sentence(inputs, lacks),
     ])
 
@@ -896,52 +917,51 @@ def switching_part(inputs, lacks):
     header = ["Corner", "35 C rising", "35 C falling", "width, C", "width, mV",
               "75 C rising", "75 C falling", "width, C", "width, mV"]
     parts = [
-        "Switching temperatures in C, from the sweep bench's open-loop legs (1 C steps, so each is good "
-        f"to 0.5 C), {run_name(inputs)}, {view_words(inputs.views.get('sweep', ''))}. The width in mV is "
-        "the hysteresis seen at Vb:",
+        paragraph("Switching temperatures in C, from the sweep bench's open-loop legs in 1 C steps, so each is "
+                  f"good to 0.5 C ({run_name(inputs)}, {view_words(inputs.views.get('sweep', ''))}). The width in "
+                  "mV is the hysteresis seen at Vb:"),
         list_table(header, lines),
     ]
     if inputs.switching is None:
-        lacks.append("the sigma of each switching temperature under mismatch (model sweep, make mc)")
-        parts.append("The sigma of each switching temperature under mismatch comes from the model sweep "
-                     "(``make mc``), which was not in the build tree when this was written.")
+        lacks.append("the sigma of each switching temperature under mismatch, from the model sweep (make mc)")
+        parts.append(paragraph("The sigma of each switching temperature under mismatch comes from the model "
+                               "sweep (``make mc``), which was not in the build tree when this was written."))
     else:
         sigmas = [number(sample_sigma(inputs.switching[name]), 3) for name in SWITCHING_HEADER[1:]]
         count = len(inputs.switching[SWITCHING_HEADER[1]])
-        parts.append(f"Under mismatch ({count} draws of the model, typical, ``make mc`` on commit {inputs.commit}) "
-                     "the switching temperatures have these sigmas, in C:")
+        parts.append(paragraph(f"Under mismatch ({count} draws of the model at typical, ``make mc`` on commit "
+                               f"{inputs.commit}) the switching temperatures have these sigmas, in C:"))
         parts.append(list_table(["35 C rising", "35 C falling", "75 C rising", "75 C falling"], [sigmas]))
     return "\n\n".join(parts)
 
 
-def unmet_part(inputs, lacks):
+def unmet_part(inputs):
     items = []
     stretch = []
-    for result in inputs.results + inputs.core_results:
+    for config, result in [("arbeon", one) for one in inputs.results] + [("core", one) for one in inputs.core_results]:
         if result.status in ("met", "measured"):
             continue
         row = result.row
+        best = "no figure"
         if result.values:
             where, value = worst(row, result.values)
-            best = f"{quantity(value, row.unit)} at {where.text()}" + (f", {where.statistic}" if where.statistic else "")
-            best = f"reads {best} ({row.limit}) in the {run_name(inputs)}"
-        else:
-            best = f"has no figure in the {run_name(inputs)}"
+            place = ", ".join(part for part in (where.corner, condition_text(where), where.statistic) if part)
+            best = f"{quantity(value, row.unit)} at {place}, against {row.limit}"
         if row.stretch:
-            stretch.append(f"The stretch row ``{row.name}`` {best}. It gates nothing.")
+            stretch.append(f"The stretch row ``{row.name}`` reads {best}. It gates nothing.")
             continue
-        reason = inputs.pending.get(f"arbeon:spec:{row.name}")
+        reason = inputs.pending.get(f"{config}:spec:{row.name}")
         reason = f"Pending: {reason}." if reason else "It is not on the pending list, so CI fails on it."
-        items.append(f"- ``{row.name}`` {best}. {reason}")
+        items.append(bullet(f"``{row.name}``: {best}. {reason}"))
     parts = []
     if items:
-        lacks.extend(f"the row {line.split('``')[1]} stands unmet" for line in items)
-        parts.append("These rows stand unmet:")
+        parts.append(paragraph(f"These rows stand unmet in the {run_name(inputs)}, each with its worst figure "
+                               "there and its reason from the pending list:"))
         parts.append("\n".join(items))
     else:
-        parts.append("Every binding and project row is met in this run.")
-    parts += stretch
-    open_parts = [f"- {key}: {reason}" for key, reason in inputs.pending.items() if ":" not in key]
+        parts.append(paragraph(f"Every binding and project row is met in the {run_name(inputs)}."))
+    parts += [paragraph(text) for text in stretch]
+    open_parts = [bullet(f"{key}: {reason}") for key, reason in inputs.pending.items() if ":" not in key]
     if open_parts:
         parts.append("Parts still open on the pending list:")
         parts.append("\n".join(open_parts))
@@ -956,8 +976,13 @@ def plots_part(inputs, lacks):
              f"bench, {run_name(inputs)}, {spread_view}.")
     mismatch = (f"Vb at 27 C, typical, under mismatch, about each set's mean. Transistors: the vb bench's "
                 f"{len(inputs.samples_27)} draws, {run_name(inputs)}, {vb_view}.")
+    if not inputs.samples_27:
+        lacks.append("the transistors' mismatch draws at 27 C (the mismatch row has no figure in the sign-off run)")
+        mismatch = ("Vb at 27 C, typical, under mismatch, about its mean. The mismatch row has no figure in the "
+                    f"{run_name(inputs)}, so no transistor draws are shown.")
     if inputs.model is None:
-        lacks.append("the model curves of Vb(T) at the three HBT cards and the model's mismatch histogram (make mc)")
+        lacks.append("the model's curves of Vb(T) at the three HBT cards and its mismatch draws, from the model "
+                     "sweep (make mc)")
         cards += " The model's curves at the three cards wait for the model sweep (``make mc``)."
         mismatch += " The model's draws wait for the model sweep (``make mc``)."
     else:
@@ -971,14 +996,16 @@ def plots_part(inputs, lacks):
                  f"{run_name(inputs)}, {sweep_view}.")
     parts = []
     for name, caption in (("switching", switching), ("cards", cards), ("mismatch", mismatch)):
-        parts.append(f".. figure:: {Path(PLOTS[name]).name}\n   :width: 100%\n\n   {caption}")
+        text = textwrap.fill(caption, WIDTH, initial_indent="   ", subsequent_indent="   ", break_long_words=False,
+                             break_on_hyphens=False)
+        parts.append(f".. figure:: {Path(PLOTS[name]).name}\n   :width: 100%\n\n{text}")
     return "\n\n".join(parts)
 
 
 def lacks_part(lacks):
     if not lacks:
         return "Nothing is missing from this datasheet."
-    return "This datasheet still lacks:\n\n" + "\n".join(f"- {item}" for item in lacks)
+    return "This datasheet still lacks:\n\n" + "\n".join(bullet(item) for item in lacks)
 
 
 # PLOTS
@@ -1077,14 +1104,18 @@ def plot_cards(inputs, path):
 def plot_mismatch(inputs, path):
     pyplot, figure, axes = new_figure(4.8, 3.2)
     axis = axes[0]
-    samples = np.array(inputs.samples_27)
-    sets = [(samples - samples.mean(), f"transistors, {len(samples)} draws, sigma {number(sample_sigma(samples), 3)} mV",
-             "tab:green")]
+    sets = []
+    if inputs.samples_27:
+        samples = np.array(inputs.samples_27)
+        sets.append((samples - samples.mean(),
+                     f"transistors, {len(samples)} draws, sigma {number(sample_sigma(samples), 3)} mV", "tab:green"))
     if inputs.model is not None:
         draws = mismatch_draws(inputs.model)
         model = np.array([model_vb(inputs.model, draw, 27.0, 8) for draw in draws])
         sets.append((model - model.mean(), f"model, {len(model)} draws, sigma {number(sample_sigma(model), 3)} mV",
                      "k"))
+    if not sets:
+        raise DatasheetError("there are no mismatch draws to plot, from the transistors or the model")
     edges = np.linspace(-6.0, 6.0, 25)
     for values, label, colour in sets:
         axis.hist(np.clip(values, edges[0], edges[-1]), bins=edges, density=True, histtype="step", color=colour,
@@ -1109,7 +1140,7 @@ def write(inputs):
         "switching": switching_part(inputs, lacks),
         "results": results_part(inputs),
         "plots": plots_part(inputs, lacks),
-        "unmet": unmet_part(inputs, lacks),
+        "unmet": unmet_part(inputs),
     }
     parts["lacks"] = lacks_part(lacks)
     text = document.read_text()

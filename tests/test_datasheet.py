@@ -50,7 +50,8 @@ def test_worst_of_nothing_fails():
 def test_limit_text():
     assert row().limit == "at most 1.2"
     assert row(minimum=-8.0, maximum=8.0).limit == "within ±8"
-    assert row(minimum=3, maximum=3).limit == "at least 3, at most 3"
+    assert row(minimum=3, maximum=3).limit == "equal to 3"
+    assert row(minimum=2, maximum=3).limit == "at least 2, at most 3"
     assert row(maximum=None).limit == "no limit"
 
 
@@ -533,4 +534,4 @@ def test_result_lines_split_conditions_and_keep_corners_apart():
     assert lines[1][3:6] == ["0.3884", "0.3589", "0.4234"]
     assert lines[2][3:6] == ["not measured"] * 3
     sigma = ds.result_lines([found["mismatch"]])[0]
-    assert sigma[0].endswith("(27 C) (sigma of 30 samples)") and sigma[3:6] == ["2.735", "", ""]
+    assert sigma[0].endswith("(27 C, sigma of 30 samples)") and sigma[3:6] == ["2.735", "", ""]

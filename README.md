@@ -36,9 +36,10 @@ comparators.
 Every block is in cells/ as transistors, and the core (HBT array, Rpt and Rx) is drawn by
 layout/core.py. The whole front end runs with the extracted core in ngspice at the typical,
 slow and fast corners, with k_p = 32 and k = 8. `signoff run signoff/core.toml` judges the
-drawn core alone (DRC, LVS, extraction and core.ipt_ua). The model, the controller with its
-flow and the datasheet are not built yet; open items are listed in signoff/pending, which
-CI prints.
+drawn core alone (DRC, LVS, extraction and core.ipt_ua). The model and the controller with
+its flow are not built yet; open items are listed in signoff/pending, which CI prints. The
+datasheet, doc/datasheet.rst, gives pins, operating conditions, characteristics and every
+row at each corner, and `make datasheet` rewrites its tables and plots.
 
 ![core layout](doc/core_layout.png)
 
@@ -108,7 +109,9 @@ extracted core), against 25 to 45 before its held start.
 Other targets: `make tables` (ngspice sizing tables into build/tables), `make spread TEMP=105`
 (Vb at the HBT cards with Qd in use and cut out), `make core` (writes cells/core.spice from
 scripts/gen_core.py), `make gds` (build/gds/core.gds) and `make layout` (the GDS and
-doc/core_layout.png). `make model` and `make datasheet` are not built yet and stop with a
+doc/core_layout.png) and `make datasheet` (after a sign-off run of both configurations and
+`make mc`: runs tests/cases/datasheet.toml for the VREF figures, then rewrites the generated
+parts and plots of doc/datasheet.rst). `make model` is not built yet and stops with a
 message.
 
 ## Tools
@@ -130,4 +133,4 @@ everything that failed is on the pending list.
 | arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables) |
 | tests/ | unit tests of the measurement code; faults/ holds planted test bugs; cases/ the crossings configuration |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design failures, crossings run, sizing tables, layout picture |
+| doc/ | datasheet and its plots, design review, design failures, crossings run, sizing tables, layout picture |
