@@ -718,17 +718,11 @@ class Inputs:
     core_report: dict
     core_results: list
     reference: dict  # {corner: {vref: (vb_mv, iref_ua)}}
-    sweeps: dict  # {corner: (figures, curves)}
+    sweeps: dict  # {corner: (figures, curves)}, None where the sweep rows have no figure
     samples_27: list  # Vb in mV of each mismatch sample at tt, 27 C
     reference_view: str
     model: dict | None = None
     switching: dict | None = None
-
-    def result(self, name):
-        for result in self.results:
-            if result.row.name == name:
-                return result
-        raise DatasheetError(f"no row {name}")
 
     def by_figure(self, figure):
         return [result for result in self.results if result.row.figure == figure]
@@ -737,9 +731,10 @@ class Inputs:
 SWEEP_FIGURES = ["t35_err_c", "t35_fall_c", "t75_err_c", "t75_fall_c", "hyst35_mv", "hyst75_mv", "step_mv"]
 
 
-def read_sweeps(spec_folder):
-    sweeps = {}
-    for corner in CORNERS:
+def read_sweeps(spec_folder, measured):
+    """Figures and Vb(T) for each M from the sweep bench at each corner where its rows have figures."""
+    sweeps = {corner: None for corner in CORNERS}
+    for corner in measured:
         folder = Path(spec_folder) / "sweep" / corner
         figures = run_figures(folder, SWEEP_FIGURES)
         legs = {}
@@ -797,22 +792,19 @@ def gather(root, build, partial):
     found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"), views)
     core_rows = load_rows(CORE_CONFIG, root)
     core_folder = build / "signoff" / "core"
-    core_views = {row.bench: "extracted" for row in core_rows}
     core_found = results(core_rows, read_values(core_folder / "spec" / "values.csv"),
-                         read_statuses(core_folder / "spec" / "table.md"), core_views)
+                         read_statuses(core_folder / "spec" / "table.md"), bench_views(core_folder / "spec", ["core"]))
     samples = mismatch_samples(folder / "spec", [result for result in found if result.row.name == "mismatch"])
     model = switching = None
-    try:
+    if not (partial and not (build / MODEL_SWEEP).exists() and not (build / MODEL_SWITCHING).exists()):
         model = read_model_sweep(build / MODEL_SWEEP)
         switching = read_model_switching(build / MODEL_SWITCHING)
-    except DatasheetError:
-        if not partial:
-            raise
+    swept = [where.corner for result in found if result.row.name == "switch_35" for where, _ in result.values]
     reference_views = bench_views(build / "signoff" / "datasheet" / "spec", library)
     if "reference" not in reference_views:
         raise DatasheetError("the datasheet run has no reference bench folder")
     return Inputs(root, build, rows, found, read_pending(root / PENDING), commit, views, reports[1], core_found,
-                  read_reference(build), read_sweeps(folder / "spec"), samples, reference_views["reference"],
+                  read_reference(build), read_sweeps(folder / "spec", swept), samples, reference_views["reference"],
                   model, switching)
 
 
@@ -886,7 +878,8 @@ def figures_part(inputs, lacks):
     lines = []
     vb = [number(inputs.reference[corner][NOMINAL_VREF][0]) for corner in CORNERS]
     lines.append(["Vb at the corner's temperature", "mV"] + vb + ["datasheet run"])
-    slopes = [number(1000 * straight_line(*inputs.sweeps[corner][1][9])[0], 3) for corner in CORNERS]
+    slopes = [number(1000 * straight_line(*inputs.sweeps[corner][1][9])[0], 3) if inputs.sweeps[corner]
+              else "not measured" for corner in CORNERS]
     lines.append(["Vb slope with M = 9 held, -30 to 105 C", "mV/C"] + slopes + ["sweep bench"])
     dvref = [number(reference_slope({vref: pair[0] for vref, pair in inputs.reference[corner].items()}), 3)
              for corner in CORNERS]
@@ -909,6 +902,10 @@ def figures_part(inputs, lacks):
 def switching_part(inputs, lacks):
     lines = []
     for corner in CORNERS:
+        if inputs.sweeps[corner] is None:
+            lacks.append(f"the switching points at {corner}, where the sweep bench gave no figure")
+            lines.append([corner] + ["not measured"] * 8)
+            continue
         figures = inputs.sweeps[corner][0]
         rise35, rise75 = TARGETS[0] + figures["t35_err_c"], TARGETS[1] + figures["t75_err_c"]
         lines.append([corner, number(rise35), number(figures["t35_fall_c"]), number(rise35 - figures["t35_fall_c"]),
@@ -1028,6 +1025,11 @@ def save(pyplot, figure, path):
 def plot_switching(inputs, path):
     pyplot, figure, axes = new_figure(9.0, 3.2, len(CORNERS))
     for axis, corner in zip(axes, CORNERS):
+        axis.set_title(corner)
+        axis.set_xlabel("temperature, C")
+        if inputs.sweeps[corner] is None:
+            axis.text(0.5, 0.5, "no sweep figures", ha="center", transform=axis.transAxes)
+            continue
         figures, curves = inputs.sweeps[corner]
         slope, intercept = straight_line(*curves[9])
         for level in LEVELS:
@@ -1039,8 +1041,6 @@ def plot_switching(inputs, path):
             temp, vb, _ = closed_loop(curves, trips, up)
             axis.plot(temp, 1000 * (vb - slope * temp - intercept), style, color=colour, linewidth=1.2,
                       label="rising" if up else "falling")
-        axis.set_title(corner)
-        axis.set_xlabel("temperature, C")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("Vb less a line, mV")
     axes[0].legend(fontsize=8)

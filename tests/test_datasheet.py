@@ -8,7 +8,7 @@ import pytest
 from arbeon import datasheet as ds
 from arbeon.datasheet import DatasheetError, Row, Where
 from arbeon.reference import figures as reference_figures
-from arbeon.spice import SpiceError
+from arbeon.spice import SpiceError, parse_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -535,3 +535,117 @@ def test_result_lines_split_conditions_and_keep_corners_apart():
     assert lines[2][3:6] == ["not measured"] * 3
     sigma = ds.result_lines([found["mismatch"]])[0]
     assert sigma[0].endswith("(27 C, sigma of 30 samples)") and sigma[3:6] == ["2.735", "", ""]
+
+
+# SWEEP RUNS
+def write_leg(path, temp, vb):
+    header = ("Title: leg\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 3\n"
+              f"No. Points: {len(temp)}\nVariables:\n\t0\ttemp-sweep\tnotype\n\t1\tv(vb)\tvoltage\n"
+              "\t2\tv(m0)\tvoltage\nBinary:\n")
+    data = np.column_stack([temp, vb, np.zeros(len(temp))]).astype("<f8")
+    path.write_bytes(header.encode() + data.tobytes())
+
+
+SWEEP_LOG = "t35_err_c = 0.5\nt35_fall_c = 31.5\nt75_err_c = -0.5\nt75_fall_c = 70.5\nhyst35_mv = 7.8\nhyst75_mv = 8.1\nstep_mv = 2.0\n"
+
+
+def sweep_folder(spec, corner):
+    folder = spec / "sweep" / corner
+    folder.mkdir(parents=True)
+    for name, (temp, vb) in legs().items():
+        write_leg(folder / f"{name}.raw", temp, vb)
+    (folder / "command.log").write_text(SWEEP_LOG)
+    return folder
+
+
+def test_sweeps_read_figures_and_curves(tmp_path):
+    sweep_folder(tmp_path, "tt")
+    sweeps = ds.read_sweeps(tmp_path, ["tt"])
+    assert sweeps["slow"] is None and sweeps["fast"] is None
+    figures, curves = sweeps["tt"]
+    assert figures["t75_err_c"] == -0.5 and figures["t35_fall_c"] == 31.5
+    assert curves[10][0][0] == 60.0
+    slope, _ = ds.straight_line(*curves[9])
+    assert slope == pytest.approx(-0.0016)
+
+
+def test_sweeps_fail_on_a_missing_leg_or_figure(tmp_path):
+    folder = sweep_folder(tmp_path, "tt")
+    (folder / "m1_down.raw").unlink()
+    with pytest.raises(DatasheetError):
+        ds.read_sweeps(tmp_path, ["tt"])
+    folder = sweep_folder(tmp_path, "slow")
+    (folder / "command.log").write_text(SWEEP_LOG.replace("hyst75_mv", "hyst_75"))
+    with pytest.raises(DatasheetError):
+        ds.read_sweeps(tmp_path, ["slow"])
+
+
+# WHOLE DOCUMENT
+def inputs_for(tmp_path, with_model):
+    root = tmp_path / "root"
+    for name in (ds.DOCUMENT, ds.CONFIG, ds.CORE_CONFIG, "signoff/arbeon.limits.toml", "signoff/core.limits.toml",
+                 ds.PENDING, ds.REFERENCE_CONFIG):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text((ROOT / name).read_text())
+    build = tmp_path / "build"
+    spread = build / "signoff" / "arbeon" / "spec" / "spread"
+    for corner, temp in (("tt", 27), ("tt", 105), ("slow", 27), ("slow", 105), ("fast", 27), ("fast", 105)):
+        (spread / f"{corner}_temp_{temp}").mkdir(parents=True, exist_ok=True)
+        (spread / f"{corner}_temp_{temp}" / "command.log").write_text("comp_mv = -5.8\ncut_mv = -14.0\n")
+    found = real_results()
+    curves = ds.level_curves(legs())
+    sweeps = {"tt": (parse_figures(SWEEP_LOG), curves), "slow": None, "fast": (parse_figures(SWEEP_LOG), curves)}
+    reference = {corner: {1.188: (608.0, 4.9), 1.2: (614.0, 5.0), 1.212: (620.0, 5.1)} for corner in ds.CORNERS}
+    model = switching = None
+    if with_model:
+        model = ds.read_model_sweep(model_sweep(tmp_path / "vb.csv", temps=tuple(np.arange(-30.0, 106.0, 5.0))))
+        switching = {name: [34.0 + index, 36.0 - index] for index, name in enumerate(ds.SWITCHING_HEADER[1:])}
+    core_rows = ds.load_rows(ds.CORE_CONFIG, ROOT)
+    core = [ds.Result(core_rows[0], "met", [(Where("tt", (("temp", "27"),)), 1.02)], "extracted")]
+    return ds.Inputs(root, build, [result.row for result in found], found, ds.read_pending(root / ds.PENDING),
+                     "abc1234", {"sweep": "core extracted", "vb": "core extracted", "spread": "core extracted"},
+                     {"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}}}, core, reference, sweeps,
+                     [610.0 + 0.1 * index for index in range(30)], "core extracted", model, switching)
+
+
+@pytest.mark.parametrize("with_model", [False, True])
+def test_write_fills_every_generated_part(tmp_path, with_model):
+    inputs = inputs_for(tmp_path, with_model)
+    lacks = ds.write(inputs)
+    text = (inputs.root / ds.DOCUMENT).read_text()
+    for name in ds.generated_names(text):
+        body = text.split(f".. BEGIN GENERATED {name}")[1].split(f".. END GENERATED {name}")[0]
+        assert body.count("\n") > 2
+    assert "sign-off run of commit abc1234" in text
+    assert "switching points at slow" in " ".join(lacks)
+    assert any("supply current of the front end" in item for item in lacks)
+    assert any("make mc" in item for item in lacks) != with_model
+    assert "``mismatch``: 2.735 mV at tt, 27 C, sigma of 30 samples, against at most 2" in text
+    for path in ds.PLOTS.values():
+        assert 5_000 < (inputs.root / path).stat().st_size < 80_000
+    ds.write(inputs)
+    assert (inputs.root / ds.DOCUMENT).read_text() == text
+
+
+def test_write_fails_on_a_document_without_its_markers(tmp_path):
+    inputs = inputs_for(tmp_path, False)
+    document = inputs.root / ds.DOCUMENT
+    document.write_text(document.read_text().replace(".. BEGIN GENERATED plots", ".. plots"))
+    with pytest.raises(DatasheetError):
+        ds.write(inputs)
+
+
+def test_supply_sentence_adds_the_controller_when_the_flow_gives_it(tmp_path):
+    inputs = inputs_for(tmp_path, False)
+    front = ds.Result(row(name="supply_current", figure=ds.SUPPLY_CURRENT, unit="uA", maximum=16.0, locked=True),
+                      "met", [(Where("tt"), 13.37)], "core extracted")
+    controller = ds.Result(row(name="flow_vddc", figure=ds.FLOW_CURRENT, unit="uA", maximum=0.5), "met",
+                           [(Where("tt"), 0.15)], "routed logic")
+    inputs.results = [front]
+    lacks = []
+    text = " ".join(ds.supply_sentence(inputs, lacks).split())
+    assert "draws 13.37 uA" in text and "total" in text and "VDDC current" in lacks[0]
+    inputs.results = [front, controller]
+    lacks = []
+    text = " ".join(ds.supply_sentence(inputs, lacks).split())
+    assert "adds 0.15 uA" in text and "draw 13.52 uA together" in text and lacks == []
