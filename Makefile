@@ -45,7 +45,7 @@ model:
 # DATASHEET
 # Reads the sign-off runs of signoff/arbeon.toml and signoff/core.toml and the model sweep
 # of make mc from build/, and runs the datasheet's own configuration for the VREF figures.
-MODEL_SWEEP := build/mc/vb.csv build/mc/switching.csv
+MODEL_SWEEP := build/mc/vb_spread.csv build/mc/switching.csv
 
 datasheet:
 	@for file in $(MODEL_SWEEP); do \

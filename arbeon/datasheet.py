@@ -23,8 +23,9 @@ PENDING = "signoff/pending"
 DOCUMENT = "doc/datasheet.rst"
 PLOTS = {"cards": "doc/datasheet_cards.png", "switching": "doc/datasheet_switching.png",
          "mismatch": "doc/datasheet_mismatch.png"}
-MODEL_SWEEP = "mc/vb.csv"  # under the build folder
+MODEL_SPREAD = "mc/vb_spread.csv"  # under the build folder
 MODEL_SWITCHING = "mc/switching.csv"
+CARD_RUN = "signoff/datasheet/spec/cards/tt/cards.csv"
 CORNERS = ("tt", "slow", "fast")
 CARDS = ("hbt_bcs", "hbt_typ", "hbt_wcs")
 LEVELS = (8, 9, 10)
@@ -499,106 +500,107 @@ def total_current(front_end_ua, controller_ua):
 
 
 # MODEL SWEEP
-MODEL_HEADER = ["draw", "card", "cut", "m", "temp_c", "vb_mv"]
-SWITCHING_HEADER = ["draw", "t35_rise_c", "t35_fall_c", "t75_rise_c", "t75_fall_c"]
+MODEL_SPREAD_HEADER = ["temp_c"] + [f"{kind}_m{level}_{unit}" for level in LEVELS for kind, unit in (("vb", "v"),
+                                                                                                    ("sigma", "mv"))]
+SWITCHING_HEADER = ["draw", "t35_rise_c", "t75_rise_c", "t75_fall_c", "t35_fall_c"]
 
 
 def read_csv(path, header, what):
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"missing {path}: the {what} is made by make mc, which has not been run")
+        raise DatasheetError(f"missing {path}: the {what} is written by make mc, which has not been run")
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
     if not lines or lines[0] != header:
         raise DatasheetError(f"{path}: the header is not {','.join(header)}")
-    if len(lines) < 2:
-        raise DatasheetError(f"{path} holds no data")
+    if len(lines) < 3:
+        raise DatasheetError(f"{path} holds fewer than two lines of data")
+    table = []
     for number_of_line, line in enumerate(lines[1:], start=2):
         if len(line) != len(header):
             raise DatasheetError(f"{path}:{number_of_line}: {len(line)} fields")
-    return path, lines[1:]
+        try:
+            table.append([float(text) for text in line])
+        except ValueError:
+            raise DatasheetError(f"{path}:{number_of_line}: a field is not a number") from None
+    return np.array(table)
 
 
-def as_number(text, path, number_of_line):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{path}:{number_of_line}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{path}:{number_of_line}: {text} is not finite")
-    return value
-
-
-def read_model_sweep(path):
-    """{(draw, card, cut, m): (temperatures, Vb in mV)} from the model's sweep.
-
-    Draw 0 has no mismatch and is given at every card, with Qd in use (cut 0) and cut out
-    (cut 1). Draws 1 and up are mismatch draws at hbt_typ with Qd in use. Every curve
-    covers -30 to 105 C.
-    """
-    path, lines = read_csv(path, MODEL_HEADER, "model sweep")
-    points = {}
-    for number_of_line, (draw, card, cut, level, temp, vb) in enumerate(lines, start=2):
-        if card not in CARDS or cut not in ("0", "1") or level not in ("8", "9", "10") or not draw.isdigit():
-            raise DatasheetError(f"{path}:{number_of_line}: unknown draw, card, cut or M")
-        key = (int(draw), card, int(cut), int(level))
-        points.setdefault(key, []).append((as_number(temp, path, number_of_line), as_number(vb, path, number_of_line)))
-    sweep = {}
-    for key, pairs in points.items():
-        pairs.sort()
-        temp = np.array([pair[0] for pair in pairs])
-        if temp[0] > -30 or temp[-1] < 105 or np.any(np.diff(temp) <= 0):
-            raise DatasheetError(f"{path}: the curve of draw {key[0]}, {key[1]}, cut {key[2]}, M = {key[3]} "
-                                 "does not cover -30 to 105 C once")
-        sweep[key] = (temp, np.array([pair[1] for pair in pairs]))
-    for card in CARDS:
-        for cut in (0, 1):
-            for level in LEVELS:
-                if (0, card, cut, level) not in sweep:
-                    raise DatasheetError(f"{path}: no nominal curve at {card}, cut {cut}, M = {level}")
-    draws = mismatch_draws(sweep)
-    for draw in draws:
-        for level in LEVELS:
-            if (draw, "hbt_typ", 0, level) not in sweep:
-                raise DatasheetError(f"{path}: draw {draw} has no curve at M = {level}")
-    return sweep
-
-
-def mismatch_draws(sweep):
-    draws = sorted({key[0] for key in sweep if key[0] > 0})
-    if len(draws) < 2:
-        raise DatasheetError("the model sweep holds fewer than two mismatch draws")
-    return draws
-
-
-def model_vb(sweep, draw, temp, level, card="hbt_typ", cut=0):
-    x, y = sweep[(draw, card, cut, level)]
-    return float(np.interp(temp, x, y))
-
-
-def model_spread(sweep, temp, cut):
-    """Vb at hbt_bcs less Vb at hbt_wcs, in mV, with M as rising temperature sets it."""
-    level = 8 + sum(temp > target for target in TARGETS.values())
-    return model_vb(sweep, 0, temp, level, "hbt_bcs", cut) - model_vb(sweep, 0, temp, level, "hbt_wcs", cut)
+def read_model_spread(path):
+    """Mean Vb (V) and its sigma (mV) over the model's mismatch draws, for each M, against temperature."""
+    table = read_csv(path, MODEL_SPREAD_HEADER, "model's mismatch sweep")
+    if not np.all(np.isfinite(table)):
+        raise DatasheetError(f"{path}: a value is not finite")
+    temp = table[:, 0]
+    if temp[0] > -30 or temp[-1] < 105 or np.any(np.diff(temp) <= 0):
+        raise DatasheetError(f"{path}: the temperatures do not rise from -30 to 105 C")
+    if np.any(table[:, 2::2] < 0):
+        raise DatasheetError(f"{path}: a sigma is negative")
+    return {"temp": temp, "vb": {level: table[:, 1 + 2 * index] for index, level in enumerate(LEVELS)},
+            "sigma": {level: table[:, 2 + 2 * index] for index, level in enumerate(LEVELS)}}
 
 
 def read_model_switching(path):
-    """{column: values over the mismatch draws} of the model's switching temperatures."""
-    path, lines = read_csv(path, SWITCHING_HEADER, "model's switching sweep")
-    table = {name: [] for name in SWITCHING_HEADER[1:]}
-    draws = []
-    for number_of_line, line in enumerate(lines, start=2):
-        if not line[0].isdigit():
-            raise DatasheetError(f"{path}:{number_of_line}: {line[0]!r} is not a draw")
-        draws.append(int(line[0]))
-        for name, text in zip(SWITCHING_HEADER[1:], line[1:]):
-            table[name].append(as_number(text, path, number_of_line))
-    if len(set(draws)) != len(draws):
-        raise DatasheetError(f"{path}: a draw is listed twice")
-    mismatch = [index for index, draw in enumerate(draws) if draw > 0]
-    if len(mismatch) < 2:
-        raise DatasheetError(f"{path} holds fewer than two mismatch draws")
-    return {name: [values[index] for index in mismatch] for name, values in table.items()}
+    """{column: switching temperatures of every draw}; a draw that never switches is NaN."""
+    table = read_csv(path, SWITCHING_HEADER, "model's switching table")
+    draws = table[:, 0]
+    if not np.all(np.isfinite(draws)) or np.any(draws != np.round(draws)) or len(set(draws)) != len(draws):
+        raise DatasheetError(f"{path}: the draws are not distinct whole numbers")
+    if np.any(np.isinf(table)):
+        raise DatasheetError(f"{path}: a switching temperature is infinite")
+    return {name: table[:, index] for index, name in enumerate(SWITCHING_HEADER) if index}
+
+
+def finite_sigma(values):
+    """Sample sigma of the finite values, and how many were not."""
+    values = np.asarray(values, dtype=float)
+    kept = values[np.isfinite(values)]
+    return sample_sigma(kept), int(values.size - kept.size)
+
+
+# CARD CURVES
+CARD_HEADER = ["card", "cut", "m", "temp_c", "vb_mv"]
+CARD_CURVES = [(card, cut, level) for card in CARDS for cut, levels in ((0, LEVELS), (1, (8,))) for level in levels]
+
+
+def read_cards(path):
+    """{(card, cut, M): (temperatures, Vb in mV)} from the cards bench; every curve covers -30 to 105 C."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"missing {path}: the datasheet run's cards bench did not finish")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != CARD_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(CARD_HEADER)}")
+    points = {}
+    for number_of_line, line in enumerate(lines[1:], start=2):
+        if len(line) != len(CARD_HEADER) or line[0] not in CARDS or line[1] not in ("0", "1") \
+                or line[2] not in ("8", "9", "10"):
+            raise DatasheetError(f"{path}:{number_of_line}: not a card, cut, M, temperature and Vb")
+        try:
+            temp, vb = float(line[3]), float(line[4])
+        except ValueError:
+            raise DatasheetError(f"{path}:{number_of_line}: a field is not a number") from None
+        if not (math.isfinite(temp) and math.isfinite(vb)):
+            raise DatasheetError(f"{path}:{number_of_line}: a field is not finite")
+        points.setdefault((line[0], int(line[1]), int(line[2])), []).append((temp, vb))
+    curves = {}
+    for key in CARD_CURVES:
+        pairs = sorted(points.pop(key, []))
+        temp = np.array([pair[0] for pair in pairs])
+        if temp.size < 2 or temp[0] > -30 or temp[-1] < 105 or np.any(np.diff(temp) <= 0):
+            raise DatasheetError(f"{path}: the curve at {key[0]}, cut {key[1]}, M = {key[2]} does not cover "
+                                 "-30 to 105 C once")
+        curves[key] = (temp, np.array([pair[1] for pair in pairs]))
+    if points:
+        raise DatasheetError(f"{path}: curves that the bench does not draw: {sorted(points)}")
+    return curves
+
+
+def card_spread(curves, temp, cut):
+    """Vb at hbt_bcs less Vb at hbt_wcs, in mV, with M as rising temperature sets it (8 with Qd cut out)."""
+    level = 8 + sum(temp > target for target in TARGETS.values()) if cut == 0 else 8
+    return float(np.interp(temp, *curves[("hbt_bcs", cut, level)]) - np.interp(temp, *curves[("hbt_wcs", cut, level)]))
 
 
 # TEXT
@@ -721,6 +723,7 @@ class Inputs:
     sweeps: dict  # {corner: (figures, curves)}, None where the sweep rows have no figure
     samples_27: list  # Vb in mV of each mismatch sample at tt, 27 C
     reference_view: str
+    cards: dict  # {(card, cut, M): (temperatures, Vb in mV)}
     model: dict | None = None
     switching: dict | None = None
 
@@ -796,16 +799,16 @@ def gather(root, build, partial):
                          read_statuses(core_folder / "spec" / "table.md"), bench_views(core_folder / "spec", ["core"]))
     samples = mismatch_samples(folder / "spec", [result for result in found if result.row.name == "mismatch"])
     model = switching = None
-    if not (partial and not (build / MODEL_SWEEP).exists() and not (build / MODEL_SWITCHING).exists()):
-        model = read_model_sweep(build / MODEL_SWEEP)
+    if not (partial and not (build / MODEL_SPREAD).exists() and not (build / MODEL_SWITCHING).exists()):
+        model = read_model_spread(build / MODEL_SPREAD)
         switching = read_model_switching(build / MODEL_SWITCHING)
     swept = [where.corner for result in found if result.row.name == "switch_35" for where, _ in result.values]
     reference_views = bench_views(build / "signoff" / "datasheet" / "spec", library)
-    if "reference" not in reference_views:
-        raise DatasheetError("the datasheet run has no reference bench folder")
+    if reference_views.get("reference") != reference_views.get("cards"):
+        raise DatasheetError("the datasheet run's reference and cards benches lack a folder or differ in view")
     return Inputs(root, build, rows, found, read_pending(root / PENDING), commit, views, reports[1], core_found,
                   read_reference(build), read_sweeps(folder / "spec", swept), samples, reference_views["reference"],
-                  model, switching)
+                  read_cards(build / CARD_RUN), model, switching)
 
 
 # DOCUMENT PARTS
@@ -924,11 +927,15 @@ def switching_part(inputs, lacks):
         parts.append(paragraph("The sigma of each switching temperature under mismatch comes from the model "
                                "sweep (``make mc``), which was not in the build tree when this was written."))
     else:
-        sigmas = [number(sample_sigma(inputs.switching[name]), 3) for name in SWITCHING_HEADER[1:]]
-        count = len(inputs.switching[SWITCHING_HEADER[1]])
+        names = ["t35_rise_c", "t35_fall_c", "t75_rise_c", "t75_fall_c"]
+        found = [finite_sigma(inputs.switching[name]) for name in names]
+        count = len(inputs.switching[names[0]])
         parts.append(paragraph(f"Under mismatch ({count} draws of the model at typical, ``make mc`` on commit "
-                               f"{inputs.commit}) the switching temperatures have these sigmas, in C:"))
-        parts.append(list_table(["35 C rising", "35 C falling", "75 C rising", "75 C falling"], [sigmas]))
+                               f"{inputs.commit}) the switching temperatures have these sigmas, in C. A draw that "
+                               "never switches between -30 and 105 C is counted apart:"))
+        parts.append(list_table(["", "35 C rising", "35 C falling", "75 C rising", "75 C falling"],
+                                [["sigma"] + [number(sigma, 3) for sigma, _ in found],
+                                 ["draws with no switch"] + [str(missing) for _, missing in found]]))
     return "\n\n".join(parts)
 
 
@@ -967,30 +974,32 @@ def unmet_part(inputs):
 
 def plots_part(inputs, lacks):
     sweep_view = view_words(inputs.views.get("sweep", ""))
-    spread_view = view_words(inputs.views.get("spread", ""))
-    vb_view = view_words(inputs.views.get("vb", ""))
-    cards = (f"Spread of Vb between the fast and slow HBT cards with Qd in use and cut out. Points: spread "
-             f"bench, {run_name(inputs)}, {spread_view}.")
-    mismatch = (f"Vb at 27 C, typical, under mismatch, about each set's mean. Transistors: the vb bench's "
-                f"{len(inputs.samples_27)} draws, {run_name(inputs)}, {vb_view}.")
-    if not inputs.samples_27:
-        lacks.append("the transistors' mismatch draws at 27 C (the mismatch row has no figure in the sign-off run)")
-        mismatch = ("Vb at 27 C, typical, under mismatch, about its mean. The mismatch row has no figure in the "
-                    f"{run_name(inputs)}, so no transistor draws are shown.")
-    if inputs.model is None:
-        lacks.append("the model's curves of Vb(T) at the three HBT cards and its mismatch draws, from the model "
-                     "sweep (make mc)")
-        cards += " The model's curves at the three cards wait for the model sweep (``make mc``)."
-        mismatch += " The model's draws wait for the model sweep (``make mc``)."
-    else:
-        draws = len(mismatch_draws(inputs.model))
-        cards = ("Left: Vb(T) from the model at the three HBT cards for each M, with Qd in use (solid) and cut "
-                 "out (dashed), less a straight line through the typical M = 9 curve. Right: " + cards[0].lower()
-                 + cards[1:] + f" Lines: the model, ``make mc`` on commit {inputs.commit}.")
-        mismatch += f" Model: {draws} draws of ``make mc`` on commit {inputs.commit}."
+    signoff_run = run_name(inputs)
+    datasheet_run = f"datasheet run of commit {inputs.commit}, {view_words(inputs.reference_view)}"
+    model_run = f"``make mc`` on commit {inputs.commit}"
     switching = ("Vb less a straight line along a rising (solid) and a falling (dashed) temperature sweep, "
-                 "with M held at each level in grey, from the sweep bench's open-loop legs, "
-                 f"{run_name(inputs)}, {sweep_view}.")
+                 "with M held at each level in grey, from the sweep bench's open-loop legs "
+                 f"({signoff_run}, {sweep_view}).")
+    cards = ("Left: Vb(T) less a straight line at the three HBT cards with Qd in use for M = 8, 9 and 10 "
+             "(solid) and cut out (dashed), from the cards bench with M held (" + datasheet_run + "). Right: "
+             "spread of Vb between the fast and slow cards with Qd in use (M as rising temperature sets it) and "
+             f"cut out, from the same curves, and the spread bench's points ({signoff_run}, "
+             f"{view_words(inputs.views.get('spread', ''))}).")
+    mismatch = (f"Left: Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's "
+                f"{len(inputs.samples_27)} draws ({signoff_run}, {view_words(inputs.views.get('vb', ''))}).")
+    if not inputs.samples_27:
+        lacks.append("the transistors' mismatch draws at 27 C, as the mismatch row has no figure in the sign-off run")
+        mismatch = (f"Left: the mismatch row has no figure in the {signoff_run}, so no transistor draws are "
+                    "shown.")
+    if inputs.model is None:
+        lacks.append("the model's Vb(T) and Vb sigma against temperature, from the model sweep (make mc)")
+        mismatch += " The model's sigma against temperature waits for the model sweep (``make mc``)."
+    else:
+        cards = cards.replace("(dashed), from", "(dashed), the model's mean Vb for each M dotted, from")
+        cards += f" The model's curves come from {model_run}."
+        mismatch += (f" The curve is a normal distribution with the model's sigma at 27 C, M = 8 ({model_run}). "
+                     "Right: sigma of Vb against temperature for each M from the model, and the mismatch rows' "
+                     "figures at 27 and 105 C on the transistors.")
     parts = []
     for name, caption in (("switching", switching), ("cards", cards), ("mismatch", mismatch)):
         text = textwrap.fill(caption, WIDTH, initial_indent="   ", subsequent_indent="   ", break_long_words=False,
@@ -1066,64 +1075,72 @@ def spread_points(inputs):
 
 
 def plot_cards(inputs, path):
-    panels = 1 if inputs.model is None else 2
-    pyplot, figure, axes = new_figure(4.6 * panels, 3.4, panels)
-    spread_axis = axes[-1]
+    pyplot, figure, (curves_axis, spread_axis) = new_figure(9.0, 3.4, 2)
+    slope, intercept = straight_line(*inputs.cards[("hbt_typ", 0, 9)])
+    colours = {"hbt_bcs": "tab:red", "hbt_typ": "k", "hbt_wcs": "tab:blue"}
+    for card, cut, level in CARD_CURVES:
+        temp, vb = inputs.cards[(card, cut, level)]
+        curves_axis.plot(temp, vb - slope * temp - intercept, "-" if cut == 0 else "--", color=colours[card],
+                         linewidth=0.9, label=card if (cut, level) == (0, 8) else None)
+    if inputs.model is not None:
+        temp = inputs.model["temp"]
+        for level in LEVELS:
+            curves_axis.plot(temp, 1000 * inputs.model["vb"][level] - slope * temp - intercept, ":", color="0.4",
+                             linewidth=1.0, label="model" if level == 8 else None)
+    curves_axis.set_ylabel("Vb less a line, mV")
+    curves_axis.legend(fontsize=7)
+
+    temp = np.arange(-30.0, 105.5, 1.0)
+    for cut, style, label in ((0, "-", "in use"), (1, "--", "cut out")):
+        spread_axis.plot(temp, [card_spread(inputs.cards, t, cut) for t in temp], style, color="k", linewidth=0.9,
+                         label=label)
     markers = {"tt": "o", "slow": "v", "fast": "^"}
     for corner, points in spread_points(inputs).items():
-        temp = [point[0] for point in points]
-        spread_axis.plot(temp, [point[1] for point in points], markers[corner], color="tab:green",
-                         label=f"in use, {corner}")
-        spread_axis.plot(temp, [point[2] for point in points], markers[corner], color="tab:grey", mfc="none",
-                         label=f"cut out, {corner}")
-    if inputs.model is not None:
-        temp = np.arange(-30.0, 105.5, 1.0)
-        for cut, style in ((0, "-"), (1, "--")):
-            spread_axis.plot(temp, [model_spread(inputs.model, t, cut) for t in temp], style, color="k",
-                             linewidth=0.8)
-        reference = inputs.model[(0, "hbt_typ", 0, 9)]
-        slope, intercept = straight_line(*reference)
-        colours = {"hbt_bcs": "tab:red", "hbt_typ": "k", "hbt_wcs": "tab:blue"}
-        for card in CARDS:
-            for cut, style in ((0, "-"), (1, "--")):
-                for level in LEVELS if cut == 0 else (8,):
-                    x, y = inputs.model[(0, card, cut, level)]
-                    axes[0].plot(x, y - slope * x - intercept, style, color=colours[card], linewidth=0.8,
-                                 label=card if cut == 0 and level == 8 else None)
-        axes[0].set_xlabel("temperature, C")
-        axes[0].set_ylabel("Vb less a line, mV")
-        axes[0].legend(fontsize=7)
-        axes[0].grid(alpha=0.3)
-    spread_axis.set_xlabel("temperature, C")
-    spread_axis.set_ylabel("Vb(hbt_bcs) - Vb(hbt_wcs), mV")
+        at = [point[0] for point in points]
+        spread_axis.plot(at, [point[1] for point in points], markers[corner], color="tab:green",
+                         label=f"spread bench, {corner}")
+        spread_axis.plot(at, [point[2] for point in points], markers[corner], color="tab:green", mfc="none")
+    spread_axis.set_ylabel("Vb(hbt_bcs) less Vb(hbt_wcs), mV")
     spread_axis.legend(fontsize=7, ncol=2)
-    spread_axis.grid(alpha=0.3)
+    for axis in (curves_axis, spread_axis):
+        axis.set_xlabel("temperature, C")
+        axis.grid(alpha=0.3)
     save(pyplot, figure, path)
 
 
 def plot_mismatch(inputs, path):
-    pyplot, figure, axes = new_figure(4.8, 3.2)
-    axis = axes[0]
-    sets = []
+    panels = 1 if inputs.model is None else 2
+    pyplot, figure, axes = new_figure(4.6 * panels, 3.2, panels)
+    histogram = axes[0]
+    edges = np.linspace(-6.0, 6.0, 25)
     if inputs.samples_27:
         samples = np.array(inputs.samples_27)
-        sets.append((samples - samples.mean(),
-                     f"transistors, {len(samples)} draws, sigma {number(sample_sigma(samples), 3)} mV", "tab:green"))
+        histogram.hist(np.clip(samples - samples.mean(), edges[0], edges[-1]), bins=edges, density=True,
+                       color="tab:green", alpha=0.6,
+                       label=f"transistors, {len(samples)} draws, sigma {number(sample_sigma(samples), 3)} mV")
     if inputs.model is not None:
-        draws = mismatch_draws(inputs.model)
-        model = np.array([model_vb(inputs.model, draw, 27.0, 8) for draw in draws])
-        sets.append((model - model.mean(), f"model, {len(model)} draws, sigma {number(sample_sigma(model), 3)} mV",
-                     "k"))
-    if not sets:
-        raise DatasheetError("there are no mismatch draws to plot, from the transistors or the model")
-    edges = np.linspace(-6.0, 6.0, 25)
-    for values, label, colour in sets:
-        axis.hist(np.clip(values, edges[0], edges[-1]), bins=edges, density=True, histtype="step", color=colour,
-                  linewidth=1.4, label=label)
-    axis.set_xlabel("Vb less its mean, mV")
-    axis.set_ylabel("density, 1/mV")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
+        sigma = float(np.interp(27.0, inputs.model["temp"], inputs.model["sigma"][8]))
+        x = np.linspace(edges[0], edges[-1], 200)
+        histogram.plot(x, np.exp(-0.5 * (x / sigma) ** 2) / (sigma * math.sqrt(2 * math.pi)), color="k",
+                       label=f"model, sigma {number(sigma, 3)} mV")
+        trend = axes[1]
+        for level in LEVELS:
+            trend.plot(inputs.model["temp"], inputs.model["sigma"][level], label=f"model, M = {level}")
+        for name, temp in (("mismatch", 27.0), ("mismatch_hot", 105.0)):
+            for result in inputs.results:
+                if result.row.name == name and result.values:
+                    trend.plot([temp], [result.values[0][1]], "o", color="tab:green",
+                               label="transistors, 30 draws" if name == "mismatch" else None)
+        trend.set_xlabel("temperature, C")
+        trend.set_ylabel("sigma of Vb, mV")
+        trend.legend(fontsize=7)
+        trend.grid(alpha=0.3)
+    if not inputs.samples_27 and inputs.model is None:
+        raise DatasheetError("there is no mismatch figure to plot, from the transistors or the model")
+    histogram.set_xlabel("Vb less its mean, mV")
+    histogram.set_ylabel("density, 1/mV")
+    histogram.legend(fontsize=7)
+    histogram.grid(alpha=0.3)
     save(pyplot, figure, path)
 
 

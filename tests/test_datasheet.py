@@ -7,6 +7,7 @@ import pytest
 
 from arbeon import datasheet as ds
 from arbeon.datasheet import DatasheetError, Row, Where
+from arbeon.reference import card_ratios
 from arbeon.reference import figures as reference_figures
 from arbeon.spice import SpiceError, parse_figures
 
@@ -389,78 +390,63 @@ def test_total_current():
 
 
 # MODEL SWEEP
-def model_sweep(path, draws=3, skip=None, temps=(-30.0, 27.0, 105.0)):
-    lines = [",".join(ds.MODEL_HEADER)]
-    for draw in range(draws + 1):
-        for card in ds.CARDS if draw == 0 else ("hbt_typ",):
-            for cut in (0, 1) if draw == 0 else (0,):
-                for level in ds.LEVELS:
-                    if (draw, card, cut, level) == skip:
-                        continue
-                    shift = {"hbt_bcs": -7.0, "hbt_typ": 0.0, "hbt_wcs": 7.0}[card] * (1.0 if cut else 0.4)
-                    for temp in temps:
-                        vb = 620.0 - 1.6 * temp + 2.0 * (level - 8) + shift + 0.5 * draw
-                        lines.append(f"{draw},{card},{cut},{level},{temp},{vb}")
+def model_spread(path, temps=tuple(np.arange(-30.0, 106.0, 5.0)), sigma=1.4):
+    lines = [",".join(ds.MODEL_SPREAD_HEADER)]
+    for temp in temps:
+        fields = [f"{temp:g}"]
+        for level in ds.LEVELS:
+            fields += [f"{0.62 - 0.0016 * temp + 0.002 * (level - 8):.6f}", f"{sigma * (1 + temp / 300):.4f}"]
+        lines.append(",".join(fields))
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_model_sweep_reads_curves_and_draws(tmp_path):
-    sweep = ds.read_model_sweep(model_sweep(tmp_path / "vb.csv"))
-    assert ds.mismatch_draws(sweep) == [1, 2, 3]
-    assert ds.model_vb(sweep, 2, 27.0, 9) == pytest.approx(620.0 - 1.6 * 27 + 2.0 + 1.0)
-    assert ds.model_spread(sweep, 27.0, 0) == pytest.approx(-5.6)
-    assert ds.model_spread(sweep, 27.0, 1) == pytest.approx(-14.0)
+def test_model_spread_reads_mean_and_sigma(tmp_path):
+    model = ds.read_model_spread(model_spread(tmp_path / "vb_spread.csv"))
+    assert model["temp"][0] == -30.0 and model["temp"][-1] == 105.0
+    assert model["vb"][9][list(model["temp"]).index(25.0)] == pytest.approx(0.62 - 0.04 + 0.002)
+    assert model["sigma"][10][list(model["temp"]).index(105.0)] == pytest.approx(1.89)
 
 
-def test_model_spread_takes_m_from_the_temperature(tmp_path):
-    lines = [",".join(ds.MODEL_HEADER)]
-    for draw in (0, 1, 2):
-        for card in ds.CARDS if draw == 0 else ("hbt_typ",):
-            for cut in (0, 1) if draw == 0 else (0,):
-                for level in ds.LEVELS:
-                    spread = {"hbt_bcs": -float(level), "hbt_typ": 0.0, "hbt_wcs": 0.0}[card]
-                    lines += [f"{draw},{card},{cut},{level},{t},{600 + spread}" for t in (-30, 105)]
-    (tmp_path / "vb.csv").write_text("\n".join(lines) + "\n")
-    sweep = ds.read_model_sweep(tmp_path / "vb.csv")
-    assert [ds.model_spread(sweep, t, 0) for t in (20.0, 50.0, 90.0)] == [-8.0, -9.0, -10.0]
-
-
-def test_model_sweep_fails_plainly_when_missing(tmp_path):
+def test_model_spread_fails_plainly_when_missing(tmp_path):
     with pytest.raises(DatasheetError, match="make mc"):
-        ds.read_model_sweep(tmp_path / "vb.csv")
+        ds.read_model_spread(tmp_path / "vb_spread.csv")
 
 
-@pytest.mark.parametrize("damage", ["nominal", "draw", "range", "number", "card", "one_draw"])
-def test_model_sweep_fails_on_gaps_or_garbled_lines(tmp_path, damage):
-    path = tmp_path / "vb.csv"
-    if damage == "nominal":
-        model_sweep(path, skip=(0, "hbt_wcs", 1, 10))
-    elif damage == "draw":
-        model_sweep(path, skip=(2, "hbt_typ", 0, 9))
-    elif damage == "range":
-        model_sweep(path, temps=(-30.0, 27.0, 100.0))
-    elif damage == "one_draw":
-        model_sweep(path, draws=1)
+@pytest.mark.parametrize("damage", ["range", "number", "nan", "negative", "header", "short"])
+def test_model_spread_fails_on_gaps_or_garbled_lines(tmp_path, damage):
+    path = tmp_path / "vb_spread.csv"
+    if damage == "range":
+        model_spread(path, temps=(-30.0, 27.0, 100.0))
+    elif damage == "negative":
+        model_spread(path, sigma=-1.0)
+    elif damage == "short":
+        model_spread(path, temps=(-30.0,))
     else:
-        model_sweep(path)
-        text = path.read_text().splitlines()
-        text[5] = text[5].replace("hbt_", "hbt_x") if damage == "card" else text[5].rsplit(",", 1)[0] + ",6o0"
-        path.write_text("\n".join(text) + "\n")
+        model_spread(path)
+        lines = path.read_text().splitlines()
+        if damage == "header":
+            lines[0] = lines[0].replace("sigma_m9_mv", "sigma_m9")
+        else:
+            lines[3] = lines[3].replace(",", ",x" if damage == "number" else ",nan", 1)
+        path.write_text("\n".join(lines) + "\n")
     with pytest.raises(DatasheetError):
-        ds.read_model_sweep(path)
+        ds.read_model_spread(path)
 
 
-def test_model_switching_sigma(tmp_path):
+def test_model_switching_keeps_draws_that_never_switch(tmp_path):
     path = tmp_path / "switching.csv"
-    path.write_text(",".join(ds.SWITCHING_HEADER) + "\n0,35,31,75,71\n1,34,30,74,70\n2,36,32,78,72\n")
+    path.write_text(",".join(ds.SWITCHING_HEADER) + "\n0,34,74,70,30\n1,36,78,72,nan\n2,35,76,71,31\n")
     table = ds.read_model_switching(path)
-    assert table["t35_rise_c"] == [34.0, 36.0]
-    assert ds.sample_sigma(table["t75_rise_c"]) == pytest.approx(2 * 2 ** 0.5)
+    assert list(table["t75_rise_c"]) == [74.0, 78.0, 76.0]
+    assert ds.finite_sigma(table["t75_rise_c"]) == (pytest.approx(2.0), 0)
+    assert ds.finite_sigma(table["t35_fall_c"]) == (pytest.approx(2 ** -0.5), 1)
+    assert ds.finite_sigma(table["t35_rise_c"])[0] == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("body", ["1,34,30,74,70\n1,36,32,78,72\n", "1,34,30,74,70\n", "1,34,30,74\n2,36,32,78,72\n",
-                                  "1,34,30,74,x\n2,36,32,78,72\n", "a,34,30,74,70\n2,36,32,78,72\n"])
+@pytest.mark.parametrize("body", ["0,34,74,70,30\n0,36,78,72,32\n", "0,34,74,70,30\n", "0,34,74,70\n1,36,78,72,32\n",
+                                  "0,34,74,70,x\n1,36,78,72,32\n", "a,34,74,70,30\n1,36,78,72,32\n",
+                                  "0,34,74,70,inf\n1,36,78,72,32\n", "0.5,34,74,70,30\n1,36,78,72,32\n"])
 def test_model_switching_fails_on_garbled_files(tmp_path, body):
     path = tmp_path / "switching.csv"
     path.write_text(",".join(ds.SWITCHING_HEADER) + "\n" + body)
@@ -468,6 +454,76 @@ def test_model_switching_fails_on_garbled_files(tmp_path, body):
         ds.read_model_switching(path)
     with pytest.raises(DatasheetError, match="make mc"):
         ds.read_model_switching(tmp_path / "none.csv")
+
+
+def test_finite_sigma_needs_two_finite_values():
+    with pytest.raises(DatasheetError):
+        ds.finite_sigma([34.0, float("nan"), float("nan")])
+
+
+# CARD CURVES
+def card_file(path, skip=None, temps=tuple(np.arange(-30.0, 106.0, 5.0)), extra=""):
+    lines = [",".join(ds.CARD_HEADER)]
+    for card, cut, level in ds.CARD_CURVES:
+        if (card, cut, level) == skip:
+            continue
+        shift = {"hbt_bcs": -1.0, "hbt_typ": 0.0, "hbt_wcs": 1.0}[card] * (7.0 if cut else 3.0)
+        for temp in temps:
+            lines.append(f"{card},{cut},{level},{temp:g},{620 - 1.6 * temp + 2 * (level - 8) - 24 * cut + shift:.4f}")
+    path.write_text("\n".join(lines) + "\n" + extra)
+    return path
+
+
+def test_cards_read_every_curve(tmp_path):
+    curves = ds.read_cards(card_file(tmp_path / "cards.csv"))
+    assert len(curves) == 12
+    temp, vb = curves[("hbt_typ", 0, 10)]
+    assert vb[list(temp).index(25.0)] == pytest.approx(620 - 40 + 4)
+    assert ds.card_spread(curves, 27.0, 0) == pytest.approx(-6.0)
+    assert ds.card_spread(curves, 27.0, 1) == pytest.approx(-14.0)
+
+
+def test_card_spread_takes_m_from_the_temperature(tmp_path):
+    lines = [",".join(ds.CARD_HEADER)]
+    for card, cut, level in ds.CARD_CURVES:
+        offset = -float(level) if card == "hbt_bcs" else 0.0
+        lines += [f"{card},{cut},{level},{t},{600 + offset}" for t in (-30, 105)]
+    (tmp_path / "cards.csv").write_text("\n".join(lines) + "\n")
+    curves = ds.read_cards(tmp_path / "cards.csv")
+    assert [ds.card_spread(curves, t, 0) for t in (20.0, 50.0, 90.0)] == [-8.0, -9.0, -10.0]
+    assert [ds.card_spread(curves, t, 1) for t in (20.0, 90.0)] == [-8.0, -8.0]
+
+
+@pytest.mark.parametrize("damage", ["missing", "range", "card", "number", "extra"])
+def test_cards_fail_on_gaps_or_garbled_lines(tmp_path, damage):
+    path = tmp_path / "cards.csv"
+    if damage == "missing":
+        card_file(path, skip=("hbt_wcs", 1, 8))
+    elif damage == "range":
+        card_file(path, temps=(-30.0, 27.0, 100.0))
+    elif damage == "extra":
+        card_file(path, extra="hbt_typ,1,9,27,600\n")
+    else:
+        card_file(path)
+        lines = path.read_text().splitlines()
+        lines[4] = lines[4].replace("hbt_", "hbt_x") if damage == "card" else lines[4].rsplit(",", 1)[0] + ",6o0"
+        path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError):
+        ds.read_cards(path)
+    with pytest.raises(DatasheetError):
+        ds.read_cards(tmp_path / "none.csv")
+
+
+def test_card_ratios_of_the_cards_bench():
+    temp = np.arange(-30.0, 106.0, 5.0)
+    curves = {}
+    for card, sign in (("hbt_bcs", -1.0), ("hbt_wcs", 1.0)):
+        for level in (8, 9, 10):
+            curves[(card, 0, level)] = (temp, 0.62 - 0.0016 * temp + sign * 0.001 * (level - 5))
+        curves[(card, 1, 8)] = (temp, 0.60 - 0.0016 * temp + sign * 0.007)
+    ratios = card_ratios(curves)
+    assert ratios[27.0] == pytest.approx(6.0 / 14.0)
+    assert ratios[105.0] == pytest.approx(10.0 / 14.0)
 
 
 # DATASHEET RUN
@@ -598,14 +654,16 @@ def inputs_for(tmp_path, with_model):
     reference = {corner: {1.188: (608.0, 4.9), 1.2: (614.0, 5.0), 1.212: (620.0, 5.1)} for corner in ds.CORNERS}
     model = switching = None
     if with_model:
-        model = ds.read_model_sweep(model_sweep(tmp_path / "vb.csv", temps=tuple(np.arange(-30.0, 106.0, 5.0))))
-        switching = {name: [34.0 + index, 36.0 - index] for index, name in enumerate(ds.SWITCHING_HEADER[1:])}
+        model = ds.read_model_spread(model_spread(tmp_path / "vb_spread.csv"))
+        switching = {name: np.array([34.0 + index, 36.0 - index, np.nan]) for index, name in
+                     enumerate(ds.SWITCHING_HEADER[1:])}
+    cards = ds.read_cards(card_file(tmp_path / "cards.csv"))
     core_rows = ds.load_rows(ds.CORE_CONFIG, ROOT)
     core = [ds.Result(core_rows[0], "met", [(Where("tt", (("temp", "27"),)), 1.02)], "extracted")]
     return ds.Inputs(root, build, [result.row for result in found], found, ds.read_pending(root / ds.PENDING),
                      "abc1234", {"sweep": "core extracted", "vb": "core extracted", "spread": "core extracted"},
                      {"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}}}, core, reference, sweeps,
-                     [610.0 + 0.1 * index for index in range(30)], "core extracted", model, switching)
+                     [610.0 + 0.1 * index for index in range(30)], "core extracted", cards, model, switching)
 
 
 @pytest.mark.parametrize("with_model", [False, True])

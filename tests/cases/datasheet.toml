@@ -1,5 +1,6 @@
 # Figures for the datasheet that no sign-off row gives: Vb and the VREF current with
-# VREF moved by 1% each way. Kept out of signoff/ so that CI does not run it. Library,
+# VREF moved by 1% each way, and Vb(T) at the three HBT cards with M held at each level
+# and with Qd cut out. Kept out of signoff/ so that CI does not run it. Library,
 # core layout key, options and corners are copied from signoff/arbeon.toml and
 # signoff/arbeon.limits.toml, and tests/test_datasheet.py holds them equal.
 
@@ -72,3 +73,24 @@ unit = "uA"
 at = {vref = [1.188, 1.2, 1.212]}
 stretch = true
 about = "current drawn from VREF"
+
+[[bench]]
+name = "cards"
+command = "/usr/bin/python3 -m arbeon.reference cards"
+cell = ["core", "ptat", "vd_gen", "qd_switch", "comparator", "thresholds", "level_down", "level_up"]
+
+[[spec]]
+name = "cards_ratio"
+figure = "cards.ratio_27"
+corners = ["tt"]
+reason = "the bench sweeps temperature at typical MOS, resistors and supply, and sets the HBT card itself"
+stretch = true
+about = "spread ratio at 27 C from the held curves at the HBT cards"
+
+[[spec]]
+name = "cards_ratio_hot"
+figure = "cards.ratio_105"
+corners = ["tt"]
+reason = "the bench sweeps temperature at typical MOS, resistors and supply, and sets the HBT card itself"
+stretch = true
+about = "spread ratio at 105 C from the held curves at the HBT cards"
