@@ -1,6 +1,7 @@
 import argparse
 import csv
 import hashlib
+import json
 import math
 import re
 import statistics
@@ -312,8 +313,6 @@ def sha256(path):
 
 
 def read_report(folder):
-    import json
-
     path = Path(folder) / "report.json"
     if not path.is_file():
         raise DatasheetError(f"missing {path}: the sign-off run did not finish")
@@ -1130,7 +1129,7 @@ def plot_mismatch(inputs, path):
             for result in inputs.results:
                 if result.row.name == name and result.values:
                     trend.plot([temp], [result.values[0][1]], "o", color="tab:green",
-                               label="transistors, 30 draws" if name == "mismatch" else None)
+                               label="transistors, mismatch rows" if name == "mismatch" else None)
         trend.set_xlabel("temperature, C")
         trend.set_ylabel("sigma of Vb, mV")
         trend.legend(fontsize=7)

@@ -1,4 +1,6 @@
 import hashlib
+import json
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -259,6 +261,42 @@ def test_changed_inputs_compare_digests_and_skip_build_products(tmp_path):
     assert ds.changed_inputs(inputs, tmp_path) == []
     assert ds.changed_inputs({"cells/core.spice": "0" * 64}, tmp_path) == ["cells/core.spice"]
     assert ds.changed_inputs({"cells/none.spice": same}, tmp_path) == ["cells/none.spice"]
+
+
+def test_check_run_names_the_files_that_changed(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "core.spice").write_text("x")
+    run = tmp_path / "run"
+    run.mkdir()
+    inputs = {"cells/core.spice": hashlib.sha256(b"x").hexdigest()}
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "checks": {}, "inputs": inputs}))
+    assert ds.check_run(run, tmp_path)["verdict"] == "PASS"
+    (tmp_path / "cells" / "core.spice").write_text("y")
+    with pytest.raises(DatasheetError, match="cells/core.spice"):
+        ds.check_run(run, tmp_path)
+
+
+def test_design_commit_is_the_last_to_touch_the_design(tmp_path):
+    def git(*arguments):
+        subprocess.run(["git", "-C", str(tmp_path), *arguments], check=True, capture_output=True)
+
+    git("init", "-q")
+    git("config", "user.email", "test@example.com")
+    git("config", "user.name", "test")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "core.spice").write_text("x")
+    git("add", ".")
+    git("commit", "-qm", "core")
+    first = ds.git(tmp_path, "rev-parse", "--short", "HEAD")
+    (tmp_path / "notes.txt").write_text("n")
+    git("add", ".")
+    git("commit", "-qm", "notes")
+    assert ds.design_commit(tmp_path, ["cells", "model"]) == first
+    (tmp_path / "cells" / "core.spice").write_text("y")
+    with pytest.raises(DatasheetError, match="uncommitted"):
+        ds.design_commit(tmp_path, ["cells"])
+    with pytest.raises(DatasheetError):
+        ds.design_commit(tmp_path / "none", ["cells"])
 
 
 def test_report_fails_when_missing_or_garbled(tmp_path):

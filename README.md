@@ -131,6 +131,6 @@ everything that failed is on the pending list.
 | layout/ | core.py, the gdstk script that draws the core |
 | benches/ | ngspice decks; fixture.spice is the shared supply, reference and load network |
 | arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables) |
-| tests/ | unit tests of the measurement code; faults/ holds planted test bugs; cases/ the crossings configuration |
+| tests/ | unit tests of the measurement code; faults/ holds planted test bugs; cases/ the crossings and datasheet configurations and small inputs from the project's own runs |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | datasheet and its plots, design review, design failures, crossings run, sizing tables, layout picture |
