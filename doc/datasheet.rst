@@ -116,6 +116,9 @@ its event for one filter window after CUT clears.
 Characteristics
 ---------------
 
+The corner table above and every table, figure and plot from here on are written by ``make
+datasheet`` (arbeon/datasheet.py) from the runs that they name, and are not edited by hand.
+
 .. BEGIN GENERATED figures (make datasheet, arbeon/datasheet.py; edits here are lost)
 .. END GENERATED figures
 
