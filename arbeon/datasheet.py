@@ -733,8 +733,25 @@ class Inputs:
 SWEEP_FIGURES = ["t35_err_c", "t35_fall_c", "t75_err_c", "t75_fall_c", "hyst35_mv", "hyst75_mv", "step_mv"]
 
 
+def swept_corners(spec_folder, judged):
+    """Corners where the sweep bench printed its figures; every corner that its rows judged must be one.
+
+    The sweep rows have no figure at all when the bench failed at one corner, so the other
+    corners are taken from the bench's own logs.
+    """
+    printed = []
+    for corner in CORNERS:
+        log = Path(spec_folder) / "sweep" / corner / "command.log"
+        if log.is_file() and parse_figures(log.read_text(errors="replace")):
+            printed.append(corner)
+    missing = sorted(set(judged) - set(printed))
+    if missing:
+        raise DatasheetError(f"the sweep rows have figures at {', '.join(missing)}, where the bench printed none")
+    return printed
+
+
 def read_sweeps(spec_folder, measured):
-    """Figures and Vb(T) for each M from the sweep bench at each corner where its rows have figures."""
+    """Figures and Vb(T) for each M from the sweep bench at each measured corner, None at the others."""
     sweeps = {corner: None for corner in CORNERS}
     for corner in measured:
         folder = Path(spec_folder) / "sweep" / corner
@@ -801,7 +818,8 @@ def gather(root, build, partial):
     if not (partial and not (build / MODEL_SPREAD).exists() and not (build / MODEL_SWITCHING).exists()):
         model = read_model_spread(build / MODEL_SPREAD)
         switching = read_model_switching(build / MODEL_SWITCHING)
-    swept = [where.corner for result in found if result.row.name == "switch_35" for where, _ in result.values]
+    judged = [where.corner for result in found if result.row.name == "switch_35" for where, _ in result.values]
+    swept = swept_corners(folder / "spec", judged)
     reference_views = bench_views(build / "signoff" / "datasheet" / "spec", library)
     if reference_views.get("reference") != reference_views.get("cards"):
         raise DatasheetError("the datasheet run's reference and cards benches lack a folder or differ in view")

@@ -674,6 +674,16 @@ def test_sweeps_fail_on_a_missing_leg_or_figure(tmp_path):
         ds.read_sweeps(tmp_path, ["slow"])
 
 
+def test_swept_corners_come_from_the_bench_logs(tmp_path):
+    sweep_folder(tmp_path, "tt")
+    sweep_folder(tmp_path, "fast")
+    (tmp_path / "sweep" / "fast" / "command.log").write_text("sweep bench failed: m1_up: 12 of 66 points\n")
+    assert ds.swept_corners(tmp_path, []) == ["tt"]
+    assert ds.swept_corners(tmp_path, ["tt"]) == ["tt"]
+    with pytest.raises(DatasheetError):
+        ds.swept_corners(tmp_path, ["tt", "fast"])
+
+
 # WHOLE DOCUMENT
 def inputs_for(tmp_path, with_model):
     root = tmp_path / "root"
