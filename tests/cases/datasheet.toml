@@ -56,8 +56,9 @@ command = "/usr/bin/python3 -m arbeon.reference"
 cell = ["core", "ptat", "vd_gen", "qd_switch", "comparator", "thresholds", "level_down", "level_up"]
 
 # MEASURED ROWS
-# Each row is a stretch row because signoff asks every other row for a limit, and these
-# rows only measure.
+# The VREF rows are stretch rows because signoff asks every other row for a limit, and
+# these only measure. The card rows hold the held curves to the specification's spread
+# limit, so the configuration has a binding row, which signoff requires.
 [[spec]]
 name = "vref_vb"
 figure = "reference.vb_mv"
@@ -84,7 +85,7 @@ name = "cards_ratio"
 figure = "cards.ratio_27"
 corners = ["tt"]
 reason = "the bench sweeps temperature at typical MOS, resistors and supply, and sets the HBT card itself"
-stretch = true
+max = 0.5
 about = "spread ratio at 27 C from the held curves at the HBT cards"
 
 [[spec]]
@@ -92,5 +93,5 @@ name = "cards_ratio_hot"
 figure = "cards.ratio_105"
 corners = ["tt"]
 reason = "the bench sweeps temperature at typical MOS, resistors and supply, and sets the HBT card itself"
-stretch = true
+max = 0.5
 about = "spread ratio at 105 C from the held curves at the HBT cards"
