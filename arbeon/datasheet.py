@@ -53,6 +53,8 @@ class Row:
     locked: bool = False
     corners: tuple = ()
     statistic: str = ""
+    samples: int = 0
+    at: tuple = ()  # (name, values as printed in a place)
 
     @property
     def bench(self):
@@ -112,9 +114,16 @@ def spec_rows(settings, locked):
             name=entry["name"], figure=entry["figure"], about=entry.get("about", entry["name"]),
             unit=entry.get("unit", ""), minimum=entry.get("min"), maximum=entry.get("max"),
             stretch=bool(entry.get("stretch", False)), locked=locked, corners=tuple(entry.get("corners", ())),
-            statistic=entry.get("statistic", ""),
+            statistic=entry.get("statistic", ""), samples=int(entry.get("samples", 0)),
+            at=tuple((name, tuple(printed(value) for value in (values if isinstance(values, list) else [values])))
+                     for name, values in entry.get("at", {}).items()),
         ))
     return rows
+
+
+def printed(value):
+    """A condition's value as signoff prints it in a place."""
+    return f"{value:g}" if isinstance(value, (int, float)) else str(value)
 
 
 def corner_table(root, config=CONFIG):
@@ -225,6 +234,8 @@ class Result:
     status: str
     values: list = field(default_factory=list)  # (Where, value)
     view: str = ""
+    logged: list = field(default_factory=list)  # (Where, value) that runs printed for a row with no figure
+    note: str = ""  # what signoff said of a row that it did not pass
 
     @property
     def worst(self):
@@ -252,11 +263,9 @@ def results(rows, values, statuses, views):
             within = row.margin(worst(row, measured)[1]) >= 0
             if within != (status == "met"):
                 raise DatasheetError(f"{row.name}: signoff says {status}, its values say otherwise")
-        view = ""
-        if measured:
-            if row.bench not in views:
-                raise DatasheetError(f"no run folder tells the view of bench {row.bench}")
-            view = views[row.bench]
+        if measured and row.bench not in views:
+            raise DatasheetError(f"no run folder tells the view of bench {row.bench}")
+        view = views.get(row.bench, "")
         found.append(Result(row, status, measured, view))
     unknown = sorted(set(values) - {row.name for row in rows})
     if unknown:
@@ -305,6 +314,67 @@ def bench_views(spec_folder, library):
         if found:
             views[bench.name] = found.pop()
     return views
+
+
+# FIGURES OF ROWS WITH NO VALUE
+# A row has no figure when one of its runs failed, although the others printed theirs.
+# Those are shown apart, marked as taken from the logs.
+def folder_place(name):
+    """Where and sample number of a run folder such as 'tt_temp_27_sample_3'."""
+    parts = name.split("_")
+    if len(parts) % 2 == 0 or not parts[0]:
+        raise DatasheetError(f"cannot read the run folder name {name!r}")
+    pairs = list(zip(parts[1::2], parts[2::2]))
+    sample = 0
+    if pairs and pairs[-1][0] == "sample":
+        if not pairs[-1][1].isdigit():
+            raise DatasheetError(f"cannot read the run folder name {name!r}")
+        sample = int(pairs.pop()[1])
+    return Where(parts[0], tuple(pairs)), sample
+
+
+def logged_values(spec_folder, row):
+    """(Where, value) of the row's figure from each of its runs that printed it.
+
+    For a sigma row, the sigma of the samples that printed, with their count in the place.
+    """
+    folder = Path(spec_folder) / row.bench
+    if not folder.is_dir():
+        return []
+    name = row.figure.split(".", 1)[1]
+    wanted = dict(row.at)
+    points = {}
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        where, sample = folder_place(run.name)
+        conditions = dict(where.conditions)
+        if row.corners and where.corner not in row.corners or set(conditions) != set(wanted) \
+                or any(value not in wanted[key] for key, value in conditions.items()) or bool(sample) != bool(row.samples):
+            continue
+        logs = [run / log for log in ("command.log", "run.log") if (run / log).is_file()]
+        figures = parse_figures(logs[0].read_text(errors="replace")) if logs else {}
+        if name in figures:
+            points.setdefault(where, []).append(figures[name])
+    found = []
+    for where, values in points.items():
+        if not row.samples:
+            found += [(where, value) for value in values]
+        elif row.statistic == "sigma" and len(values) >= 2:
+            place = Where(where.corner, where.conditions, f"sigma of the {len(values)} of {row.samples} samples that ran")
+            found.append((place, sample_sigma(values)))
+    return sorted(found, key=lambda pair: (CORNERS.index(pair[0].corner) if pair[0].corner in CORNERS else 9,
+                                           pair[0].conditions))
+
+
+def add_run_notes(found, report, spec_folder):
+    """Each result that signoff did not pass gets its words, and the figures its runs printed."""
+    items = {item.get("name"): item for item in report["checks"].get("spec", {}).get("items", [])}
+    for result in found:
+        item = items.get(result.row.name)
+        if item and item.get("status") != "pass":
+            result.note = item.get("text", "").split("; see ")[0]
+        if result.status == "not measured":
+            result.logged = logged_values(spec_folder, result.row)
+    return found
 
 
 # RUN AND COMMIT
@@ -652,9 +722,9 @@ def condition_text(where):
 
 
 def point_groups(result):
-    """{conditions text: {corner: (value, statistic)}}, in the order of the values."""
+    """{conditions text: {corner: (value, statistic)}}, in the order of the values or, with none, the logged ones."""
     groups = {}
-    for where, value in result.values:
+    for where, value in result.values or result.logged:
         groups.setdefault(condition_text(where), {})[where.corner] = (value, where.statistic)
     return groups
 
@@ -672,9 +742,9 @@ def result_lines(result_list):
             cells = []
             for corner in CORNERS:
                 if corner in by_corner:
-                    cells.append(number(by_corner[corner][0]))
-                elif result.status == "not measured":
-                    cells.append("not measured")
+                    cells.append(number(by_corner[corner][0]) + (" (log)" if not result.values else ""))
+                elif result.status == "not measured" and (not row.corners or corner in row.corners):
+                    cells.append("no figure")
                 else:
                     cells.append("")
             status = result.status + (", stretch" if row.stretch else "")
@@ -809,10 +879,12 @@ def gather(root, build, partial):
     commit = design_commit(root, sorted(inputs | DESIGN))
     views = bench_views(folder / "spec", library)
     found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"), views)
+    add_run_notes(found, reports[0], folder / "spec")
     core_rows = load_rows(CORE_CONFIG, root)
     core_folder = build / "signoff" / "core"
     core_found = results(core_rows, read_values(core_folder / "spec" / "values.csv"),
                          read_statuses(core_folder / "spec" / "table.md"), bench_views(core_folder / "spec", ["core"]))
+    add_run_notes(core_found, reports[1], core_folder / "spec")
     samples = mismatch_samples(folder / "spec", [result for result in found if result.row.name == "mismatch"])
     model = switching = None
     if not (partial and not (build / MODEL_SPREAD).exists() and not (build / MODEL_SWITCHING).exists()):
@@ -964,16 +1036,18 @@ def unmet_part(inputs):
             continue
         row = result.row
         best = "no figure"
-        if result.values:
-            where, value = worst(row, result.values)
+        if result.values or result.logged:
+            where, value = worst(row, result.values or result.logged)
             place = ", ".join(part for part in (where.corner, condition_text(where), where.statistic) if part)
             best = f"{quantity(value, row.unit)} at {place}, against {row.limit}"
+            best += "" if result.values else " (worst in the logs of the runs that printed it)"
+        said = f" Signoff: {result.note}." if result.note else ""
         if row.stretch:
-            stretch.append(f"The stretch row ``{row.name}`` reads {best}. It gates nothing.")
+            stretch.append(f"The stretch row ``{row.name}`` reads {best}.{said} It gates nothing.")
             continue
         reason = inputs.pending.get(f"{config}:spec:{row.name}")
         reason = f"Pending: {reason}." if reason else "It is not on the pending list, so CI fails on it."
-        items.append(bullet(f"``{row.name}``: {best}. {reason}"))
+        items.append(bullet(f"``{row.name}``: {best}.{said} {reason}"))
     parts = []
     if items:
         parts.append(paragraph(f"These rows stand unmet in the {run_name(inputs)}, each with its worst figure "

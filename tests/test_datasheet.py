@@ -252,6 +252,55 @@ def test_view_words():
     assert ds.view_words("schematic") == "schematic"
 
 
+# FIGURES OF ROWS WITH NO VALUE
+def test_folder_place():
+    assert ds.folder_place("tt") == (Where("tt"), 0)
+    assert ds.folder_place("slow_tramp_10u") == (Where("slow", (("tramp", "10u"),)), 0)
+    assert ds.folder_place("tt_temp_27_sample_17") == (Where("tt", (("temp", "27"),)), 17)
+    for name in ("tt_temp", "tt_temp_27_sample_x", "_temp_27"):
+        with pytest.raises(DatasheetError):
+            ds.folder_place(name)
+
+
+def logged_runs(tmp_path):
+    for name, text in (("tt", "t35_err_c = -0.5\n"), ("slow", "t35_err_c = 1.5\n"), ("fast", "sweep bench failed\n")):
+        (tmp_path / "sweep" / name).mkdir(parents=True)
+        (tmp_path / "sweep" / name / "command.log").write_text(text)
+    for sample, vb in ((1, 612.0), (2, 614.0), (3, None), (4, 616.0)):
+        folder = tmp_path / "vb" / f"tt_temp_27_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"vb_mv = {vb}\n" if vb else "vb bench failed\n")
+    (tmp_path / "vb" / "tt_temp_105_sample_1").mkdir()
+    (tmp_path / "vb" / "tt_temp_105_sample_1" / "command.log").write_text("vb_mv = 500\n")
+
+
+def test_logged_values_of_the_runs_that_printed(tmp_path):
+    logged_runs(tmp_path)
+    switch = row(name="switch_35", figure="sweep.t35_err_c", minimum=-8.0, maximum=8.0)
+    assert ds.logged_values(tmp_path, switch) == [(Where("tt"), -0.5), (Where("slow"), 1.5)]
+    assert ds.logged_values(tmp_path, row(name="x", figure="sweep.t35_err_c", corners=("slow",))) == [(Where("slow"), 1.5)]
+    assert ds.logged_values(tmp_path, row(name="x", figure="sweep.t75_err_c")) == []
+    assert ds.logged_values(tmp_path, row(name="x", figure="none.t35_err_c")) == []
+    mismatch = row(name="mismatch", figure="vb.vb_mv", samples=30, statistic="sigma", at=(("temp", ("27",)),))
+    (where, sigma), = ds.logged_values(tmp_path, mismatch)
+    assert sigma == pytest.approx(2.0) and where.statistic == "sigma of the 3 of 30 samples that ran"
+
+
+def test_run_notes_and_logged_values_join_the_results(tmp_path):
+    logged_runs(tmp_path)
+    switch = row(name="switch_35", figure="sweep.t35_err_c", minimum=-8.0, maximum=8.0)
+    found = [ds.Result(switch, "not measured"), ds.Result(row(), "met", [(Where("tt"), 1.0)])]
+    report = {"checks": {"spec": {"items": [
+        {"name": "switch_35", "status": "error", "text": "1 of 3 runs gave no value: at fast, time-out; see build/x"},
+        {"name": "hbt_vce", "status": "pass", "text": "1 V"}]}}}
+    ds.add_run_notes(found, report, tmp_path)
+    assert found[0].note == "1 of 3 runs gave no value: at fast, time-out"
+    assert found[0].logged == [(Where("tt"), -0.5), (Where("slow"), 1.5)]
+    assert found[1].note == "" and found[1].logged == []
+    line = ds.result_lines([found[0]])[0]
+    assert line[3:6] == ["-0.5 (log)", "1.5 (log)", "no figure"]
+
+
 # RUN INPUTS
 def test_changed_inputs_compare_digests_and_skip_build_products(tmp_path):
     (tmp_path / "cells").mkdir()
@@ -626,7 +675,7 @@ def test_result_lines_split_conditions_and_keep_corners_apart():
     assert [line[0].endswith("(27 C)") for line in lines[:2]] == [True, False]
     assert lines[0][3:6] == ["0.4346", "0.4018", "0.473"]
     assert lines[1][3:6] == ["0.3884", "0.3589", "0.4234"]
-    assert lines[2][3:6] == ["not measured"] * 3
+    assert lines[2][3:6] == ["no figure", "", ""]
     sigma = ds.result_lines([found["mismatch"]])[0]
     assert sigma[0].endswith("(27 C, sigma of 30 samples)") and sigma[3:6] == ["2.735", "", ""]
 
