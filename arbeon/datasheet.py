@@ -426,9 +426,11 @@ def design_commit(root, paths):
     return commit
 
 
-# Besides the files that the runs list, the bench modules and the other views, less the
-# datasheet's own generator.
-DESIGN = {CONFIG, CORE_CONFIG, REFERENCE_CONFIG, "arbeon", "model", "rtl", "flow", ":(exclude)arbeon/datasheet.py"}
+# Besides the files that a run lists, the bench modules and the other views, less the
+# datasheet's own generator and, for the sign-off runs, the datasheet run's own bench.
+SIGNOFF_DESIGN = {CONFIG, CORE_CONFIG, "arbeon", "model", "rtl", "flow", ":(exclude)arbeon/datasheet.py",
+                  ":(exclude)arbeon/reference.py"}
+DATASHEET_DESIGN = SIGNOFF_DESIGN - {":(exclude)arbeon/reference.py"} | {REFERENCE_CONFIG}
 
 
 def check_run(folder, root):
@@ -784,7 +786,7 @@ class Inputs:
     rows: list
     results: list
     pending: dict
-    commit: str
+    commit: str  # of the sign-off runs
     views: dict
     core_report: dict
     core_results: list
@@ -792,6 +794,7 @@ class Inputs:
     sweeps: dict  # {corner: (figures, curves)}, None where the sweep rows have no figure
     samples_27: list  # Vb in mV of each mismatch sample at tt, 27 C
     reference_view: str
+    datasheet_commit: str
     cards: dict  # {(card, cut, M): (temperatures, Vb in mV)}
     model: dict | None = None
     switching: dict | None = None
@@ -857,10 +860,18 @@ def read_reference(build):
 
 
 def mismatch_samples(spec_folder, mismatch):
-    """Vb in mV of each draw of the mismatch row, which must give the row's sigma; empty if it was not measured."""
-    if not mismatch or not mismatch[0].values:
+    """Vb in mV of each draw of the mismatch row, which must give the row's sigma.
+
+    A row with no figure gives the draws that printed one, and none if it did not run.
+    """
+    if not mismatch or not (mismatch[0].values or mismatch[0].logged):
         return []
-    samples = [run_figures(path, ["vb_mv"])["vb_mv"] for path in sample_runs(spec_folder, "vb", "tt_temp_27")]
+    runs = sample_runs(spec_folder, "vb", "tt_temp_27")
+    if not mismatch[0].values:
+        found = [parse_figures((path / "command.log").read_text(errors="replace")) if (path / "command.log").is_file()
+                 else {} for path in runs]
+        return [figures["vb_mv"] for figures in found if "vb_mv" in figures]
+    samples = [run_figures(path, ["vb_mv"])["vb_mv"] for path in runs]
     sigma, row = sample_sigma(samples), mismatch[0].values[0][1]
     if not math.isclose(sigma, row, rel_tol=1e-4):
         raise DatasheetError(f"the vb samples give a sigma of {sigma:.5g} mV, the mismatch row {row:.5g} mV")
@@ -875,8 +886,9 @@ def gather(root, build, partial):
     rows = load_rows(CONFIG, root)
     reports = [check_run(folder, root), check_run(build / "signoff" / "core", root),
                check_run(build / "signoff" / "datasheet", root)]
-    inputs = {name for report in reports for name in report["inputs"] if not name.startswith("build/")}
-    commit = design_commit(root, sorted(inputs | DESIGN))
+    inputs = [{name for name in report["inputs"] if not name.startswith("build/")} for report in reports]
+    commit = design_commit(root, inputs[0] | inputs[1] | SIGNOFF_DESIGN)
+    datasheet_commit = design_commit(root, inputs[2] | DATASHEET_DESIGN)
     views = bench_views(folder / "spec", library)
     found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"), views)
     add_run_notes(found, reports[0], folder / "spec")
@@ -896,7 +908,7 @@ def gather(root, build, partial):
     if reference_views.get("reference") != reference_views.get("cards"):
         raise DatasheetError("the datasheet run's reference and cards benches lack a folder or differ in view")
     return Inputs(root, build, rows, found, read_pending(root / PENDING), commit, views, reports[1], core_found,
-                  read_reference(build), read_sweeps(folder / "spec", swept), samples, reference_views["reference"],
+                  read_reference(build), read_sweeps(folder / "spec", swept), samples, reference_views["reference"], datasheet_commit,
                   read_cards(build / CARD_RUN), model, switching)
 
 
@@ -983,7 +995,7 @@ def figures_part(inputs, lacks):
         list_table(header, lines, [36, 8, 12, 12, 12, 20]),
         paragraph(f"The sweep bench's figures come from the {run_name(inputs)}, on "
                   f"{view_words(inputs.views.get('sweep', ''))}. The datasheet run is ``signoff run`` of the "
-                  "datasheet's own configuration on the same commit, on "
+                  f"datasheet's own configuration (tests/cases/datasheet.toml) on commit {inputs.datasheet_commit}, on "
                   f"{view_words(inputs.reference_view)}. Its reference bench holds the front end's operating point "
                   "as the vb bench does, with VREF at 1.188, 1.2 and 1.212 V, and the VREF change is the slope "
                   "of a line through the three."),
@@ -1066,7 +1078,7 @@ def unmet_part(inputs):
 def plots_part(inputs, lacks):
     sweep_view = view_words(inputs.views.get("sweep", ""))
     signoff_run = run_name(inputs)
-    datasheet_run = f"datasheet run of commit {inputs.commit}, {view_words(inputs.reference_view)}"
+    datasheet_run = f"datasheet run of commit {inputs.datasheet_commit}, {view_words(inputs.reference_view)}"
     model_run = f"``make mc`` on commit {inputs.commit}"
     switching = ("Vb less a straight line along a rising (solid) and a falling (dashed) temperature sweep, "
                  "with M held at each level in grey, from the sweep bench's open-loop legs "
@@ -1076,8 +1088,12 @@ def plots_part(inputs, lacks):
              "spread of Vb between the fast and slow cards with Qd in use (M as rising temperature sets it) and "
              f"cut out, from the same curves, and the spread bench's points ({signoff_run}, "
              f"{view_words(inputs.views.get('spread', ''))}).")
-    mismatch = (f"Left: Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's "
-                f"{len(inputs.samples_27)} draws ({signoff_run}, {view_words(inputs.views.get('vb', ''))}).")
+    runs = [result for result in inputs.results if result.row.name == "mismatch"]
+    count = str(len(inputs.samples_27))
+    if runs and not runs[0].values:
+        count += f" of {runs[0].row.samples} draws that ran, as the mismatch row has no figure"
+    mismatch = (f"Left: Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's {count} "
+                f"({signoff_run}, {view_words(inputs.views.get('vb', ''))}).")
     if not inputs.samples_27:
         lacks.append("the transistors' mismatch draws at 27 C, as the mismatch row has no figure in the sign-off run")
         mismatch = (f"Left: the mismatch row has no figure in the {signoff_run}, so no transistor draws are "

@@ -400,6 +400,11 @@ def test_mismatch_samples_must_give_the_row_sigma(tmp_path):
     with pytest.raises(DatasheetError):
         ds.mismatch_samples(tmp_path, [ds.Result(row(name="mismatch"), "met", [(Where("tt"), 4.0)])])
     assert ds.mismatch_samples(tmp_path, [ds.Result(row(name="mismatch"), "not measured")]) == []
+    (tmp_path / "vb" / "tt_temp_27_sample_2" / "command.log").write_text("vb bench failed\n")
+    partial = ds.Result(row(name="mismatch"), "not measured", logged=[(Where("tt"), 2.8)])
+    assert ds.mismatch_samples(tmp_path, [partial]) == [610.0, 614.0]
+    with pytest.raises(DatasheetError):
+        ds.mismatch_samples(tmp_path, [mismatch])
 
 
 # MEASUREMENTS
@@ -760,7 +765,8 @@ def inputs_for(tmp_path, with_model):
     return ds.Inputs(root, build, [result.row for result in found], found, ds.read_pending(root / ds.PENDING),
                      "abc1234", {"sweep": "core extracted", "vb": "core extracted", "spread": "core extracted"},
                      {"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}}}, core, reference, sweeps,
-                     [610.0 + 0.1 * index for index in range(30)], "core extracted", cards, model, switching)
+                     [610.0 + 0.1 * index for index in range(30)], "core extracted", "def5678", cards, model,
+                     switching)
 
 
 @pytest.mark.parametrize("with_model", [False, True])
