@@ -371,7 +371,7 @@ def add_run_notes(found, report, spec_folder):
     for result in found:
         item = items.get(result.row.name)
         if item and item.get("status") != "pass":
-            result.note = item.get("text", "").split("; see ")[0]
+            result.note = re.sub(r"/\S*?/build/", "build/", item.get("text", "").split("; see ")[0])
         if result.status == "not measured":
             result.logged = logged_values(spec_folder, result.row)
     return found
@@ -1051,8 +1051,8 @@ def unmet_part(inputs):
         if result.values or result.logged:
             where, value = worst(row, result.values or result.logged)
             place = ", ".join(part for part in (where.corner, condition_text(where), where.statistic) if part)
-            best = f"{quantity(value, row.unit)} at {place}, against {row.limit}"
-            best += "" if result.values else " (worst in the logs of the runs that printed it)"
+            best = f"{quantity(value, row.unit)} at {place} ({row.limit})"
+            best += "" if result.values else ", the worst that the finished runs printed"
         said = f" Signoff: {result.note}." if result.note else ""
         if row.stretch:
             stretch.append(f"The stretch row ``{row.name}`` reads {best}.{said} It gates nothing.")

@@ -189,11 +189,11 @@ datasheet`` (arbeon/datasheet.py) from the runs that they name, and are not edit
      - 6.49
      - datasheet run
 
-The sweep bench's figures come from the sign-off run of commit 4bf51d3, on schematic blocks with
-the core extracted. The datasheet run is ``signoff run`` of the datasheet's own configuration on
-the same commit, on schematic blocks with the core extracted. Its reference bench holds the
-front end's operating point as the vb bench does, with VREF at 1.188, 1.2 and 1.212 V, and the
-VREF change is the slope of a line through the three.
+The sweep bench's figures come from the sign-off run of commit c6decc9, on schematic blocks with
+the core extracted. The datasheet run is ``signoff run`` of the datasheet's own configuration
+(tests/cases/datasheet.toml) on commit 4bf51d3, on schematic blocks with the core extracted. Its
+reference bench holds the front end's operating point as the vb bench does, with VREF at 1.188,
+1.2 and 1.212 V, and the VREF change is the slope of a line through the three.
 
 The front end draws 13.37 uA from VDD and VDDC together at typical, 3.3 V and 27 C (settle
 bench, schematic blocks with the core extracted). The controller's VDDC current from the routed
@@ -207,7 +207,7 @@ Switching points
 .. BEGIN GENERATED switching (make datasheet, arbeon/datasheet.py; edits here are lost)
 
 Switching temperatures in C, from the sweep bench's open-loop legs in 1 C steps, so each is good
-to 0.5 C (sign-off run of commit 4bf51d3, schematic blocks with the core extracted). The width
+to 0.5 C (sign-off run of commit c6decc9, schematic blocks with the core extracted). The width
 in mV is the hysteresis seen at Vb:
 
 .. list-table::
@@ -260,7 +260,7 @@ Results
 
 .. BEGIN GENERATED results (make datasheet, arbeon/datasheet.py; edits here are lost)
 
-These tables are written by ``make datasheet`` from the sign-off run of commit 4bf51d3
+These tables are written by ``make datasheet`` from the sign-off run of commit c6decc9
 (``signoff run`` of the whole front end and of the drawn core). The view column gives the
 netlists that each bench simulated: core extracted means the drawn core from its extraction and
 the other blocks as schematics. A row that holds at typical alone leaves the other corners
@@ -662,7 +662,7 @@ Unmet rows
 
 .. BEGIN GENERATED unmet (make datasheet, arbeon/datasheet.py; edits here are lost)
 
-These rows stand unmet in the sign-off run of commit 4bf51d3, each with its worst figure there
+These rows stand unmet in the sign-off run of commit c6decc9, each with its worst figure there
 and its reason from the pending list:
 
 - ``mismatch``: 1.543 mV at tt, 27 C, sigma of the 28 of 30 samples that ran, against at most 2
@@ -762,7 +762,7 @@ Curves
 
    Vb less a straight line along a rising (solid) and a falling (dashed) temperature sweep, with
    M held at each level in grey, from the sweep bench's open-loop legs (sign-off run of commit
-   4bf51d3, schematic blocks with the core extracted).
+   c6decc9, schematic blocks with the core extracted).
 
 .. figure:: datasheet_cards.png
    :width: 100%
@@ -771,14 +771,14 @@ Curves
    (solid) and cut out (dashed), from the cards bench with M held (datasheet run of commit
    4bf51d3, schematic blocks with the core extracted). Right: spread of Vb between the fast and
    slow cards with Qd in use (M as rising temperature sets it) and cut out, from the same
-   curves, and the spread bench's points (sign-off run of commit 4bf51d3, schematic blocks with
+   curves, and the spread bench's points (sign-off run of commit c6decc9, schematic blocks with
    the core extracted).
 
 .. figure:: datasheet_mismatch.png
    :width: 100%
 
    Left: Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's 28 of 30 draws
-   that ran, as the mismatch row has no figure (sign-off run of commit 4bf51d3, schematic blocks
+   that ran, as the mismatch row has no figure (sign-off run of commit c6decc9, schematic blocks
    with the core extracted). The model's sigma against temperature waits for the model sweep
    (``make mc``).
 

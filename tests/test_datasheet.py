@@ -291,10 +291,11 @@ def test_run_notes_and_logged_values_join_the_results(tmp_path):
     switch = row(name="switch_35", figure="sweep.t35_err_c", minimum=-8.0, maximum=8.0)
     found = [ds.Result(switch, "not measured"), ds.Result(row(), "met", [(Where("tt"), 1.0)])]
     report = {"checks": {"spec": {"items": [
-        {"name": "switch_35", "status": "error", "text": "1 of 3 runs gave no value: at fast, time-out; see build/x"},
+        {"name": "switch_35", "status": "error", "text": "1 of 3 runs gave no value: at fast, time-out on "
+                                                         "/tmp/x/build/signoff/a.sp; see build/x"},
         {"name": "hbt_vce", "status": "pass", "text": "1 V"}]}}}
     ds.add_run_notes(found, report, tmp_path)
-    assert found[0].note == "1 of 3 runs gave no value: at fast, time-out"
+    assert found[0].note == "1 of 3 runs gave no value: at fast, time-out on build/signoff/a.sp"
     assert found[0].logged == [(Where("tt"), -0.5), (Where("slow"), 1.5)]
     assert found[1].note == "" and found[1].logged == []
     line = ds.result_lines([found[0]])[0]
@@ -781,7 +782,7 @@ def test_write_fills_every_generated_part(tmp_path, with_model):
     assert "switching points at slow" in " ".join(lacks)
     assert any("supply current of the front end" in item for item in lacks)
     assert any("make mc" in item for item in lacks) != with_model
-    assert "``mismatch``: 2.735 mV at tt, 27 C, sigma of 30 samples, against at most 2" in text
+    assert "``mismatch``: 2.735 mV at tt, 27 C, sigma of 30 samples (at most 2)" in text
     for path in ds.PLOTS.values():
         assert 5_000 < (inputs.root / path).stat().st_size < 80_000
     ds.write(inputs)
