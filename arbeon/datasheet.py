@@ -348,7 +348,8 @@ def logged_values(spec_folder, row):
         where, sample = folder_place(run.name)
         conditions = dict(where.conditions)
         if row.corners and where.corner not in row.corners or set(conditions) != set(wanted) \
-                or any(value not in wanted[key] for key, value in conditions.items()) or bool(sample) != bool(row.samples):
+                or any(value not in wanted[key] for key, value in conditions.items()) \
+                or bool(sample) != bool(row.samples):
             continue
         logs = [run / log for log in ("command.log", "run.log") if (run / log).is_file()]
         figures = parse_figures(logs[0].read_text(errors="replace")) if logs else {}
@@ -359,7 +360,8 @@ def logged_values(spec_folder, row):
         if not row.samples:
             found += [(where, value) for value in values]
         elif row.statistic == "sigma" and len(values) >= 2:
-            place = Where(where.corner, where.conditions, f"sigma of the {len(values)} of {row.samples} samples that ran")
+            statistic = f"sigma of the {len(values)} of {row.samples} samples that ran"
+            place = Where(where.corner, where.conditions, statistic)
             found.append((place, sample_sigma(values)))
     return sorted(found, key=lambda pair: (CORNERS.index(pair[0].corner) if pair[0].corner in CORNERS else 9,
                                            pair[0].conditions))
@@ -438,7 +440,8 @@ def check_run(folder, root):
     report = read_report(folder)
     changed = changed_inputs(report["inputs"], root)
     if changed:
-        raise DatasheetError(f"{folder} was run on other files than these ({', '.join(changed[:4])}): run signoff again")
+        raise DatasheetError(f"{folder} was run on other files than these ({', '.join(changed[:4])}): "
+                             "run signoff again")
     return report
 
 
@@ -890,7 +893,8 @@ def gather(root, build, partial):
     commit = design_commit(root, inputs[0] | inputs[1] | SIGNOFF_DESIGN)
     datasheet_commit = design_commit(root, inputs[2] | DATASHEET_DESIGN)
     views = bench_views(folder / "spec", library)
-    found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"), views)
+    found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"),
+                    views)
     add_run_notes(found, reports[0], folder / "spec")
     core_rows = load_rows(CORE_CONFIG, root)
     core_folder = build / "signoff" / "core"
@@ -908,7 +912,8 @@ def gather(root, build, partial):
     if reference_views.get("reference") != reference_views.get("cards"):
         raise DatasheetError("the datasheet run's reference and cards benches lack a folder or differ in view")
     return Inputs(root, build, rows, found, read_pending(root / PENDING), commit, views, reports[1], core_found,
-                  read_reference(build), read_sweeps(folder / "spec", swept), samples, reference_views["reference"], datasheet_commit,
+                  read_reference(build), read_sweeps(folder / "spec", swept), samples, reference_views["reference"],
+                  datasheet_commit,
                   read_cards(build / CARD_RUN), model, switching)
 
 
@@ -1092,21 +1097,20 @@ def plots_part(inputs, lacks):
     count = str(len(inputs.samples_27))
     if runs and not runs[0].values:
         count += f" of {runs[0].row.samples} draws that ran, as the mismatch row has no figure"
-    mismatch = (f"Left: Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's {count} "
+    mismatch = (f"Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's {count} "
                 f"({signoff_run}, {view_words(inputs.views.get('vb', ''))}).")
     if not inputs.samples_27:
         lacks.append("the transistors' mismatch draws at 27 C, as the mismatch row has no figure in the sign-off run")
-        mismatch = (f"Left: the mismatch row has no figure in the {signoff_run}, so no transistor draws are "
-                    "shown.")
+        mismatch = (f"The mismatch row has no figure in the {signoff_run}, so no transistor draws are shown.")
     if inputs.model is None:
         lacks.append("the model's Vb(T) and Vb sigma against temperature, from the model sweep (make mc)")
         mismatch += " The model's sigma against temperature waits for the model sweep (``make mc``)."
     else:
         cards = cards.replace("(dashed), from", "(dashed), the model's mean Vb for each M dotted, from")
         cards += f" The model's curves come from {model_run}."
-        mismatch += (f" The curve is a normal distribution with the model's sigma at 27 C, M = 8 ({model_run}). "
-                     "Right: sigma of Vb against temperature for each M from the model, and the mismatch rows' "
-                     "figures at 27 and 105 C on the transistors.")
+        mismatch = ("Left: " + mismatch + " The curve is a normal distribution with the model's sigma at 27 C, "
+                    f"M = 8 ({model_run}). Right: sigma of Vb against temperature for each M from the model, and "
+                    "the mismatch rows' figures at 27 and 105 C on the transistors.")
     parts = []
     for name, caption in (("switching", switching), ("cards", cards), ("mismatch", mismatch)):
         text = textwrap.fill(caption, WIDTH, initial_indent="   ", subsequent_indent="   ", break_long_words=False,

@@ -3,7 +3,7 @@ arbeon datasheet
 
 arbeon is a BJT temperature-sensing front end on IHP SG13G2 for the crystal-compensation loop
 of a sub-GHz radio. Its output VB is the base-emitter voltage of an npn13G2, Qb, which falls
-by about 1.6 mV/C. A plain Vbe moves with the saturation current Is of the die, and we cut
+by about 1.5 mV/C. A plain Vbe moves with the saturation current Is of the die, and we cut
 that process spread at least in half with no per-die trim, from -30 to 105 C on a 2.97 to
 3.63 V supply.
 
@@ -117,16 +117,17 @@ corners below.
 Operation
 ---------
 
-The PTAT core starts by itself once VDD rises, and Vb settles within 1 mV in 200 us after a
-10 us ramp of the supplies. From then on Vb follows temperature with no clock and no
-calibration. The comparators set M from Vs:
+The PTAT core starts by itself once VDD rises, and Vb settles after a ramp of the supplies
+as the settle row under Results shows. From then on Vb follows temperature with no clock and
+no calibration. The comparators set M from Vs:
 
 - below the first switching point M[1:0] = 00 and Qd has 8 units;
 - between the two switching points M[1:0] = 01 and Qd has 9 units;
 - above the second switching point M[1:0] = 11 and Qd has 10 units.
 
-Each step raises Vb by about 2 mV. The hysteresis of each comparator is at least twice that
-step, so Vb's own step cannot turn M back, and M changes once each way with no chatter. On
+Each step raises Vb by about 2 mV. The hysteresis of each comparator is several times that
+step (hysteresis row), so Vb's own step cannot turn M back, and M changes once each way with
+no chatter. On
 falling temperature M switches a few degrees below its rising point (see Switching points).
 
 VB may be sampled by the later converter's switched capacitor of up to 2 pF, which may
@@ -665,46 +666,37 @@ Unmet rows
 These rows stand unmet in the sign-off run of commit c6decc9, each with its worst figure there
 and its reason from the pending list:
 
-- ``mismatch``: 1.543 mV at tt, 27 C, sigma of the 28 of 30 samples that ran, against at most 2
-  (worst in the logs of the runs that printed it). Signoff: 2 of 30 runs gave no value: at tt
-  temp=27 sample 17, the command of bench vb exited with 1: vb bench failed: ngspice exited -15
-  on /tmp/hds/run/tree/build/signoff/arbeon/spec/vb/tt_temp_27_sample_17/vb.sp. Pending: the vb
-  bench's held operating point leans on ngspice's dynamic gmin stepping, whose step count has no
-  bound: in the last CI run draw 15 at 27 C ended with an error (28 draws gave 1.41 mV before,
-  extracted core); a bounded start (a held power-up from a stored state) is not built yet, first
-  attempt.
-- ``m_step``: 2.099 mV at tt, against at most 5 (worst in the logs of the runs that printed it).
-  Signoff: 1 of 3 runs gave no value: at fast, the command of bench sweep had not finished after
-  30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI fails
-  on it.
-- ``switch_35``: 1.5 C at slow, against within ±8 (worst in the logs of the runs that printed
-  it). Signoff: 1 of 3 runs gave no value: at fast, the command of bench sweep had not finished
-  after 30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI
-  fails on it.
-- ``switch_75``: 1.5 C at slow, against within ±8 (worst in the logs of the runs that printed
-  it). Signoff: 1 of 3 runs gave no value: at fast, the command of bench sweep had not finished
-  after 30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI
-  fails on it.
-- ``edges_rising``: 2 at tt, against equal to 2 (worst in the logs of the runs that printed it).
-  Signoff: 1 of 3 runs gave no value: at fast, the command of bench sweep had not finished after
-  30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI fails
-  on it.
-- ``edges_falling``: 2 at tt, against equal to 2 (worst in the logs of the runs that printed
-  it). Signoff: 1 of 3 runs gave no value: at fast, the command of bench sweep had not finished
-  after 30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI
-  fails on it.
-- ``chatter``: 0 at tt, against at most 0 (worst in the logs of the runs that printed it).
-  Signoff: 1 of 3 runs gave no value: at fast, the command of bench chatter had not finished
-  after 30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI
-  fails on it.
-- ``hysteresis``: 3.836 at tt, against at least 2 (worst in the logs of the runs that printed
-  it). Signoff: 1 of 3 runs gave no value: at fast, the command of bench sweep had not finished
-  after 30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI
-  fails on it.
-- ``function``: 3 at tt, against equal to 3 (worst in the logs of the runs that printed it).
-  Signoff: 1 of 3 runs gave no value: at fast, the command of bench sweep had not finished after
-  30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI fails
-  on it.
+- ``mismatch``: 1.543 mV at tt, 27 C, sigma of the 28 of 30 samples that ran (at most 2), the
+  worst that the finished runs printed. Signoff: 2 of 30 runs gave no value: at tt temp=27
+  sample 17, the command of bench vb exited with 1: vb bench failed: ngspice exited -15 on
+  build/signoff/arbeon/spec/vb/tt_temp_27_sample_17/vb.sp. Pending: the vb bench's held
+  operating point leans on ngspice's dynamic gmin stepping, whose step count has no bound: in
+  the last CI run draw 15 at 27 C ended with an error (28 draws gave 1.41 mV before, extracted
+  core); a bounded start (a held power-up from a stored state) is not built yet, first attempt.
+- ``m_step``: 2.099 mV at tt (at most 5), the worst that the finished runs printed. Signoff: 1
+  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``switch_35``: 1.5 C at slow (within ±8), the worst that the finished runs printed. Signoff: 1
+  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``switch_75``: 1.5 C at slow (within ±8), the worst that the finished runs printed. Signoff: 1
+  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``edges_rising``: 2 at tt (equal to 2), the worst that the finished runs printed. Signoff: 1
+  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``edges_falling``: 2 at tt (equal to 2), the worst that the finished runs printed. Signoff: 1
+  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``chatter``: 0 at tt (at most 0), the worst that the finished runs printed. Signoff: 1 of 3
+  runs gave no value: at fast, the command of bench chatter had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``hysteresis``: 3.836 at tt (at least 2), the worst that the finished runs printed. Signoff: 1
+  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``function``: 3 at tt (equal to 3), the worst that the finished runs printed. Signoff: 1 of 3
+  runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
 - ``model``: no figure. Signoff: there is no [[bench]] named model yet. Pending: the Verilog-A
   model and its bench are not built yet.
 - ``logic_bench``: no figure. Signoff: there is no [[bench]] named logic yet. Pending: the
@@ -717,24 +709,23 @@ and its reason from the pending list:
   logic and its flow script are not built yet.
 - ``flow_violations``: no figure. Signoff: there is no [[bench]] named flow yet. Pending: the
   control logic and its flow script are not built yet.
-- ``kick``: 0 at tt, against at most 0 (worst in the logs of the runs that printed it). Signoff:
-  1 of 3 runs gave no value: at fast, the command of bench chatter had not finished after 30
-  minutes (patience = 3 triples every time-out). It is not on the pending list, so CI fails on
-  it.
-- ``kick_excursion``: 0.1024 mV at tt, against at most 1 (worst in the logs of the runs that
-  printed it). Signoff: 1 of 3 runs gave no value: at fast, the command of bench chatter had not
-  finished after 30 minutes (patience = 3 triples every time-out). It is not on the pending
-  list, so CI fails on it.
-- ``comparator_hysteresis``: 7.9 mV at tt, against at least 4 (worst in the logs of the runs
-  that printed it). Signoff: 1 of 3 runs gave no value: at slow, no line 'static_hyst_mv =
-  number' was printed (only: none). Pending: the tap capacitors float on dead nodes of the
-  threshold string, so the comparator bench's operating point meets a singular matrix and at
-  slow prints no hysteresis (7.90/6.65/9.15 mV at tt/slow/fast with them on the taps, signoff
-  sim); on the taps they stalled three whole front end operating points, so they stay off until
-  those get a bounded start.
+- ``kick``: 0 at tt (at most 0), the worst that the finished runs printed. Signoff: 1 of 3 runs
+  gave no value: at fast, the command of bench chatter had not finished after 30 minutes
+  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
+- ``kick_excursion``: 0.1024 mV at tt (at most 1), the worst that the finished runs printed.
+  Signoff: 1 of 3 runs gave no value: at fast, the command of bench chatter had not finished
+  after 30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI
+  fails on it.
+- ``comparator_hysteresis``: 7.9 mV at tt (at least 4), the worst that the finished runs
+  printed. Signoff: 1 of 3 runs gave no value: at slow, no line 'static_hyst_mv = number' was
+  printed (only: none). Pending: the tap capacitors float on dead nodes of the threshold string,
+  so the comparator bench's operating point meets a singular matrix and at slow prints no
+  hysteresis (7.90/6.65/9.15 mV at tt/slow/fast with them on the taps, signoff sim); on the taps
+  they stalled three whole front end operating points, so they stay off until those get a
+  bounded start.
 
 The stretch row ``mismatch_hot`` reads 2.065 mV at tt, 105 C, sigma of the 28 of 30 samples that
-ran, against at most 1.5 (worst in the logs of the runs that printed it). It gates nothing.
+ran (at most 1.5), the worst that the finished runs printed. It gates nothing.
 
 Parts still open on the pending list:
 
@@ -743,7 +734,9 @@ Parts still open on the pending list:
 - logic: the control logic (synchroniser, 16-cycle filter, m_event, CUT register) is not built
   yet; it runs at 250 kHz on VDDC within 0.5 uA
 - logic-flow: the stock flow script for the control logic is not built yet
-- datasheet: the datasheet is not written yet
+- datasheet: doc/datasheet.rst and make datasheet stand, but make datasheet needs make mc, whose
+  sweep gives the sigma of each switching temperature and of Vb against temperature, and the
+  flow's VDDC current for the total supply current
 - fault-model: the planted circuit fault that moves a figure of the model is not built yet
 - fault-logic: the planted logic fault comes with the control logic
 - fault-chatter: the low-hysteresis fault is registered against the comparator's hysteresis row,
