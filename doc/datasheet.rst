@@ -770,10 +770,10 @@ Curves
 .. figure:: datasheet_mismatch.png
    :width: 100%
 
-   Left: Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's 28 of 30 draws
-   that ran, as the mismatch row has no figure (sign-off run of commit c6decc9, schematic blocks
-   with the core extracted). The model's sigma against temperature waits for the model sweep
-   (``make mc``).
+   Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's 28 of 30 draws that
+   ran, as the mismatch row has no figure (sign-off run of commit c6decc9, schematic blocks with
+   the core extracted). The model's sigma against temperature waits for the model sweep (``make
+   mc``).
 
 .. END GENERATED plots
 
