@@ -63,9 +63,17 @@ mc: build/model/model.json
 	$(PYTHON) -m arbeon.mc --record build/model/model.json --header build/model/header.spice \
 		--netlist build/model/cells.spice --out build/mc
 
-# NOT BUILT YET
+# DATASHEET
+# Reads the sign-off runs of signoff/arbeon.toml and signoff/core.toml and the model sweep
+# of make mc from build/, and runs the datasheet's own configuration for the VREF figures.
+MODEL_SWEEP := build/mc/vb_spread.csv build/mc/switching.csv
+
 datasheet:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+	@for file in $(MODEL_SWEEP); do \
+		test -f $$file || { echo "make datasheet: missing $$file, which make mc writes"; exit 1; }; \
+	done
+	$(SIGNOFF) run tests/cases/datasheet.toml
+	$(PYTHON) -m arbeon.datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests

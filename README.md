@@ -39,8 +39,9 @@ slow and fast corners, with k_p = 32 and k = 8. `signoff run signoff/core.toml` 
 drawn core alone (DRC, LVS, extraction and core.ipt_ua). The Verilog-A model of Vb(T),
 model/arbeon_vb.va, is fitted to block benches at typical and held against the whole front
 end by the model bench. The controller is in rtl/ with its testbench and its flow (see
-Controller). The datasheet is not built yet;
-open items are listed in signoff/pending, which CI prints.
+Controller). The datasheet, doc/datasheet.rst, gives pins, operating conditions,
+characteristics and every row at each corner, and `make datasheet` rewrites its tables and
+plots. Open items are listed in signoff/pending, which CI prints.
 
 ![core layout](doc/core_layout.png)
 
@@ -217,8 +218,10 @@ Other targets: `make tables` (ngspice sizing tables into build/tables), `make sp
 scripts/gen_core.py), `make gds` (build/gds/core.gds) and `make layout` (the GDS and
 doc/core_layout.png), `make logic` (the controller's testbench and reset test into
 build/logic), `make flow` (the stock flow into build/flow), `make model` and `make mc`
-(see Model). `make datasheet` is not built yet and stops with a message. The logic bench
-and the flow add about 1.5 CPU-minutes to CI, and the controller's fault about 2 s.
+(see Model), and `make datasheet` (after a sign-off run of both configurations and
+`make mc`: runs tests/cases/datasheet.toml for the VREF figures, then rewrites the generated
+parts and plots of doc/datasheet.rst). The logic bench and the flow add about 1.5
+CPU-minutes to CI, and the controller's fault about 2 s.
 
 ## Tools
 
@@ -239,8 +242,8 @@ everything that failed is on the pending list.
 | rtl/ | the controller in SystemVerilog |
 | flow/ | the controller's flow configuration, SDC and timing report |
 | benches/ | ngspice decks, with fixture.spice the shared supply, reference and load network; the controller's testbench, reset test and behavioural front end |
-| arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables, logic, flow, model fit and mismatch sweep) |
+| arbeon/ | measurement code and command benches (spread, chatter, sweep figures, tables, logic, flow, model fit and mismatch sweep, datasheet) |
 | model/ | arbeon_vb.va, the Verilog-A model of Vb(T) and Vs(T) for each M |
-| tests/ | unit tests of the measurement code; faults/ holds planted test bugs; cases/ the crossings configuration |
+| tests/ | unit tests of the measurement code; faults/ holds planted test bugs; cases/ the crossings and datasheet configurations and small inputs from the project's own runs |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design failures, crossings run, sizing tables, layout picture |
+| doc/ | datasheet and its plots, design review, design failures, crossings run, sizing tables, layout picture |
