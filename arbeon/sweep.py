@@ -9,7 +9,7 @@ import numpy as np
 from arbeon.decks import PTAT_START, front_end, save_lines, walk, without_temp
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, print_figures, run_deck, run_first
+from arbeon.spice import SpiceError, print_figures, run_first
 
 TARGETS = {0: 35.0, 1: 75.0}
 PARAMS = {"ramp": "10u", "start": 0, "cut": 0}
@@ -273,15 +273,20 @@ class Leg:
 FOLD_ITERATIONS = ".option itl2=500"
 
 
-# Legs run from one start. Run from two side by side, they took an estimated 40
-# CPU-minutes more of a CI run, and no leg has stalled in the two full runs since the tap
-# capacitors came out.
+# The first point of a leg is an operating point from zero, and dynamic gmin stepping
+# found it in seconds from one start and ran for many minutes from another (see the vb
+# bench), so the leg runs from both side by side and the first to finish is taken.
 def held_run(bench, root, bits, start, stop, step, name, nodes):
     """A dc temp run with the comparator outputs held at bits, as (temperatures, nodes' values)."""
-    control = "\n".join([HELD_AIDS, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}.raw"])
-    extra = "\n".join([PIVOTS, FOLD_ITERATIONS, PTAT_START, output_holds(bits), save_lines(nodes)])
-    run_deck(deck(bench, root, control, extra, STEADY), bench.folder, name)
-    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
+    decks = []
+    for suffix, nodeset in (("", PTAT_START), ("_plain", "")):
+        control = "\n".join(
+            [HELD_AIDS, "set filetype=binary", f"dc temp {start:.4f} {stop:.4f} {step:.4f}", f"write {name}{suffix}.raw"]
+        )
+        extra = "\n".join([PIVOTS, FOLD_ITERATIONS, nodeset, output_holds(bits), save_lines(nodes)])
+        decks.append((name + suffix, deck(bench, root, control, extra, STEADY)))
+    winner, _ = run_first(decks, bench.folder)
+    names, kinds, values = read_raw(bench.folder / f"{winner}.raw")
     columns = voltage_columns(names, kinds)
     missing = sorted(set(nodes) - set(columns))
     if missing:

@@ -455,9 +455,8 @@ Held operating points at 105 C and the mismatch draws
   Which start runs long changes from draw to draw and is not predictable, and no ngspice
   option bounds the number of dynamic gmin steps. The vb bench therefore walks from 27 C
   with the outputs held to the end, runs the plain start and the PTAT-nodeset start side by
-  side, and takes the first to finish. The spread decks do the same. The sweep and chatter
-  legs did too for one CI run (commit 90630c9), which passed but took 192 CPU-minutes, so
-  the legs went back to one start with the PTAT nodesets. Vb is taken at the M that rising temperature gives, and the comparators' own
+  side, and takes the first to finish. The sweep and chatter legs and the spread decks do
+  the same. Vb is taken at the M that rising temperature gives, and the comparators' own
   decision is printed as m_code beside it.
 
   The full CI run of commit 5ce2547 (clean clone, empty HOME, 8 cores) then met every row

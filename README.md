@@ -85,8 +85,8 @@ Notes on the method:
 - Operating points of the whole front end are found with the comparator outputs held at
   the level that rising temperature gives (1 kohm to a rail), at 27 C or colder, and are
   carried to a warmer point in dc steps of at most 13 C. Where M matters the outputs are
-  released at the last point. Each such deck (vb, spread and the chatter's start) runs
-  from two starts side by side (with and without nodesets on the PTAT loop) and the first to finish is taken,
+  released at the last point. Each such deck, and each sweep leg, runs from two starts side
+  by side (with and without nodesets on the PTAT loop) and the first to finish is taken,
   because dynamic gmin stepping ran for many minutes from either start on about one draw
   in 30 while the other found the same point in seconds.
 - The sweep bench finds each switching point with M held open and the comparators free
