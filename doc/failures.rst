@@ -459,6 +459,13 @@ Held operating points at 105 C and the mismatch draws
   the same. Vb is taken at the M that rising temperature gives, and the comparators' own
   decision is printed as m_code beside it.
 
+  A full CI run of commit 30129de with the legs back on one start, to save the CPU time
+  of the second, was stopped after 30 minutes, because three legs had then run in gmin
+  stepping for 14 to 27 minutes: the sweep bench's rising 35 C leg at fast, which starts
+  at -30 C, its rising 75 C leg at slow, and the chatter bench's rising 75 C leg at slow.
+  Every leg runs from both starts again, as in the passing run of commit 90630c9, whose
+  192.7 CPU-minutes are above the 150 that CI is held to (see signoff/pending).
+
   The full CI run of commit 5ce2547 (clean clone, empty HOME, 8 cores) then met every row
   of the vb, sweep, chatter and settle benches, but the spread bench's PTAT deck at slow,
   105 C, which still had a single start, ran in gmin stepping until the time-out. With the

@@ -187,13 +187,13 @@ on signoff/arbeon.toml and signoff/core.toml. The full `.ci/run` on a clean clon
 commit 90630c9, with an empty HOME on 8 cores, ended SIGNOFF PASS on both configurations
 (36 of 36 spec items, 3 of 3 faults, and DRC, LVS, extraction, spec and the layout fault
 of the core) in 31.0 minutes of wall time and 192.7 CPU-minutes (user plus system). Other
-simulations shared the machine during that run, so both figures are high. Its sweep and
-chatter legs ran from two starts side by side, and they were then put back to one start
-to cut the CPU time (see the design failures); that change has not been through a full
-run yet. The run before it (commit 5ce2547) took 34.4 minutes and 167 CPU-minutes and
-failed on one spread deck at slow, 105 C, which ran in gmin stepping until signoff's
-time-out. On a 2-core machine the CPU time alone would take about 96 minutes of wall time
-at the rate of the 8-core run, which was not measured.
+simulations shared the machine during that run. The CPU time is above the 150 minutes that
+CI is held to, and the item stands in signoff/pending. Most of it goes to the second start
+that every whole-front-end operating point and sweep leg runs side by side with the first
+(see the design failures). A run with the legs on one start was stopped after 30 minutes
+with three legs in gmin stepping. On a 2-core machine 192.7 CPU-minutes would take at
+least 96 minutes of wall time, which was not measured. The commits after 90630c9 add the
+datasheet generator and documents only and were not run in full.
 
 `make model` compiles the model with OpenVAF and runs the model bench at typical. It took
 3.3 minutes of wall time, of which the bench itself took 181 CPU-seconds, most of them in
