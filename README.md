@@ -52,18 +52,18 @@ with the view given in the last column.
 
 | figure | value | run | view |
 |---|---|---|---|
-| Ipt at 27 C (tt), -30 C (slow), 105 C (fast) | 1.021, 0.723, 1.495 uA | ptat bench, sim, three corners | schematic |
-| Ipt that the drawn core sets with Q1 forced to 4 times Q2, 27 C | 1.021 uA (0.95 to 1.05) | core bench, signoff run of signoff/core.toml | extracted |
-| core DRC errors, LVS | 0, match (851 devices, 14 ports) | signoff run of signoff/core.toml | layout |
+| Ipt 100 us after the ramp, 27 C (tt), -30 C (slow), 105 C (fast) | 1.021, 0.723, 1.495 uA | startup bench, CI run of 90630c9, three corners | extracted |
+| Ipt that the drawn core sets with Q1 forced to 4 times Q2, 27 C | 1.021 uA (0.95 to 1.05) | core bench, CI run of 90630c9 (signoff/core.toml) | extracted |
+| core DRC errors, LVS | 0, match (851 devices, 14 ports) | CI run of 90630c9 (signoff/core.toml) | layout |
 | spread ratio, compensated over cut out, 27 and 105 C | 0.411 and 0.363 (tt), 0.379 and 0.337 (slow), 0.448 and 0.395 (fast), at most 0.5 | spread bench, CI run of 90630c9 | extracted |
-| spread ratio at -30 and 60 C, tt | 0.426 and 0.371 | spread bench, sim, tt | schematic |
-| Ipt copy into Qb between the fast and slow HBT cards | 0.02% (at most 0.05%) | spread bench, sim, tt | schematic |
+| spread ratio at -30 and 60 C, tt | 0.426 and 0.371 | spread bench, CI run of 90630c9, tt | extracted |
+| Ipt copy into Qb between the fast and slow HBT cards | 0.022% (tt), 0.022% (slow), 0.021% (fast), at most 0.05% | spread bench, CI run of 90630c9 | extracted |
 | Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.59 mV (at most 2) | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
 | Vb sigma under mismatch, 30 seeds, tt, 105 C (stretch row) | 2.01 mV, above the stretch limit of 1.5 mV, unmet | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
 | first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run of 90630c9 | extracted |
 | hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run of 90630c9 | extracted |
 | M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, CI run of 90630c9, three corners (42 edges: sim, k_p = 8) | extracted |
-| extra M edges past the four switching points | 0 at tt, slow and fast (at most 0); 38 at tt with the low-hysteresis fault | chatter bench, sim | extracted |
+| extra M edges past the four switching points | 0 at tt, slow and fast (at most 0), CI run of 90630c9; 38 at tt with the low-hysteresis fault, sim of the patched tree in an earlier session | chatter bench | extracted |
 | supply current at 3.3 V, 27 C | 13.45 uA for the front end (at most 15.5), 0.28 uA on VDDC for the controller (at most 0.5), 13.73 uA in all (at most 16) | settle and flow benches, CI run of 90630c9 | extracted core, routed controller |
 | Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow, 0.0 at fast (at most 1) | settle bench, CI run of 90630c9 | extracted |
 | largest HBT Vce during and after the ramp | 0.725 V (tt), 0.826 V (slow), 0.657 V (fast), at most 1.2 | settle bench, CI run of 90630c9 | extracted |
@@ -71,7 +71,7 @@ with the view given in the last column.
 | Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim of 9e36b7f | extracted |
 | Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow), 161 kohm and 0.108 V (fast), at most 300 kohm and at least 0.1 V | vd_gen bench, sim of 9e36b7f, three corners | extracted |
 | comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4; 1.15 mV at slow with the low-hysteresis fault | comparator bench, sim of ff02a29, three corners | schematic |
-| Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.013 (fast), within 3.92 to 4.08 | qd_switch bench, sim | schematic |
+| Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.012 (fast), within 3.92 to 4.08 | qd_switch bench, CI run of 90630c9 | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
 | largest Vb difference of the model from the transistors, -30 to 105 C, M = 8, 9 and 10 | 0.35, 0.37, 0.38 mV (at most 1.5); Vs 0.38 mV | model bench, make model, tt | model against the whole front end with the extracted core |
 | the same with the Qb and Qs ports of the top swapped (planted fault) | 23.2 mV | model bench, sim on the patched tree, tt | as above |
