@@ -169,17 +169,23 @@ VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 
 
-def read_values(path):
-    """{row: [(Where, value)]} from a sign-off run's values.csv."""
+def csv_lines(path, header, missing):
+    """The lines of a CSV file after its header, which must be header; missing says why a lacking file is lacking."""
     path = Path(path)
     if not path.is_file():
-        raise DatasheetError(f"missing {path}: run signoff first")
+        raise DatasheetError(f"missing {path}: {missing}")
     with open(path, newline="") as stream:
         lines = list(csv.reader(stream))
-    if not lines or lines[0] != VALUE_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(VALUE_HEADER)}")
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{path}: the header is not {','.join(header)}")
+    return lines[1:]
+
+
+def read_values(path):
+    """{row: [(Where, value)]} from a sign-off run's values.csv."""
+    data = csv_lines(path, VALUE_HEADER, "run signoff first")
     values = {}
-    for number_of_line, line in enumerate(lines[1:], start=2):
+    for number_of_line, line in enumerate(data, start=2):
         if len(line) != len(VALUE_HEADER):
             raise DatasheetError(f"{path}:{number_of_line}: {len(line)} fields")
         row, where, text, _, netlist = line
@@ -580,17 +586,11 @@ SWITCHING_HEADER = ["draw", "t35_rise_c", "t75_rise_c", "t75_fall_c", "t35_fall_
 
 
 def read_csv(path, header, what):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"missing {path}: the {what} is written by make mc, which has not been run")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != header:
-        raise DatasheetError(f"{path}: the header is not {','.join(header)}")
-    if len(lines) < 3:
+    data = csv_lines(path, header, f"the {what} is written by make mc, which has not been run")
+    if len(data) < 2:
         raise DatasheetError(f"{path} holds fewer than two lines of data")
     table = []
-    for number_of_line, line in enumerate(lines[1:], start=2):
+    for number_of_line, line in enumerate(data, start=2):
         if len(line) != len(header):
             raise DatasheetError(f"{path}:{number_of_line}: {len(line)} fields")
         try:
@@ -639,15 +639,9 @@ CARD_CURVES = [(card, cut, level) for card in CARDS for cut, levels in ((0, LEVE
 
 def read_cards(path):
     """{(card, cut, M): (temperatures, Vb in mV)} from the cards bench; every curve covers -30 to 105 C."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"missing {path}: the datasheet run's cards bench did not finish")
-    with open(path, newline="") as stream:
-        lines = list(csv.reader(stream))
-    if not lines or lines[0] != CARD_HEADER:
-        raise DatasheetError(f"{path}: the header is not {','.join(CARD_HEADER)}")
+    data = csv_lines(path, CARD_HEADER, "the datasheet run's cards bench did not finish")
     points = {}
-    for number_of_line, line in enumerate(lines[1:], start=2):
+    for number_of_line, line in enumerate(data, start=2):
         if len(line) != len(CARD_HEADER) or line[0] not in CARDS or line[1] not in ("0", "1") \
                 or line[2] not in ("8", "9", "10"):
             raise DatasheetError(f"{path}:{number_of_line}: not a card, cut, M, temperature and Vb")
