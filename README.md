@@ -184,16 +184,17 @@ Two commands do all the set-up on a fresh machine:
 
 CI runs `make test` through .ci/run: the unit tests, the core's layout, then `signoff run`
 on signoff/arbeon.toml and signoff/core.toml. The full `.ci/run` on a clean clone of
-commit 90630c9, with an empty HOME on 8 cores, ended SIGNOFF PASS on both configurations
+commit a381afb, with an empty HOME on 8 cores, ended SIGNOFF PASS on both configurations
 (36 of 36 spec items, 3 of 3 faults, and DRC, LVS, extraction, spec and the layout fault
-of the core) in 31.0 minutes of wall time and 192.7 CPU-minutes (user plus system). Other
-simulations shared the machine during that run. The CPU time is above the 150 minutes that
-CI is held to, and the item stands in signoff/pending. Most of it goes to the second start
-that every whole-front-end operating point and sweep leg runs side by side with the first
-(see the design failures). A run with the legs on one start was stopped after 30 minutes
-with three legs in gmin stepping. On a 2-core machine 192.7 CPU-minutes would take at
-least 96 minutes of wall time, which was not measured. The commits after 90630c9 add the
-datasheet generator and documents only and were not run in full.
+of the core) in 24.7 minutes of wall time and 169.2 CPU-minutes (user plus system). An
+earlier passing run (commit 90630c9) took 31.0 minutes and 192.7 CPU-minutes while other
+simulations shared the machine. The CPU time is above the 150 minutes that CI is held to,
+and the item stands in signoff/pending. Most of it goes to the second start that every
+whole-front-end operating point and sweep leg runs side by side with the first (see the
+design failures). A run with the legs on one start was stopped after 30 minutes with three
+legs in gmin stepping. On a 2-core machine 169 CPU-minutes would take at least 85 minutes
+of wall time, which was not measured. The commits after a381afb change the README, the
+pending list and the datasheet generator's CSV reading only, and were not run in full.
 
 `make model` compiles the model with OpenVAF and runs the model bench at typical. It took
 3.3 minutes of wall time, of which the bench itself took 181 CPU-seconds, most of them in
