@@ -4,10 +4,7 @@ import math
 import re
 from pathlib import Path
 
-# An operating point from zero met singular matrices inside the resistor chains, where
-# the kit's r3_cmc units leave a node without conductance in the first iterations; 1 pA
-# per volt to ground on every node removes them and moves no figure.
-OPTIONS = ".option reltol=1e-4 rshunt=1e12"
+OPTIONS = ".option reltol=1e-4"
 
 # The PTAT loop also holds at zero current in dc. The first point of an open-loop leg ran
 # for over 20 minutes of gmin stepping at 60 C, typical, and found its point in seconds

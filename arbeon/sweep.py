@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 from arbeon.decks import PTAT_START, front_end, save_lines, walk, without_temp
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, print_figures, run_first
+from arbeon.spice import SpiceError, print_figures, read_raw, run_first, voltage_columns
 
 TARGETS = {0: 35.0, 1: 75.0}
 PARAMS = {"ramp": "10u", "start": 0, "cut": 0}
@@ -69,75 +68,7 @@ HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value
 # substrate node with the default pivot threshold; 0.1 passed.
 PIVOTS = ".option pivrel=0.1"
 
-NODE = re.compile(r"^v\((.+)\)$", re.I)
 HELD = ("xfe.xcmp35.", "xfe.c35", "xfe.xdown0.", "m0", "xfe.xcmp75.", "xfe.c75", "xfe.xdown1.", "m1")
-
-
-# RAW FILES
-def read_raw(path):
-    """Names, kinds and a points x variables array from an ngspice raw file, binary or ASCII."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"missing {path}")
-    blob = path.read_bytes()
-    names, kinds = [], []
-    count = points = None
-    position = 0
-    while True:
-        end = blob.find(b"\n", position)
-        if end < 0:
-            raise SpiceError(f"{path}: no data section")
-        line = blob[position:end].decode(errors="replace")
-        position = end + 1
-        key, _, rest = line.partition(":")
-        key = key.strip().lower()
-        if key == "flags" and "complex" in rest.lower():
-            raise SpiceError(f"{path}: complex data")
-        if key == "no. variables":
-            count = int(rest)
-        elif key == "no. points":
-            points = int(rest)
-        elif key == "variables":
-            if count is None:
-                raise SpiceError(f"{path}: variables before their count")
-            for _ in range(count):
-                end = blob.find(b"\n", position)
-                fields = blob[position:end].decode(errors="replace").split()
-                position = end + 1
-                if len(fields) < 3:
-                    raise SpiceError(f"{path}: bad variable line {fields}")
-                names.append(fields[1])
-                kinds.append(fields[2])
-        elif key in ("binary", "values"):
-            break
-    if count is None or points is None or len(names) != count:
-        raise SpiceError(f"{path}: header incomplete")
-    if points < 1:
-        raise SpiceError(f"{path}: no points")
-    if key == "binary":
-        if len(blob) - position < 8 * count * points:
-            raise SpiceError(f"{path}: data shorter than {points} points")
-        values = np.frombuffer(blob, dtype="<f8", count=count * points, offset=position).reshape(points, count)
-    else:
-        tokens = blob[position:].split()
-        if len(tokens) < (count + 1) * points:
-            raise SpiceError(f"{path}: data shorter than {points} points")
-        table = np.array(tokens[: (count + 1) * points], dtype=float).reshape(points, count + 1)
-        values = table[:, 1:]
-    return names, kinds, np.array(values)
-
-
-def voltage_columns(names, kinds):
-    """{node: column} for the node voltages of a raw file, less device-internal nodes."""
-    columns = {}
-    for column, (name, kind) in enumerate(zip(names, kinds)):
-        if kind.lower() != "voltage" or "#" in name:
-            continue
-        match = NODE.match(name)
-        columns[(match.group(1) if match else name).lower()] = column
-    if not columns:
-        raise SpiceError("no node voltages in the raw file")
-    return columns
 
 
 # SIMULATION STEPS
