@@ -1,10 +1,11 @@
 """Operating points of the whole front end: one bounded first start a run, then Newton from it."""
 
+import math
 import resource
 import sys
 from pathlib import Path
 
-from arbeon.decks import front_end, without_temp
+from arbeon.decks import front_end, save_lines, without_temp
 from arbeon.spice import SpiceError, read_raw, run_deck, voltage_columns
 
 STEADY = {"ramp": "10u", "start": 1, "cut": 0}
@@ -252,3 +253,54 @@ def held_op(bench, root, state, temp, bits, name, header=None, params=None, path
     started(result, name)
     return result
 
+
+
+def held_sweep(bench, root, state, first, last, step, bits, name, nodes=None, extra="", header=None, params=None,
+               paths=None):
+    """A dc temp run from first to last with the outputs held at bits, Newton from state at its first point.
+
+    Returns the temperatures, {node: column} and the values; every node is saved unless nodes are given.
+    """
+    if step == 0 or (last - first) * step < 0:
+        raise SpiceError(f"{name}: a step of {step:g} C does not lead from {first:g} to {last:g} C")
+    raw = f"{name}.raw"
+    analysis = "\n".join(["set filetype=binary", f"dc temp {first:.4f} {last:.4f} {step:.4f}", f"write {raw}"])
+    cards = [output_holds(bits), extra]
+    if nodes:
+        cards.append(save_lines(nodes))
+    run_deck(newton_deck(bench, root, state, analysis, "\n".join(cards), header, params, paths), bench.folder, name)
+    names, kinds, values = read_raw(Path(bench.folder) / raw)
+    expected = int(round((last - first) / step)) + 1
+    if values.shape[0] != expected:
+        raise SpiceError(f"{name}: {values.shape[0]} of {expected} points")
+    columns = voltage_columns(names, kinds)
+    missing = sorted(set(nodes or ()) - set(columns))
+    if missing:
+        raise SpiceError(f"{name}: {missing[0]} not saved")
+    return values[:, 0], columns, values
+
+
+# WALKS
+# Newton from a held solution converged for steps of 10 C from -30 to 105 C; single held
+# steps above 10 C were hit-and-miss, so a walk takes equal steps of WALK_STEP or less.
+WALK_STEP = 10.0
+
+
+def walk_steps(origin, target, largest=WALK_STEP):
+    """First, last and step of a dc temp run from origin to target in equal steps no larger than largest."""
+    span = target - origin
+    if abs(span) < 1e-6:
+        return origin, target, 1.0
+    count = math.ceil(abs(span) / largest - 1e-9)
+    return origin, target, span / count
+
+
+def walk(bench, root, state, origin, target, bits, name, header=None, params=None, paths=None):
+    """The state at target, walked from state at origin with the outputs held at bits."""
+    first, last, step = walk_steps(origin, target)
+    if first == last:
+        return held_op(bench, root, state, target, bits, name, header, params, paths)
+    _, columns, values = held_sweep(bench, root, state, first, last, step, bits, name, None, "", header, params, paths)
+    result = {node: float(values[-1, column]) for node, column in columns.items()}
+    started(result, name)
+    return result
