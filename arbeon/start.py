@@ -256,16 +256,17 @@ def held_op(bench, root, state, temp, bits, name, header=None, params=None, path
 
 
 def held_sweep(bench, root, state, first, last, step, bits, name, nodes=None, extra="", header=None, params=None,
-               paths=None):
+               paths=None, release=None):
     """A dc temp run from first to last with the outputs held at bits, Newton from state at its first point.
 
-    Returns the temperatures, {node: column} and the values; every node is saved unless nodes are given.
+    Returns the temperatures, {node: column} and the values; every node is saved unless nodes are given. With
+    release, the holds open once temper reaches it (see output_holds), so the comparators decide from there on.
     """
     if step == 0 or (last - first) * step < 0:
         raise SpiceError(f"{name}: a step of {step:g} C does not lead from {first:g} to {last:g} C")
     raw = f"{name}.raw"
     analysis = "\n".join(["set filetype=binary", f"dc temp {first:.4f} {last:.4f} {step:.4f}", f"write {raw}"])
-    cards = [output_holds(bits), extra]
+    cards = [output_holds(bits, release), extra]
     if nodes:
         cards.append(save_lines(nodes))
     run_deck(newton_deck(bench, root, state, analysis, "\n".join(cards), header, params, paths), bench.folder, name)
