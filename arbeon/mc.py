@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from arbeon.fit import FitError, switching_temperature, thermal_voltage
-from arbeon.model import COLD, HOT, SELECTS, compile_model, run_model
+from arbeon.model import COLD, HOT, REFERENCE_TEMP, SELECTS, compile_model, held_curves, run_model
 from arbeon.signoff_env import Bench, BenchError
 from arbeon.spice import SpiceError
-from arbeon.sweep import held_run
+from arbeon.start import first_start
 
 DRAWS = 200
 SEED = 1
@@ -191,11 +191,14 @@ def plot(out, temp, sigma, switches, targets=(35.0, 75.0)):
 
 
 def transistor_sweep(header, netlist, root, folder):
-    """CPU seconds of one transistor sweep over the same temperatures, M held at 8."""
+    """CPU seconds of one transistor sweep over the same temperatures, M held at 8, from its own first start."""
     bench = Bench(header=Path(header).read_text(), netlist=Path(netlist).resolve(), folder=Path(folder), corner="tt",
                   temp=27.0, vdd=3.3, vddc=1.2, vref=1.2, seed=0)
     before = cpu_of_children()
-    held_run(bench, root, SELECTS[8], COLD, HOT, STEP, "front_end_m8", ["vb"])
+    state = first_start(bench, root, REFERENCE_TEMP, SELECTS[8], "front_end_start")
+    temp, _ = held_curves(bench, root, state, SELECTS[8], "front_end_m8", step=STEP, nodes=("vb",))
+    if temp.size != int(round((HOT - COLD) / STEP)) + 1:
+        raise SpiceError(f"the transistor sweep reached {temp.size} temperatures")
     return cpu_of_children() - before
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 import resource
 import shutil
 import subprocess
@@ -28,8 +29,10 @@ from arbeon.fit import (
 )
 from arbeon.measure import MeasureError
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, print_figures, read_wrdata, run_deck
-from arbeon.sweep import held_run, read_raw, voltage_columns
+from arbeon.spice import SpiceError, print_figures, read_raw, read_wrdata, run_deck, voltage_columns
+from arbeon.start import (NEWTON_CONTROL, NEWTON_OPTIONS, RAMP, SETTLE_WINDOW, SETTLED, START_OPTIONS, STOP, VB_RANGE,
+                          WALK_STEP, first_start, hbt_paths, held_op, held_sweep, moved_state, netlist_text, nodesets,
+                          off_lines, start_levels, start_network)
 
 COLD = -30.0
 HOT = 105.0
@@ -68,17 +71,34 @@ TRIP_SPAN = 0.015
 TRIP_STEP = 0.05e-3
 
 
+# BLOCK DECKS
+# Every block deck finds its first point by Newton alone, within the iteration counts of
+# NEWTON_OPTIONS, and optran turns off the gmin, source and transient-op fallbacks, so a
+# point that does not converge stops the deck with ngspice's own message. The core's
+# npn13G2 instances start off, because their junction guesses put NaN on every node.
+CORE_INSTANCE = "xcore"
+CORE_CELL = "core"
+
+
 def kelvin_ratio(temp="temper"):
     return f"(({temp}) + 273.15) / 300.15"
 
 
-def block_deck(title, bench, body, control, temp=None):
+def core_hbts(bench):
+    """Paths of the npn13G2 instances of a core placed as xcore at the top of a block deck."""
+    return hbt_paths(Path(bench.netlist).read_text(), top=CORE_CELL, prefix=CORE_INSTANCE)
+
+
+def block_deck(title, bench, body, control, temp=None, hbts=()):
     header = without_temp(bench.header).rstrip()
     lines = [title, header, f".include {bench.netlist}"]
     if temp is not None:
         lines.append(f".temp {temp:g}")
-    lines += [f".param vdd={bench.vdd:g} vddc={bench.vddc:g} vref={bench.vref:g}", OPTIONS, body.strip(),
-              ".control", control.strip(), ".endc", ".end", ""]
+    lines += [f".param vdd={bench.vdd:g} vddc={bench.vddc:g} vref={bench.vref:g}", OPTIONS, NEWTON_OPTIONS,
+              body.strip(), ".control", NEWTON_CONTROL]
+    if hbts:
+        lines.append(off_lines(hbts))
+    lines += [control.strip(), ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -100,7 +120,7 @@ def table(folder, name, vectors, points):
 # UNITS
 # Q1 and Q2 take their working currents, so e2 and the dummies' bases sit where they
 # do in the front end, and Rx carries a known voltage for its temperature law.
-def units_deck(bench):
+def units_deck(bench, hbts):
     ratio = kelvin_ratio()
     vd = f"{VD_27} + {VD_SLOPE}*(temper - 27)"
     body = f"""
@@ -125,11 +145,11 @@ vcd10 cd10 0 dc 0.7
          f"alter vlevel dc = {QB_LEVELS[1]}", f"alter voffset dc = {VD_OFFSETS[1]}", sweep,
          "wrdata units_high.txt v(cb) v(cs) v(bd) v(level) i(vcd8) i(vcd9) i(vcd10)"]
     )
-    return block_deck("arbeon model bench: HBT units and Rx", bench, body, control)
+    return block_deck("arbeon model bench: HBT units and Rx", bench, body, control, hbts=hbts)
 
 
-def measure_units(bench):
-    run_deck(units_deck(bench), bench.folder, "model_units")
+def measure_units(bench, hbts):
+    run_deck(units_deck(bench, hbts), bench.folder, "model_units")
     points = expected_points(COLD, HOT, STEP)
     low = table(bench.folder, "units_low.txt", ["vb", "vs", "vbd", "level", "icd8", "icd9", "icd10", "irx"], points)
     high = table(bench.folder, "units_high.txt", ["vb", "vs", "vbd", "level", "icd8", "icd9", "icd10"], points)
@@ -162,13 +182,23 @@ def unit_points(low, high):
 
 # PTAT AND VD LINE
 # The PTAT cell on the core drives Qb, Qs and the Vd line as in the front end. The Qd
-# collectors sit on NMOS cascodes at nsteer, where the steering pairs hold them. An
-# operating point from zero failed at -30 C with the PTAT cell in, so both sweeps
-# start at START and carry each point to the next.
-def ptat_deck(bench):
-    body = """
-vdd_src vdd 0 dc {vdd}
-vref_src vref_pin 0 dc {vref}
+# collectors sit on NMOS cascodes at nsteer, where the steering pairs hold them. The
+# loop also holds at zero current, and Newton from a few nodesets found it at 27 C but
+# not at 25 C or -30 C, where the HBT self-heating met NaN. So the deck starts as the
+# front end does: a short power-up with uic, with the bias lines driven along to their
+# working levels until it settles, gives every node at START, and both sweeps then
+# start by Newton from that state with every npn13G2 off. The cold sweep begins one
+# STEP below START, so no point is solved twice.
+PTAT_DRIVEN = {"xfe.pbias": "pbias", "xfe.nbias": "nbias", "xfe.nsteer": "nsteer", "xfe.vd": "vd",
+               "xfe.xptat.ngate": "xptat.ngate", "xfe.xptat.pcas": "xptat.pcas", "vb": "cb", "xfe.vs": "cs"}
+PTAT_VECTORS = "v(vd) v(nsteer) i(vq2) i(vqb) i(vqs) i(vam8) i(vref_src)"
+
+
+def ptat_circuit():
+    """The PTAT deck's circuit; its supplies ramp from zero in a transient and hold their values in dc."""
+    return f"""
+vdd_src vdd 0 dc {{vdd}} pwl(0 0 {RAMP:g} {{vdd}})
+vref_src vref_pin 0 dc {{vref}} pwl(0 0 {RAMP:g} {{vref}})
 rref vref_pin vref 1k
 xptat vdd 0 q1 q2 ipt_qb ipt_qs nbias pbias nsteer ptat
 vq2 q2 q2_core 0
@@ -180,25 +210,60 @@ xcas8 d8 nsteer cd8 0 sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcas9 vdd nsteer cd9 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcas10 vdd nsteer cd10 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xvd vref 0 nbias tap vd vd_gen
-.nodeset v(q1)=0.6 v(q2_core)=0.6 v(e2)=0.09 v(xptat.ngate)=1.5 v(pbias)={vdd-1.1}
-.save v(vd) v(nsteer) i(vq2) i(vqb) i(vqs) i(vam8) i(vref_src)
 """
-    vectors = "v(vd) v(nsteer) i(vq2) i(vqb) i(vqs) i(vam8) i(vref_src)"
+
+
+def ptat_levels(temp):
+    """The PTAT deck's bias lines, Qb and Qs with the first start's levels at temp."""
+    levels = {PTAT_DRIVEN[node]: level for node, level in start_levels(temp).items() if node in PTAT_DRIVEN}
+    if len(levels) != len(PTAT_DRIVEN):
+        raise SpiceError("the first start no longer drives every PTAT bias line")
+    return levels
+
+
+def settled_state(path, name, largest=SETTLED):
+    """{node: volts} at the end of a transient that saved only its end, where no node moves by more than largest."""
+    names, kinds, values = read_raw(path)
+    if values.shape[0] < 2:
+        raise SpiceError(f"{name}: fewer than two time points")
+    columns = voltage_columns(names, kinds)
+    moves = {node: abs(values[-1, column] - values[0, column]) for node, column in columns.items()}
+    moving = max(moves, key=moves.get)
+    if not moves[moving] <= largest:
+        raise SpiceError(f"{name}: {moving} still moves by {1000 * moves[moving]:.0f} mV")
+    return {node: float(values[-1, column]) for node, column in columns.items()}
+
+
+def ptat_start(bench, temp=START):
+    """Every node of the PTAT deck at temp, from a short power-up with its bias lines driven."""
+    body = "\n".join([ptat_circuit(), START_OPTIONS, start_network(ptat_levels(temp))])
+    control = "\n".join(["set filetype=binary", f"tran 0.1u {STOP:.9g} {STOP - SETTLE_WINDOW:.9g} 1u uic",
+                          "write ptat_start.raw"])
+    deck = block_deck("arbeon model bench: PTAT start", bench, body, control, temp=temp)
+    run_deck(deck, bench.folder, "model_ptat_start")
+    state = settled_state(Path(bench.folder) / "ptat_start.raw", "model_ptat_start")
+    if not VB_RANGE[0] < state.get("cb", 0.0) < VB_RANGE[1]:
+        raise SpiceError(f"model_ptat_start: Qb at {state.get('cb')} V, the PTAT did not start")
+    return state
+
+
+def ptat_deck(bench, hbts, state):
+    body = "\n".join([ptat_circuit(), nodesets(state, hbts), f".save {PTAT_VECTORS}"])
     control = "\n".join(
-        [dc_temp(START, HOT, STEP), f"wrdata ptat_up.txt {vectors}", dc_temp(START, COLD, -STEP),
-         f"wrdata ptat_down.txt {vectors}"]
+        [dc_temp(START, HOT, STEP), f"wrdata ptat_up.txt {PTAT_VECTORS}", dc_temp(START - STEP, COLD, -STEP),
+         f"wrdata ptat_down.txt {PTAT_VECTORS}"]
     )
-    return block_deck("arbeon model bench: PTAT and Vd line", bench, body, control)
+    return block_deck("arbeon model bench: PTAT and Vd line", bench, body, control, hbts=hbts)
 
 
-def measure_ptat(bench):
-    run_deck(ptat_deck(bench), bench.folder, "model_ptat")
+def measure_ptat(bench, hbts):
+    run_deck(ptat_deck(bench, hbts, ptat_start(bench)), bench.folder, "model_ptat")
     names = ["vd", "nsteer", "ipt", "ipt_qb", "ipt_qs", "icd8", "iref"]
     up = table(bench.folder, "ptat_up.txt", names, expected_points(START, HOT, STEP))
-    down = table(bench.folder, "ptat_down.txt", names, expected_points(START, COLD, STEP))
+    down = table(bench.folder, "ptat_down.txt", names, expected_points(START - STEP, COLD, STEP))
     merged = {}
     for key in ["x"] + names:
-        merged[key] = np.concatenate([down[key][::-1], up[key][1:]])
+        merged[key] = np.concatenate([down[key][::-1], up[key]])
     merged["iref"] = -merged["iref"]
     if not np.allclose(merged["x"], TEMPS):
         raise SpiceError("the PTAT sweeps do not cover the model's temperatures")
@@ -206,7 +271,10 @@ def measure_ptat(bench):
 
 
 # MIRROR
-HELD_DC = "set dyngmin"  # the mirror's operating point needs gmin stepping from zero
+# Newton from ngspice's own guesses failed at -30 C, where the Qd sinks pull the
+# collectors down before the steering pairs conduct, so the collectors and the mirror's
+# gate line start near their working levels.
+MIRROR_START = ".nodeset v(xdut.sum)={vdd-0.95} v(cd8)=0.75 v(cd9)=0.75 v(cd10)=0.75"
 
 
 def mirror_deck(bench):
@@ -228,11 +296,12 @@ vam8 cd8 cd8_sink 0
 vam9 cd9 cd9_sink 0
 vam10 cd10 cd10_sink 0
 xdut vdd 0 cd8 cd9 cd10 sel9 sel10 cut nsteer pbias vb vs qd_switch
+{MIRROR_START}
 .save i(vamvb) i(vamvs) i(vam8) i(vam9) i(vam10)
 """
     sweep = dc_temp(COLD, HOT, STEP)
     vectors = "i(vamvb) i(vamvs) i(vam8) i(vam9) i(vam10)"
-    control = [HELD_DC]
+    control = []
     for m, (sel9, sel10) in SELECTS.items():
         control += [f"alter vsel9 dc = {sel9 * bench.vdd:g}", f"alter vsel10 dc = {sel10 * bench.vdd:g}", sweep,
                     f"wrdata mirror_m{m}.txt {vectors}"]
@@ -258,9 +327,44 @@ def mirror_gains(tables):
 
 
 # COMPARATORS
-def comparator_deck(bench, name, temp, ipt, reference_load):
+# Each sweep is a deck of its own, and its nodesets put the comparator in the state that
+# it must reach past the trip. The sweep starts 15 mV from the tap, outside the
+# hysteresis, where the state is unique, so Newton finds it from these nodesets too. At
+# the trip the start's branch ends. Newton from the point before failed to jump across
+# at 75 C, within 100 and within 1000 iterations, and ngspice's retry of that point from
+# its own guesses lands on the new branch only with these nodesets. The other comparator
+# is parked above its tap. The input follows the tap by an offset, so no operating point
+# is needed to find the tap first.
+SWEEPS = {"down": ("rise", 1), "up": ("fall", -1)}  # output edge, side of the tap at the start
+PARKED = 0.9  # V, above either tap
+
+
+def comparator_state(name, above, vdd, vddc):
+    """Node voltages near a comparator's state with its input above or below its tap."""
+    high, low = 1.0, 0.08  # V, the latch's two sides
+    prefix = f"xcmp{name}"
+    down = "xdown0" if name == "35" else "xdown1"
+    bit = "m0" if name == "35" else "m1"
+    state = {
+        f"{prefix}.sa": low if above else high,
+        f"{prefix}.sb": high if above else low,
+        f"{prefix}.mirror": vdd - 0.75 if above else vdd,
+        f"{prefix}.outb": vdd if above else 0.0,
+        f"{prefix}.tail": 1.15,
+        f"c{name}": 0.0 if above else vdd,
+        f"{down}.mid": vdd if above else 0.0,
+        bit: 0.0 if above else vddc,
+    }
+    return state
+
+
+def comparator_deck(bench, name, temp, ipt, reference_load, sweep):
     tap = f"vth{name}"
     other = "75" if name == "35" else "35"
+    edge, side = SWEEPS[sweep]
+    state = dict(comparator_state(name, side < 0, bench.vdd, bench.vddc),
+                 **comparator_state(other, True, bench.vdd, bench.vddc))
+    nodesets = " ".join(f"v({node})={value:.6g}" for node, value in sorted(state.items()))
     body = f"""
 vdd_src vdd 0 dc {{vdd}}
 vddc_src vddc 0 dc {{vddc}}
@@ -270,8 +374,9 @@ xth vref 0 vth35 vth75 thresholds
 iload vref 0 dc {reference_load:.6g}
 bipt pbias 0 i = {ipt:.6g}
 xunit pbias pbias vdd vdd sg13_hv_pmos w=20u l=40u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-vin_src vin 0 dc 0.6
-vpark park 0 dc 0.9
+voffset offset 0 dc 0
+bin vin 0 v = v({tap}) + v(offset)
+vpark park 0 dc {PARKED}
 xrf{name} vin vsf{name} 0 rhigh w=0.5u l=380u
 xcf{name} vsf{name} 0 cap_cmim w=26u l=26u
 xrf{other} park vsf{other} 0 rhigh w=0.5u l=380u
@@ -280,20 +385,14 @@ xcmp35 vdd 0 vth35 vsf35 pbias c35 comparator
 xcmp75 vdd 0 vth75 vsf75 pbias c75 comparator
 xdown0 vdd vddc 0 c35 m0 level_down
 xdown1 vdd vddc 0 c75 m1 level_down
+.nodeset {nodesets}
 .save v(c{name}) v({tap})
 """
     control = f"""
-op
-let top = v({tap}) + {TRIP_SPAN}
-let bottom = v({tap}) - {TRIP_SPAN}
-set top = "$&top"
-set bottom = "$&bottom"
-dc vin_src $top $bottom -{TRIP_STEP}
-wrdata trip{name}_down.txt v(c{name}) v({tap})
-dc vin_src $bottom $top {TRIP_STEP}
-wrdata trip{name}_up.txt v(c{name}) v({tap})
+dc voffset {side * TRIP_SPAN:g} {-side * TRIP_SPAN:g} {-side * TRIP_STEP:g}
+wrdata trip{name}_{sweep}.txt v(c{name}) v({tap})
 """
-    return block_deck(f"arbeon model bench: comparator {name}", bench, body, control, temp=temp)
+    return block_deck(f"arbeon model bench: comparator {name}, {sweep}", bench, body, control, temp=temp)
 
 
 def measure_trips(bench, ptat):
@@ -304,15 +403,21 @@ def measure_trips(bench, ptat):
     """
     trips = {}
     points = expected_points(0, 2 * TRIP_SPAN, TRIP_STEP)
+    half = 0.5 * bench.vdd
     for name, temp in TARGETS.items():
         ipt = float(np.interp(temp, ptat["x"], ptat["ipt_qb"]))
         load = float(np.interp(temp, ptat["x"], ptat["iref"]))
-        run_deck(comparator_deck(bench, name, temp, ipt, load), bench.folder, f"model_comparator{name}")
-        down = table(bench.folder, f"trip{name}_down.txt", ["out", "tap"], points)
-        up = table(bench.folder, f"trip{name}_up.txt", ["out", "tap"], points)
-        half = 0.5 * bench.vdd
-        trips[name] = (trip_level(down["x"], down["out"], half, "rise"), trip_level(up["x"], up["out"], half, "fall"),
-                       float(down["tap"][0]))
+        levels, taps = {}, []
+        for sweep, (edge, _) in SWEEPS.items():
+            deck = comparator_deck(bench, name, temp, ipt, load, sweep)
+            run_deck(deck, bench.folder, f"model_comparator{name}_{sweep}")
+            data = table(bench.folder, f"trip{name}_{sweep}.txt", ["out", "tap"], points)
+            taps.append(data["tap"])
+            levels[sweep] = trip_level(data["x"] + data["tap"], data["out"], half, edge)
+        tap = float(taps[0][0])
+        if largest_difference(np.concatenate(taps), np.full(2 * points, tap)) > 1e-9:
+            raise SpiceError(f"the {name} C tap moved during its sweeps")
+        trips[name] = (levels["down"], levels["up"], tap)
     return trips
 
 
@@ -433,14 +538,93 @@ def run_model(sets, osdi, folder, name="model", start=COLD, stop=HOT, step=STEP)
 
 # TRANSISTOR REFERENCE
 # The whole front end with its comparator outputs held at each M's levels, so qd_switch's
-# selects are forced and every block between them is the circuit's own.
+# selects are forced and every block between them is the circuit's own. The run has one
+# first start, at REFERENCE_TEMP with M = 8. Each other M is moved there from the M before
+# it, and each M is swept by Newton from its state at REFERENCE_TEMP, once towards COLD and
+# once towards HOT, so no point of the front end is solved twice.
+# Behind the output holds each comparator's latch is free, and it jumps at its trip.
+# Newton failed at such a jump with NaN in the HBT self-heating (M = 8, 34 to 35 C, with
+# the options of cbb5993), so a held sweep pins the low side of each latch to its value
+# in the starting state. A latch then has one state and no jump. It loads Vb and Vs not
+# at all, and VDD only by its pin's current.
+REFERENCE_TEMP = 27.0
+REFERENCE_NODES = ("vb", "xfe.vs")
+LATCHES = ("xfe.xcmp35", "xfe.xcmp75")
+LATCH_DECIDED = 0.3  # V between a latch's sides
+PIN = "1k"
+
+
+def latch_pins(state, latches=LATCHES, strong=PIN):
+    """A source and a resistor that hold the low side of each latch at its value in state."""
+    lines = []
+    for latch in latches:
+        sides = {side: state.get(f"{latch}.{side}") for side in ("sa", "sb")}
+        if None in sides.values():
+            raise SpiceError(f"the state has no latch {latch}")
+        low = min(sides, key=sides.get)
+        if abs(sides["sa"] - sides["sb"]) < LATCH_DECIDED:
+            raise SpiceError(f"the latch {latch} is undecided in the state")
+        name = latch.split(".")[-1]
+        lines.append(f"vpin_{name} pin_{name} 0 {sides[low]:.9g}")
+        lines.append(f"rpin_{name} {latch}.{low} pin_{name} {strong}")
+    return "\n".join(lines)
+
+
+def reference_legs(origin=REFERENCE_TEMP, cold=COLD, hot=HOT, step=STEP):
+    """(first, last, step) of the held sweeps from the grid points either side of origin out to cold and hot."""
+    if not cold < origin < hot:
+        raise SpiceError(f"the reference starts at {origin:g} C, outside {cold:g} to {hot:g} C")
+    if not 0 < step <= WALK_STEP:
+        raise SpiceError(f"a reference step of {step:g} C is not within 0 to {WALK_STEP:g} C")
+    below = cold + math.floor((origin - cold) / step + 1e-9) * step
+    legs = [(below, cold, -step)]
+    if below + step <= hot + 1e-9:
+        legs.append((below + step, hot, step))
+    return legs
+
+
+def merge_legs(legs):
+    """Temperatures and {node: values} of several sweeps, in rising temperature."""
+    if not legs:
+        raise SpiceError("no sweeps to merge")
+    temp = np.concatenate([np.asarray(leg_temp, dtype=float) for leg_temp, _ in legs])
+    order = np.argsort(temp)
+    temp = temp[order]
+    if np.any(np.diff(temp) < 1e-6):
+        raise SpiceError("the sweeps overlap")
+    nodes = set(legs[0][1])
+    if any(set(curves) != nodes for _, curves in legs):
+        raise SpiceError("the sweeps saved different nodes")
+    return temp, {node: np.concatenate([np.asarray(curves[node], dtype=float) for _, curves in legs])[order]
+                  for node in nodes}
+
+
+def held_curves(bench, root, state, bits, name, step=STEP, nodes=REFERENCE_NODES, paths=None):
+    """Temperatures and {node: values} from COLD to HOT with the outputs held at bits, Newton from state."""
+    pins = latch_pins(state)
+    legs = []
+    for first, last, leg_step in reference_legs(step=step):
+        side = "cold" if leg_step < 0 else "hot"
+        temp, columns, values = held_sweep(bench, root, state, first, last, leg_step, bits, f"{name}_{side}",
+                                           nodes=list(nodes), extra=pins, paths=paths)
+        legs.append((temp, {node: values[:, columns[node]] for node in nodes}))
+    return merge_legs(legs)
+
+
 def reference(bench, root):
+    paths = hbt_paths(netlist_text(bench, root))
+    bits = SELECTS[8]
+    state = first_start(bench, root, REFERENCE_TEMP, bits, "model_start")
     result = {}
-    for m, bits in SELECTS.items():
-        temp, values = held_run(bench, root, bits, COLD, HOT, STEP, f"model_front_end_m{m}", ["vb", "xfe.vs"])
+    for m, held in SELECTS.items():
+        if held != bits:
+            moved = moved_state(bench, root, state, REFERENCE_TEMP, held, f"model_move_m{m}", paths=paths)
+            state = held_op(bench, root, moved, REFERENCE_TEMP, held, f"model_op_m{m}", paths=paths)
+            bits = held
+        temp, curves = held_curves(bench, root, state, held, f"model_front_end_m{m}", paths=paths)
         if not np.allclose(temp, TEMPS):
-            raise SpiceError(f"the front-end sweep at M = {m} missed the model's temperatures")
-        result[m] = (values[:, 0], values[:, 1])
+            raise SpiceError(f"the front-end sweeps at M = {m} missed the model's temperatures")
+        result[m] = (curves["vb"], curves["xfe.vs"])
     return result
 
 
@@ -477,9 +661,10 @@ def main():
     root = Path.cwd()
     try:
         bench = from_environment()
-        low, high = measure_units(bench)
+        hbts = core_hbts(bench)
+        low, high = measure_units(bench, hbts)
         units = unit_points(low, high)
-        ptat = measure_ptat(bench)
+        ptat = measure_ptat(bench, hbts)
         gains = mirror_gains(measure_mirror(bench))
         trips = measure_trips(bench, ptat)
         parameters, residuals = fit_parameters(units, ptat, gains, bench.vref)

@@ -24,6 +24,8 @@ from arbeon.fit import (
     thermal_voltage,
     trip_level,
 )
+from arbeon.signoff_env import Bench
+from arbeon.start import start_levels
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS = np.arange(-30.0, 106.0, 5.0)
@@ -374,3 +376,276 @@ def test_table_checks_its_points(tmp_path):
         bench.table(tmp_path, "sweep.txt", ["vd"], 3)
     with pytest.raises(bench.SpiceError):
         bench.table(tmp_path, "missing.txt", ["vd", "ipt"], 3)
+
+
+# BLOCK DECKS
+HEADER = ".lib models.lib hbt_typ\n.temp 27\n.param vdd=3.3\n"
+
+
+def fake_bench(tmp_path, netlist=""):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(netlist)
+    return Bench(HEADER, cells, tmp_path, "tt", 27.0, 3.3, 1.2, 1.2, 1)
+
+
+def test_block_deck_bounds_newton_before_the_analysis(tmp_path):
+    deck = bench.block_deck("title", fake_bench(tmp_path), "r1 a 0 1k", "op", hbts=["xcore.x57"])
+    assert "itl1=" in deck and "itl2=" in deck and ".temp" not in deck
+    control = deck.index(".control")
+    optran = deck.index("optran 1 0 0 0 10u 0")
+    off = deck.index("alter @q.xcore.x57.qnpn13g2[off] = 1")
+    assert control < optran < off < deck.index("\nop\n")
+    assert "dyngmin" not in deck
+    assert "alter" not in bench.block_deck("title", fake_bench(tmp_path), "r1 a 0 1k", "op")
+
+
+def test_core_hbts_walk_the_extracted_core(tmp_path):
+    netlist = ".subckt core c b e vss\nX3 c b vss rsil l=40u w=1u\nX57 c b e vss npn13g2 nx=1\nX58 c b e vss npn13g2\n.ends\n"
+    assert bench.core_hbts(fake_bench(tmp_path, netlist)) == ["xcore.x57", "xcore.x58"]
+    with pytest.raises(bench.SpiceError):
+        bench.core_hbts(fake_bench(tmp_path, netlist.replace("core", "other")))
+
+
+def test_units_and_mirror_decks_are_bounded(tmp_path):
+    units = bench.units_deck(fake_bench(tmp_path), ["xcore.x57"])
+    assert "alter @q.xcore.x57.qnpn13g2[off] = 1" in units
+    mirror = bench.mirror_deck(fake_bench(tmp_path))
+    assert "dyngmin" not in mirror and bench.MIRROR_START in mirror
+    assert mirror.index("optran") < mirror.index("dc temp")
+
+
+# PTAT DECK
+def test_ptat_levels_are_the_first_starts_at_the_deck_nodes():
+    levels = bench.ptat_levels(25.0)
+    assert set(levels) == set(bench.PTAT_DRIVEN.values())
+    assert levels["cb"] == levels["cs"] == start_levels(25.0)["vb"]
+    assert levels["pbias"] == start_levels(25.0)["xfe.pbias"]
+
+
+def ascii_raw(path, rows, names=("time", "v(cb)", "v(xptat.ngate)")):
+    kinds = ["time"] + ["voltage"] * (len(names) - 1)
+    lines = ["Title: t", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{i}\t{name}\t{kind}" for i, (name, kind) in enumerate(zip(names, kinds))]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]}")
+        lines += [f"\t{value}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_settled_state_takes_the_end_once_nothing_moves(tmp_path):
+    path = tmp_path / "start.raw"
+    ascii_raw(path, [(28e-6, 0.611, 1.460), (30e-6, 0.612, 1.461)])
+    assert bench.settled_state(path, "start") == pytest.approx({"cb": 0.612, "xptat.ngate": 1.461})
+    ascii_raw(path, [(28e-6, 0.611, 1.40), (30e-6, 0.612, 1.46)])
+    with pytest.raises(bench.SpiceError, match="xptat.ngate still moves by 60 mV"):
+        bench.settled_state(path, "start")
+    ascii_raw(path, [(30e-6, 0.612, 1.461)])
+    with pytest.raises(bench.SpiceError):
+        bench.settled_state(path, "start")
+    with pytest.raises(bench.SpiceError):
+        bench.settled_state(tmp_path / "none.raw", "start")
+
+
+def test_ptat_deck_sweeps_both_ways_from_the_state(tmp_path):
+    state = {"cb": 0.6118, "pbias": 2.2501, "xcore.x57.t": 0.0, "start_0": 1.0}
+    deck = bench.ptat_deck(fake_bench(tmp_path), ["xcore.x57"], state)
+    assert ".nodeset v(cb)=0.6118" in deck and ".nodeset v(pbias)=2.2501" in deck
+    assert "xcore.x57.t" not in deck and "start_0" not in deck
+    assert "dc temp 25 105 5" in deck and "dc temp 20 -30 -5" in deck
+    assert deck.index("alter @q.xcore.x57.qnpn13g2[off] = 1") < deck.index("dc temp 25 105 5")
+
+
+def write_table(path, x, columns):
+    path.write_text("".join(" ".join(f"{t:.9g} {column[k]:.9g}" for column in columns) + "\n"
+                            for k, t in enumerate(x)))
+
+
+def test_measure_ptat_merges_the_sweeps_in_order(tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        for file, first, last, step in (("ptat_up.txt", 25, 105, 5), ("ptat_down.txt", 20, -30, -5)):
+            x = np.arange(first, last + step / 2, step, dtype=float)
+            columns = [0.6 - 1e-3 * x, np.full_like(x, 1.46)] + [1e-6 * (1 + x / 300)] * 4 + [-3.7e-6 - 1e-9 * x]
+            write_table(tmp_path / file, x, columns)
+
+    monkeypatch.setattr(bench, "ptat_start", lambda fake: {"cb": 0.61})
+    monkeypatch.setattr(bench, "run_deck", run)
+    merged = bench.measure_ptat(fake_bench(tmp_path), ["xcore.x57"])
+    assert merged["x"] == pytest.approx(bench.TEMPS)
+    assert merged["vd"] == pytest.approx(0.6 - 1e-3 * bench.TEMPS)
+    assert merged["iref"] == pytest.approx(3.7e-6 + 1e-9 * bench.TEMPS)
+
+
+# COMPARATOR DECKS
+def test_comparator_state_on_either_side_of_the_tap():
+    above = bench.comparator_state("35", True, 3.3, 1.2)
+    below = bench.comparator_state("75", False, 3.3, 1.2)
+    assert above["xcmp35.sa"] < above["xcmp35.sb"] and above["c35"] == 0.0 and above["m0"] == 0.0
+    assert below["xcmp75.sa"] > below["xcmp75.sb"] and below["c75"] == 3.3 and below["m1"] == 1.2
+    assert below["xdown1.mid"] == 0.0 and above["xdown0.mid"] == 3.3
+
+
+def test_comparator_deck_sets_the_state_past_the_trip(tmp_path):
+    down = bench.comparator_deck(fake_bench(tmp_path), "35", 35.0, 1.05e-6, 1e-6, "down")
+    up = bench.comparator_deck(fake_bench(tmp_path), "35", 35.0, 1.05e-6, 1e-6, "up")
+    assert "v(c35)=3.3" in down and "v(c75)=0 " in down
+    assert "v(c35)=0 " in up and "v(c75)=0 " in up
+    assert "dc voffset 0.015 -0.015 -5e-05" in down and "dc voffset -0.015 0.015 5e-05" in up
+    assert "bin vin 0 v = v(vth35) + v(offset)" in down and "vpark park 0 dc 0.9" in down
+    assert down.index("optran") < down.index("dc voffset")
+
+
+def test_measure_trips_adds_each_sweep_to_its_tap(tmp_path, monkeypatch):
+    taps = {"35": 0.61, "75": 0.55}
+
+    def run(deck, folder, name):
+        label, sweep = name.removeprefix("model_comparator").split("_")
+        side = 1 if sweep == "down" else -1
+        x = np.arange(0.015, -0.015 - 2.5e-5, -5e-5) * side
+        if sweep == "down":
+            out = np.where(x > -0.004, 0.0, 3.3)
+        else:
+            out = np.where(x < 0.004, 3.3, 0.0)
+        write_table(tmp_path / f"trip{label}_{sweep}.txt", x, [out, np.full_like(x, taps[label])])
+
+    monkeypatch.setattr(bench, "run_deck", run)
+    ptat = {"x": bench.TEMPS, "ipt_qb": np.full(bench.TEMPS.size, 1e-6), "iref": np.full(bench.TEMPS.size, 3e-6)}
+    trips = bench.measure_trips(fake_bench(tmp_path), ptat)
+    assert trips["35"] == pytest.approx((0.606, 0.614, 0.61), abs=3e-5)
+    assert trips["75"] == pytest.approx((0.546, 0.554, 0.55), abs=3e-5)
+
+    def moving(deck, folder, name):
+        run(deck, folder, name)
+        if name.endswith("up"):
+            label = name.removeprefix("model_comparator").split("_")[0]
+            path = tmp_path / f"trip{label}_up.txt"
+            table = np.loadtxt(path)
+            table[:, 3] += 1e-3
+            path.write_text("".join(" ".join(f"{v:.9g}" for v in row) + "\n" for row in table))
+
+    monkeypatch.setattr(bench, "run_deck", moving)
+    with pytest.raises(bench.SpiceError, match="tap moved"):
+        bench.measure_trips(fake_bench(tmp_path), ptat)
+
+
+# TRANSISTOR REFERENCE
+def test_reference_legs_leave_the_start_on_both_sides():
+    assert bench.reference_legs() == [(25.0, -30.0, -5.0), (30.0, 105.0, 5.0)]
+    assert bench.reference_legs(step=1.0) == [(27.0, -30.0, -1.0), (28.0, 105.0, 1.0)]
+    with pytest.raises(bench.SpiceError):
+        bench.reference_legs(origin=110.0)
+    with pytest.raises(bench.SpiceError):
+        bench.reference_legs(step=20.0)
+
+
+LATCHED = {"xfe.xcmp35.sa": 0.1512, "xfe.xcmp35.sb": 0.9462, "xfe.xcmp75.sa": 1.0261, "xfe.xcmp75.sb": 0.0387}
+
+
+def test_latch_pins_hold_the_low_side_of_each_latch():
+    lines = bench.latch_pins(LATCHED).splitlines()
+    assert lines == ["vpin_xcmp35 pin_xcmp35 0 0.1512", "rpin_xcmp35 xfe.xcmp35.sa pin_xcmp35 1k",
+                     "vpin_xcmp75 pin_xcmp75 0 0.0387", "rpin_xcmp75 xfe.xcmp75.sb pin_xcmp75 1k"]
+    with pytest.raises(bench.SpiceError, match="undecided"):
+        bench.latch_pins(dict(LATCHED, **{"xfe.xcmp35.sb": 0.3}))
+    with pytest.raises(bench.SpiceError, match="no latch"):
+        bench.latch_pins({key: value for key, value in LATCHED.items() if key != "xfe.xcmp75.sa"})
+
+
+def test_merge_legs_sorts_and_rejects_overlaps():
+    cold = np.arange(25.0, -31.0, -5.0)
+    hot = np.arange(30.0, 106.0, 5.0)
+    temp, curves = bench.merge_legs([(cold, {"vb": 2 * cold}), (hot, {"vb": 2 * hot})])
+    assert temp == pytest.approx(bench.TEMPS)
+    assert curves["vb"] == pytest.approx(2 * bench.TEMPS)
+    with pytest.raises(bench.SpiceError):
+        bench.merge_legs([(cold, {"vb": cold}), (cold, {"vb": cold})])
+    with pytest.raises(bench.SpiceError):
+        bench.merge_legs([(cold, {"vb": cold}), (hot, {"xfe.vs": hot})])
+    with pytest.raises(bench.SpiceError):
+        bench.merge_legs([])
+
+
+def line(temp, bits):
+    vb = 0.7 - 1.6e-3 * (np.asarray(temp) + 30) + 2e-3 * sum(bits)
+    return vb, vb + 1e-4
+
+
+def test_held_curves_sweep_once_each_way(tmp_path, monkeypatch):
+    calls = []
+
+    def sweep(fake, root, state, first, last, step, bits, name, nodes=None, extra="", paths=None):
+        calls.append((first, last, step, name, tuple(nodes), extra))
+        temp = np.arange(first, last + step / 2, step)
+        vb, vs = line(temp, bits)
+        return temp, {"vb": 1, "xfe.vs": 2}, np.column_stack([temp, vb, vs])
+
+    monkeypatch.setattr(bench, "held_sweep", sweep)
+    temp, curves = bench.held_curves(fake_bench(tmp_path), tmp_path, dict(LATCHED, vb=0.6), (1, 0), "m9")
+    assert [call[:4] for call in calls] == [(25.0, -30.0, -5.0, "m9_cold"), (30.0, 105.0, 5.0, "m9_hot")]
+    assert calls[0][4] == bench.REFERENCE_NODES
+    assert calls[0][5] == calls[1][5] == bench.latch_pins(LATCHED)
+    assert temp == pytest.approx(bench.TEMPS)
+    assert curves["vb"] == pytest.approx(line(bench.TEMPS, (1, 0))[0])
+    assert curves["xfe.vs"] == pytest.approx(line(bench.TEMPS, (1, 0))[1])
+
+
+def test_reference_takes_one_first_start_and_moves_to_each_m(tmp_path, monkeypatch):
+    calls = []
+
+    def first_start(fake, root, temp, bits, name):
+        calls.append(("start", temp, bits))
+        return {"from": "start"}
+
+    def moved_state(fake, root, state, temp, bits, name, paths=None):
+        calls.append(("move", temp, bits, state["from"]))
+        return {"from": f"move{bits}"}
+
+    def held_op(fake, root, state, temp, bits, name, paths=None):
+        calls.append(("op", temp, bits, state["from"]))
+        return {"from": f"op{bits}"}
+
+    def held_curves(fake, root, state, bits, name, paths=None):
+        calls.append(("sweep", bits, state["from"]))
+        vb, vs = line(bench.TEMPS, bits)
+        return bench.TEMPS, {"vb": vb, "xfe.vs": vs}
+
+    monkeypatch.setattr(bench, "netlist_text", lambda fake, root: "")
+    monkeypatch.setattr(bench, "hbt_paths", lambda text: ["xfe.xcore.x57"])
+    for name, function in (("first_start", first_start), ("moved_state", moved_state), ("held_op", held_op),
+                           ("held_curves", held_curves)):
+        monkeypatch.setattr(bench, name, function)
+    result = bench.reference(fake_bench(tmp_path), tmp_path)
+    assert calls == [
+        ("start", 27.0, (0, 0)), ("sweep", (0, 0), "start"),
+        ("move", 27.0, (1, 0), "start"), ("op", 27.0, (1, 0), "move(1, 0)"), ("sweep", (1, 0), "op(1, 0)"),
+        ("move", 27.0, (1, 1), "op(1, 0)"), ("op", 27.0, (1, 1), "move(1, 1)"), ("sweep", (1, 1), "op(1, 1)"),
+    ]
+    for m, bits in bench.SELECTS.items():
+        assert result[m][0] == pytest.approx(line(bench.TEMPS, bits)[0])
+        assert result[m][1] == pytest.approx(line(bench.TEMPS, bits)[1])
+
+
+def test_transistor_sweep_of_make_mc_runs_from_its_own_first_start(tmp_path, monkeypatch):
+    calls = []
+    (tmp_path / "header.spice").write_text(HEADER)
+    (tmp_path / "cells.spice").write_text("")
+
+    def first_start(fake, root, temp, bits, name):
+        calls.append((temp, bits))
+        return {"vb": 0.6}
+
+    def held_curves(fake, root, state, bits, name, step, nodes):
+        calls.append((bits, step, nodes))
+        temp = np.arange(mc.COLD, mc.HOT + step / 2, step)
+        return temp[:size], {"vb": np.zeros(size)}
+
+    monkeypatch.setattr(mc, "first_start", first_start)
+    monkeypatch.setattr(mc, "held_curves", held_curves)
+    size = 136
+    cpu = mc.transistor_sweep(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, tmp_path / "out")
+    assert cpu >= 0.0
+    assert calls == [(27.0, (0, 0)), ((0, 0), mc.STEP, ("vb",))]
+    size = 135
+    with pytest.raises(mc.SpiceError):
+        mc.transistor_sweep(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, tmp_path / "out")
