@@ -1,5 +1,9 @@
 vd_gen line against the need of one Qd group
-.option gear reltol=1e-4 rshunt=1e12
+.option gear reltol=1e-4
+* Each sweep's first point gets 200 Newton iterations and each further point 100, and
+* optran in the control block turns off gmin, source and transient-op stepping, so an
+* operating point that does not converge stops the deck at once.
+.option itl1=200 itl2=100
 
 * SUPPLIES AND REFERENCE
 vdd_src vdd 0 dc {vdd}
@@ -109,22 +113,29 @@ xneed61 colr needcard 0 0 npn13G2
 xneed62 colr needcard 0 0 npn13G2
 xneed63 colr needcard 0 0 npn13G2
 
-* PTAT START
-* The loop also holds at zero current in dc. From zero, its operating point failed at
-* slow with every stepping method, so the loop's nodes start near their working levels.
+* START
+* The loop also holds at zero current in dc, and Newton from ngspice's own junction
+* guesses meets NaN in the HBT self-heating at some temperatures. With every node of the
+* loop, the Vd line and the need set near its working level, Newton converged at every
+* corner from -12 to 3 C, while it failed at 27 C at fast and at 6 C at slow, so both
+* sweeps start at 0 C.
 .nodeset v(q1_core)=0.6 v(q2_core)=0.6 v(e2)=0.09 v(xptat.ngate)=1.5 v(pbias)={vdd-1.1}
+.nodeset v(q1)=0.6 v(q2)=0.6 v(cb)=0.62 v(cs)=0.62 v(vd)=0.511 v(tap)=0.75 v(nbias)=0.645 v(nsteer)=1.46
+.nodeset v(xptat.pcas)={vdd-1.27} v(xptat.ncas)=1.80 v(xptat.d1)=0.94 v(xptat.d2)=0.945 v(xptat.nmid)=0.944
+.nodeset v(xptat.nsmid)=0.664 v(xptat.startup_gate)=0 v(cd8)=0.70 v(cd9)=0.725 v(cd10)=0.725
+.nodeset v(colr)=0.70 v(needcard)=0.511 v(need)=0.511 v(ipt)=1u
 
 .control
+optran 1 0 0 0 10u 0
 save v(vd) v(need) v(ipt) i(vam8) v(xvd.source_sink0) v(xvd.source_diode) v(nbias) @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
 
-* SWEEPS FROM 27 C
-* An operating point from zero failed at -30 C with the PTAT cell in, and at 105 C with
-* the whole core, so both sweeps start at 27 C and carry each point to the next.
-dc temp 27 105 3
+* SWEEPS FROM 0 C
+* Each sweep starts with its own operating point at 0 C and carries each point to the next.
+dc temp 0 105 3
 let margin = v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
 let line = v(vd) - v(need)
 wrdata vd_line_up.txt v(vd) v(need) v(ipt)
-dc temp 27 -30 -3
+dc temp 0 -30 -3
 let margin = v(vd) - v(xvd.source_sink0) - @n.xvd.xmsink0.nsg13_hv_nmos[vdss]
 let line = v(vd) - v(need)
 wrdata vd_line_down.txt v(vd) v(need) v(ipt)
@@ -133,8 +144,8 @@ wrdata vd_line_down.txt v(vd) v(need) v(ipt)
 * A sweep whose first operating point failed leaves its plot short or missing, and the
 * figures below would then read zero.
 let complete = 0
-if length(dc1.v(vd)) eq 27
-  if length(dc2.v(vd)) eq 20
+if length(dc1.v(vd)) eq 36
+  if length(dc2.v(vd)) eq 11
     let complete = 1
   end
 end
@@ -152,18 +163,19 @@ if ipt_min lt 0.3e-6
 end
 
 * FIGURES
-* Even points carry no probe; an odd point's Vd less the mean of its neighbours is the
-* probe's 10 nA times the node resistance.
+* The probe is off where (T - 27)/3 is even, which is every odd index of both sweeps. A
+* probed point's Vd less the mean of its neighbours is the probe's 10 nA times the node
+* resistance. At 0 C, where both sweeps start, the neighbours are the second point of each.
 let vd_err = 0
-let rnode = 0
 let headroom = min(vecmin(dc1.margin), vecmin(dc2.margin))
-let vd27 = dc1.v(vd)[0]
+let vd27 = dc1.v(vd)[9]
 let vd105 = dc1.v(vd)[length(dc1.v(vd)) - 1]
-let icd27 = dc1.i(vam8)[0] / dc1.v(ipt)[0]
+let icd27 = dc1.i(vam8)[9] / dc1.v(ipt)[9]
 let vd_a = dc1.v(vd)
 let line_a = dc1.line
 let vd_b = dc2.v(vd)
 let line_b = dc2.line
+let rnode = (vd_a[0] - 0.5 * (vd_a[1] + vd_b[1])) / 10e-9
 let sweep = 0
 while sweep lt 2
   if sweep eq 0
@@ -174,9 +186,9 @@ while sweep lt 2
     let line_s = line_b
   end
   let points = length(vd_s)
-  let index = 0
+  let index = 1
   while index lt points
-    if index - 2 * floor(index / 2) eq 0
+    if index - 2 * floor(index / 2) eq 1
       let vd_err = max(vd_err, abs(line_s[index]))
     else
       if index lt points - 1
