@@ -4,35 +4,161 @@ import math
 import sys
 from pathlib import Path
 
-from arbeon.decks import OPTIONS, PTAT_START, echo, front_end, walk, without_temp
+from arbeon.decks import OPTIONS, echo, without_temp
 from arbeon.measure import MeasureError, spread_ratio
 from arbeon.signoff_env import BenchError, from_environment, with_hbt_card
-from arbeon.spice import SpiceError, parse_figures, run_first
-from arbeon.sweep import HELD_AIDS, PIVOTS, STEADY, expected_bits, held_walk, output_holds
+from arbeon.spice import SpiceError, parse_figures, run_deck
+from arbeon.start import (NEWTON_CONTROL, NEWTON_OPTIONS, STEADY, first_start, hbt_paths, held_op, held_sweep,
+                          moved_state, netlist_text, nodesets, off_lines)
+from arbeon.sweep import expected_bits
 
 SPREAD_CARDS = ("hbt_bcs", "hbt_wcs")
 VB_RANGE = (0.3, 0.95)
 IPT_FLOOR = 0.1e-6
 
 # OPERATING POINTS
-# Each deck finds its operating point with the sweep's held walk, the comparator outputs
-# released at its last point; power-ups stalled or had not settled at
-# 50 us once the PTAT's gate lines grew fourfold. With CUT set, Vs loses its Icd share and
-# falls about 24 mV, so M reads as if CUT_SHIFT warmer. Vb does not depend on M then, so
-# the outputs stay held: a release at 27 C, hbt_wcs, ran for over 20 minutes. The other
-# output levels are tried in turn where the first fails. Each deck runs from two starts side
-# by side, as the vb bench's do, and the first to finish is taken. KLU
-# made these operating points fail where Sparse 1.3 finds them.
+# The run has one first start, on the first card with Qd in use. The other card starts
+# by Newton from its solution, and CUT = 1 on each card from a moved state. With Qd in use
+# the comparator outputs are held up to a point APPROACH below the bench temperature and
+# released at it, so the comparators decide Vb's M themselves. With CUT set, Vs loses its
+# Icd share and falls about 24 mV, so M reads as if CUT_SHIFT warmer. Vb does not depend
+# on M then, and the outputs stay held: a release at 27 C, hbt_wcs, once ran for over 20
+# minutes.
 CUT_SHIFT = 15.0
-LEVELS = ((0, 0), (1, 0), (1, 1))
-PTAT_STEP = 15.0  # C, largest step of the PTAT deck's walk from 27 C
-
-# The PTAT deck's walk at slow, 105 C, ran in gmin stepping at its first point until
-# signoff's time-out in a CI run, and found it in 13 s with these nodesets, so it too runs
-# from both starts side by side.
-PTAT_NODESETS = ".nodeset v(q1)=0.55 v(q2)=0.55 v(e2)=0.1 v(xptat.ngate)=1.45 v(pbias)={vdd-1.1}"
+APPROACH = 0.01  # C
 
 
+def held_levels(temp, cut):
+    """Comparator outputs to hold at temp, with Qd in use or cut out."""
+    return expected_bits(temp + (CUT_SHIFT if cut else 0.0))
+
+
+def checked_vb(state, card, cut):
+    vb = state.get("vb")
+    if vb is None or not VB_RANGE[0] < vb < VB_RANGE[1]:
+        raise SpiceError(f"Vb = {vb} V for {card}, cut {cut}: the front end did not start")
+    return vb
+
+
+def released(bench, root, state, header, name, paths):
+    """State at the bench temperature with CUT = 0, Newton from state, the outputs released at the last point."""
+    temp = bench.temp
+    _, columns, values = held_sweep(bench, root, state, temp - APPROACH, temp, APPROACH, held_levels(temp, 0), name,
+                                    header=header, paths=paths, release=temp - 0.5 * APPROACH)
+    return {node: float(values[-1, column]) for node, column in columns.items()}
+
+
+def front_end_states(bench, root, paths):
+    """{(card, cut): state} of the whole front end at the bench temperature, from one first start."""
+    temp = bench.temp
+    headers = {card: with_hbt_card(bench.header, card) for card in SPREAD_CARDS}
+    state = first_start(bench, root, temp, held_levels(temp, 0), "start", header=headers[SPREAD_CARDS[0]])
+
+    # Qd in use
+    states = {}
+    for card in SPREAD_CARDS:
+        state = released(bench, root, state, headers[card], f"fe_{card}_cut0", paths)
+        checked_vb(state, card, 0)
+        states[(card, 0)] = state
+
+    # Qd cut out
+    cut = dict(STEADY, cut=1)
+    bits = held_levels(temp, 1)
+    for card in SPREAD_CARDS:
+        moved = moved_state(bench, root, states[(card, 0)], temp, bits, f"move_{card}_cut1", headers[card], cut, paths)
+        states[(card, 1)] = held_op(bench, root, moved, temp, bits, f"fe_{card}_cut1", headers[card], cut, paths)
+        checked_vb(states[(card, 1)], card, 1)
+    return states
+
+
+# PTAT AND CORE ALONE
+# The deck starts by Newton from the front end's solution on the same card, renamed to
+# its own nodes. Qb's copy, cb and the Qd collectors are held by sources, so vb and the
+# Qd collector lines of the front end have no counterpart here.
+PTAT_INSTANCES = (
+    ("xptat", "vdd 0 q1 q2 ipt_qb cs nbias pbias nsteer", "ptat"),
+    ("xcore", "q1 q1 q2 q2 e2 cb cs vd qd qd qd tap vd 0", "core"),
+    ("xvd", "vref 0 nbias tap vd", "vd_gen"),
+)
+FRONT_END_PREFIX = "xfe."
+SHARED_NODES = ("q1", "q2", "e2", "nbias", "pbias", "nsteer", "vd", "tap")
+RENAMED = {"xfe.vs": "cs"}
+SUPPLY_NODES = ("vdd", "vref")
+
+
+def ptat_state(state):
+    """The front end's node voltages under the PTAT deck's node names."""
+    inner = tuple(f"{instance}." for instance, _, _ in PTAT_INSTANCES)
+    mapped = {}
+    for node, value in state.items():
+        if node in SUPPLY_NODES:
+            mapped[node] = value
+        elif node in RENAMED:
+            mapped[RENAMED[node]] = value
+        elif node.startswith(FRONT_END_PREFIX):
+            local = node[len(FRONT_END_PREFIX):]
+            if local in SHARED_NODES or local.startswith(inner):
+                mapped[local] = value
+    missing = [node for node in SUPPLY_NODES + SHARED_NODES + tuple(RENAMED.values()) if node not in mapped]
+    if missing:
+        raise SpiceError(f"the front end's state has no {missing[0]} for the PTAT deck")
+    return mapped
+
+
+def ptat_paths(text):
+    """Paths of every npn13G2 in the PTAT deck's own instances."""
+    paths = []
+    for instance, _, cell in PTAT_INSTANCES:
+        paths += hbt_paths(text, top=cell, prefix=instance)
+    return paths
+
+
+def ptat_deck(header, netlist, vb_level, temp, state, paths):
+    """PTAT and core, the Qb copy read by a source that holds it at the working Vb; Newton from state."""
+    control = "\n".join([NEWTON_CONTROL, off_lines(paths), "op", echo("iqb", "i(vqb)")])
+    instances = [f"{instance} {ports} {cell}" for instance, ports, cell in PTAT_INSTANCES]
+    return "\n".join(
+        [
+            "arbeon Ipt copy against the HBT card",
+            without_temp(header).rstrip(),
+            f".include {netlist}",
+            "vdd_src vdd_pin 0 dc {vdd}",
+            "rdd vdd_pin vdd 10",
+            "vref_src vref_pin 0 dc {vref}",
+            "rref vref_pin vref 1k",
+            *instances,
+            f"vqb ipt_qb 0 dc {vb_level:.6f}",
+            f"vcb cb 0 dc {vb_level:.6f}",
+            "vqd qd 0 dc 0.8",
+            OPTIONS,
+            NEWTON_OPTIONS,
+            f".temp {temp:.4f}",
+            nodesets(ptat_state(state), paths),
+            ".save i(vqb)",
+            ".control",
+            control,
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def ipt_copy(bench, card, state, paths):
+    """Ipt copy into Qb on card, Newton from the front end's state with Qd in use."""
+    header = with_hbt_card(bench.header, card)
+    name = f"ptat_{card}"
+    text = ptat_deck(header, bench.netlist, checked_vb(state, card, 0), bench.temp, state, paths)
+    figures = parse_figures(run_deck(text, bench.folder, name))
+    if "iqb" not in figures:
+        raise SpiceError(f"{name}: no Ipt copy printed")
+    current = abs(figures["iqb"])
+    if current < IPT_FLOOR:
+        raise SpiceError(f"Ipt copy of {current:.3g} A for {card}: the PTAT loop did not start")
+    return current
+
+
+# FIGURES
 def card_difference_pct(fast, slow):
     """Difference of a current between the fast and slow cards, in percent of their mean."""
     values = (fast, slow)
@@ -44,139 +170,38 @@ def card_difference_pct(fast, slow):
     return 100 * abs(fast - slow) / mean
 
 
-def candidate_bits(temp, cut):
-    """Comparator output levels to hold, in the order to try them."""
-    first = expected_bits(temp + (CUT_SHIFT if cut else 0.0))
-    if not cut:
-        return [first]
-    return [first] + [bits for bits in LEVELS if bits != first]
-
-
-# WHOLE FRONT END
-def front_end_deck(bench, root, card, cut, bits):
-    header = with_hbt_card(without_temp(bench.header), card)
-    arguments, _, release = held_walk(bench.temp)
-    control = "\n".join(
-        [
-            HELD_AIDS,
-            f"dc temp {arguments}",
-            "let last = length(v(vb)) - 1",
-            echo("points", "length(v(vb))"),
-            echo("vb", "v(vb)[last]"),
-        ]
-    )
-    extra = "\n".join([PIVOTS, output_holds(bits, None if cut else release), ".save v(vb)"])
-    return front_end(header, bench.netlist, root, dict(STEADY, cut=cut), control, extra)
-
-
-def front_end_vb(bench, root, card, cut):
-    """Vb of the whole front end on card, and how many held levels failed before it."""
-    failures = []
-    for tries, bits in enumerate(candidate_bits(bench.temp, cut)):
-        name = f"fe_{card}_cut{cut}_{bits[0]}{bits[1]}"
-        text = front_end_deck(bench, root, card, cut, bits)
-        decks = [(name, text), (name + "_ptat", text.replace(PIVOTS, PIVOTS + "\n" + PTAT_START, 1))]
-        try:
-            figures = parse_figures(run_first(decks, bench.folder)[1])
-        except SpiceError as error:
-            failures.append(str(error))
-            continue
-        if figures.get("points") != held_walk(bench.temp)[1] or "vb" not in figures:
-            raise SpiceError(f"{name}: the walk to the released point did not finish")
-        vb = figures["vb"]
-        if not VB_RANGE[0] < vb < VB_RANGE[1]:
-            raise SpiceError(f"Vb = {vb:.4f} V for {card}, cut {cut}: the front end did not start")
-        return vb, tries
-    raise SpiceError(f"{card}, cut {cut}: no held level could be released ({failures[-1]})")
-
-
-# PTAT AND CORE ALONE
-def ptat_deck(header, netlist, vb_level, temp):
-    """PTAT and core, the Qb copy read by a source that holds it at the working Vb.
-
-    The sweep starts at 27 C, where an operating point from zero is found, and carries
-    each point to the next: from zero it failed at -30 C.
-    """
-    arguments, _ = walk(temp, 27.0, PTAT_STEP)
-    control = "\n".join(
-        [
-            "set dyngmin",
-            f"dc temp {arguments}",
-            "let last = length(i(vqb)) - 1",
-            echo("points", "length(i(vqb))"),
-            echo("iqb", "i(vqb)[last]"),
-        ]
-    )
-    return "\n".join(
-        [
-            "arbeon Ipt copy against the HBT card",
-            without_temp(header).rstrip(),
-            f".include {netlist}",
-            "vdd_src vdd_pin 0 dc {vdd}",
-            "rdd vdd_pin vdd 10",
-            "vref_src vref_pin 0 dc {vref}",
-            "rref vref_pin vref 1k",
-            "xptat vdd 0 q1 q2 ipt_qb cs nbias pbias nsteer ptat",
-            f"vqb ipt_qb 0 dc {vb_level:.6f}",
-            f"vcb cb 0 dc {vb_level:.6f}",
-            "xcore q1 q1 q2 q2 e2 cb cs vd qd qd qd tap vd 0 core",
-            "vqd qd 0 dc 0.8",
-            "xvd vref 0 nbias tap vd vd_gen",
-            OPTIONS,
-            ".save i(vqb)",
-            ".control",
-            control,
-            ".endc",
-            ".end",
-            "",
-        ]
-    )
-
-
-def ipt_copy(bench, card, vb_level):
-    """Ipt copy into Qb on card."""
-    header = with_hbt_card(bench.header, card)
-    name = f"ptat_{card}"
-    text = ptat_deck(header, bench.netlist, vb_level, bench.temp)
-    decks = [(name, text), (name + "_nodesets", text.replace(".save i(vqb)", PTAT_NODESETS + "\n.save i(vqb)", 1))]
-    figures = parse_figures(run_first(decks, bench.folder)[1])
-    _, points = walk(bench.temp, 27.0, PTAT_STEP)
-    if figures.get("points") != points or "iqb" not in figures:
-        raise SpiceError(f"{name}: the walk to {bench.temp:g} C did not finish")
-    current = abs(figures["iqb"])
-    if current < IPT_FLOOR:
-        raise SpiceError(f"Ipt copy of {current:.3g} A for {card}: the PTAT loop did not start")
-    return current
+def figures(vb, copies):
+    """Printed figures from Vb at each (card, cut) and the Ipt copy at each card."""
+    ratio = spread_ratio(vb[("hbt_bcs", 0)], vb[("hbt_wcs", 0)], vb[("hbt_bcs", 1)], vb[("hbt_wcs", 1)])
+    result = {
+        "ratio": f"{ratio:.5f}",
+        "comp_mv": f"{1000 * (vb[('hbt_bcs', 0)] - vb[('hbt_wcs', 0)]):.4f}",
+        "cut_mv": f"{1000 * (vb[('hbt_bcs', 1)] - vb[('hbt_wcs', 1)]):.4f}",
+    }
+    for card in SPREAD_CARDS:
+        result[f"vb_{card[4:]}_v"] = f"{vb[(card, 0)]:.6f}"
+        result[f"vb_{card[4:]}_cut_v"] = f"{vb[(card, 1)]:.6f}"
+        result[f"ipt_{card[4:]}_ua"] = f"{1e6 * copies[card]:.5f}"
+    result["ipt_card_pct"] = f"{card_difference_pct(copies['hbt_bcs'], copies['hbt_wcs']):.5f}"
+    result["retries"] = "0"  # each point holds one output level, and a failure stops the bench
+    return result
 
 
 def main():
-    vb = {}
-    copies = {}
-    retries = 0
     try:
         bench = from_environment()
         root = Path.cwd()
-        for card in SPREAD_CARDS:
-            for cut in (0, 1):
-                vb[(card, cut)], count = front_end_vb(bench, root, card, cut)
-                retries += count
-        for card in SPREAD_CARDS:
-            copies[card] = ipt_copy(bench, card, vb[(card, 0)])
-        ratio = spread_ratio(vb[("hbt_bcs", 0)], vb[("hbt_wcs", 0)], vb[("hbt_bcs", 1)], vb[("hbt_wcs", 1)])
-        card_pct = card_difference_pct(copies["hbt_bcs"], copies["hbt_wcs"])
+        paths = hbt_paths(netlist_text(bench, root))
+        states = front_end_states(bench, root, paths)
+        vb = {key: state["vb"] for key, state in states.items()}
+        core_paths = ptat_paths(Path(bench.netlist).read_text())
+        copies = {card: ipt_copy(bench, card, states[(card, 0)], core_paths) for card in SPREAD_CARDS}
+        result = figures(vb, copies)
     except (BenchError, SpiceError, MeasureError) as error:
         print(f"spread bench failed: {error}", file=sys.stderr)
         return 1
-
-    print(f"ratio = {ratio:.5f}")
-    print(f"comp_mv = {1000 * (vb[('hbt_bcs', 0)] - vb[('hbt_wcs', 0)]):.4f}")
-    print(f"cut_mv = {1000 * (vb[('hbt_bcs', 1)] - vb[('hbt_wcs', 1)]):.4f}")
-    for card in SPREAD_CARDS:
-        print(f"vb_{card[4:]}_v = {vb[(card, 0)]:.6f}")
-        print(f"vb_{card[4:]}_cut_v = {vb[(card, 1)]:.6f}")
-        print(f"ipt_{card[4:]}_ua = {1e6 * copies[card]:.5f}")
-    print(f"ipt_card_pct = {card_pct:.5f}")
-    print(f"retries = {retries}")
+    for name, value in result.items():
+        print(f"{name} = {value}")
     return 0
 
 

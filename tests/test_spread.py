@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import pytest
 
@@ -7,15 +6,8 @@ from arbeon import spread
 from arbeon.measure import MeasureError
 from arbeon.signoff_env import Bench
 from arbeon.spice import SpiceError
-from arbeon.decks import walk
-from arbeon.spread import (
-    LEVELS,
-    candidate_bits,
-    card_difference_pct,
-    front_end_deck,
-    front_end_vb,
-    ptat_deck,
-)
+from arbeon.spread import (card_difference_pct, figures, front_end_states, held_levels, ipt_copy, ptat_deck,
+                           ptat_paths, ptat_state)
 
 HEADER = """* tt
 .lib /kit/cornerMOShv.lib mos_tt
@@ -23,9 +15,30 @@ HEADER = """* tt
 .temp 27
 """
 
+NETLIST = """\
+.subckt core c1 b1 c2 b2 e2 cb cs bd cd8 cd9 cd10 rx_a rx_b vss
+XQ1_0 c1 b1 vss vss npn13G2
+X7 c2 b2 e2 vss npn13g2
+X8 rx_a rx_b vss rppd l=36u w=1u
+.ends
+.subckt ptat vdd vss q1 q2 ipt_qb ipt_qs ipt_vd pbias nsteer
+xmn1 d1 ngate q1 vss sg13_hv_nmos w=40u l=40u
+.ends ptat
+.subckt vd_gen vref vss nbias tap vd
+xrbot0 string_tap rbot0 vss rppd w=1u l=36u
+.ends vd_gen
+"""
 
-def bench(tmp_path):
-    return Bench(HEADER, tmp_path / "cells.spice", tmp_path, "tt", 27.0, 3.3, 1.2, 1.2, 1)
+FRONT_END = {
+    "vdd": 3.3, "vref": 1.199, "vb": 0.6146, "xfe.vs": 0.6147, "xfe.q1": 0.70, "xfe.q2": 0.61, "xfe.e2": 0.092,
+    "xfe.nbias": 0.645, "xfe.pbias": 2.25, "xfe.nsteer": 1.46, "xfe.vd": 0.513, "xfe.tap": 0.52,
+    "xfe.xptat.ngate": 1.46, "xfe.xcore.rpt_0_0": 0.08, "xfe.xvd.string_tap": 0.53, "xfe.xcore.xq1_0.t": 0.01,
+    "xfe.cd8": 1.1, "xfe.xqd.sum": 2.4, "xfe.c35": 0.0, "vdd_pin": 3.3,
+}
+
+
+def bench(tmp_path, temp=27.0):
+    return Bench(HEADER, tmp_path / "cells.spice", tmp_path, "tt", temp, 3.3, 1.2, 1.2, 1)
 
 
 # CARD DIFFERENCE
@@ -46,107 +59,154 @@ def test_card_difference_rejects_bad_currents():
 
 
 # HELD LEVELS
-def test_candidate_bits_follow_temperature_and_cut():
-    assert candidate_bits(27, 0) == [(0, 0)]
-    assert candidate_bits(60, 0) == [(1, 0)]
-    assert candidate_bits(105, 0) == [(1, 1)]
-    assert candidate_bits(27, 1) == [(1, 0), (0, 0), (1, 1)]
-    assert candidate_bits(-30, 1) == [(0, 0), (1, 0), (1, 1)]
-    assert sorted(candidate_bits(60, 1)) == sorted(LEVELS)
+def test_held_levels_follow_temperature_and_cut():
+    assert held_levels(27, 0) == (0, 0)
+    assert held_levels(60, 0) == (1, 0)
+    assert held_levels(105, 0) == (1, 1)
+    assert held_levels(27, 1) == (1, 0)
+    assert held_levels(-30, 1) == (0, 0)
+    assert held_levels(60, 1) == (1, 0)
+    assert held_levels(65, 1) == (1, 1)
 
 
-def test_walk_steps_from_27_in_equal_steps():
-    assert walk(105.0, 27.0, 15.0) == ("27.0000 105.0000 13.0000", 7)
-    assert walk(-30.0, 27.0, 15.0) == ("27.0000 -30.0000 -14.2500", 5)
-    assert walk(27.0, 27.0, 15.0) == ("26.0000 27.0000 1.0000", 2)
-    assert walk(42.0, 27.0, 15.0) == ("27.0000 42.0000 15.0000", 2)
+# PTAT DECK
+def test_ptat_state_renames_the_front_end_nodes():
+    assert ptat_state(FRONT_END) == {
+        "vdd": 3.3, "vref": 1.199, "cs": 0.6147, "q1": 0.70, "q2": 0.61, "e2": 0.092, "nbias": 0.645,
+        "pbias": 2.25, "nsteer": 1.46, "vd": 0.513, "tap": 0.52, "xptat.ngate": 1.46, "xcore.rpt_0_0": 0.08,
+        "xvd.string_tap": 0.53, "xcore.xq1_0.t": 0.01,
+    }
 
 
-def test_walk_moves_its_start_so_the_rounded_step_lands_on_temp():
-    arguments, points = walk(43.0, 10.0, 12.0)
-    start, stop, step = (float(field) for field in arguments.split())
-    assert points == 4 and step == 11.0 and stop == 43.0 and start == 10.0
-    arguments, points = walk(20.0, 10.0, 3.0)
-    start, stop, step = (float(field) for field in arguments.split())
-    assert points == 5 and step == 2.5 and start + 4 * step == 20.0
-    arguments, points = walk(10.0 + 1.0 / 3.0 * 7, 10.0, 1.0)
-    start, stop, step = (float(field) for field in arguments.split())
-    assert points == 4 and abs(start + 3 * step - stop) < 1e-9 and abs(start - 10.0) < 1e-3
-
-
-# DECKS
-def test_front_end_deck_holds_the_outputs_on_the_card(tmp_path):
-    deck = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 1, (1, 0))
-    assert "cornerHBT.lib hbt_wcs" in deck
-    assert "hbt_typ" not in deck
-    assert ".temp" not in deck
-    assert "start=1" in deck and "cut=1" in deck
-    assert "dc temp 26.9900 27.0000 0.0100" in deck
-    assert "rhold_c35 xfe.c35 vdd r=1k" in deck and "rhold_c75 xfe.c75 0 r=1k" in deck
-    released = front_end_deck(bench(tmp_path), tmp_path, "hbt_wcs", 0, (0, 0))
-    assert "rhold_c35 xfe.c35 0 r={temper < 26.9950 ? 1k : 1e15}" in released
-
-
-def test_ptat_deck_holds_qb_at_the_level(tmp_path):
-    deck = ptat_deck(HEADER, tmp_path / "cells.spice", 0.61234, -30.0)
-    assert "xptat vdd 0 q1 q2 ipt_qb cs nbias pbias nsteer ptat" in deck
-    assert "vqb ipt_qb 0 dc 0.612340" in deck
-    assert "dc temp 27.0000 -30.0000 -14.2500" in deck
-    assert ".temp" not in deck
-
-
-# HELD LEVEL RETRIES
-def fake_runs(outcomes, calls):
-    """A stand-in for run_first that fails or prints as outcomes say, in order, and checks the two starts."""
-
-    def run(decks, folder):
-        name = decks[0][0]
-        calls.append(name)
-        assert [deck_name for deck_name, _ in decks] == [name, name + "_ptat"]
-        assert "xfe.xptat.ngate" in decks[1][1] and "xfe.xptat.ngate" not in decks[0][1]
-        outcome = outcomes[len(calls) - 1]
-        if outcome is None:
-            raise SpiceError(f"ngspice exited 1 on {name}")
-        return name, outcome
-
-    return run
-
-
-def test_front_end_vb_tries_the_next_level_with_cut(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(spread, "run_first", fake_runs([None, "points = 2\nvb = 0.59"], calls))
-    assert front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 1) == (0.59, 1)
-    assert calls == ["fe_hbt_bcs_cut1_10", "fe_hbt_bcs_cut1_00"]
-
-
-def test_front_end_vb_has_one_level_without_cut(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(spread, "run_first", fake_runs([None, "points = 2\nvb = 0.59"], calls))
+def test_ptat_state_fails_without_a_loop_node():
     with pytest.raises(SpiceError):
-        front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
-    assert calls == ["fe_hbt_bcs_cut0_00"]
-
-
-def test_front_end_vb_rejects_a_missing_point_or_a_dead_front_end(tmp_path, monkeypatch):
-    monkeypatch.setattr(spread, "run_first", fake_runs(["points = 1\nvb = 0.59"], []))
+        ptat_state({k: v for k, v in FRONT_END.items() if k != "xfe.q2"})
     with pytest.raises(SpiceError):
-        front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
-    monkeypatch.setattr(spread, "run_first", fake_runs(["points = 2\nvb = 0.01"], []))
+        ptat_state({k: v for k, v in FRONT_END.items() if k != "xfe.vs"})
     with pytest.raises(SpiceError):
-        front_end_vb(bench(tmp_path), tmp_path, "hbt_bcs", 0)
+        ptat_state({})
 
 
-def test_ipt_copy_runs_both_starts_and_checks_the_walk(tmp_path, monkeypatch):
+def test_ptat_paths_name_the_core_hbts_under_the_deck_instance():
+    assert ptat_paths(NETLIST) == ["xcore.xq1_0", "xcore.x7"]
+    with pytest.raises(SpiceError):
+        ptat_paths(NETLIST.replace("vd_gen", "other"))
+
+
+def test_ptat_deck_starts_from_the_front_end_by_newton(tmp_path):
+    deck = ptat_deck(HEADER, tmp_path / "cells.spice", 0.61234, -30.0, FRONT_END, ["xcore.xq1_0", "xcore.x7"])
+    lines = deck.splitlines()
+    assert "xptat vdd 0 q1 q2 ipt_qb cs nbias pbias nsteer ptat" in lines
+    assert "xcore q1 q1 q2 q2 e2 cb cs vd qd qd qd tap vd 0 core" in lines
+    assert "vqb ipt_qb 0 dc 0.612340" in lines and "vcb cb 0 dc 0.612340" in lines
+    assert ".temp -30.0000" in lines and ".temp 27" not in lines
+    assert ".nodeset v(xptat.ngate)=1.46" in lines and ".nodeset v(cs)=0.6147" in lines
+    assert "alter @q.xcore.x7.qnpn13g2[off] = 1" in lines
+    assert "optran 1 0 0 0 10u 0" in lines and "op" in lines
+    assert ".option reltol=1e-4 itl1=200 itl2=100" in lines
+    assert "xfe." not in deck and "xcore.xq1_0.t" not in deck and "dyngmin" not in deck
+    assert lines.index("optran 1 0 0 0 10u 0") < lines.index("op")
+
+
+def test_ipt_copy_reads_the_copy_and_rejects_a_dead_loop(tmp_path, monkeypatch):
     seen = []
 
-    def run(decks, folder):
-        seen.extend(name for name, _ in decks)
-        assert "v(xptat.ngate)=1.45" in decks[1][1] and "v(xptat.ngate)" not in decks[0][1]
-        return decks[1][0], "points = 2\niqb = -1.02e-6"
+    def run(text, folder, name):
+        seen.append((name, text))
+        return "iqb = 1.02091E-06\n"
 
-    monkeypatch.setattr(spread, "run_first", run)
-    assert spread.ipt_copy(bench(tmp_path), "hbt_bcs", 0.61) == pytest.approx(1.02e-6)
-    assert seen == ["ptat_hbt_bcs", "ptat_hbt_bcs_nodesets"]
-    monkeypatch.setattr(spread, "run_first", lambda decks, folder: (decks[0][0], "points = 1\niqb = -1.02e-6"))
+    monkeypatch.setattr(spread, "run_deck", run)
+    assert ipt_copy(bench(tmp_path), "hbt_wcs", FRONT_END, ["xcore.xq1_0"]) == pytest.approx(1.02091e-6)
+    assert seen[0][0] == "ptat_hbt_wcs" and "cornerHBT.lib hbt_wcs" in seen[0][1]
+    assert "vqb ipt_qb 0 dc 0.614600" in seen[0][1]
+    monkeypatch.setattr(spread, "run_deck", lambda text, folder, name: "iqb = -2e-9\n")
     with pytest.raises(SpiceError):
-        spread.ipt_copy(bench(tmp_path), "hbt_bcs", 0.61)
+        ipt_copy(bench(tmp_path), "hbt_wcs", FRONT_END, ["xcore.xq1_0"])
+    monkeypatch.setattr(spread, "run_deck", lambda text, folder, name: "no figure\n")
+    with pytest.raises(SpiceError):
+        ipt_copy(bench(tmp_path), "hbt_wcs", FRONT_END, ["xcore.xq1_0"])
+
+
+# WHOLE FRONT END
+class Recorder:
+    """Stand-ins for the start functions, each returning a state whose Vb names the call."""
+
+    def __init__(self, monkeypatch, vb=0.6):
+        self.calls = []
+        self.vb = vb
+        for name in ("first_start", "held_op", "moved_state"):
+            monkeypatch.setattr(spread, name, self.point(name))
+        monkeypatch.setattr(spread, "held_sweep", self.sweep)
+
+    def state(self, label):
+        return {"vb": self.vb + 0.001 * len(self.calls), "label": label}
+
+    def point(self, kind):
+        def run(bench, root, *arguments, **keywords):
+            self.calls.append((kind, arguments, keywords))
+            return self.state(arguments[2 if kind == "first_start" else 3])
+        return run
+
+    def sweep(self, bench, root, state, first, last, step, bits, name, **keywords):
+        import numpy as np
+
+        self.calls.append(("held_sweep", (state, first, last, step, bits, name), keywords))
+        values = np.array([[first, 0.59], [last, self.vb + 0.001 * len(self.calls)]])
+        return values[:, 0], {"vb": 1}, values
+
+
+def test_front_end_states_make_one_first_start_and_carry_it(tmp_path, monkeypatch):
+    recorder = Recorder(monkeypatch)
+    states = front_end_states(bench(tmp_path, 27.0), tmp_path, ["xfe.xcore.x1"])
+    kinds = [call[0] for call in recorder.calls]
+    assert kinds == ["first_start", "held_sweep", "held_sweep", "moved_state", "held_op", "moved_state", "held_op"]
+
+    start = recorder.calls[0]
+    assert start[1][:3] == (27.0, (0, 0), "start") and "hbt_bcs" in start[2]["header"]
+
+    bcs, wcs = recorder.calls[1], recorder.calls[2]
+    assert bcs[1][0]["label"] == "start" and bcs[1][1:5] == (26.99, 27.0, 0.01, (0, 0))
+    assert bcs[2]["release"] == pytest.approx(26.995) and "hbt_bcs" in bcs[2]["header"]
+    assert wcs[1][0] == states[("hbt_bcs", 0)] and "hbt_wcs" in wcs[2]["header"]
+
+    for index, card in ((3, "hbt_bcs"), (5, "hbt_wcs")):
+        move, newton = recorder.calls[index], recorder.calls[index + 1]
+        state, temp, bits, name, header, params, paths = move[1]
+        assert state == states[(card, 0)] and (temp, bits) == (27.0, (1, 0)) and card in header
+        assert params["cut"] == 1 and params["start"] == 1 and paths == ["xfe.xcore.x1"]
+        assert newton[1][0]["label"] == f"move_{card}_cut1" and newton[1][3] == f"fe_{card}_cut1"
+        assert newton[1][2] == (1, 0) and newton[1][5]["cut"] == 1
+    assert states[("hbt_bcs", 0)]["vb"] == pytest.approx(0.602)
+    assert states[("hbt_wcs", 1)]["vb"] == pytest.approx(0.607)
+
+
+def test_front_end_states_hold_the_hot_levels(tmp_path, monkeypatch):
+    recorder = Recorder(monkeypatch)
+    front_end_states(bench(tmp_path, 60.0), tmp_path, ["xfe.xcore.x1"])
+    assert recorder.calls[0][1][1] == (1, 0)
+    assert recorder.calls[1][1][4] == (1, 0)
+    assert recorder.calls[3][1][2] == (1, 0) and recorder.calls[4][1][2] == (1, 0)
+    recorder = Recorder(monkeypatch)
+    front_end_states(bench(tmp_path, 65.0), tmp_path, ["xfe.xcore.x1"])
+    assert recorder.calls[1][1][4] == (1, 0) and recorder.calls[3][1][2] == (1, 1)
+
+
+def test_front_end_states_fail_on_a_dead_front_end(tmp_path, monkeypatch):
+    Recorder(monkeypatch, vb=0.01)
+    with pytest.raises(SpiceError):
+        front_end_states(bench(tmp_path), tmp_path, ["xfe.xcore.x1"])
+
+
+# FIGURES
+def test_figures_from_vb_and_the_copies():
+    vb = {("hbt_bcs", 0): 0.6146, ("hbt_wcs", 0): 0.6202, ("hbt_bcs", 1): 0.5864, ("hbt_wcs", 1): 0.6004}
+    result = figures(vb, {"hbt_bcs": 1.0209e-6, "hbt_wcs": 1.0211e-6})
+    assert float(result["ratio"]) == pytest.approx(5.6 / 14.0, abs=1e-5)
+    assert float(result["comp_mv"]) == pytest.approx(-5.6) and float(result["cut_mv"]) == pytest.approx(-14.0)
+    assert float(result["vb_bcs_cut_v"]) == pytest.approx(0.5864) and float(result["vb_wcs_v"]) == pytest.approx(0.6202)
+    assert float(result["ipt_wcs_ua"]) == pytest.approx(1.0211)
+    assert float(result["ipt_card_pct"]) == pytest.approx(100 * 0.0002 / 1.021, rel=1e-3)
+    assert list(result) == ["ratio", "comp_mv", "cut_mv", "vb_bcs_v", "vb_bcs_cut_v", "ipt_bcs_ua", "vb_wcs_v",
+                            "vb_wcs_cut_v", "ipt_wcs_ua", "ipt_card_pct", "retries"]
+    with pytest.raises(KeyError):
+        figures({k: v for k, v in vb.items() if k != ("hbt_wcs", 1)}, {"hbt_bcs": 1e-6, "hbt_wcs": 1e-6})
