@@ -16,19 +16,21 @@ VB_RANGE = (0.3, 0.95)
 # An operating point from ngspice's own junction guesses starts on NaN in the HBT
 # self-heating, and a plain power-up spends most of its time while the PTAT loop crawls
 # through near-zero currents (about 50 CPU-s for 60 us at k_p = 32). The first start
-# therefore ramps the supplies in RAMP with uic while the bias lines are driven along to
-# about their working levels through 10 ohm switches, which open at RELEASE, and holds the
-# comparator outputs through 1 kohm. The loop lands within a few mV of its solution by
-# STOP. Newton from that state makes the solution, so the transient needs no accuracy of
-# its own: reltol 1e-3 and second-order gear (the trapezoidal rule stopped with
-# "timestep too small" at 105 C), about 4 CPU-s at k_p = 32.
+# therefore ramps the supplies in RAMP with uic while the bias lines, Vb and Vs are driven
+# along to about their working levels through 10 ohm switches, which open at RELEASE, and
+# holds the comparator outputs through 1 kohm. The loop lands within a few mV of its
+# solution by STOP. Newton from that state makes the solution, so the transient needs
+# little accuracy of its own: reltol 1e-3 with backward Euler, about 10 CPU-s at k_p = 32.
+# Second-order gear and the trapezoidal rule cost half that, but stopped with "timestep too
+# small" on Qb at slow, 27 C and at 105 C. A comparator still flipping at STOP (its input
+# recovering from the start-up's dip) made Newton fail, so such a start fails plainly.
 RAMP = 0.5e-6
 RELEASE = 2e-6
 RELEASE_EDGE = 0.1e-6
 STOP = 30e-6
 SETTLE_WINDOW = 2e-6
-SETTLED = 0.02  # V, largest move of any node over SETTLE_WINDOW
-START_OPTIONS = ".option reltol=1e-3 method=gear"
+SETTLED = 0.2  # V, largest move of any node over SETTLE_WINDOW: a comparator caught mid-flip
+START_OPTIONS = ".option reltol=1e-3 method=gear maxord=1"
 START_PREFIX = "start_"
 VB_27 = 0.617  # V, Vb and Vs at 27 C, typical
 VB_SLOPE = -1.6e-3  # V/C
