@@ -17,13 +17,15 @@ VB_RANGE = (0.3, 0.95)
 IPT_FLOOR = 0.1e-6
 
 # OPERATING POINTS
-# The run has one first start, on the first card with Qd in use. The other card starts
-# by Newton from its solution, and CUT = 1 on each card from a moved state. With Qd in use
-# the comparator outputs are held up to a point APPROACH below the bench temperature and
+# The run has one first start, on the first card with Qd in use. With Qd in use the
+# comparator outputs are held up to a point APPROACH below the bench temperature and
 # released at it, so the comparators decide Vb's M themselves. With CUT set, Vs loses its
 # Icd share and falls about 24 mV, so M reads as if CUT_SHIFT warmer. Vb does not depend
 # on M then, and the outputs stay held: a release at 27 C, hbt_wcs, once ran for over 20
 # minutes.
+# CUT = 1 is moved on hbt_bcs alone, and the other card starts by Newton from its
+# solution. A move on hbt_wcs at fast, 27 C, ended with the 35 C comparator still flipping
+# 3.4 mV past its trip. hbt_bcs reads warmer, so its comparators end further past theirs.
 CUT_SHIFT = 15.0
 APPROACH = 0.01  # C
 
@@ -64,10 +66,12 @@ def front_end_states(bench, root, paths):
     # Qd cut out
     cut = dict(STEADY, cut=1)
     bits = held_levels(temp, 1)
+    first = SPREAD_CARDS[0]
+    state = moved_state(bench, root, states[(first, 0)], temp, bits, f"move_{first}_cut1", headers[first], cut, paths)
     for card in SPREAD_CARDS:
-        moved = moved_state(bench, root, states[(card, 0)], temp, bits, f"move_{card}_cut1", headers[card], cut, paths)
-        states[(card, 1)] = held_op(bench, root, moved, temp, bits, f"fe_{card}_cut1", headers[card], cut, paths)
-        checked_vb(states[(card, 1)], card, 1)
+        state = held_op(bench, root, state, temp, bits, f"fe_{card}_cut1", headers[card], cut, paths)
+        checked_vb(state, card, 1)
+        states[(card, 1)] = state
     return states
 
 

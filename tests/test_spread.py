@@ -159,25 +159,28 @@ def test_front_end_states_make_one_first_start_and_carry_it(tmp_path, monkeypatc
     recorder = Recorder(monkeypatch)
     states = front_end_states(bench(tmp_path, 27.0), tmp_path, ["xfe.xcore.x1"])
     kinds = [call[0] for call in recorder.calls]
-    assert kinds == ["first_start", "held_sweep", "held_sweep", "moved_state", "held_op", "moved_state", "held_op"]
+    assert kinds == ["first_start", "held_sweep", "held_sweep", "moved_state", "held_op", "held_op"]
 
     start = recorder.calls[0]
     assert start[1][:3] == (27.0, (0, 0), "start") and "hbt_bcs" in start[2]["header"]
 
+    # Qd in use, the second card from the first
     bcs, wcs = recorder.calls[1], recorder.calls[2]
     assert bcs[1][0]["label"] == "start" and bcs[1][1:5] == (26.99, 27.0, 0.01, (0, 0))
     assert bcs[2]["release"] == pytest.approx(26.995) and "hbt_bcs" in bcs[2]["header"]
     assert wcs[1][0] == states[("hbt_bcs", 0)] and "hbt_wcs" in wcs[2]["header"]
 
-    for index, card in ((3, "hbt_bcs"), (5, "hbt_wcs")):
-        move, newton = recorder.calls[index], recorder.calls[index + 1]
-        state, temp, bits, name, header, params, paths = move[1]
-        assert state == states[(card, 0)] and (temp, bits) == (27.0, (1, 0)) and card in header
-        assert params["cut"] == 1 and params["start"] == 1 and paths == ["xfe.xcore.x1"]
-        assert newton[1][0]["label"] == f"move_{card}_cut1" and newton[1][3] == f"fe_{card}_cut1"
-        assert newton[1][2] == (1, 0) and newton[1][5]["cut"] == 1
+    # Qd cut out: one move on the first card, Newton for both
+    move, first, second = recorder.calls[3:]
+    state, temp, bits, name, header, params, paths = move[1]
+    assert state == states[("hbt_bcs", 0)] and (temp, bits) == (27.0, (1, 0)) and "hbt_bcs" in header
+    assert params["cut"] == 1 and params["start"] == 1 and paths == ["xfe.xcore.x1"]
+    assert first[1][0]["label"] == "move_hbt_bcs_cut1" and first[1][3] == "fe_hbt_bcs_cut1"
+    assert "hbt_bcs" in first[1][4] and first[1][5]["cut"] == 1 and first[1][2] == (1, 0)
+    assert second[1][0] == states[("hbt_bcs", 1)] and second[1][3] == "fe_hbt_wcs_cut1"
+    assert "hbt_wcs" in second[1][4] and second[1][5]["cut"] == 1 and second[1][2] == (1, 0)
     assert states[("hbt_bcs", 0)]["vb"] == pytest.approx(0.602)
-    assert states[("hbt_wcs", 1)]["vb"] == pytest.approx(0.607)
+    assert states[("hbt_wcs", 1)]["vb"] == pytest.approx(0.606)
 
 
 def test_front_end_states_hold_the_hot_levels(tmp_path, monkeypatch):
@@ -185,10 +188,10 @@ def test_front_end_states_hold_the_hot_levels(tmp_path, monkeypatch):
     front_end_states(bench(tmp_path, 60.0), tmp_path, ["xfe.xcore.x1"])
     assert recorder.calls[0][1][1] == (1, 0)
     assert recorder.calls[1][1][4] == (1, 0)
-    assert recorder.calls[3][1][2] == (1, 0) and recorder.calls[4][1][2] == (1, 0)
+    assert recorder.calls[3][1][2] == (1, 0) and recorder.calls[5][1][2] == (1, 0)
     recorder = Recorder(monkeypatch)
     front_end_states(bench(tmp_path, 65.0), tmp_path, ["xfe.xcore.x1"])
-    assert recorder.calls[1][1][4] == (1, 0) and recorder.calls[3][1][2] == (1, 1)
+    assert recorder.calls[1][1][4] == (1, 0) and recorder.calls[3][1][2] == (1, 1) and recorder.calls[4][1][2] == (1, 1)
 
 
 def test_front_end_states_fail_on_a_dead_front_end(tmp_path, monkeypatch):
