@@ -23,11 +23,11 @@ check-args:
 	@$(PYTHON) -c "import sys; t = float('$(TEMP)'); sys.exit(0 if -30 <= t <= 105 else 1)" 2>/dev/null \
 		|| { echo "TEMP '$(TEMP)' is outside -30 to 105 C"; exit 2; }
 
-sim: check-args
+sim: check-args gds
 	$(SIGNOFF) sim $(CONFIG) settle --corner $(CORNER) --at temp=$(TEMP)
 	$(SIGNOFF) sim $(CONFIG) vb --corner $(CORNER) --at temp=$(TEMP) --samples 0
 
-spread: check-args
+spread: check-args gds
 	$(SIGNOFF) sim $(CONFIG) spread --corner $(CORNER) --at temp=$(TEMP)
 
 # LAYOUT
@@ -68,7 +68,7 @@ mc: build/model/model.json
 # of make mc from build/, and runs the datasheet's own configuration for the VREF figures.
 MODEL_SWEEP := build/mc/vb_spread.csv build/mc/switching.csv
 
-datasheet:
+datasheet: gds
 	@for file in $(MODEL_SWEEP); do \
 		test -f $$file || { echo "make datasheet: missing $$file, which make mc writes"; exit 1; }; \
 	done

@@ -1,8 +1,9 @@
 .subckt comparator vdd vss vth vb pbias out
 
 * TAIL
-* Same device as the PTAT mirror unit, so the tail copies Ipt, 1 uA at 27 C.
-xtail tail pbias vdd vdd sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches the PTAT unit PMOS
+* Same W/L as the PTAT mirror unit (20u/40u) on its gate line, so the tail copies Ipt,
+* 1 uA at 27 C, on a twenty-fifth of the area.
+xtail tail pbias vdd vdd sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; W/L of the PTAT unit
 
 * INPUT PAIR
 xinb sa vb tail tail sg13_hv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; weak inversion, so hysteresis scales with n*VT; 80 um2 for offset
