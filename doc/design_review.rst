@@ -44,8 +44,11 @@ printed and judged with the specification's rows.
      - high
      - Start from the pre-switch state (.ic on the comparator and M, no uic) 0.5 C past each
        switching point, both directions, count every M edge over 200 us.
-     - chatter bench; planted circuit fault (comparator hysteresis below the step) that must
-       fail it.
+     - chatter bench. The planted circuit fault (comparator hysteresis below the step)
+       failed it with 38 extra edges at tt (signoff sim of the chatter bench on the tree of
+       commit 4551b32 with the fault's patch, extracted core, recorded in commit ee862b4).
+       A fault reruns its row at every corner and that run cost 21 CPU-minutes at tt, so
+       the fault is registered against the comparator's hysteresis row instead.
    * - R5
      - The sink current crosses the upper string as well as Rx. Drawing Rx alone as Rxt puts
        the line 50 mV low at 105 C.
@@ -152,3 +155,37 @@ printed and judged with the specification's rows.
        after it clears. The datasheet says M is not valid while CUT is set.
      - Logic bench cases that set and clear CUT at M = 8 and at M = 9 and allow no m_event
        (row logic_bench).
+
+Review of the plan to draw the remaining blocks
+-----------------------------------------------
+
+The plan for the bounded start and the drawn blocks went to one more reviewer with the
+specification, the landed project and the sign-off command's help, who worked by reading
+and ran no simulation. R18 is answered here; R19 to R22 concern the blocks still to be
+drawn and are listed in signoff/pending until those blocks land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - signoff runs a command bench once for each corner and sample, and benches share no
+       results, so each of the vb bench's 60 mismatch draws needs a first solution of its
+       own. Unbounded gmin stepping is not allowed, and a power-up at 75 to 88 CPU-s a
+       draw would cost 80 CPU-minutes for that bench alone.
+     - high
+     - One first start a run, bounded by count and costing about 10 CPU-s: a 30 us held
+       power-up with uic (the bias lines, Vb and Vs driven near their levels until 2 us,
+       backward Euler at reltol 1e-3). Every other point of the run starts from a solution
+       found earlier in it, by Newton with every npn13G2 off and nodesets from that
+       solution (no stepping, itl1 and itl2 bounds, no transient operating point), or by a
+       short held transient from it where a logic level changes. No solution is taken from
+       another run or a committed file.
+     - The CI run's CPU table by bench in the README; each first start's CPU seconds in
+       its run's log.
+
