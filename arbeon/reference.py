@@ -59,11 +59,28 @@ def figures(printed):
 # and CUT = 1 start from a state moved from it there, and each other card by Newton from
 # the typical card's solution there. Every curve is two held runs from CARD_SPLIT, one up
 # to HOT and one down to COLD, so no point runs twice.
+# Each comparator's latch is held too, through 1 kohm at its level in the curve's start
+# state. Newton from the point before a trip failed where the latch jumps (hbt_wcs, M = 8,
+# 75 to 80 C, also with itl2 = 500), and the latch has no DC path to Vs or Vb: held or free,
+# Vb along the typical M = 8 curve agreed within 0.3 uV.
 CARD_STEP = 5.0
 CARD_SPLIT = 25.0  # C, a point of the grid next to 27 C
 HELD = {8: (0, 0), 9: (1, 0), 10: (1, 1)}
 START_CARD = "hbt_typ"
 CARD_FILE = "cards.csv"
+LATCHES = ("xfe.xcmp35.sa", "xfe.xcmp35.sb", "xfe.xcmp75.sa", "xfe.xcmp75.sb")
+LATCH_PREFIX = "latch_"
+
+
+def latch_holds(state):
+    """A source and 1 kohm holding each comparator's latch node at its level in state."""
+    lines = []
+    for index, node in enumerate(LATCHES):
+        if node not in state:
+            raise SpiceError(f"the state has no {node} to hold")
+        lines.append(f"v{LATCH_PREFIX}{index} {LATCH_PREFIX}{index} 0 dc {state[node]:.9g}")
+        lines.append(f"r{LATCH_PREFIX}{index} {node} {LATCH_PREFIX}{index} 1k")
+    return "\n".join(lines)
 
 
 def curve_keys():
@@ -85,12 +102,13 @@ def card_curve(bench, root, state, card, cut, level, paths):
     name = f"{card}_cut{cut}_m{level}"
     header = with_hbt_card(bench.header, card)
     params = dict(STEADY, cut=cut)
+    latches = latch_holds(state)
     up_temps, columns, up = held_sweep(bench, root, state, CARD_SPLIT, HOT, CARD_STEP, HELD[level], f"{name}_up",
-                                       header=header, params=params, paths=paths)
-    at_split = {node: float(up[0, column]) for node, column in columns.items()}
+                                       extra=latches, header=header, params=params, paths=paths)
+    at_split = {node: float(up[0, column]) for node, column in columns.items() if not node.startswith(LATCH_PREFIX)}
     down_temps, down_columns, down = held_sweep(bench, root, at_split, CARD_SPLIT - CARD_STEP, COLD, -CARD_STEP,
-                                                HELD[level], f"{name}_down", nodes=["vb"], header=header,
-                                                params=params, paths=paths)
+                                                HELD[level], f"{name}_down", nodes=["vb"], extra=latches,
+                                                header=header, params=params, paths=paths)
     temps = np.concatenate([down_temps[::-1], up_temps])
     vb = np.concatenate([down[::-1, down_columns["vb"]], up[:, columns["vb"]]])
     return checked(name, temps, vb), at_split

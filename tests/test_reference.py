@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from arbeon import reference
-from arbeon.reference import (CARD_SPLIT, card_curve, card_curves, card_lines, curve_keys, figures, operating_point,
-                              readings)
+from arbeon.reference import (CARD_SPLIT, LATCHES, card_curve, card_curves, card_lines, curve_keys, figures,
+                              latch_holds, operating_point, readings)
 from arbeon.signoff_env import Bench
 from arbeon.spice import SpiceError
 
@@ -14,6 +14,11 @@ HEADER = """* tt
 """
 
 GRID = np.arange(-30.0, 106.0, 5.0)
+LATCH_LEVELS = {"xfe.xcmp35.sa": 0.1367, "xfe.xcmp35.sb": 0.9509, "xfe.xcmp75.sa": 0.0356, "xfe.xcmp75.sb": 1.0283}
+
+
+def with_latches(state):
+    return dict(state, **LATCH_LEVELS)
 
 
 def bench(tmp_path, temp=27.0):
@@ -77,41 +82,49 @@ class Runs:
 
     def first_start(self, bench_, root, temp, bits, name, header=None, params=None):
         self.calls.append(("first_start", temp, bits, header))
-        return {"from": "start"}
+        return with_latches({"from": "start"})
 
     def moved_state(self, bench_, root, state, temp, bits, name, header, params, paths):
         self.calls.append(("moved_state", state, temp, bits, params["cut"], header))
-        return {"from": name}
+        return with_latches({"from": name})
 
-    def held_sweep(self, bench_, root, state, first, last, step, bits, name, nodes=None, header=None, params=None,
-                   paths=None, release=None):
-        self.calls.append(("held_sweep", state, first, last, step, bits, name, params["cut"], header, release))
+    def held_sweep(self, bench_, root, state, first, last, step, bits, name, nodes=None, extra="", header=None,
+                   params=None, paths=None, release=None):
+        self.calls.append(("held_sweep", state, first, last, step, bits, name, params["cut"], header, release, extra))
         count = self.points or int(round((last - first) / step)) + 1
         temps = first + step * np.arange(count)
         card = header.split("cornerHBT.lib ")[1].split()[0]
         level = {(0, 0): 8, (1, 0): 9, (1, 1): 10}[bits]
-        values = np.column_stack([temps, self.vb(temps, card, params["cut"], level)])
-        return temps, {"vb": 1, "from_" + name: 0}, values
+        latches = np.tile([LATCH_LEVELS[node] for node in LATCHES] + [0.5], (count, 1))
+        values = np.column_stack([temps, self.vb(temps, card, params["cut"], level), latches])
+        columns = {"vb": 1, "from_" + name: 0, "latch_0": 6}
+        columns.update({node: 2 + index for index, node in enumerate(LATCHES)})
+        return temps, columns, values
 
 
 def test_card_curve_runs_up_and_down_from_the_split_point(tmp_path, monkeypatch):
     runs = Runs(monkeypatch)
-    (temps, vb), at_split = card_curve(bench(tmp_path), tmp_path, {"from": "x"}, "hbt_wcs", 1, 8, ["p"])
+    start = with_latches({"from": "x"})
+    (temps, vb), at_split = card_curve(bench(tmp_path), tmp_path, start, "hbt_wcs", 1, 8, ["p"])
     assert np.allclose(temps, GRID)
     assert np.allclose(vb, vb_line(GRID, "hbt_wcs", 1, 8))
     up, down = runs.calls
-    assert up[1] == {"from": "x"} and up[2:6] == (25.0, 105.0, 5.0, (0, 0)) and up[7] == 1 and up[9] is None
+    assert up[1] == start and up[2:6] == (25.0, 105.0, 5.0, (0, 0)) and up[7] == 1 and up[9] is None
     assert down[1] is at_split and down[2:5] == (20.0, -30.0, -5.0) and "hbt_wcs" in down[8]
-    assert at_split["vb"] == pytest.approx(vb_line(25.0, "hbt_wcs", 1, 8))
+    assert up[10] == down[10] == latch_holds(start)
+    assert at_split["vb"] == pytest.approx(vb_line(25.0, "hbt_wcs", 1, 8)) and "latch_0" not in at_split
 
 
 def test_card_curve_fails_on_a_short_run_or_a_dead_front_end(tmp_path, monkeypatch):
     Runs(monkeypatch, points=3)
     with pytest.raises(SpiceError):
-        card_curve(bench(tmp_path), tmp_path, {}, "hbt_typ", 0, 8, ["p"])
+        card_curve(bench(tmp_path), tmp_path, LATCH_LEVELS, "hbt_typ", 0, 8, ["p"])
     Runs(monkeypatch, vb=lambda temps, *rest: np.full(len(temps), 0.05))
     with pytest.raises(SpiceError):
-        card_curve(bench(tmp_path), tmp_path, {}, "hbt_typ", 0, 8, ["p"])
+        card_curve(bench(tmp_path), tmp_path, LATCH_LEVELS, "hbt_typ", 0, 8, ["p"])
+    Runs(monkeypatch)
+    with pytest.raises(SpiceError):
+        card_curve(bench(tmp_path), tmp_path, {"vb": 0.6}, "hbt_typ", 0, 8, ["p"])
 
 
 def test_card_curves_make_one_first_start_and_carry_it(tmp_path, monkeypatch):
@@ -125,14 +138,14 @@ def test_card_curves_make_one_first_start_and_carry_it(tmp_path, monkeypatch):
     assert runs.calls[0][1:3] == (CARD_SPLIT, (0, 0)) and "hbt_typ" in runs.calls[0][3]
 
     # moves from the typical M = 8 solution at the split point
-    typical_split = {"vb": pytest.approx(vb_line(25.0)), "from_hbt_typ_cut0_m8_up": pytest.approx(25.0)}
+    typical_split = with_latches({"vb": pytest.approx(vb_line(25.0)), "from_hbt_typ_cut0_m8_up": pytest.approx(25.0)})
     moves = [call for call in runs.calls if call[0] == "moved_state"]
     assert [(call[3], call[4]) for call in moves] == [((1, 0), 0), ((1, 1), 0), ((0, 0), 1)]
     assert all(call[1] == typical_split and call[2] == CARD_SPLIT and "hbt_typ" in call[5] for call in moves)
 
     # other cards by Newton from the typical card's solution of the same curve
     ups = {call[6]: call for call in runs.calls if call[0] == "held_sweep" and call[6].endswith("_up")}
-    assert ups["hbt_typ_cut0_m9_up"][1] == {"from": "move_cut0_m9"}
+    assert ups["hbt_typ_cut0_m9_up"][1] == with_latches({"from": "move_cut0_m9"})
     for card in ("hbt_bcs", "hbt_wcs"):
         for cut, level in curve_keys():
             start = ups[f"{card}_cut{cut}_m{level}_up"][1]
@@ -152,3 +165,12 @@ def test_card_lines_keep_the_datasheet_order_and_units():
     assert len(lines) == 1 + 12 * 28
     with pytest.raises(KeyError):
         card_lines({key: value for key, value in curves.items() if key != ("hbt_typ", 0, 9)})
+
+
+def test_latch_holds_tie_each_latch_node_to_its_level():
+    lines = latch_holds(with_latches({"vb": 0.6})).splitlines()
+    assert lines[:2] == ["vlatch_0 latch_0 0 dc 0.1367", "rlatch_0 xfe.xcmp35.sa latch_0 1k"]
+    assert lines[-1] == "rlatch_3 xfe.xcmp75.sb latch_3 1k" and lines[-2] == "vlatch_3 latch_3 0 dc 1.0283"
+    assert len(lines) == 8
+    with pytest.raises(SpiceError):
+        latch_holds({k: v for k, v in LATCH_LEVELS.items() if k != "xfe.xcmp75.sa"})
