@@ -187,7 +187,6 @@ def figures(vb, copies):
         result[f"vb_{card[4:]}_cut_v"] = f"{vb[(card, 1)]:.6f}"
         result[f"ipt_{card[4:]}_ua"] = f"{1e6 * copies[card]:.5f}"
     result["ipt_card_pct"] = f"{card_difference_pct(copies['hbt_bcs'], copies['hbt_wcs']):.5f}"
-    result["retries"] = "0"  # each point holds one output level, and a failure stops the bench
     return result
 
 

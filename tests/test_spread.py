@@ -210,6 +210,6 @@ def test_figures_from_vb_and_the_copies():
     assert float(result["ipt_wcs_ua"]) == pytest.approx(1.0211)
     assert float(result["ipt_card_pct"]) == pytest.approx(100 * 0.0002 / 1.021, rel=1e-3)
     assert list(result) == ["ratio", "comp_mv", "cut_mv", "vb_bcs_v", "vb_bcs_cut_v", "ipt_bcs_ua", "vb_wcs_v",
-                            "vb_wcs_cut_v", "ipt_wcs_ua", "ipt_card_pct", "retries"]
+                            "vb_wcs_cut_v", "ipt_wcs_ua", "ipt_card_pct"]
     with pytest.raises(KeyError):
         figures({k: v for k, v in vb.items() if k != ("hbt_wcs", 1)}, {"hbt_bcs": 1e-6, "hbt_wcs": 1e-6})
