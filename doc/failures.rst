@@ -509,3 +509,70 @@ Comparator trip levels read 2.2 mV high in the model bench
   against 34.5 C from the sweep bench (CI run, extracted core, good to 0.5 C). The deck
   now draws the PTAT deck's reference current at each target temperature from VREF, and
   its tails take the PTAT deck's Ipt. The model's first rising switch then reads 35.0 C.
+
+Every operating point from one bounded first start
+  The benches of the whole front end found each first operating point by dynamic gmin
+  stepping from ngspice's junction guesses, which start on NaN (see above), and ran each
+  from two starts side by side because the stepping has no bound. Two CI runs of cbb5993
+  cost 218 and 172 CPU-minutes. Each run now has one first start, bounded, and every other
+  point starts from a solution found earlier in the same run. The attempts, each a scratch
+  deck of the whole front end at tt with the extracted core unless said:
+
+  - A plain power-up with uic (10 us ramp, gear, maxord 1, reltol 1e-4) cost 52 CPU-s for
+    60 us, with 934 of its 1421 points between 10 and 20 us. There Vd leads Ipt: Vd stands
+    at 0.71 V, Qd saturates, the Qd mirror's gate falls to 0.08 V and VDD draws 447 uA
+    at 15 us. A 1 us ramp, and Vd held at zero until 5 or 10 us, cost the same (50 to
+    53 CPU-s): the PTAT loop itself crawls through near-zero currents until about 10 us.
+  - Driving the bias lines (pbias, nbias, nsteer, Vd, the pair's gate line, the cascode
+    bias and the Qd mirror's gate) to about their working levels through 10 ohm switches
+    along a 0.5 us supply ramp, released at 2 us: 31 to 41 CPU-s at -30, 27 and 105 C
+    at reltol 1e-4, 12 to 16 CPU-s at reltol 1e-3. The trapezoidal rule (4.6 CPU-s) and
+    second-order gear (4 CPU-s) stopped with "timestep too small" on a Qb unit at 105 C
+    and at slow, 27 C. Backward Euler at reltol 1e-3, with Vb and Vs driven too, passed at
+    every corner and temperature tried (tt, slow and fast at -30, 27, 35, 60 and 105 C)
+    in 8 to 14 CPU-s.
+  - Newton from the start's end state, with every npn13G2 off (one alter line per
+    instance) and nodesets on every node but the HBTs' internal ones, converged in 14 to
+    53 iterations and 3 to 5 CPU-s, with no stepping. Vb agreed within 0.2 uV whether the
+    start ran 10 or 20 us. Nodesets on the 1,612 HBT-internal nodes too took 7.1 s in
+    place of 4.8 s for the same answer.
+  - With the start stopped at 10 us, 5 of 30 mismatch draws at 27 C failed Newton: the
+    35 C comparator's output stage was caught between the rails (0.4 to 2.6 V), still
+    recovering from the start's dip of Vs. The start now runs to 30 us and fails plainly
+    where any node moves more than 0.2 V over its last 2 us. All 60 draws of the vb bench
+    (27 and 105 C) then passed, and the sigma read 1.612 and 2.025 mV, against 1.588 and
+    2.008 mV with the shunt below.
+  - Newton from a solution failed where a logic level changes (CUT set, a held M bit
+    moved to its other rail). Such a point starts from a short held run instead: the old
+    state's nodes driven along the ramp and released at 2 us under the new conditions.
+    Holding every node stopped a move from M = 10 to 8 at slow, 105 C, with "timestep too
+    small" on Qb at the release, where the held logic nodes let go against their new
+    levels. Holding only the nodes off the rails, and leaving the comparator outputs to
+    their new holds, passed for CUT and for M at tt, slow and fast from -30 to 105 C.
+
+  Every Newton run is bounded by count: itl1 = 200, itl2 = 100 (500 where a leg crosses a
+  comparator's jump), and `optran 1 0 0 0 10u 0`, which turns off gmin and source stepping
+  and the transient operating point, so a point that does not converge fails in seconds.
+
+Shunt on every node moved Vb by 0.6 mV
+  The command benches carried `.option rshunt=1e12` against singular matrices in the
+  resistor chains at a start from zero. It is gone, since no operating point starts from
+  zero any more: Vb at tt, 27 C reads 616.813 mV, as the settle bench's power-up (which
+  never had it) does, against 616.194 mV with it, and the spread ratio moved from 0.411 to
+  0.401. Scratch probes traced the shift to Q2, the Ipt branch of the core: its 512
+  instances run at 2.0 nA each (2.6 nA at 105 C), and the shunts on their internal nodes
+  took 1.5 nA, about 3 pA an instance, from the branch. The PTAT loop makes that up, so
+  Ipt rose 0.20%. The Vd sink carries three copies through the Vd node, so Vd fell
+  1.1 mV, the Qd units' current (3 nA each) fell 4.1%, and Vb fell 0.62 mV. Without the
+  shunt a 1.5 nA sink at q2 alone moved Vb by -0.57 mV, and with it the same current fed
+  back left -0.05 mV. Vb moves about -0.4 mV for each nA drawn from q2, because Vd is the
+  tap less 3*Ipt times the node resistance and the Qd current is exponential in Vd.
+
+  This is a defect of the circuit, not of the bench. The kit's own card gives each Q2
+  unit 0.6 pA of substrate current at 27 C and 13.6 pA at 105 C, 0.3 and 6.9 nA for the
+  group. Fed back into q2 in a scratch deck, the group's substrate current raises Vb by
+  0.12 mV at 27 C and by 2.9 mV at 105 C, more than an M step. So at 105 C the junction
+  leakage of a branch biased at 2 nA a device sets Vb, and mismatch or a process spread of
+  that leakage goes straight into the switching points. The model bench already carries
+  the leakage as its own term of Ipt (see "Ipt above its PTAT law above 85 C"). The circuit
+  is unchanged here; fewer, larger Q2 units or a higher Q2 current density would cut it.
