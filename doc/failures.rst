@@ -575,4 +575,6 @@ Shunt on every node moved Vb by 0.6 mV
   leakage of a branch biased at 2 nA a device sets Vb, and mismatch or a process spread of
   that leakage goes straight into the switching points. The model bench already carries
   the leakage as its own term of Ipt (see "Ipt above its PTAT law above 85 C"). The circuit
-  is unchanged here; fewer, larger Q2 units or a higher Q2 current density would cut it.
+  is unchanged here. A higher current density in Q2 would cut the leakage's share, but the
+  mismatch row rests on Q2's instance count and the supply row on Ipt, so that trade is
+  left to the next change of the PTAT.
