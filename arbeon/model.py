@@ -28,9 +28,10 @@ from arbeon.fit import (
     trip_level,
 )
 from arbeon.measure import MeasureError
+from arbeon.reference import latch_holds
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, print_figures, read_raw, read_wrdata, run_deck, voltage_columns
-from arbeon.start import (NEWTON_CONTROL, NEWTON_OPTIONS, RAMP, SETTLE_WINDOW, SETTLED, START_OPTIONS, STOP, VB_RANGE,
+from arbeon.start import (NEWTON_CONTROL, NEWTON_OPTIONS, RAMP, SETTLE_WINDOW, START_OPTIONS, STOP, VB_RANGE,
                           WALK_STEP, first_start, hbt_paths, held_op, held_sweep, moved_state, netlist_text, nodesets,
                           off_lines, start_levels, start_network)
 
@@ -192,6 +193,7 @@ def unit_points(low, high):
 PTAT_DRIVEN = {"xfe.pbias": "pbias", "xfe.nbias": "nbias", "xfe.nsteer": "nsteer", "xfe.vd": "vd",
                "xfe.xptat.ngate": "xptat.ngate", "xfe.xptat.pcas": "xptat.pcas", "vb": "cb", "xfe.vs": "cs"}
 PTAT_VECTORS = "v(vd) v(nsteer) i(vq2) i(vqb) i(vqs) i(vam8) i(vref_src)"
+PTAT_SETTLED = 0.02  # V, largest move of any node over the saved end of the PTAT start
 
 
 def ptat_circuit():
@@ -221,7 +223,7 @@ def ptat_levels(temp):
     return levels
 
 
-def settled_state(path, name, largest=SETTLED):
+def settled_state(path, name, largest=PTAT_SETTLED):
     """{node: volts} at the end of a transient that saved only its end, where no node moves by more than largest."""
     names, kinds, values = read_raw(path)
     if values.shape[0] < 2:
@@ -542,32 +544,13 @@ def run_model(sets, osdi, folder, name="model", start=COLD, stop=HOT, step=STEP)
 # first start, at REFERENCE_TEMP with M = 8. Each other M is moved there from the M before
 # it, and each M is swept by Newton from its state at REFERENCE_TEMP, once towards COLD and
 # once towards HOT, so no point of the front end is solved twice.
-# Behind the output holds each comparator's latch is free, and it jumps at its trip.
-# Newton failed at such a jump with NaN in the HBT self-heating (M = 8, 34 to 35 C, with
-# the options of cbb5993), so a held sweep pins the low side of each latch to its value
-# in the starting state. A latch then has one state and no jump. It loads Vb and Vs not
-# at all, and VDD only by its pin's current.
+# Each comparator's latch is held at its level in the starting state as well, as in the
+# cards bench, so no dc step crosses a latch's jump. Newton failed at such a jump with
+# NaN in the HBT self-heating (M = 8, from 30 C and from 34 C to 35 C, with the options
+# of cbb5993). With the latches held or free, Vb agreed within 0.3 uV, the spread that
+# the sweeps' convergence leaves anyway.
 REFERENCE_TEMP = 27.0
 REFERENCE_NODES = ("vb", "xfe.vs")
-LATCHES = ("xfe.xcmp35", "xfe.xcmp75")
-LATCH_DECIDED = 0.3  # V between a latch's sides
-PIN = "1k"
-
-
-def latch_pins(state, latches=LATCHES, strong=PIN):
-    """A source and a resistor that hold the low side of each latch at its value in state."""
-    lines = []
-    for latch in latches:
-        sides = {side: state.get(f"{latch}.{side}") for side in ("sa", "sb")}
-        if None in sides.values():
-            raise SpiceError(f"the state has no latch {latch}")
-        low = min(sides, key=sides.get)
-        if abs(sides["sa"] - sides["sb"]) < LATCH_DECIDED:
-            raise SpiceError(f"the latch {latch} is undecided in the state")
-        name = latch.split(".")[-1]
-        lines.append(f"vpin_{name} pin_{name} 0 {sides[low]:.9g}")
-        lines.append(f"rpin_{name} {latch}.{low} pin_{name} {strong}")
-    return "\n".join(lines)
 
 
 def reference_legs(origin=REFERENCE_TEMP, cold=COLD, hot=HOT, step=STEP):
@@ -601,12 +584,12 @@ def merge_legs(legs):
 
 def held_curves(bench, root, state, bits, name, step=STEP, nodes=REFERENCE_NODES, paths=None):
     """Temperatures and {node: values} from COLD to HOT with the outputs held at bits, Newton from state."""
-    pins = latch_pins(state)
+    latches = latch_holds(state)
     legs = []
     for first, last, leg_step in reference_legs(step=step):
         side = "cold" if leg_step < 0 else "hot"
         temp, columns, values = held_sweep(bench, root, state, first, last, leg_step, bits, f"{name}_{side}",
-                                           nodes=list(nodes), extra=pins, paths=paths)
+                                           nodes=list(nodes), extra=latches, paths=paths)
         legs.append((temp, {node: values[:, columns[node]] for node in nodes}))
     return merge_legs(legs)
 

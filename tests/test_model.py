@@ -24,6 +24,7 @@ from arbeon.fit import (
     thermal_voltage,
     trip_level,
 )
+from arbeon.reference import latch_holds
 from arbeon.signoff_env import Bench
 from arbeon.start import start_levels
 
@@ -542,16 +543,6 @@ def test_reference_legs_leave_the_start_on_both_sides():
 LATCHED = {"xfe.xcmp35.sa": 0.1512, "xfe.xcmp35.sb": 0.9462, "xfe.xcmp75.sa": 1.0261, "xfe.xcmp75.sb": 0.0387}
 
 
-def test_latch_pins_hold_the_low_side_of_each_latch():
-    lines = bench.latch_pins(LATCHED).splitlines()
-    assert lines == ["vpin_xcmp35 pin_xcmp35 0 0.1512", "rpin_xcmp35 xfe.xcmp35.sa pin_xcmp35 1k",
-                     "vpin_xcmp75 pin_xcmp75 0 0.0387", "rpin_xcmp75 xfe.xcmp75.sb pin_xcmp75 1k"]
-    with pytest.raises(bench.SpiceError, match="undecided"):
-        bench.latch_pins(dict(LATCHED, **{"xfe.xcmp35.sb": 0.3}))
-    with pytest.raises(bench.SpiceError, match="no latch"):
-        bench.latch_pins({key: value for key, value in LATCHED.items() if key != "xfe.xcmp75.sa"})
-
-
 def test_merge_legs_sorts_and_rejects_overlaps():
     cold = np.arange(25.0, -31.0, -5.0)
     hot = np.arange(30.0, 106.0, 5.0)
@@ -584,7 +575,8 @@ def test_held_curves_sweep_once_each_way(tmp_path, monkeypatch):
     temp, curves = bench.held_curves(fake_bench(tmp_path), tmp_path, dict(LATCHED, vb=0.6), (1, 0), "m9")
     assert [call[:4] for call in calls] == [(25.0, -30.0, -5.0, "m9_cold"), (30.0, 105.0, 5.0, "m9_hot")]
     assert calls[0][4] == bench.REFERENCE_NODES
-    assert calls[0][5] == calls[1][5] == bench.latch_pins(LATCHED)
+    assert calls[0][5] == calls[1][5] == latch_holds(LATCHED)
+    assert "rlatch_0 xfe.xcmp35.sa latch_0 1k" in calls[0][5]
     assert temp == pytest.approx(bench.TEMPS)
     assert curves["vb"] == pytest.approx(line(bench.TEMPS, (1, 0))[0])
     assert curves["xfe.vs"] == pytest.approx(line(bench.TEMPS, (1, 0))[1])
