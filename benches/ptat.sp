@@ -37,7 +37,10 @@ xtail2_load tail2 tail2 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u p
 save v(vdd) v(q1) v(q2) v(e2) v(pbias) v(xptat.ncas) v(nsteer) v(xptat.pcas) v(xptat.ngate) v(xptat.d1) v(xptat.d2)
 + v(xptat.p1) v(xptat.p2) v(xptat.startup_gate) v(vd) v(qb) i(vq1) i(vq2) i(vqb) i(vvd) i(vtail1) i(vdd_src)
 + @n.xptat.xms.nsg13_hv_nmos[ids] @n.xptat.xmsk.nsg13_hv_nmos[ids]
-tran 0.2u 110u 0 0.5u
+* POWER-UP
+* uic starts every node at 0 V with the supplies, so the run needs no operating point. One
+* at zero supplies met NaN in the HBT self-heating and needed gmin stepping.
+tran 0.2u 110u 0 0.5u uic
 
 * FIGURES AT 110 US
 meas tran ipt find i(vq2) at=110u

@@ -83,7 +83,11 @@ xcf75 vsf75 0 cap_cmim w=26u l=26u
 
 .control
 save v(vb) v(vs) v(vd) v(ncas) v(cd8) v(cd9) v(cd10) i(vam8) i(vam9) i(vam10) i(vamvb) i(vamvs) i(vamdd) i(vamcas)
-tran 0.1u 800u 0 0.2u
+* POWER-UP
+* uic starts every node at 0 V. The operating point at t = 0, with Ipt and ncas at 1%,
+* met NaN in the HBT self-heating and needed gmin stepping, so Vb now charges from 0 V
+* and settle_us counts that too.
+tran 0.1u 800u 0 0.2u uic
 
 * A failed measure keeps its old value, so each one starts from a sentinel and is
 * checked before anything is printed. Their own lines go to /dev/null.

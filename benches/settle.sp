@@ -3,12 +3,18 @@ arbeon settling after a 10 us supply ramp
 .include benches/fixture.spice
 .include cells/arbeon_fe.spice
 * Backward Euler: gear stopped with "timestep too small" in Q2 at the end of the ramp
-* once the PTAT's gate lines grew fourfold.
-.option reltol=1e-4 method=gear maxord=1
+* once the PTAT's gate lines grew fourfold. KLU, because factoring took a fifth of the
+* run with the default solver.
+.option reltol=1e-4 method=gear maxord=1 klu
 .save v(vb) v(xfe.q1) v(xfe.q2) v(xfe.e2) v(xfe.cd8) v(xfe.cd9) v(xfe.cd10) i(vdd_src) i(vddc_src)
 
 .control
-tran 0.2u 400u 0 0.5u
+* POWER-UP FROM ZERO
+* uic starts every node at 0 V, where the supplies start, so the run needs no operating
+* point. One at zero supplies met NaN in the HBT self-heating and needed gmin stepping.
+* Most of the run is the loop's start between 10 and 20 us, where the error control sets
+* the step, and the 2 us largest step only spaces the settled tail.
+tran 0.2u 400u 0 2u uic
 
 * SETTLING, 200 US AFTER THE RAMP
 meas tran vb_end find v(vb) at=400u

@@ -34,7 +34,9 @@ xtail2_load tail2 tail2 0 0 sg13_hv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u p
 
 * RUN TO 110 US AFTER THE RAMP
 * The step limit follows the ramp, so a 1 ms ramp costs about as many points as a 10 us one.
-.tran 0.2u {tramp + 110u} 0 {max(0.5u, tramp / 200)}
+* uic starts every node at 0 V with the supplies, so the run needs no operating point. One
+* at zero supplies met NaN in the HBT self-heating and needed gmin stepping.
+.tran 0.2u {tramp + 110u} 0 {max(0.5u, tramp / 200)} uic
 
 .control
 save v(q2_core) v(e2) i(vq2) @n.xptat.xms.nsg13_hv_nmos[ids] @n.xptat.xmsk.nsg13_hv_nmos[ids]
