@@ -59,6 +59,17 @@ xdrv4p d4 out2 vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xdown2 vdd vddc 0 out2 m2 level_down
 cwire2 out2 0 15f
 
+* START STATE
+* Every operating point is Newton alone, since optran in the control block turns off the
+* gmin, source and transient-op stepping that ngspice runs after a failure. Newton from
+* ngspice's own guesses failed at the first sweep's first point. With the DUT's latch and
+* output set near their state with the output high, which lies past the first sweep's
+* trip and at the second sweep's start, both sweeps ran at every corner. With the opposite
+* state set, the second sweep failed at fast. Its trip needed more than 100 iterations at
+* typical, hence itl2.
+.nodeset v(xdut.sa)=1 v(xdut.sb)=0.08 v(xdut.mirror)={vdd} v(xdut.outb)=0 v(out)={vdd} v(xdown.mid)=0 v(m)={vddc}
+.option itl1=200 itl2=500
+
 .save v(vs) v(vth35) v(vth75) i(vref_src) v(out) v(out2) i(vmeter)
 .csparam vdd_v={vdd}
 .csparam t_ramp={tramp}
@@ -67,6 +78,8 @@ cwire2 out2 0 15f
 .tran 0.2u {350u + 2*tramp}
 
 .control
+optran 1 0 0 0 10u 0
+
 * A failed measure keeps its old value, so each one starts from a sentinel and is
 * checked before anything is printed. Their own lines go to /dev/null.
 set measures = ( vth_ref vth75_ref iref t_rise t_fall vs_at_rise vs_at_fall i_high i_low t_drise

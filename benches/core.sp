@@ -27,6 +27,9 @@ xcore c1 c1 c2 c2 e2 cb cs bd cd8 cd9 cd10 rx_a rx_b 0 core
 .nodeset v(c1)=0.75 v(c2)=0.67 v(e2)=0.09
 
 .control
+* optran turns off the gmin, source and transient-op stepping that ngspice runs after a
+* failed Newton, so the operating point fails within ngspice's iteration limit.
+optran 1 0 0 0 10u 0
 op
 let ipt_ua = 1e6 * i(vipt)
 let ratio = i(viq1) / i(vipt)

@@ -39,6 +39,9 @@ cwire_up out_up 0 15f
 .tran 2n 30u
 
 .control
+* optran turns off the gmin, source and transient-op stepping that ngspice runs after a
+* failed Newton, so the operating point fails within ngspice's iteration limit.
+optran 1 0 0 0 10u 0
 run
 let half_vdd = vdd_v/2
 let half_vddc = vddc_v/2
