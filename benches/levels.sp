@@ -33,6 +33,11 @@ xdrv2n d2 out_up 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xdrv2p d2 out_up vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwire_up out_up 0 15f
 
+* START STATE
+* The up shifter's cross-coupled pair has two states, and Newton from ngspice's own
+* guesses failed at slow. Its nodes start where a low input puts them.
+.nodeset v(xup.shift)=0 v(xup.shiftb)={vdd} v(out_up)=0
+
 .save v(in_down) v(out_down) v(in_up) v(out_up) i(vdown_vdd) i(vdown_vddc) i(vup_vdd) i(vup_vddc)
 .csparam vdd_v={vdd}
 .csparam vddc_v={vddc}

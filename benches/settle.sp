@@ -3,9 +3,9 @@ arbeon settling after a 10 us supply ramp
 .include benches/fixture.spice
 .include cells/arbeon_fe.spice
 * Backward Euler: gear stopped with "timestep too small" in Q2 at the end of the ramp
-* once the PTAT's gate lines grew fourfold. KLU, because factoring took a fifth of the
-* run with the default solver.
-.option reltol=1e-4 method=gear maxord=1 klu
+* once the PTAT's gate lines grew fourfold. KLU cut a fifth of the run but moved the
+* largest Vce at slow by 0.1 mV, where the steps fall on its peak, so it is left out.
+.option reltol=1e-4 method=gear maxord=1
 .save v(vb) v(xfe.q1) v(xfe.q2) v(xfe.e2) v(xfe.cd8) v(xfe.cd9) v(xfe.cd10) i(vdd_src) i(vddc_src)
 
 .control
