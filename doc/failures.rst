@@ -578,3 +578,34 @@ Shunt on every node moved Vb by 0.6 mV
   is unchanged here. A higher current density in Q2 would cut the leakage's share, but the
   mismatch row rests on Q2's instance count and the supply row on Ipt, so that trade is
   left to the next change of the PTAT.
+
+Block decks without gmin stepping
+  Once every operating point is bounded by count (itl1, itl2 and optran, so no gmin,
+  source or transient-op stepping), several block decks failed where they had leaned on
+  stepping. Each was mended at its start, with tt, slow and fast figures unchanged within
+  their printed resolution apart from the shunt's share (signoff sim of each bench):
+
+  - The power-up decks (settle, startup, ptat, qd_switch) began with an operating point
+    at zero supplies, which needed dynamic gmin stepping and met NaN. They start with uic
+    now, the same all-zero state. The settle bench's largest step went from 0.5 to 2 us,
+    which moved no figure. KLU cut a fifth more but moved the largest Vce at slow by
+    0.1 mV, so it stays on Sparse.
+  - The model bench's PTAT deck found the loop from five nodesets at 27 C but met NaN at
+    25, -30 and 105 C. It starts from a short driven power-up like the first start, then
+    Newton from every node. The Qd mirror deck failed at -30 C without gmin stepping and
+    takes nodesets on its gate line and collectors.
+  - The comparator decks failed at a latch's jump within 100 and 1,000 iterations. Each
+    model sweep is a deck of its own with nodesets of the state past the trip, and
+    comparator.sp sets the output-high state and allows itl2 = 500.
+  - The model's reference met NaN at 35 C with M held at 8, where the 35 C comparator's
+    latch jumps behind its output hold. Along the held curves the latch nodes are held
+    too. They have no dc path to Vs or Vb, and Vb agreed within 0.3 uV either way.
+  - The levels deck's operating point at slow stopped on the up shifter's cross-coupled
+    pair and takes nodesets for its low-input state.
+  - The vd_gen deck lost its shunt. Its extracted core is renumbered by signoff, so a
+    plain deck cannot start its npn13G2 instances off, and Newton from ngspice's junction
+    guesses met NaN at 27 C at fast even from exact nodesets. With nodesets on the loop,
+    the line and the need, Newton converged at every corner from -12 to 3 C and failed at
+    27 C at fast and 6 C at slow, so both sweeps start at 0 C. That start is a fixed
+    choice rather than a robust one: a change of the cells can move the window. A command
+    bench with a first start and off lines would remove it.
