@@ -3,34 +3,19 @@ from pathlib import Path
 
 import numpy as np
 
-from arbeon.decks import save_lines
+from arbeon.decks import front_end, save_lines, without_temp
 from arbeon.measure import MeasureError, edge_times, waveform
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, run_deck
-from arbeon.sweep import (
-    COLD,
-    GEAR,
-    LOGIC,
-    PARAMS,
-    PAST,
-    PIVOTS,
-    TIGHT,
-    deck,
-    held,
-    held_start,
-    quiet,
-    read_raw,
-    run_leg,
-    start_faults,
-    started,
-    voltage_columns,
-)
+from arbeon.spice import SpiceError, read_raw, run_deck, voltage_columns
+from arbeon.start import VB_RANGE
+from arbeon.sweep import LEGS, PARAMS, chain
 
 RUN_TIME = 200e-6
 
 # RESOLUTION
-# The switching points come from the sweep bench's open-loop legs (M held, the comparators
-# free), in the sweep's 1 C steps from LEG_STARTS to LEG_STOPS, good to 0.5 C. Each
+# The switching points come from open-loop legs as in the sweep bench (M held, the
+# comparators free, one first start a run), in 1 C steps from LEG_STARTS to LEG_STOPS,
+# good to 0.5 C. Each
 # chatter transient starts from the leg's last state before the comparator decides
 # otherwise and runs PAST beyond the switching point, so 0 to 1 C past the true switch.
 # The kick runs sit KICK_BELOW under the switching point and start from the leg's last
@@ -85,9 +70,17 @@ vkickreset kick_reset_drive 0 pulse(0 {{vdd}} {reset_delay:.9g} {edge:.9g} {edge
 rkickreset kick_reset_drive kick_reset 1k
 """
 
-# A run that stalls is run again with the next solver setting. On the low-hysteresis fault
-# a chattering run stopped with "timestep too small" on NaN in a Qb unit's self-heating.
-SOLVERS = ("", GEAR, ".option method=gear maxord=1")
+# SOLVER
+# A comparator flip with the default trtol stalled with "timestep too small" in the core
+# HBTs; trtol = 1 passed. The pivot threshold is raised to 0.1 because an HBT's substrate
+# node gave a singular matrix with the default, on dc runs at 76 and 80 C, typical.
+TIGHT = ".option trtol=1"
+PIVOTS = ".option pivrel=0.1"
+PAST = 0.5  # C beyond the estimated switching point at which a transient runs
+LOGIC = (0.3, 0.7)  # dead band of an M bit, fractions of VDDC
+HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value
+SETTLED = 20e-6  # Vb movement over the saved end of a transient, V
+HELD = ("xfe.xcmp35.", "xfe.c35", "xfe.xdown0.", "m0", "xfe.xcmp75.", "xfe.c75", "xfe.xdown1.", "m1")
 
 
 # KICK NETWORK
@@ -225,49 +218,65 @@ def kick_figures(runs):
     return edges, largest, max(largest.values())
 
 
+# START STATE
+def held(state, prefixes=HELD):
+    """The part of a state on the comparators and M paths, and the rest."""
+    inside = {n: v for n, v in state.items() if any(n == p or (p.endswith(".") and n.startswith(p)) for p in prefixes)}
+    return inside, {n: v for n, v in state.items() if n not in inside}
+
+
+def start_faults(expected, start, threshold):
+    """Reasons why a run does not start in the held state; empty when it does."""
+    faults = []
+    for node, value in sorted(expected.items()):
+        if node not in start:
+            faults.append(f"{node} not saved")
+        elif abs(start[node] - value) > HOLD_TOLERANCE:
+            faults.append(f"{node} starts at {start[node]:.4f} V, held at {value:.4f} V")
+    for bit in ("m0", "m1"):
+        if bit in expected and (start.get(bit, np.nan) > threshold) != (expected[bit] > threshold):
+            faults.append(f"{bit} does not start at its old level")
+    return faults
+
+
+def quiet(time, vb, window=20e-6):
+    """Whether Vb moves less than SETTLED over the last window."""
+    return np.ptp(vb[time >= time[-1] - window]) <= SETTLED
+
+
 # SIMULATION STEPS
 def transient(bench, root, state, temp, name, first=None, saves=None, run_time=RUN_TIME):
     """A transient at temp from a held state, with the kick from first on when first is given.
 
     Returns time from the release, {node: column} and values. A run that does not start
-    in the held state is void. A run that stalls with "timestep too small" is run again
-    with the next of SOLVERS.
+    in the held state is void.
     """
     saves = set(state) if saves is None else set(saves)
     release = HOLD
-    for attempt, solver in enumerate(SOLVERS):
-        run = f"{name}_{attempt}" if attempt else name
-        control = "\n".join(
-            ["set filetype=binary", f"tran 0.1u {release + run_time:.9g} 0 {RUN_STEP} uic", f"write {run}.raw"]
-        )
-        cards = [f".temp {temp:.4f}", TIGHT, PIVOTS, solver, hold_network(state), save_lines(saves)]
-        text = deck(bench, root, control, "\n".join(c for c in cards if c), dict(PARAMS, ramp=f"{HOLD_RAMP:.9g}"))
-        if first is not None:
-            fixture = root / "benches" / "fixture.spice"
-            kicked = bench.folder / f"{run}_fixture.spice"
-            kicked.write_text(kicked_fixture(fixture.read_text(), release + first))
-            include = f".include {fixture}"
-            if text.count(include) != 1:
-                raise BenchError("the deck does not include the fixture once")
-            text = text.replace(include, f".include {kicked}")
-        try:
-            run_deck(text, bench.folder, run)
-            break
-        except SpiceError as error:
-            log = bench.folder / f"{run}.log"
-            log_text = str(error) + (log.read_text(errors="replace") if log.is_file() else "")
-            if "timestep too small" not in log_text.lower() or attempt == len(SOLVERS) - 1:
-                raise
-            print(f"{run}: timestep too small, run again with the next solver", file=sys.stderr)
+    control = "\n".join(["set filetype=binary", f"tran 0.1u {release + run_time:.9g} 0 {RUN_STEP} uic", f"write {name}.raw"])
+    cards = "\n".join([f".temp {temp:.4f}", TIGHT, PIVOTS, hold_network(state), save_lines(saves)])
+    params = dict(PARAMS, ramp=f"{HOLD_RAMP:.9g}")
+    text = front_end(without_temp(bench.header), bench.netlist, root, params, control, cards)
+    if first is not None:
+        fixture = root / "benches" / "fixture.spice"
+        kicked = bench.folder / f"{name}_fixture.spice"
+        kicked.write_text(kicked_fixture(fixture.read_text(), release + first))
+        include = f".include {fixture}"
+        if text.count(include) != 1:
+            raise BenchError("the deck does not include the fixture once")
+        text = text.replace(include, f".include {kicked}")
+    run_deck(text, bench.folder, name)
 
-    names, kinds, values = read_raw(bench.folder / f"{run}.raw")
+    names, kinds, values = read_raw(bench.folder / f"{name}.raw")
     columns = voltage_columns(names, kinds)
     time, values = released(values[:, 0], values, release)
     start = {node: float(values[0, column]) for node, column in columns.items()}
     faults = start_faults(held(state)[0], start, 0.5 * bench.vddc)
     if faults:
-        raise SpiceError(f"{run} is void: {faults[0]}")
-    started(values[:, columns["vb"]], run)
+        raise SpiceError(f"{name} is void: {faults[0]}")
+    vb = values[-1, columns["vb"]]
+    if not VB_RANGE[0] < vb < VB_RANGE[1]:
+        raise SpiceError(f"{name}: Vb = {vb:.4f} V at the end, the front end is not up")
     return time, columns, values
 
 
@@ -294,12 +303,14 @@ def switch_run(bench, root, state, temp, name, first=None):
     return end, len(edges), quiet(time[: last + 1], values[: last + 1, columns["vb"]])
 
 
-def found_leg(bench, root, name, nodes):
-    """The sweep bench's leg name, which must find its switching point."""
-    leg = run_leg(bench, root, name, nodes, LEG_STEP, LEG_STOPS[name], LEG_STARTS[name])
-    if not np.isfinite(leg.trip):
-        raise MeasureError(f"{name}: the comparator never switches between {LEG_STARTS[name]:g} and {LEG_STOPS[name]:g} C")
-    return leg
+def found_legs(bench, root):
+    """The four legs over LEG_STARTS to LEG_STOPS, each of which must find its switching point."""
+    legs = chain(bench, root, {name: (LEG_STARTS[name], LEG_STOPS[name]) for name in LEGS}, step=LEG_STEP)
+    for name, leg in legs.items():
+        if not np.isfinite(leg.trip):
+            raise MeasureError(f"{name}: the comparator never switches between {LEG_STARTS[name]:g} and "
+                               f"{LEG_STOPS[name]:g} C")
+    return legs
 
 
 def kick_run(bench, root, fine, switch, bit, inputs, name):
@@ -335,14 +346,14 @@ def main():
         bench = from_environment()
         root = Path.cwd()
         inputs = comparator_inputs((root / "cells" / "arbeon_fe.spice").read_text())
-        nodes = sorted(held_start(bench, root, COLD, "start"))
+        legs = found_legs(bench, root)
         cases = {}
         kicks = {}
         falling_first = RUN_TIME - FALLING_KICKS * KICK_PERIOD
 
         for bit in (0, 1):
             name = f"m{bit}_up"
-            leg = found_leg(bench, root, name, nodes)
+            leg = legs[name]
             temp = leg.trip + PAST
             _, edges, _ = switch_run(bench, root, leg.state(leg.last), temp, name)
             cases[name] = (leg.trip, temp, edges)
@@ -351,7 +362,7 @@ def main():
 
         for bit in (1, 0):
             name = f"m{bit}_down"
-            leg = found_leg(bench, root, name, nodes)
+            leg = legs[name]
             temp = leg.trip - PAST
             _, edges, _ = switch_run(bench, root, leg.state(leg.last), temp, name, first=falling_first)
             cases[name] = (leg.trip, temp, edges)

@@ -14,12 +14,16 @@ from arbeon.chatter import (
     kick_figures,
     kick_starts,
     kicked_fixture,
+    found_legs,
+    held,
     m_level,
+    quiet,
     released,
+    start_faults,
 )
 from arbeon.measure import MeasureError, edge_times
 from arbeon.signoff_env import BenchError
-from arbeon.sweep import start_faults
+from arbeon.sweep import Leg
 
 
 # START STATE
@@ -40,6 +44,53 @@ def test_a_run_that_starts_elsewhere_is_void():
     assert any("m1" in fault for fault in faults)
     missing = {k: v for k, v in HELD.items() if k != "xfe.c35"}
     assert start_faults(HELD, missing, 0.6) == ["xfe.c35 not saved"]
+
+
+def test_held_splits_comparator_and_m_path_nodes():
+    state = {"xfe.xcmp35.sa": 0.4, "xfe.c35": 0.0, "xfe.c350": 1.0, "m0": 0.0, "vb": 0.6}
+    fixed, rest = held(state, ("xfe.xcmp35.", "xfe.c35", "m0"))
+    assert fixed == {"xfe.xcmp35.sa": 0.4, "xfe.c35": 0.0, "m0": 0.0}
+    assert rest == {"xfe.c350": 1.0, "vb": 0.6}
+
+
+def test_quiet_looks_at_the_end_only():
+    time = np.linspace(0, 100e-6, 101)
+    settling = 0.6 + 2e-3 * np.exp(-time / 5e-6)
+    assert quiet(time, settling)
+    ringing = 0.6 + 50e-6 * np.sin(2 * np.pi * time / 10e-6)
+    assert not quiet(time, ringing)
+    drifting = 0.6 + 1.5 * time
+    assert not quiet(time, drifting)
+
+
+# LEGS
+def short_leg(trip):
+    temps = np.arange(20.0, 46.0)
+    return Leg(temps, ["vb"], np.column_stack([0.6 - 1.6e-3 * temps]), trip, {0: 1, 1: 0}, 15)
+
+
+def test_found_legs_run_the_short_legs_as_one_chain(monkeypatch):
+    calls = []
+
+    def chain(bench, root, ranges, step):
+        calls.append((ranges, step))
+        return {name: short_leg(35.5) for name in ranges}
+
+    monkeypatch.setattr(chatter, "chain", chain)
+    legs = found_legs(None, None)
+    ranges, step = calls[0]
+    assert list(ranges) == ["m0_up", "m1_up", "m1_down", "m0_down"]
+    assert ranges["m1_down"] == (90.0, 65.0) and ranges["m0_up"] == (20.0, 45.0) and step == 1.0
+    assert legs["m0_up"].trip == 35.5
+
+
+def test_found_legs_need_every_switching_point(monkeypatch):
+    def chain(bench, root, ranges, step):
+        return dict({name: short_leg(35.5) for name in ranges}, m1_up=short_leg(float("nan")))
+
+    monkeypatch.setattr(chatter, "chain", chain)
+    with pytest.raises(MeasureError, match="m1_up"):
+        found_legs(None, None)
 
 
 # HELD START

@@ -7,7 +7,7 @@ from arbeon import sweep as sweep_module
 from arbeon.decks import node_lines, save_lines, without_temp
 from arbeon.measure import MeasureError
 from arbeon.spice import SpiceError
-from arbeon.sweep import Leg, figures, first_change, held, read_raw, vb_at, voltage_columns
+from arbeon.sweep import DECISIONS, Leg, decided, figures, first_change, pick_source, read_raw, vb_at, voltage_columns
 
 
 def raw_header(kind, points):
@@ -76,43 +76,11 @@ def test_without_temp_removes_only_the_temp_line():
     assert without_temp(header) == "* tt\n.param vdd=3.3\n.tempco 1\n"
 
 
-def test_held_splits_comparator_and_m_path_nodes():
-    state = {"xfe.xcmp35.sa": 0.4, "xfe.c35": 0.0, "xfe.c350": 1.0, "m0": 0.0, "vb": 0.6}
-    fixed, rest = held(state, ("xfe.xcmp35.", "xfe.c35", "m0"))
-    assert fixed == {"xfe.xcmp35.sa": 0.4, "xfe.c35": 0.0, "m0": 0.0}
-    assert rest == {"xfe.c350": 1.0, "vb": 0.6}
-
-
-# STITCHING
-class FakeBench:
-    folder = None
-    vddc = 1.2
-
-
-def test_quiet_looks_at_the_end_only():
-    time = np.linspace(0, 100e-6, 101)
-    settling = 0.6 + 2e-3 * np.exp(-time / 5e-6)
-    assert sweep_module.quiet(time, settling)
-    ringing = 0.6 + 50e-6 * np.sin(2 * np.pi * time / 10e-6)
-    assert not sweep_module.quiet(time, ringing)
-    drifting = 0.6 + 1.5 * time
-    assert not sweep_module.quiet(time, drifting)
-
-
-# POWER-UP RETRIES
 def test_expected_bits_follow_the_targets():
     assert sweep_module.expected_bits(-30) == (0, 0)
     assert sweep_module.expected_bits(27) == (0, 0)
     assert sweep_module.expected_bits(60) == (1, 0)
     assert sweep_module.expected_bits(105) == (1, 1)
-
-
-def test_output_holds_tie_each_output_to_its_level():
-    lines = sweep_module.output_holds((1, 0), 104.995).splitlines()
-    assert lines[0] == "rhold_c35 xfe.c35 vdd r={temper < 104.9950 ? 1k : 1e15}"
-    assert lines[1] == "rhold_c75 xfe.c75 0 r={temper < 104.9950 ? 1k : 1e15}"
-
-
 
 
 # OPEN-LOOP LEGS
@@ -200,39 +168,137 @@ def test_figures_need_every_leg():
         figures(legs)
 
 
+
+# CHAIN OF LEGS
 class LegBench:
     vdd = 3.3
     folder = Path(".")
 
 
-def test_run_leg_finds_the_step_that_holds_the_change(monkeypatch):
-    calls = []
-
-    def held_run(bench, root, bits, start, stop, step, name, nodes):
-        calls.append((name, bits, start, stop, step))
-        temps = np.arange(start, stop + step / 2, step)
-        outb = np.where(temps > 36.1, 0.0, 3.3)
-        columns = {"vb": 0.6 - 1e-3 * temps, "xfe.xcmp35.outb": outb, "xfe.xcmp75.outb": np.full_like(temps, 3.3)}
-        return temps, np.column_stack([columns.get(n, np.zeros_like(temps)) for n in nodes])
-
-    monkeypatch.setattr(sweep_module, "held_run", held_run)
-    result = sweep_module.run_leg(LegBench(), None, "m0_up", ["vb"])
-    assert calls[0] == ("m0_up", (0, 0), -30.0, 50.0, 1.0)
-    assert result.trip == pytest.approx(36.5)
-    assert result.changes == {0: 1, 1: 0}
-    assert result.temp[result.last] == pytest.approx(36.0)
-    assert result.state(result.last)["xfe.xcmp35.outb"] == 3.3
-    assert result.state(result.last + 1)["xfe.xcmp35.outb"] == 0.0
-    short = sweep_module.run_leg(LegBench(), None, "m0_down", ["vb"], 0.5, 25.0)
-    assert calls[1] == ("m0_down", (1, 0), 60.0, 25.0, -0.5)
-    assert short.trip == pytest.approx(36.25) and short.temp[short.last] == pytest.approx(36.5)
+TRIPS = {0: (35.6, 31.2), 1: (75.4, 70.8)}  # rising and falling trip of each comparator, C
 
 
-def test_held_walk_starts_at_27_and_releases_at_the_last_point():
-    arguments, points, release = sweep_module.held_walk(105.0)
-    start, stop, step = (float(field) for field in arguments.split())
-    assert (start, stop, points) == (27.0, 105.0, 7) and step <= sweep_module.WALK_STEP
-    assert stop - step < release < stop
-    arguments, points, release = sweep_module.held_walk(-30.0)
-    assert arguments == "-30.0100 -30.0000 0.0100" and points == 2
-    assert -30.01 < release < -30.0
+def fake_state(temp, bits, decision):
+    """Node voltages of a fake front end: Vb falls 1.6 mV/C and rises 2 mV a held bit."""
+    state = {"xfe.t": temp, "vb": 0.66 - 1.6e-3 * temp + 2e-3 * sum(bits), "m0": 1.2 * bits[0], "m1": 1.2 * bits[1]}
+    for bit, node in DECISIONS.items():
+        state[node] = 0.0 if decision[bit] else 3.3
+    return state
+
+
+class FakeFrontEnd:
+    """start.py's steps on a fake front end whose comparators trip at TRIPS, logging each call."""
+
+    def __init__(self, monkeypatch):
+        self.calls = []
+        for name in ("first_start", "moved_state", "walk", "held_sweep"):
+            monkeypatch.setattr(sweep_module, name, getattr(self, name))
+
+    def first_start(self, bench, root, temp, bits, name):
+        self.calls.append(("start", temp, bits))
+        return dict(fake_state(temp, bits, (0, 0)), start_0=1.0)
+
+    def moved_state(self, bench, root, state, temp, bits, name):
+        assert state["xfe.t"] == temp
+        self.calls.append(("move", temp, bits))
+        return dict(state, **fake_state(temp, bits, decided(state, 3.3)))
+
+    def walk(self, bench, root, state, origin, target, bits, name):
+        assert state["xfe.t"] == origin
+        self.calls.append(("walk", origin, target, bits))
+        return fake_state(target, bits, decided(state, 3.3))
+
+    def held_sweep(self, bench, root, state, first, last, step, bits, name, nodes=None, extra=""):
+        assert abs(state["xfe.t"] - first) <= 10.0 and "start_0" not in nodes
+        assert "itl2=500" in extra
+        self.calls.append(("leg", name, first, last, step, bits, state["xfe.t"]))
+        decision = list(decided(state, 3.3))
+        rows = []
+        for temp in np.arange(first, last + step / 2, step):
+            for bit, (rising, falling) in TRIPS.items():
+                decision[bit] = 1 if temp > rising else 0 if temp < falling else decision[bit]
+            rows.append(fake_state(float(temp), bits, decision))
+        names = sorted(rows[0])
+        values = np.array([[row[n] for n in names] for row in rows])
+        return values[:, names.index("xfe.t")], {n: i for i, n in enumerate(names)}, values
+
+
+def test_chain_runs_the_sweep_legs_from_one_first_start(monkeypatch):
+    fake = FakeFrontEnd(monkeypatch)
+    legs = sweep_module.chain(LegBench(), None, {name: sweep_module.LEGS[name][2:] for name in sweep_module.LEGS})
+    assert fake.calls == [
+        ("start", 27.0, (0, 0)),
+        ("walk", 27.0, -30.0, (0, 0)),
+        ("leg", "m0_up", -30.0, 50.0, 1.0, (0, 0), -30.0),
+        ("move", 40.0, (1, 0)),
+        ("leg", "m1_up", 40.0, 105.0, 1.0, (1, 0), 40.0),
+        ("move", 105.0, (1, 1)),
+        ("leg", "m1_down", 105.0, 60.0, -1.0, (1, 1), 105.0),
+        ("leg", "m0_down", 60.0, -30.0, -1.0, (1, 0), 60.0),
+    ]
+    trips = {name: leg.trip for name, leg in legs.items()}
+    assert trips == {"m0_up": 35.5, "m1_up": 75.5, "m1_down": 70.5, "m0_down": 31.5}
+    assert legs["m0_up"].changes == {0: 1, 1: 0} and legs["m1_down"].changes == {0: 0, 1: 1}
+    assert legs["m0_up"].temp[legs["m0_up"].last] == 35.0
+    result = figures(legs)
+    assert (result["t35_err_c"], result["t75_err_c"], result["m_levels"]) == (0.5, 0.5, 3)
+
+
+def test_chain_of_the_short_legs_needs_no_walk(monkeypatch):
+    fake = FakeFrontEnd(monkeypatch)
+    ranges = {"m0_up": (20.0, 45.0), "m1_up": (40.0, 85.0), "m1_down": (90.0, 65.0), "m0_down": (50.0, 25.0)}
+    sweep_module.chain(LegBench(), None, ranges)
+    assert fake.calls == [
+        ("start", 27.0, (0, 0)),
+        ("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 27.0),
+        ("move", 40.0, (1, 0)),
+        ("leg", "m1_up", 40.0, 85.0, 1.0, (1, 0), 40.0),
+        ("move", 85.0, (1, 1)),
+        ("leg", "m1_down", 90.0, 65.0, -1.0, (1, 1), 85.0),
+        ("leg", "m0_down", 50.0, 25.0, -1.0, (1, 0), 50.0),
+    ]
+
+
+def test_a_leg_that_starts_past_its_switch_fails(monkeypatch):
+    FakeFrontEnd(monkeypatch)
+    start = fake_state(40.0, (0, 0), (1, 0))
+    with pytest.raises(SpiceError, match="decide"):
+        sweep_module.run_leg(LegBench(), None, "m0_up", start, ["vb"], 1.0, 40.0, 50.0)
+
+
+def test_a_leg_that_is_not_up_fails(monkeypatch):
+    fake = FakeFrontEnd(monkeypatch)
+    sweep = fake.held_sweep
+
+    def down(*arguments, **keywords):
+        temp, columns, values = sweep(*arguments, **keywords)
+        values[:, columns["vb"]] = 0.01
+        return temp, columns, values
+
+    monkeypatch.setattr(sweep_module, "held_sweep", down)
+    with pytest.raises(SpiceError, match="not up"):
+        sweep_module.run_leg(LegBench(), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 30.0)
+
+
+def test_pick_source_takes_a_point_that_decides_as_the_held_bits():
+    points = [(27.0, (0, 0), (0, 0)), (40.0, (0, 0), (1, 0)), (40.0, (1, 0), (1, 0)), (50.0, (1, 0), (1, 0))]
+    assert pick_source(points, 40.0, (1, 0)) == 2
+    assert pick_source(points, 44.0, (1, 0)) == 2
+    assert pick_source(points, 48.0, (1, 0)) == 3
+    assert pick_source(points, -30.0, (0, 0)) == 0
+    assert pick_source(points[:2], 40.0, (1, 0)) == 1
+    with pytest.raises(SpiceError):
+        pick_source(points, 105.0, (1, 1))
+
+
+def test_pick_source_prefers_a_point_within_reach_to_one_that_needs_no_move():
+    points = [(20.0, (1, 0), (1, 0)), (38.0, (0, 0), (1, 0))]
+    assert pick_source(points, 40.0, (1, 0)) == 1
+    assert pick_source(points, 40.0, (1, 0), reach=25.0) == 0
+
+
+def test_decided_reads_both_comparators():
+    assert decided(fake_state(50.0, (1, 0), (1, 0)), 3.3) == (1, 0)
+    assert decided(fake_state(80.0, (1, 0), (1, 1)), 3.3) == (1, 1)
+    with pytest.raises(SpiceError):
+        decided({"vb": 0.6, DECISIONS[0]: 0.0}, 3.3)
