@@ -8,7 +8,7 @@ from arbeon.measure import MeasureError, edge_times, waveform
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, read_raw, run_deck, voltage_columns
 from arbeon.start import VB_RANGE
-from arbeon.sweep import LEGS, PARAMS, chain
+from arbeon.sweep import LEGS, PARAMS, PIVOTS, chain
 
 RUN_TIME = 200e-6
 
@@ -72,10 +72,8 @@ rkickreset kick_reset_drive kick_reset 1k
 
 # SOLVER
 # A comparator flip with the default trtol stalled with "timestep too small" in the core
-# HBTs; trtol = 1 passed. The pivot threshold is raised to 0.1 because an HBT's substrate
-# node gave a singular matrix with the default, on dc runs at 76 and 80 C, typical.
+# HBTs; trtol = 1 passed.
 TIGHT = ".option trtol=1"
-PIVOTS = ".option pivrel=0.1"
 PAST = 0.5  # C beyond the estimated switching point at which a transient runs
 LOGIC = (0.3, 0.7)  # dead band of an M bit, fractions of VDDC
 HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value

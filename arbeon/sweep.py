@@ -8,9 +8,9 @@ import numpy as np
 
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, print_figures, read_raw, voltage_columns
-from arbeon.start import (START_PREFIX, STEADY, VB_RANGE, WALK_STEP, child_cpu, first_start, held_sweep, moved_state,
-                          walk)
+from arbeon.spice import SpiceError, print_figures, read_raw, voltage_columns  # noqa: F401, the datasheet reads legs
+from arbeon.start import STEADY  # noqa: F401, other benches take it from here
+from arbeon.start import START_PREFIX, VB_RANGE, WALK_STEP, child_cpu, first_start, held_sweep, moved_state, walk
 
 TARGETS = {0: 35.0, 1: 75.0}
 PARAMS = {"ramp": "10u", "start": 0, "cut": 0}
@@ -46,9 +46,14 @@ DECISIONS = {0: "xfe.xcmp35.outb", 1: "xfe.xcmp75.outb"}
 ORIGIN = 27.0  # C
 REACH = WALK_STEP  # C, largest distance from a state to a leg's first point
 
+# FOLDS
 # At a comparator's trip its latch jumps inside the dc run. Newton from the point before
-# failed there in 50 iterations at 74 C, typical, and crossed with 500.
+# failed there in 50 iterations at 74 C, typical, and crossed with 500. With the default
+# pivot threshold, the falling 35 C trip at slow still failed in 500 iterations, and an
+# HBT's substrate node gave a singular matrix on runs at 76 and 80 C, typical; a pivot
+# threshold of 0.1 crossed both.
 FOLD_ITERATIONS = ".option itl2=500"
+PIVOTS = ".option pivrel=0.1"
 
 
 def expected_bits(temp, targets=TARGETS):
@@ -105,7 +110,7 @@ def run_leg(bench, root, name, state, nodes=None, step=STEP, start=None, stop=No
     saves = None if nodes is None else sorted(set(nodes) | set(DECISIONS.values()) | {"vb", "m0", "m1"})
     before = child_cpu()
     temp, columns, values = held_sweep(bench, root, state, start, stop, sign * abs(step), bits, name, saves,
-                                       FOLD_ITERATIONS)
+                                       "\n".join([FOLD_ITERATIONS, PIVOTS]))
     print(f"{name}: {len(temp)} points from {start:g} to {stop:g} C took {child_cpu() - before:.1f} CPU-s",
           file=sys.stderr)
     names = sorted(columns)

@@ -210,7 +210,7 @@ class FakeFrontEnd:
 
     def held_sweep(self, bench, root, state, first, last, step, bits, name, nodes=None, extra=""):
         assert abs(state["xfe.t"] - first) <= 10.0 and "start_0" not in nodes
-        assert "itl2=500" in extra
+        assert "itl2=500" in extra and "pivrel=0.1" in extra
         self.calls.append(("leg", name, first, last, step, bits, state["xfe.t"]))
         decision = list(decided(state, 3.3))
         rows = []
