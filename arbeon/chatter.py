@@ -7,7 +7,7 @@ from arbeon.decks import front_end, save_lines, without_temp
 from arbeon.measure import MeasureError, edge_times, waveform
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, read_raw, run_deck, voltage_columns
-from arbeon.start import VB_RANGE
+from arbeon.start import VB_RANGE, child_cpu
 from arbeon.sweep import LEGS, PARAMS, PIVOTS, chain
 
 RUN_TIME = 200e-6
@@ -263,7 +263,9 @@ def transient(bench, root, state, temp, name, first=None, saves=None, run_time=R
         if text.count(include) != 1:
             raise BenchError("the deck does not include the fixture once")
         text = text.replace(include, f".include {kicked}")
+    before = child_cpu()
     run_deck(text, bench.folder, name)
+    print(f"{name}: transient at {temp:g} C took {child_cpu() - before:.1f} CPU-s", file=sys.stderr)
 
     names, kinds, values = read_raw(bench.folder / f"{name}.raw")
     columns = voltage_columns(names, kinds)

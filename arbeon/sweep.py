@@ -37,13 +37,16 @@ LEGS = {
 DECISIONS = {0: "xfe.xcmp35.outb", 1: "xfe.xcmp75.outb"}
 
 # CHAIN
-# The run has one first start, at ORIGIN with M = 8 held. Every leg starts from a point
-# solved earlier in the run at which both comparators decide as the leg's held bits, so
-# the leg begins on the near side of its own switch. Where that point was held at other
-# bits, its state is moved to the leg's bits by a short transient first, because Newton
-# cannot take a logic level from one rail to the other. A leg that starts further than
-# REACH from every such point is walked to in held dc steps.
-ORIGIN = 27.0  # C
+# The run has one first start, at ORIGIN with M = 8 held. ORIGIN lies below every
+# comparator's hysteresis band, so the start leaves no latch undecided. At fast, 27 C is
+# inside the 35 C comparator's band (Vs 3.1 mV above its tap), and a first start there
+# left it decided hot. Every leg starts from a point solved earlier in the run at which
+# both comparators decide as the leg's held bits, so the leg begins on the near side of
+# its own switch. Where that point was held at other bits, its state is moved to the
+# leg's bits by a short transient first, because Newton cannot take a logic level from
+# one rail to the other. A leg that starts further than REACH from every such point is
+# walked to in held dc steps.
+ORIGIN = 20.0  # C
 REACH = WALK_STEP  # C, largest distance from a state to a leg's first point
 
 # FOLDS
@@ -53,7 +56,7 @@ REACH = WALK_STEP  # C, largest distance from a state to a leg's first point
 # HBT's substrate node gave a singular matrix on runs at 76 and 80 C, typical; a pivot
 # threshold of 0.1 crossed both.
 FOLD_ITERATIONS = ".option itl2=500"
-PIVOTS = ".option pivrel=0.1"
+PIVOTS = ".option pivrel=0.5"
 
 
 def expected_bits(temp, targets=TARGETS):

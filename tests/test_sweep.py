@@ -210,7 +210,7 @@ class FakeFrontEnd:
 
     def held_sweep(self, bench, root, state, first, last, step, bits, name, nodes=None, extra=""):
         assert abs(state["xfe.t"] - first) <= 10.0 and "start_0" not in nodes
-        assert "itl2=500" in extra and "pivrel=0.1" in extra
+        assert "itl2=500" in extra and "pivrel=0.5" in extra
         self.calls.append(("leg", name, first, last, step, bits, state["xfe.t"]))
         decision = list(decided(state, 3.3))
         rows = []
@@ -227,8 +227,8 @@ def test_chain_runs_the_sweep_legs_from_one_first_start(monkeypatch):
     fake = FakeFrontEnd(monkeypatch)
     legs = sweep_module.chain(LegBench(), None, {name: sweep_module.LEGS[name][2:] for name in sweep_module.LEGS})
     assert fake.calls == [
-        ("start", 27.0, (0, 0)),
-        ("walk", 27.0, -30.0, (0, 0)),
+        ("start", 20.0, (0, 0)),
+        ("walk", 20.0, -30.0, (0, 0)),
         ("leg", "m0_up", -30.0, 50.0, 1.0, (0, 0), -30.0),
         ("move", 40.0, (1, 0)),
         ("leg", "m1_up", 40.0, 105.0, 1.0, (1, 0), 40.0),
@@ -249,8 +249,8 @@ def test_chain_of_the_short_legs_needs_no_walk(monkeypatch):
     ranges = {"m0_up": (20.0, 45.0), "m1_up": (40.0, 85.0), "m1_down": (90.0, 65.0), "m0_down": (50.0, 25.0)}
     sweep_module.chain(LegBench(), None, ranges)
     assert fake.calls == [
-        ("start", 27.0, (0, 0)),
-        ("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 27.0),
+        ("start", 20.0, (0, 0)),
+        ("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 20.0),
         ("move", 40.0, (1, 0)),
         ("leg", "m1_up", 40.0, 85.0, 1.0, (1, 0), 40.0),
         ("move", 85.0, (1, 1)),
