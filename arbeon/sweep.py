@@ -51,10 +51,11 @@ REACH = WALK_STEP  # C, largest distance from a state to a leg's first point
 
 # FOLDS
 # At a comparator's trip its latch jumps inside the dc run. Newton from the point before
-# failed there in 50 iterations at 74 C, typical, and crossed with 500. With the default
-# pivot threshold, the falling 35 C trip at slow still failed in 500 iterations, and an
-# HBT's substrate node gave a singular matrix on runs at 76 and 80 C, typical; a pivot
-# threshold of 0.1 crossed both.
+# failed there in 50 iterations at 74 C, typical, and crossed with 500. At slow the
+# falling 35 C trip failed in 500 iterations with the default pivot threshold, and the
+# falling 75 C trip with 0.1, which had cleared a singular matrix in an HBT's substrate
+# node at 76 and 80 C, typical. A pivot threshold of 0.5 passed both slow trips, while 1
+# made each factorization so dense that one point ran for over 15 minutes.
 FOLD_ITERATIONS = ".option itl2=500"
 PIVOTS = ".option pivrel=0.5"
 
@@ -100,6 +101,79 @@ def first_change(levels):
     return int(moved[0]) if moved.size else None
 
 
+# CROSSINGS
+# Newton could not follow a comparator's latch jump at slow (falling 75 C trip) and at
+# fast (rising 35 C and 75 C trips): it did not converge in 500 iterations, nor in 3000,
+# although the same 1 C step passed in dc runs started a few points before it. Where a
+# dc run stops part way, its points so far are kept, the point it stopped at is reached
+# by a held transient from the point before (see start.moved_state), and a new dc run
+# goes on from there. The transient must show a comparator switching, so a stop with no
+# latch jump still fails.
+CROSSINGS = 3  # largest number of transient crossings in a leg
+
+
+def partial_run(path):
+    """Temperatures, {node: column} and values of a dc run that stopped part way; None without a point."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        names, kinds, values = read_raw(path)
+    except SpiceError:
+        return None
+    return values[:, 0], voltage_columns(names, kinds), values
+
+
+def write_raw(path, temps, names, values, title="held dc temperature run"):
+    """A binary ngspice raw file of a dc temp run: the sweep first, then each node voltage."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape != (len(temps), len(names)) or not names:
+        raise SpiceError(f"{path}: {values.shape} values for {len(temps)} points and {len(names)} nodes")
+    lines = [f"Title: {title}", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(temps)}", "Variables:",
+             "\t0\ttemp-sweep\tnotype"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names, 1)]
+    table = np.column_stack([np.asarray(temps, dtype=float), values])
+    Path(path).write_bytes(("\n".join(lines + ["Binary:"]) + "\n").encode() + table.astype("<f8").tobytes())
+
+
+def held_points(bench, root, name, state, first, last, step, bits, saves):
+    """Temperatures, node names and values of a held dc run from first to last, carried across latch jumps.
+
+    With a crossing, the points of every part are written together to the leg's own raw file.
+    """
+    extra = "\n".join([FOLD_ITERATIONS, PIVOTS])
+    parts = []
+    for part in range(CROSSINGS + 1):
+        run = name if part == 0 else f"{name}_{part}"
+        raw = Path(bench.folder) / f"{run}.raw"
+        raw.unlink(missing_ok=True)
+        try:
+            temp, columns, values = held_sweep(bench, root, state, first, last, step, bits, run, saves, extra)
+            parts.append((temp, columns, values))
+            break
+        except SpiceError as error:
+            done = partial_run(raw)
+            if done is None or part == CROSSINGS:
+                raise
+            temp, columns, values = done
+            before = {node: float(values[-1, column]) for node, column in columns.items()}
+            target = float(temp[-1] + step)
+            state = moved_state(bench, root, before, target, bits, f"{run}_cross")
+            if decided(state, bench.vdd) == decided(before, bench.vdd):
+                raise SpiceError(f"{run}: no comparator switches at {target:g} C, where the run stopped: {error}")
+            print(f"{run}: carried across a latch jump at {target:g} C by a held transient", file=sys.stderr)
+            parts.append(done)
+            first = target
+
+    names = sorted(set.intersection(*(set(columns) for _, columns, _ in parts)))
+    temps = np.concatenate([temp for temp, _, _ in parts])
+    values = np.vstack([values[:, [columns[node] for node in names]] for _, columns, values in parts])
+    if len(parts) > 1:
+        write_raw(Path(bench.folder) / f"{name}.raw", temps, names, values)
+    return temps, names, values
+
+
 def run_leg(bench, root, name, state, nodes=None, step=STEP, start=None, stop=None):
     """One leg of LEGS from state, over start to stop if given: its points and the switching temperature.
 
@@ -112,12 +186,12 @@ def run_leg(bench, root, name, state, nodes=None, step=STEP, start=None, stop=No
     sign = 1.0 if stop > start else -1.0
     saves = None if nodes is None else sorted(set(nodes) | set(DECISIONS.values()) | {"vb", "m0", "m1"})
     before = child_cpu()
-    temp, columns, values = held_sweep(bench, root, state, start, stop, sign * abs(step), bits, name, saves,
-                                       "\n".join([FOLD_ITERATIONS, PIVOTS]))
+    temp, names, values = held_points(bench, root, name, state, start, stop, sign * abs(step), bits, saves)
+    expected = int(round(abs(stop - start) / abs(step))) + 1
+    if len(temp) != expected or not np.allclose(temp, start + sign * abs(step) * np.arange(expected)):
+        raise SpiceError(f"{name}: {len(temp)} points, not the {expected} from {start:g} to {stop:g} C")
     print(f"{name}: {len(temp)} points from {start:g} to {stop:g} C took {child_cpu() - before:.1f} CPU-s",
           file=sys.stderr)
-    names = sorted(columns)
-    values = values[:, [columns[node] for node in names]]
     if not VB_RANGE[0] < values[0, names.index("vb")] < VB_RANGE[1]:
         raise SpiceError(f"{name}: Vb = {values[0, names.index('vb')]:.4f} V at {start:g} C, the front end is not up")
     begins = tuple(int(decisions(values[:1], names, b, bench.vdd)[0]) for b in sorted(DECISIONS))

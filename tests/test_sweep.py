@@ -172,7 +172,9 @@ def test_figures_need_every_leg():
 # CHAIN OF LEGS
 class LegBench:
     vdd = 3.3
-    folder = Path(".")
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
 
 
 TRIPS = {0: (35.6, 31.2), 1: (75.4, 70.8)}  # rising and falling trip of each comparator, C
@@ -186,11 +188,23 @@ def fake_state(temp, bits, decision):
     return state
 
 
-class FakeFrontEnd:
-    """start.py's steps on a fake front end whose comparators trip at TRIPS, logging each call."""
+def advanced(decision, temp):
+    """The comparators' decisions after the temperature reaches temp, from decision."""
+    decision = list(decision)
+    for bit, (rising, falling) in TRIPS.items():
+        decision[bit] = 1 if temp > rising else 0 if temp < falling else decision[bit]
+    return tuple(decision)
 
-    def __init__(self, monkeypatch):
+
+class FakeFrontEnd:
+    """start.py's steps on a fake front end whose comparators trip at TRIPS, logging each call.
+
+    A dc run named in stops stops before that temperature, leaving its points so far in its raw file.
+    """
+
+    def __init__(self, monkeypatch, stops=None):
         self.calls = []
+        self.stops = dict(stops or {})
         for name in ("first_start", "moved_state", "walk", "held_sweep"):
             monkeypatch.setattr(sweep_module, name, getattr(self, name))
 
@@ -199,9 +213,8 @@ class FakeFrontEnd:
         return dict(fake_state(temp, bits, (0, 0)), start_0=1.0)
 
     def moved_state(self, bench, root, state, temp, bits, name):
-        assert state["xfe.t"] == temp
         self.calls.append(("move", temp, bits))
-        return dict(state, **fake_state(temp, bits, decided(state, 3.3)))
+        return fake_state(temp, bits, advanced(decided(state, 3.3), temp))
 
     def walk(self, bench, root, state, origin, target, bits, name):
         assert state["xfe.t"] == origin
@@ -212,20 +225,25 @@ class FakeFrontEnd:
         assert abs(state["xfe.t"] - first) <= 10.0 and "start_0" not in nodes
         assert "itl2=500" in extra and "pivrel=0.5" in extra
         self.calls.append(("leg", name, first, last, step, bits, state["xfe.t"]))
-        decision = list(decided(state, 3.3))
+        decision = decided(state, 3.3)
         rows = []
         for temp in np.arange(first, last + step / 2, step):
-            for bit, (rising, falling) in TRIPS.items():
-                decision[bit] = 1 if temp > rising else 0 if temp < falling else decision[bit]
+            if name in self.stops and abs(temp - self.stops[name]) < 1e-9:
+                break
+            decision = advanced(decision, temp)
             rows.append(fake_state(float(temp), bits, decision))
-        names = sorted(rows[0])
-        values = np.array([[row[n] for n in names] for row in rows])
+        names = sorted(fake_state(0.0, bits, decision))
+        values = np.array([[row[n] for n in names] for row in rows]).reshape(len(rows), len(names))
+        if len(rows) < round((last - first) / step) + 1:
+            if rows:
+                sweep_module.write_raw(bench.folder / f"{name}.raw", values[:, names.index("xfe.t")], names, values)
+            raise SpiceError(f"ngspice exited 1 on {name}.sp")
         return values[:, names.index("xfe.t")], {n: i for i, n in enumerate(names)}, values
 
 
-def test_chain_runs_the_sweep_legs_from_one_first_start(monkeypatch):
+def test_chain_runs_the_sweep_legs_from_one_first_start(monkeypatch, tmp_path):
     fake = FakeFrontEnd(monkeypatch)
-    legs = sweep_module.chain(LegBench(), None, {name: sweep_module.LEGS[name][2:] for name in sweep_module.LEGS})
+    legs = sweep_module.chain(LegBench(tmp_path), None, {name: sweep_module.LEGS[name][2:] for name in sweep_module.LEGS})
     assert fake.calls == [
         ("start", 20.0, (0, 0)),
         ("walk", 20.0, -30.0, (0, 0)),
@@ -244,10 +262,10 @@ def test_chain_runs_the_sweep_legs_from_one_first_start(monkeypatch):
     assert (result["t35_err_c"], result["t75_err_c"], result["m_levels"]) == (0.5, 0.5, 3)
 
 
-def test_chain_of_the_short_legs_needs_no_walk(monkeypatch):
+def test_chain_of_the_short_legs_needs_no_walk(monkeypatch, tmp_path):
     fake = FakeFrontEnd(monkeypatch)
     ranges = {"m0_up": (20.0, 45.0), "m1_up": (40.0, 85.0), "m1_down": (90.0, 65.0), "m0_down": (50.0, 25.0)}
-    sweep_module.chain(LegBench(), None, ranges)
+    sweep_module.chain(LegBench(tmp_path), None, ranges)
     assert fake.calls == [
         ("start", 20.0, (0, 0)),
         ("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 20.0),
@@ -259,14 +277,14 @@ def test_chain_of_the_short_legs_needs_no_walk(monkeypatch):
     ]
 
 
-def test_a_leg_that_starts_past_its_switch_fails(monkeypatch):
+def test_a_leg_that_starts_past_its_switch_fails(monkeypatch, tmp_path):
     FakeFrontEnd(monkeypatch)
     start = fake_state(40.0, (0, 0), (1, 0))
     with pytest.raises(SpiceError, match="decide"):
-        sweep_module.run_leg(LegBench(), None, "m0_up", start, ["vb"], 1.0, 40.0, 50.0)
+        sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", start, ["vb"], 1.0, 40.0, 50.0)
 
 
-def test_a_leg_that_is_not_up_fails(monkeypatch):
+def test_a_leg_that_is_not_up_fails(monkeypatch, tmp_path):
     fake = FakeFrontEnd(monkeypatch)
     sweep = fake.held_sweep
 
@@ -277,7 +295,7 @@ def test_a_leg_that_is_not_up_fails(monkeypatch):
 
     monkeypatch.setattr(sweep_module, "held_sweep", down)
     with pytest.raises(SpiceError, match="not up"):
-        sweep_module.run_leg(LegBench(), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 30.0)
+        sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 30.0)
 
 
 def test_pick_source_takes_a_point_that_decides_as_the_held_bits():
@@ -302,3 +320,62 @@ def test_decided_reads_both_comparators():
     assert decided(fake_state(80.0, (1, 0), (1, 1)), 3.3) == (1, 1)
     with pytest.raises(SpiceError):
         decided({"vb": 0.6, DECISIONS[0]: 0.0}, 3.3)
+
+
+# CROSSINGS
+def test_a_leg_is_carried_across_a_latch_jump_where_newton_stops(monkeypatch, tmp_path):
+    fake = FakeFrontEnd(monkeypatch, stops={"m0_up": 36.0})
+    bench = LegBench(tmp_path)
+    leg = sweep_module.run_leg(bench, None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
+    assert fake.calls == [("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 20.0), ("move", 36.0, (0, 0)),
+                          ("leg", "m0_up_1", 36.0, 45.0, 1.0, (0, 0), 36.0)]
+    assert leg.trip == 35.5 and leg.changes == {0: 1, 1: 0}
+    assert np.array_equal(leg.temp, np.arange(20.0, 46.0))
+    names, kinds, values = read_raw(tmp_path / "m0_up.raw")
+    columns = voltage_columns(names, kinds)
+    assert values.shape[0] == 26 and np.allclose(values[:, 0], leg.temp)
+    assert np.allclose(values[:, columns["vb"]], leg.node("vb"))
+
+
+def test_a_stop_with_no_latch_jump_fails(monkeypatch, tmp_path):
+    FakeFrontEnd(monkeypatch, stops={"m0_up": 30.0})
+    with pytest.raises(SpiceError, match="no comparator switches at 30 C"):
+        sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
+
+
+def test_a_run_that_stops_at_its_first_point_fails(monkeypatch, tmp_path):
+    FakeFrontEnd(monkeypatch, stops={"m0_up": 20.0})
+    (tmp_path / "m0_up.raw").write_text("left from an earlier run")
+    with pytest.raises(SpiceError, match="exited 1"):
+        sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
+
+
+def test_crossings_are_bounded(monkeypatch, tmp_path):
+    stops = {"m0_up": 36.0, "m0_up_1": 37.0, "m0_up_2": 38.0, "m0_up_3": 39.0}
+    fake = FakeFrontEnd(monkeypatch, stops=stops)
+    monkeypatch.setattr(sweep_module, "decided", lambda state, vdd: (int(state["xfe.t"]) % 2, 0))
+    with pytest.raises(SpiceError, match="m0_up_3"):
+        sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
+    assert [call[0] for call in fake.calls].count("move") == sweep_module.CROSSINGS
+
+
+def test_write_raw_reads_back_and_checks_its_shape(tmp_path):
+    path = tmp_path / "leg.raw"
+    values = np.array([[0.70, 1.2], [0.68, 0.0], [0.66, 0.0]])
+    sweep_module.write_raw(path, [20.0, 21.0, 22.0], ["vb", "xfe.c35"], values)
+    names, kinds, read = read_raw(path)
+    assert voltage_columns(names, kinds) == {"vb": 1, "xfe.c35": 2}
+    assert np.array_equal(read[:, 0], [20.0, 21.0, 22.0]) and np.array_equal(read[:, 1:], values)
+    with pytest.raises(SpiceError):
+        sweep_module.write_raw(path, [20.0, 21.0], ["vb", "xfe.c35"], values)
+    with pytest.raises(SpiceError):
+        sweep_module.write_raw(path, [20.0, 21.0, 22.0], [], values[:, :0])
+
+
+def test_partial_run_needs_a_readable_file(tmp_path):
+    assert sweep_module.partial_run(tmp_path / "none.raw") is None
+    (tmp_path / "bad.raw").write_text("Title: x\n")
+    assert sweep_module.partial_run(tmp_path / "bad.raw") is None
+    sweep_module.write_raw(tmp_path / "good.raw", [5.0], ["vb"], [[0.6]])
+    temp, columns, values = sweep_module.partial_run(tmp_path / "good.raw")
+    assert temp.tolist() == [5.0] and values[0, columns["vb"]] == 0.6
