@@ -105,11 +105,13 @@ def first_change(levels):
 # Newton could not follow a comparator's latch jump at slow (falling 75 C trip) and at
 # fast (rising 35 C and 75 C trips): it did not converge in 500 iterations, nor in 3000,
 # although the same 1 C step passed in dc runs started a few points before it. Where a
-# dc run stops part way, its points so far are kept, the point it stopped at is reached
-# by a held transient from the point before (see start.moved_state), and a new dc run
-# goes on from there. The transient must show a comparator switching, so a stop with no
-# latch jump still fails.
-CROSSINGS = 3  # largest number of transient crossings in a leg
+# dc run stops part way, its points so far are kept and a new dc run starts at the point
+# where it stopped, by Newton from the point before with every HBT off (as for any first
+# point). Past a fold only the new branch is left, so that point must show a comparator
+# switching, and a stop with no latch jump still fails. A held transient across the jump
+# was tried first and did not do: 28 us after its release Vs still stood 5 mV above its
+# value at 75 C, fast, so the latch kept its old state.
+CROSSINGS = 3  # largest number of restarts in a leg
 
 
 def partial_run(path):
@@ -140,7 +142,7 @@ def write_raw(path, temps, names, values, title="held dc temperature run"):
 def held_points(bench, root, name, state, first, last, step, bits, saves):
     """Temperatures, node names and values of a held dc run from first to last, carried across latch jumps.
 
-    With a crossing, the points of every part are written together to the leg's own raw file.
+    With a restart, the points of every part are written together to the leg's own raw file.
     """
     extra = "\n".join([FOLD_ITERATIONS, PIVOTS])
     parts = []
@@ -150,21 +152,22 @@ def held_points(bench, root, name, state, first, last, step, bits, saves):
         raw.unlink(missing_ok=True)
         try:
             temp, columns, values = held_sweep(bench, root, state, first, last, step, bits, run, saves, extra)
-            parts.append((temp, columns, values))
-            break
-        except SpiceError as error:
+        except SpiceError:
             done = partial_run(raw)
             if done is None or part == CROSSINGS:
                 raise
             temp, columns, values = done
-            before = {node: float(values[-1, column]) for node, column in columns.items()}
-            target = float(temp[-1] + step)
-            state = moved_state(bench, root, before, target, bits, f"{run}_cross")
-            if decided(state, bench.vdd) == decided(before, bench.vdd):
-                raise SpiceError(f"{run}: no comparator switches at {target:g} C, where the run stopped: {error}")
-            print(f"{run}: carried across a latch jump at {target:g} C by a held transient", file=sys.stderr)
             parts.append(done)
-            first = target
+            state = {node: float(values[-1, column]) for node, column in columns.items()}
+            first = float(temp[-1] + step)
+            print(f"{run}: stopped at {first:g} C, restarted there from {temp[-1]:g} C", file=sys.stderr)
+            continue
+        if parts:
+            restarted = {node: float(values[0, column]) for node, column in columns.items()}
+            if decided(restarted, bench.vdd) == decided(state, bench.vdd):
+                raise SpiceError(f"{name}: no comparator switches at {first:g} C, where the run stopped")
+        parts.append((temp, columns, values))
+        break
 
     names = sorted(set.intersection(*(set(columns) for _, columns, _ in parts)))
     temps = np.concatenate([temp for temp, _, _ in parts])

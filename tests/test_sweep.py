@@ -327,8 +327,7 @@ def test_a_leg_is_carried_across_a_latch_jump_where_newton_stops(monkeypatch, tm
     fake = FakeFrontEnd(monkeypatch, stops={"m0_up": 36.0})
     bench = LegBench(tmp_path)
     leg = sweep_module.run_leg(bench, None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
-    assert fake.calls == [("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 20.0), ("move", 36.0, (0, 0)),
-                          ("leg", "m0_up_1", 36.0, 45.0, 1.0, (0, 0), 36.0)]
+    assert fake.calls == [("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 20.0), ("leg", "m0_up_1", 36.0, 45.0, 1.0, (0, 0), 35.0)]
     assert leg.trip == 35.5 and leg.changes == {0: 1, 1: 0}
     assert np.array_equal(leg.temp, np.arange(20.0, 46.0))
     names, kinds, values = read_raw(tmp_path / "m0_up.raw")
@@ -353,10 +352,9 @@ def test_a_run_that_stops_at_its_first_point_fails(monkeypatch, tmp_path):
 def test_crossings_are_bounded(monkeypatch, tmp_path):
     stops = {"m0_up": 36.0, "m0_up_1": 37.0, "m0_up_2": 38.0, "m0_up_3": 39.0}
     fake = FakeFrontEnd(monkeypatch, stops=stops)
-    monkeypatch.setattr(sweep_module, "decided", lambda state, vdd: (int(state["xfe.t"]) % 2, 0))
     with pytest.raises(SpiceError, match="m0_up_3"):
         sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
-    assert [call[0] for call in fake.calls].count("move") == sweep_module.CROSSINGS
+    assert [call[1] for call in fake.calls] == ["m0_up", "m0_up_1", "m0_up_2", "m0_up_3"]
 
 
 def test_write_raw_reads_back_and_checks_its_shape(tmp_path):
