@@ -327,7 +327,9 @@ def test_a_leg_is_carried_across_a_latch_jump_where_newton_stops(monkeypatch, tm
     fake = FakeFrontEnd(monkeypatch, stops={"m0_up": 36.0})
     bench = LegBench(tmp_path)
     leg = sweep_module.run_leg(bench, None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
-    assert fake.calls == [("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 20.0), ("leg", "m0_up_1", 36.0, 45.0, 1.0, (0, 0), 35.0)]
+    assert fake.calls == [("leg", "m0_up", 20.0, 45.0, 1.0, (0, 0), 20.0),
+                          ("leg", "m0_up_crossing", 35.0, 36.0, 0.25, (0, 0), 35.0),
+                          ("leg", "m0_up_1", 36.0, 45.0, 1.0, (0, 0), 36.0)]
     assert leg.trip == 35.5 and leg.changes == {0: 1, 1: 0}
     assert np.array_equal(leg.temp, np.arange(20.0, 46.0))
     names, kinds, values = read_raw(tmp_path / "m0_up.raw")
@@ -338,7 +340,7 @@ def test_a_leg_is_carried_across_a_latch_jump_where_newton_stops(monkeypatch, tm
 
 def test_a_stop_with_no_latch_jump_fails(monkeypatch, tmp_path):
     FakeFrontEnd(monkeypatch, stops={"m0_up": 30.0})
-    with pytest.raises(SpiceError, match="no comparator switches at 30 C"):
+    with pytest.raises(SpiceError, match="no comparator switches between 29 and 30 C"):
         sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
 
 
@@ -352,9 +354,11 @@ def test_a_run_that_stops_at_its_first_point_fails(monkeypatch, tmp_path):
 def test_crossings_are_bounded(monkeypatch, tmp_path):
     stops = {"m0_up": 36.0, "m0_up_1": 37.0, "m0_up_2": 38.0, "m0_up_3": 39.0}
     fake = FakeFrontEnd(monkeypatch, stops=stops)
+    monkeypatch.setattr(sweep_module, "decided", lambda state, vdd: (int(state["xfe.t"]) % 2, 0))  # a switch a crossing
     with pytest.raises(SpiceError, match="m0_up_3"):
         sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
-    assert [call[1] for call in fake.calls] == ["m0_up", "m0_up_1", "m0_up_2", "m0_up_3"]
+    assert [call[1] for call in fake.calls if not call[1].endswith("_crossing")] == ["m0_up", "m0_up_1", "m0_up_2",
+                                                                                   "m0_up_3"]
 
 
 def test_write_raw_reads_back_and_checks_its_shape(tmp_path):
