@@ -105,15 +105,17 @@ def first_change(levels):
 # Newton could not follow a comparator's latch jump at slow (falling 75 C trip) and at
 # fast (rising 35 C and 75 C trips): it did not converge in 500 iterations, nor in 3000,
 # although the same 1 C step passed in dc runs started a few points before it. At fast,
-# 75 C, the jump failed from 74 C in steps of 1 C and 0.5 C and passed in steps of
-# 0.25 C, and Newton from 74 C straight to 75 C failed too. Where a dc run stops part way,
-# its points so far are kept, a dc run in steps of STEP / SUBSTEPS carries the last of
-# them to the point where it stopped, and a new dc run goes on from there. The points in
-# between are left out of the leg, so the figures keep their resolution. The crossing
-# must show a comparator switching, so a stop with no latch jump still fails. A held
-# transient across the jump did not do: 28 us after its release Vs still stood 5 mV
-# above its dc value at 75 C, fast, and the latch kept its old state.
-CROSSINGS = 3  # largest number of crossings in a leg
+# 75 C, the jump failed from 74 C in steps of 1 C and 0.5 C and straight to 75 C, passed
+# in steps of 0.25 C in one leg and failed so in another. Where a dc run stops part way,
+# its points so far are kept, a dc run in steps SUBSTEPS times finer carries the last of
+# them to the point where it stopped (itself crossing in finer steps where it stops), and
+# a new dc run goes on from there. Only the points of the leg's own step enter the leg,
+# so the figures keep their resolution. Each crossing must show a comparator switching,
+# so a stop with no latch jump still fails. A held transient across the jump did not do:
+# 28 us after its release Vs still stood 5 mV above its dc value at 75 C, fast, and the
+# latch kept its old state.
+CROSSINGS = 6  # largest number of crossings in a leg, at every level together
+LEVELS = 3  # finest crossing step STEP / SUBSTEPS**LEVELS
 SUBSTEPS = 4
 
 
@@ -145,33 +147,40 @@ def write_raw(path, temps, names, values, title="held dc temperature run"):
 def held_points(bench, root, name, state, first, last, step, bits, saves):
     """Temperatures, node names and values of a held dc run from first to last, carried across latch jumps.
 
-    With a crossing, the points of every part are written together to the leg's own raw file.
+    With a crossing, the points of the leg's own step are written together to its raw file.
     """
     extra = "\n".join([FOLD_ITERATIONS, PIVOTS])
-    parts = []
-    for part in range(CROSSINGS + 1):
-        run = name if part == 0 else f"{name}_{part}"
-        raw = Path(bench.folder) / f"{run}.raw"
-        raw.unlink(missing_ok=True)
-        try:
-            temp, columns, values = held_sweep(bench, root, state, first, last, step, bits, run, saves, extra)
-            parts.append((temp, columns, values))
-            break
-        except SpiceError:
-            done = partial_run(raw)
-            if done is None or part == CROSSINGS:
-                raise
-        temp, columns, values = done
-        parts.append(done)
-        before = {node: float(values[-1, column]) for node, column in columns.items()}
-        first = float(temp[-1] + step)
-        print(f"{run}: stopped at {first:g} C, crossing from {temp[-1]:g} C in {SUBSTEPS} steps", file=sys.stderr)
-        _, columns, values = held_sweep(bench, root, before, float(temp[-1]), first, step / SUBSTEPS, bits,
-                                        f"{run}_crossing", saves, extra)
-        state = {node: float(values[-1, column]) for node, column in columns.items()}
-        if decided(state, bench.vdd) == decided(before, bench.vdd):
-            raise SpiceError(f"{run}: no comparator switches between {temp[-1]:g} and {first:g} C, where the run stopped")
+    crossings = []
 
+    def follow(run, state, first, last, step, level):
+        parts = []
+        for part in range(CROSSINGS + 1):
+            label = run if part == 0 else f"{run}_{part}"
+            raw = Path(bench.folder) / f"{label}.raw"
+            raw.unlink(missing_ok=True)
+            try:
+                parts.append(held_sweep(bench, root, state, first, last, step, bits, label, saves, extra))
+                return parts
+            except SpiceError:
+                done = partial_run(raw)
+                if done is None or len(crossings) == CROSSINGS or level == LEVELS:
+                    raise
+            temp, columns, values = done
+            parts.append(done)
+            before = {node: float(values[-1, column]) for node, column in columns.items()}
+            first = float(temp[-1] + step)
+            crossings.append(first)
+            print(f"{label}: stopped at {first:g} C, crossing from {temp[-1]:g} C in steps of {step / SUBSTEPS:g} C",
+                  file=sys.stderr)
+            _, columns, values = follow(f"{label}_crossing", before, float(temp[-1]), first, step / SUBSTEPS,
+                                        level + 1)[-1]
+            state = {node: float(values[-1, column]) for node, column in columns.items()}
+            if decided(state, bench.vdd) == decided(before, bench.vdd):
+                raise SpiceError(f"{label}: no comparator switches between {temp[-1]:g} and {first:g} C, where the "
+                                 "run stopped")
+        raise SpiceError(f"{run}: more than {CROSSINGS} crossings")
+
+    parts = follow(name, state, first, last, step, 0)
     names = sorted(set.intersection(*(set(columns) for _, columns, _ in parts)))
     temps = np.concatenate([temp for temp, _, _ in parts])
     values = np.vstack([values[:, [columns[node] for node in names]] for _, columns, values in parts])

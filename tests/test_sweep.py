@@ -351,14 +351,36 @@ def test_a_run_that_stops_at_its_first_point_fails(monkeypatch, tmp_path):
         sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
 
 
-def test_crossings_are_bounded(monkeypatch, tmp_path):
-    stops = {"m0_up": 36.0, "m0_up_1": 37.0, "m0_up_2": 38.0, "m0_up_3": 39.0}
+def test_a_crossing_that_stops_crosses_in_finer_steps(monkeypatch, tmp_path):
+    fake = FakeFrontEnd(monkeypatch, stops={"m0_up": 36.0, "m0_up_crossing": 35.75})
+    leg = sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
+    assert [call[1:5] for call in fake.calls] == [
+        ("m0_up", 20.0, 45.0, 1.0),
+        ("m0_up_crossing", 35.0, 36.0, 0.25),
+        ("m0_up_crossing_crossing", 35.5, 35.75, 0.0625),
+        ("m0_up_crossing_1", 35.75, 36.0, 0.25),
+        ("m0_up_1", 36.0, 45.0, 1.0),
+    ]
+    assert leg.trip == 35.5 and np.array_equal(leg.temp, np.arange(20.0, 46.0))
+
+
+def test_crossings_are_bounded_in_number(monkeypatch, tmp_path):
+    count = sweep_module.CROSSINGS
+    stops = {("m0_up" if k == 0 else f"m0_up_{k}"): 22.0 + k for k in range(count + 1)}
     fake = FakeFrontEnd(monkeypatch, stops=stops)
     monkeypatch.setattr(sweep_module, "decided", lambda state, vdd: (int(state["xfe.t"]) % 2, 0))  # a switch a crossing
-    with pytest.raises(SpiceError, match="m0_up_3"):
+    with pytest.raises(SpiceError, match=f"m0_up_{count}"):
         sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
-    assert [call[1] for call in fake.calls if not call[1].endswith("_crossing")] == ["m0_up", "m0_up_1", "m0_up_2",
-                                                                                   "m0_up_3"]
+    assert sum(call[1].endswith("_crossing") for call in fake.calls) == count
+
+
+def test_crossings_are_bounded_in_depth(monkeypatch, tmp_path):
+    stops = {"m0_up": 36.0, "m0_up_crossing": 35.25, "m0_up_crossing_crossing": 35.0625,
+             "m0_up_crossing_crossing_crossing": 35.015625}
+    fake = FakeFrontEnd(monkeypatch, stops=stops)
+    with pytest.raises(SpiceError, match="exited 1"):
+        sweep_module.run_leg(LegBench(tmp_path), None, "m0_up", fake_state(20.0, (0, 0), (0, 0)), ["vb"], 1.0, 20.0, 45.0)
+    assert fake.calls[-1][1:5] == ("m0_up_crossing_crossing_crossing", 35.0, 35.0625, 0.015625)
 
 
 def test_write_raw_reads_back_and_checks_its_shape(tmp_path):
