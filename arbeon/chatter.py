@@ -8,16 +8,16 @@ from arbeon.measure import MeasureError, edge_times, waveform
 from arbeon.signoff_env import BenchError, from_environment
 from arbeon.spice import SpiceError, read_raw, run_deck, voltage_columns
 from arbeon.start import VB_RANGE, child_cpu
-from arbeon.sweep import LEGS, PARAMS, PIVOTS, chain
+from arbeon.sweep import LEGS, PARAMS, chain
 
 RUN_TIME = 200e-6
 
 # RESOLUTION
 # The switching points come from open-loop legs as in the sweep bench (M held, the
 # comparators free, one first start a run), in 1 C steps from LEG_STARTS to LEG_STOPS,
-# good to 0.5 C. Each
-# chatter transient starts from the leg's last state before the comparator decides
-# otherwise and runs PAST beyond the switching point, so 0 to 1 C past the true switch.
+# good to 0.5 C. Each chatter transient starts from the leg's last state before the
+# comparator decides otherwise and runs PAST beyond the switching point, so 0 to 1 C past
+# the true switch.
 # The kick runs sit KICK_BELOW under the switching point and start from the leg's last
 # state at or below that temperature. Edges and excursions are read at the transient's
 # own time points, at most RUN_STEP apart and crowded at every kick edge.
@@ -72,8 +72,10 @@ rkickreset kick_reset_drive kick_reset 1k
 
 # SOLVER
 # A comparator flip with the default trtol stalled with "timestep too small" in the core
-# HBTs; trtol = 1 passed.
+# HBTs; trtol = 1 passed. The transients keep the pivot threshold of 0.1 that cleared a
+# singular matrix in an HBT's substrate node (the legs use their own).
 TIGHT = ".option trtol=1"
+PIVOTS = ".option pivrel=0.1"
 PAST = 0.5  # C beyond the estimated switching point at which a transient runs
 LOGIC = (0.3, 0.7)  # dead band of an M bit, fractions of VDDC
 HOLD_TOLERANCE = 1e-3  # V between a held node at t = 0 and its .ic value
