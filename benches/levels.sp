@@ -33,12 +33,20 @@ xdrv2n d2 out_up 0 0 sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xdrv2p d2 out_up vdd vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 cwire_up out_up 0 15f
 
+* START STATE
+* The up shifter's cross-coupled pair has two states, and Newton from ngspice's own
+* guesses failed at slow. Its nodes start where a low input puts them.
+.nodeset v(xup.shift)=0 v(xup.shiftb)={vdd} v(out_up)=0
+
 .save v(in_down) v(out_down) v(in_up) v(out_up) i(vdown_vdd) i(vdown_vddc) i(vup_vdd) i(vup_vddc)
 .csparam vdd_v={vdd}
 .csparam vddc_v={vddc}
 .tran 2n 30u
 
 .control
+* optran turns off the gmin, source and transient-op stepping that ngspice runs after a
+* failed Newton, so the operating point fails within ngspice's iteration limit.
+optran 1 0 0 0 10u 0
 run
 let half_vdd = vdd_v/2
 let half_vddc = vddc_v/2
