@@ -110,37 +110,6 @@ def run_deck(deck_text, folder, name):
     return finished_log(process.wait(), deck, log)
 
 
-def run_first(decks, folder):
-    """Run several decks side by side and return (name, log) of the first to finish cleanly.
-
-    The others are stopped then. Each deck must reach the same answer by another start,
-    so which one finishes first does not change the figures.
-    """
-    if not decks:
-        raise SpiceError("no decks to run")
-    running = {}
-    for name, text in decks:
-        process, deck, log = start_deck(text, folder, name)
-        running[process.pid] = (name, process, deck, log)
-    failures = []
-    try:
-        while running:
-            pid, status = os.wait()
-            if pid not in running:
-                continue
-            name, process, deck, log = running.pop(pid)
-            process.returncode = os.waitstatus_to_exitcode(status)
-            try:
-                return name, finished_log(process.returncode, deck, log)
-            except SpiceError as error:
-                failures.append(str(error))
-    finally:
-        for _, process, _, _ in running.values():
-            process.kill()
-            process.wait()
-    raise SpiceError("; ".join(failures))
-
-
 def read_wrdata(path, columns):
     """Columns of an ngspice wrdata file, which writes an x column before every vector."""
     path = Path(path)

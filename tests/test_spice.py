@@ -4,7 +4,7 @@ import sys
 import pytest
 
 from arbeon import spice
-from arbeon.spice import SpiceError, run_first
+from arbeon.spice import SpiceError
 
 
 def fake_start(outcomes):
@@ -21,20 +21,14 @@ def fake_start(outcomes):
     return start
 
 
-def test_run_first_skips_a_deck_that_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "start_deck", fake_start({"a": (1, "vb = 1"), "b": (0, "vb = 2")}))
-    assert run_first([("a", "deck a"), ("b", "deck b")], tmp_path) == ("b", "vb = 2")
-    monkeypatch.setattr(spice, "start_deck", fake_start({"a": (0, "vb = 1"), "b": (0, "Error: no such vector")}))
-    assert run_first([("b", "deck b"), ("a", "deck a")], tmp_path) == ("a", "vb = 1")
+def test_run_deck_returns_the_log_of_a_clean_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "start_deck", fake_start({"a": (0, "vb = 1")}))
+    assert spice.run_deck("deck a", tmp_path, "a") == "vb = 1"
 
 
-def test_run_first_fails_when_every_deck_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "start_deck", fake_start({"a": (1, ""), "b": (0, "timestep too small")}))
-    with pytest.raises(SpiceError) as error:
-        run_first([("a", "deck a"), ("b", "deck b")], tmp_path)
-    assert "exited 1" in str(error.value) and "timestep too small" in str(error.value)
-
-
-def test_run_first_needs_a_deck(tmp_path):
-    with pytest.raises(SpiceError):
-        run_first([], tmp_path)
+def test_run_deck_fails_on_an_exit_code_or_a_failure_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "start_deck", fake_start({"a": (1, "vb = 1"), "b": (0, "timestep too small")}))
+    with pytest.raises(SpiceError, match="exited 1"):
+        spice.run_deck("deck a", tmp_path, "a")
+    with pytest.raises(SpiceError, match="timestep too small"):
+        spice.run_deck("deck b", tmp_path, "b")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from arbeon import sweep as sweep_module
-from arbeon.decks import node_lines, save_lines, without_temp
+from arbeon.decks import save_lines, without_temp
 from arbeon.measure import MeasureError
 from arbeon.spice import SpiceError
 from arbeon.sweep import DECISIONS, Leg, decided, figures, first_change, pick_source, read_raw, vb_at, voltage_columns
@@ -59,16 +59,11 @@ def test_voltage_columns_keep_circuit_nodes_only():
 
 
 # DECKS
-def test_node_lines_and_saves():
-    state = {"vb": 0.61, "xfe.c35": 3.3}
-    assert node_lines(".ic", state) == ".ic v(vb)=0.61\n.ic v(xfe.c35)=3.3"
-    assert node_lines(".nodeset", {"m0": 1.2e-8}).startswith(".nodeset v(m0)=1.2e-08")
-    with pytest.raises(ValueError):
-        node_lines(".option", state)
-    with pytest.raises(ValueError):
-        node_lines(".ic", {})
+def test_save_lines():
     lines = save_lines([f"n{i}" for i in range(5)], per_line=2).splitlines()
     assert lines == [".save v(n0) v(n1)", ".save v(n2) v(n3)", ".save v(n4)"]
+    with pytest.raises(ValueError):
+        save_lines([])
 
 
 def test_without_temp_removes_only_the_temp_line():
