@@ -609,3 +609,44 @@ Block decks without gmin stepping
     27 C at fast and 6 C at slow, so both sweeps start at 0 C. That start is a fixed
     choice rather than a robust one: a change of the cells can move the window. A command
     bench with a first start and off lines would remove it.
+
+Leg points cost a second each above 0 C
+  A held dc temp point of the whole front end costs 1.1 to 1.4 CPU-s above 0 C and about
+  0.05 CPU-s at or below it. On 81 points from -30 to 50 C at tt (64 CPU-s), Newton took
+  356 iterations, and the matrix work 5.3 s in all. The kit's npn13G2 card computes tf
+  from temper, and ngspice keeps one model per instance, so at each point it alters 806
+  models and, after each, reruns the temperature setup of the whole circuit whenever
+  CKTtime is above zero. In a dc temp run CKTtime holds the last point's temperature in
+  C, which is why the cost starts at 0 C. Six points from 40 C called the PSP model setup
+  644,385 times, against 1,197 from -30 C. With the temper term replaced by a constant in
+  a scratch copy of the kit, eleven points from 40 C took 3.6 CPU-s instead of 19.3, with
+  every node identical, since tf only sets stored charge. The remedy lies in ngspice or
+  the kit's card and is not made; it would take about 230 CPU-s off each sweep run and
+  130 off each chatter run.
+
+Newton does not follow a comparator's latch jump
+  Inside an open-loop leg a comparator's latch jumps at its trip. At slow the falling
+  35 C trip stopped with the default pivot threshold and the falling 75 C trip with 0.1,
+  within 500 and even 3,000 iterations, and the fallback operating point then met NaN.
+  pivrel = 0.5 passed both slow trips, while pivrel = 1 ran one point for over 15
+  minutes. At fast the rising jumps still stopped in 1 C and 0.5 C steps. A held
+  transient from the point before does not cross either: at 75 C, fast, the latch near
+  its threshold kept its old state 28 us after the release. A leg that stops now keeps
+  its points and crosses from the point before in steps four times finer, recursing where
+  a crossing stops (at most six crossings a leg, three levels deep, down to 1/64 C), and
+  the crossing must show a comparator switching or the bench fails. Only the 1 C points
+  enter the leg, so the figures keep their resolution. A crossing costs 50 to 60 CPU-s,
+  most of it in ngspice's own operating point after the stopped point.
+
+First start inside a hysteresis band at fast
+  At fast, 27 C, Vs lies 3.1 mV above the 35 C tap, inside that comparator's band, and
+  the held first start left it decided hot, so no leg could begin. The sweep and chatter
+  benches take their one first start at 20 C, which is outside every band at every
+  corner by about 6 C or more.
+
+Switching points one step later without the shunt
+  With the shunt gone Vb reads about 0.6 mV higher, about 0.4 C of temperature, and at tt
+  both rising switching points moved by one 1 C step of the legs, from -0.5 to +0.5 C of
+  their targets. The hysteresis is read on the same grid, one step being about 1.6 mV, so
+  the hysteresis over the Vb step fell from 4.76 to 3.97 at slow and from 4.44 to 3.73 at
+  fast (at least 2). These are moves of one grid step, the bench's printed resolution.
