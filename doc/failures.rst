@@ -554,6 +554,29 @@ Every operating point from one bounded first start
   comparator's jump), and `optran 1 0 0 0 10u 0`, which turns off gmin and source stepping
   and the transient operating point, so a point that does not converge fails in seconds.
 
+  Figures before (CI run of cbb5993, with the shunt) and after (CI run of dd4178f on a
+  clean clone, extracted core) where they moved, tt / slow / fast unless said. Every
+  other row read the same to its printed digits.
+
+  ==============================  ==========================  ==========================  =====================================
+  row                             cbb5993                     dd4178f                     cause
+  ==============================  ==========================  ==========================  =====================================
+  spread, 27 C                    0.411 / 0.379 / 0.448       0.401 / 0.368 / 0.439       shunt (see the next entry)
+  spread, 105 C                   0.363 / 0.337 / 0.395       0.357 / 0.331 / 0.389       shunt
+  function_range, -30 and 60 C    0.426, 0.371                0.412, 0.363                shunt
+  mismatch, mismatch_hot (mV)     1.588, 2.008                1.612, 2.025                shunt
+  m_step (mV)                     2.099 / 1.975 / 2.162       2.130 / 2.003 / 2.183       shunt (Qd current 4% higher)
+  switch_35, switch_75 (C)        -0.5, -0.5 at tt            +0.5, +0.5 at tt            shunt, one 1 C leg step
+  hysteresis over step            3.84 / 4.76 / 4.44          3.95 / 3.97 / 3.73          one leg step of the falling trips
+  model (mV)                      0.382                       0.391                       shunt (0.382 with it put back)
+  kick_excursion (mV)             0.102 / 0.095 / 0.125       0.100 / 0.093 / 0.123       shunt
+  sink_headroom (V)               0.111 / 0.113 / 0.108       0.112 / 0.114 / 0.109       shunt
+  vd_line (mV)                    2.15                        1.68                        shunt (Vd 1.1 mV higher)
+  ipt_cards (%)                   0.022 / 0.022 / 0.021       0.018 / 0.017 / 0.017       shunt (0.0215 with it put back)
+  settle (mV), hbt_vce slow (V)   0.0001 / 0.0001 / 0.0,      0.0 / 0.0 / 0.0001,         power-up from uic, not from an
+                                  0.825798                    0.825809                    operating point at zero supplies
+  ==============================  ==========================  ==========================  =====================================
+
 Shunt on every node moved Vb by 0.6 mV
   The command benches carried `.option rshunt=1e12` against singular matrices in the
   resistor chains at a start from zero. It is gone, since no operating point starts from

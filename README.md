@@ -82,19 +82,22 @@ with the view given in the last column.
 
 Notes on the method:
 
-- Operating points of the whole front end are found with the comparator outputs held at
-  the level that rising temperature gives (1 kohm to a rail), at 27 C or colder, and are
-  carried to a warmer point in dc steps of at most 13 C. Where M matters the outputs are
-  released at the last point. Each such deck, and each sweep leg, runs from two starts side
-  by side (with and without nodesets on the PTAT loop) and the first to finish is taken,
-  because dynamic gmin stepping ran for many minutes from either start on about one draw
-  in 30 while the other found the same point in seconds.
-- The sweep bench finds each switching point with M held open and the comparators free
-  (1 C steps, so each switching temperature is good to 0.5 C). The chatter bench takes its
-  states from shorter legs in the same steps and judges the closed loop in 200 us
-  transients, two of them with the converter's kick, and two kick runs 1.5 C below each
-  rising switch. Each transient starts from zero with every saved node driven to its state
-  for 2 us and then let go, because an operating point from .ic lines cost minutes.
+- Every run of a whole-front-end bench has one first start, bounded: a 30 us power-up with
+  uic in which the bias lines, Vb and Vs are driven near their working levels until 2 us
+  and the comparator outputs are held through 1 kohm. Every other point of the run starts
+  from a solution found earlier in the same run, by Newton with every npn13G2 off and
+  nodesets from that solution, or, where a logic level changes (CUT set, a held M bit
+  moved), from a short held transient first. Every Newton run is bounded by iteration
+  count with no gmin, source or transient-op stepping, so a point that does not converge
+  fails within seconds. No deck carries a shunt on its nodes. The sweep and chatter
+  benches take their first start at 20 C, outside every comparator's hysteresis band.
+- The sweep bench finds each switching point with M held open and the comparators free,
+  in 1 C steps, so each switching temperature is good to 0.5 C. Where Newton stops at a
+  comparator's latch jump, the leg crosses from the point before in finer steps; only the
+  1 C points enter the figures. The chatter bench takes its states from shorter legs of
+  the same kind and judges the closed loop in 200 us transients, two of them with the
+  converter's kick, and two kick runs 1.5 C below each rising switch. Each transient
+  starts from zero with every saved node driven to its state for 2 us and then let go.
 
 ## Controller
 
