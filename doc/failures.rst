@@ -555,8 +555,10 @@ Every operating point from one bounded first start
   and the transient operating point, so a point that does not converge fails in seconds.
 
   Figures before (CI run of cbb5993, with the shunt) and after (CI run of dd4178f on a
-  clean clone, extracted core) where they moved, tt / slow / fast unless said. Every
-  other row read the same to its printed digits.
+  clean clone, extracted core) where they moved, tt / slow / fast unless said. Rows that
+  moved in their last digits only (vd_node by 0.02 kohm at most, startup_off, ptat_copy
+  and the 1 ms startup at slow) moved with the power-ups from uic and the vd_gen sweeps'
+  new start at 0 C. Every other row read the same to its printed digits.
 
   ==============================  ==========================  ==========================  =====================================
   row                             cbb5993                     dd4178f                     cause
