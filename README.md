@@ -45,33 +45,33 @@ plots. Open items are listed in signoff/pending, which CI prints.
 
 ![core layout](doc/core_layout.png)
 
-The figures below name the run that made them and its view. "CI run" is the unfinished
-full `.ci/run` on a clean clone of commit 756eca9 (extracted core), and "CI run of 90630c9"
-the passing one described under Use; "sim" is a `signoff sim` of one bench at one corner,
+The figures below name the run that made them and its view. "CI run of dd4178f" is the
+full `.ci/run` on a clean clone of that commit described under Use (SIGNOFF PASS on both
+configurations, extracted core); "sim" is a `signoff sim` of one bench at one corner,
 with the view given in the last column.
 
 | figure | value | run | view |
 |---|---|---|---|
-| Ipt 100 us after the ramp, 27 C (tt), -30 C (slow), 105 C (fast) | 1.021, 0.723, 1.495 uA | startup bench, CI run of 90630c9, three corners | extracted |
-| Ipt that the drawn core sets with Q1 forced to 4 times Q2, 27 C | 1.021 uA (0.95 to 1.05) | core bench, CI run of 90630c9 (signoff/core.toml) | extracted |
-| core DRC errors, LVS | 0, match (851 devices, 14 ports) | CI run of 90630c9 (signoff/core.toml) | layout |
-| spread ratio, compensated over cut out, 27 and 105 C | 0.411 and 0.363 (tt), 0.379 and 0.337 (slow), 0.448 and 0.395 (fast), at most 0.5 | spread bench, CI run of 90630c9 | extracted |
-| spread ratio at -30 and 60 C, tt | 0.426 and 0.371 | spread bench, CI run of 90630c9, tt | extracted |
-| Ipt copy into Qb between the fast and slow HBT cards | 0.022% (tt), 0.022% (slow), 0.021% (fast), at most 0.05% | spread bench, CI run of 90630c9 | extracted |
-| Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.59 mV (at most 2) | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
-| Vb sigma under mismatch, 30 seeds, tt, 105 C (stretch row) | 2.01 mV, above the stretch limit of 1.5 mV, unmet | vb bench, sim with 30 samples, commit 77e0a7f | extracted |
-| first and second rising switching temperature less target | -0.5 and -0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run of 90630c9 | extracted |
-| hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.78, 8.05, 2.10 mV, 3.84 (tt); 9.10, 9.41, 1.98 mV, 4.76 (slow); 9.32, 9.61, 2.16 mV, 4.44 (fast) | sweep bench, CI run of 90630c9 | extracted |
-| M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.102 mV (tt), 0.095 mV (slow), 0.125 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, CI run of 90630c9, three corners (42 edges: sim, k_p = 8) | extracted |
-| extra M edges past the four switching points | 0 at tt, slow and fast (at most 0), CI run of 90630c9; 38 at tt with the low-hysteresis fault, sim of the patched tree in an earlier session | chatter bench | extracted |
-| supply current at 3.3 V, 27 C | 13.45 uA for the front end (at most 15.5), 0.28 uA on VDDC for the controller (at most 0.5), 13.73 uA in all (at most 16) | settle and flow benches, CI run of 90630c9 | extracted core, routed controller |
-| Vb settling 200 us after a 10 us ramp | 0.0001 mV at tt and slow, 0.0 at fast (at most 1) | settle bench, CI run of 90630c9 | extracted |
-| largest HBT Vce during and after the ramp | 0.725 V (tt), 0.826 V (slow), 0.657 V (fast), at most 1.2 | settle bench, CI run of 90630c9 | extracted |
-| Vb change over 2.97 to 3.63 V at 27 C | 0.0044 mV (tt), 0.0019 mV (slow), 0.0080 mV (fast), at most 3 | supply bench, CI run of 90630c9 | extracted |
-| Vd line error from the need, -30 to 105 C | 2.15 mV (tt, at most 3) | vd_gen bench, sim of 9e36b7f | extracted |
-| Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.111 V (tt), 203 kohm and 0.113 V (slow), 161 kohm and 0.108 V (fast), at most 300 kohm and at least 0.1 V | vd_gen bench, sim of 9e36b7f, three corners | extracted |
-| comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4; 1.15 mV at slow with the low-hysteresis fault | comparator bench, sim of ff02a29, three corners | schematic |
-| Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.012 (fast), within 3.92 to 4.08 | qd_switch bench, CI run of 90630c9 | schematic |
+| Ipt 100 us after the ramp, 27 C (tt), -30 C (slow), 105 C (fast) | 1.021, 0.723, 1.495 uA | startup bench, CI run of dd4178f, three corners | extracted |
+| Ipt that the drawn core sets with Q1 forced to 4 times Q2, 27 C | 1.021 uA (0.95 to 1.05) | core bench, CI run of dd4178f (signoff/core.toml) | extracted |
+| core DRC errors, LVS | 0, match | CI run of dd4178f (signoff/core.toml) | layout |
+| spread ratio, compensated over cut out, 27 and 105 C | 0.401 and 0.357 (tt), 0.368 and 0.331 (slow), 0.439 and 0.389 (fast), at most 0.5 | spread bench, CI run of dd4178f | extracted |
+| spread ratio at -30 and 60 C, tt | 0.412 and 0.363 | spread bench, CI run of dd4178f, tt | extracted |
+| Ipt copy into Qb between the fast and slow HBT cards | 0.018% (tt), 0.017% (slow), 0.017% (fast), at most 0.05% | spread bench, CI run of dd4178f | extracted |
+| Vb sigma under mismatch, 30 seeds, tt, 27 C | 1.61 mV (at most 2) | vb bench, CI run of dd4178f | extracted |
+| Vb sigma under mismatch, 30 seeds, tt, 105 C (stretch row) | 2.03 mV, above the stretch limit of 1.5 mV, unmet | vb bench, CI run of dd4178f | extracted |
+| first and second rising switching temperature less target | +0.5 and +0.5 C (tt), +1.5 and +1.5 C (slow), -0.5 and -0.5 C (fast), within +-8 | sweep bench, CI run of dd4178f | extracted |
+| hysteresis at 35 and 75 C, largest Vb step, their ratio | 7.83, 9.58, 2.13 mV, 3.95 (tt); 7.68, 7.96, 2.00 mV, 3.97 (slow); 7.89, 8.15, 2.18 mV, 3.73 (fast) | sweep bench, CI run of dd4178f | extracted |
+| M edges under the converter's kick, and the largest excursion of a comparator's filtered input | 0 edges, 0.100 mV (tt), 0.093 mV (slow), 0.123 mV (fast); 42 edges and 529 mV with the comparators on VB (k_p = 8) | chatter bench, CI run of dd4178f, three corners (42 edges: sim, k_p = 8) | extracted |
+| extra M edges past the four switching points | 0 at tt, slow and fast (at most 0), CI run of dd4178f; 38 at tt with the low-hysteresis fault, sim of the tree of commit 4551b32 with the fault's patch | chatter bench | extracted |
+| supply current at 3.3 V, 27 C | 13.45 uA for the front end (at most 15.5), 0.28 uA on VDDC for the controller (at most 0.5), 13.73 uA in all (at most 16) | settle and flow benches, CI run of dd4178f | extracted core, routed controller |
+| Vb settling 200 us after a 10 us ramp | 0.0 mV at tt and slow, 0.0001 mV at fast (at most 1) | settle bench, CI run of dd4178f | extracted |
+| largest HBT Vce during and after the ramp | 0.725 V (tt), 0.826 V (slow), 0.657 V (fast), at most 1.2 | settle bench, CI run of dd4178f | extracted |
+| Vb change over 2.97 to 3.63 V at 27 C | 0.0044 mV (tt), 0.0019 mV (slow), 0.0080 mV (fast), at most 3 | supply bench, CI run of dd4178f | extracted |
+| Vd line error from the need, -30 to 105 C | 1.68 mV (tt, at most 3) | vd_gen bench, CI run of dd4178f | extracted |
+| Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.112 V (tt), 203 kohm and 0.114 V (slow), 161 kohm and 0.109 V (fast), at most 300 kohm and at least 0.1 V | vd_gen bench, CI run of dd4178f, three corners | extracted |
+| comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4; 1.15 mV at slow with the low-hysteresis fault (sim of ff02a29) | comparator bench, CI run of dd4178f, three corners | schematic |
+| Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.012 (fast), within 3.92 to 4.08 | qd_switch bench, CI run of dd4178f | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
 | largest Vb difference of the model from the transistors, -30 to 105 C, M = 8, 9 and 10 | 0.35, 0.37, 0.38 mV (at most 1.5); Vs 0.38 mV | model bench, make model, tt | model against the whole front end with the extracted core |
 | the same with the Qb and Qs ports of the top swapped (planted fault) | 23.2 mV | model bench, sim on the patched tree, tt | as above |
@@ -186,18 +186,47 @@ Two commands do all the set-up on a fresh machine:
     make test      # what CI runs: unit tests, then signoff run on each configuration
 
 CI runs `make test` through .ci/run: the unit tests, the core's layout, then `signoff run`
-on signoff/arbeon.toml and signoff/core.toml. The full `.ci/run` on a clean clone of
-commit a381afb, with an empty HOME on 8 cores, ended SIGNOFF PASS on both configurations
-(36 of 36 spec items, 3 of 3 faults, and DRC, LVS, extraction, spec and the layout fault
-of the core) in 24.7 minutes of wall time and 169.2 CPU-minutes (user plus system). An
-earlier passing run (commit 90630c9) took 31.0 minutes and 192.7 CPU-minutes while other
-simulations shared the machine. The CPU time is above the 150 minutes that CI is held to,
-and the item stands in signoff/pending. Most of it goes to the second start that every
-whole-front-end operating point and sweep leg runs side by side with the first (see the
-design failures). A run with the legs on one start was stopped after 30 minutes with three
-legs in gmin stepping. On a 2-core machine 169 CPU-minutes would take at least 85 minutes
-of wall time, which was not measured. The commits after a381afb change the README, the
-pending list and the datasheet generator's CSV reading only, and were not run in full.
+on signoff/arbeon.toml and signoff/core.toml. While it runs, scripts/bench_cpu.py samples
+the CPU time of every process that works in a bench's run folder every 0.2 s, and .ci/run
+prints the sums by bench at the end.
+
+The full `.ci/run` on a clean clone of commit dd4178f, with an empty HOME on 8 cores, ended
+SIGNOFF PASS on both configurations (36 of 36 spec items and 3 of 3 faults; DRC, LVS,
+extraction, spec and the layout fault of the core) in 17.8 minutes of wall time and
+92.8 CPU-minutes, user plus system under /usr/bin/time, against 20 minutes and 100
+CPU-minutes. On a machine of 2 cores the same work takes at least 46 minutes. The CPU time
+by bench in that run, summed over corners and samples:
+
+| bench | runs | CPU-s |
+|---|---|---|
+| chatter | 3 corners | 1577 |
+| sweep | 3 corners | 1066 |
+| vb | 60 mismatch draws (27 and 105 C) | 859 |
+| spread | 8 (corner and temperature) | 353 |
+| planted faults (comparator at 3 corners, model, logic) | 5 | 319 |
+| settle | 3 | 257 |
+| model | 1 | 188 |
+| qd_switch | 3 | 142 |
+| supply | 3 | 134 |
+| vd_gen | 3 | 132 |
+| startup | 6 (two ramps a corner) | 127 |
+| comparator | 3 | 112 |
+| flow | 1 | 39 |
+| ptat | 3 | 27 |
+| core DRC, extraction, LVS, bench and layout fault | 1 | 23 |
+| levels | 3 | 10 |
+| logic, netlists | 1 | 2 |
+| all sampled | | 5365 |
+
+The remaining 3.6 CPU-minutes are the package installs, the unit tests and the layout
+build. Each whole-front-end run has one first start: 76 in this run, 7.6 to 18.1 CPU-s
+each (median 10.8, 14.1 CPU-minutes in all), each logged in its run's command.log. No
+operating point in the run's logs used gmin, source or transient-op stepping. Four open-loop
+legs (sweep at tt and fast, chatter at fast twice) stopped at a comparator's latch jump,
+where Newton met NaN, and crossed it in finer steps from the point before, which solves
+that point a second time. A dc point above 0 C costs about a second, most of it ngspice
+redoing the temperature setup of the kit's HBT models (see the design failures), so the
+sweep and chatter legs are the largest items.
 
 `make model` compiles the model with OpenVAF and runs the model bench at typical. It took
 3.3 minutes of wall time, of which the bench itself took 181 CPU-seconds, most of them in
