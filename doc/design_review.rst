@@ -179,13 +179,14 @@ drawn and are listed in signoff/pending until those blocks land.
        own. Unbounded gmin stepping is not allowed, and a power-up at 75 to 88 CPU-s a
        draw would cost 80 CPU-minutes for that bench alone.
      - high
-     - One first start a run, bounded by count and costing about 10 CPU-s: a 30 us held
+     - One first start a run, bounded and costing about 10 CPU-s: a 30 us held
        power-up with uic (the bias lines, Vb and Vs driven near their levels until 2 us,
        backward Euler at reltol 1e-3). Every other point of the run starts from a solution
        found earlier in it, by Newton with every npn13G2 off and nodesets from that
        solution (no stepping, itl1 and itl2 bounds, no transient operating point), or by a
        short held transient from it where a logic level changes. No solution is taken from
        another run or a committed file.
-     - The CI run's CPU table by bench in the README; each first start's CPU seconds in
-       its run's log.
+     - The CI run of dd4178f (92.8 CPU-minutes, 17.8 minutes on 8 cores) and its CPU table
+       by bench in the README; each first start's CPU seconds in its run's log (76 first
+       starts, 7.6 to 18.1 CPU-s).
 

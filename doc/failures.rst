@@ -225,7 +225,8 @@ Timing of a kicked run, and stalls
   to 145 s each and the falling runs with five kicks 50 to 130 s, at tt, slow and fast, on
   a shared machine. We met no "timestep too small" in a kicked run, so the bench's remedy,
   a rerun with gear and then with backward Euler (solver options only, no HBT instance
-  parameter), has not been needed yet. The power-up at -30 C, typical, of the k_p = 32
+  parameter), had not been needed. It was later removed, since it ran a second deck for
+  the same point; a stalled transient now fails the bench plainly. The power-up at -30 C, typical, of the k_p = 32
   design did stall with gear at 4.07 us on a Q1 instance, and the sweep's backward Euler
   retry completed it (about 70 s).
 
