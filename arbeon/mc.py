@@ -26,7 +26,7 @@ STEP = 1.0
 # shows beyond them (Ipt copies, mirror ratios, Rx/Rpt and the VREF string) is drawn as
 # one relative error of Rxt, sized so the model's Vb sigma at 27 C matches the bench.
 INSTANCE_VBE_SIGMA = 2.66e-3  # V
-VB_SIGMA_27 = 1.59e-3  # V
+VB_SIGMA_27 = 1.61e-3  # V
 GROUPS = {"q1": "Q1", "q2": "Q2", "qb": "QB", "qs": "QS", "qd8": "QD8", "qd9": "QD9", "qd10": "QD10"}
 DRAWN = ("q1", "q2", "qb", "qs", "qd8", "qd9", "qd10", "rxt")
 PROBE = 1e-3  # relative step of Rxt for its sensitivity
