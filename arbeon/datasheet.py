@@ -286,12 +286,17 @@ EXTRACTED = re.compile(r"^\* (\S+), extracted\b", re.M)
 COMMAND_VIEWS = {"model": "model", "logic": "RTL", "flow": "routed logic"}
 
 
+def cells_present(text, library):
+    """The library's cells that a run's cells.spice defines."""
+    return {name for name in library if re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", text)}
+
+
 def view_of_cells(text, library):
     """'schematic', 'extracted' or 'NAMES extracted' from a run's cells.spice."""
     if not text.startswith("* The cells of bench"):
         raise DatasheetError("cells.spice does not start with its bench's title")
     extracted = set(EXTRACTED.findall(text))
-    present = {name for name in library if re.search(rf"(?mi)^\.subckt\s+{re.escape(name)}\s", text)}
+    present = cells_present(text, library)
     if not present:
         raise DatasheetError("cells.spice holds none of the library's cells")
     unknown = extracted - present
@@ -311,8 +316,14 @@ def bench_views(spec_folder, library):
         found = set()
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             cells = run / "cells.spice"
-            if cells.is_file():
-                found.add(view_of_cells(cells.read_text(errors="replace"), library))
+            if not cells.is_file():
+                continue
+            text = cells.read_text(errors="replace")
+            # The logic and flow benches simulate no analog cell, and signoff still writes
+            # them a cells.spice with its title alone.
+            if bench.name in COMMAND_VIEWS and not cells_present(text, library):
+                continue
+            found.add(view_of_cells(text, library))
         if not found and bench.name in COMMAND_VIEWS:
             found.add(COMMAND_VIEWS[bench.name])
         if len(found) > 1:

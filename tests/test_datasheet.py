@@ -811,3 +811,13 @@ def test_supply_sentence_adds_the_controller_when_the_flow_gives_it(tmp_path):
     lacks = []
     text = " ".join(ds.supply_sentence(inputs, lacks).split())
     assert "adds 0.15 uA" in text and "draw 13.52 uA together" in text and lacks == []
+
+
+def test_bench_views_take_the_command_view_where_cells_hold_no_analog_cell(tmp_path):
+    (tmp_path / "logic" / "tt").mkdir(parents=True)
+    (tmp_path / "logic" / "tt" / "cells.spice").write_text("* The cells of bench logic\n")
+    assert ds.bench_views(tmp_path, LIBRARY) == {"logic": "RTL"}
+    (tmp_path / "settle" / "tt").mkdir(parents=True)
+    (tmp_path / "settle" / "tt" / "cells.spice").write_text("* The cells of bench settle\n")
+    with pytest.raises(DatasheetError):
+        ds.bench_views(tmp_path, LIBRARY)
