@@ -447,8 +447,10 @@ def design_commit(root, paths):
 
 # Besides the files that a run lists, the bench modules and the other views, less the
 # datasheet's own generator and, for the sign-off runs, the datasheet run's own bench.
+# make mc is no sign-off bench, so its own code dates the model sweep alone.
+MC_CODE = "arbeon/mc.py"
 SIGNOFF_DESIGN = {CONFIG, CORE_CONFIG, "arbeon", "model", "rtl", "flow", ":(exclude)arbeon/datasheet.py",
-                  ":(exclude)arbeon/reference.py"}
+                  ":(exclude)arbeon/reference.py", f":(exclude){MC_CODE}"}
 DATASHEET_DESIGN = SIGNOFF_DESIGN - {":(exclude)arbeon/reference.py"} | {REFERENCE_CONFIG}
 
 
@@ -803,6 +805,7 @@ class Inputs:
     samples_27: list  # Vb in mV of each mismatch sample at tt, 27 C
     reference_view: str
     datasheet_commit: str
+    mc_commit: str  # of the model sweep
     cards: dict  # {(card, cut, M): (temperatures, Vb in mV)}
     model: dict | None = None
     switching: dict | None = None
@@ -897,6 +900,7 @@ def gather(root, build, partial):
     inputs = [{name for name in report["inputs"] if not name.startswith("build/")} for report in reports]
     commit = design_commit(root, inputs[0] | inputs[1] | SIGNOFF_DESIGN)
     datasheet_commit = design_commit(root, inputs[2] | DATASHEET_DESIGN)
+    mc_commit = design_commit(root, inputs[0] | SIGNOFF_DESIGN | {MC_CODE})
     views = bench_views(folder / "spec", library)
     found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"),
                     views)
@@ -918,7 +922,7 @@ def gather(root, build, partial):
         raise DatasheetError("the datasheet run's reference and cards benches lack a folder or differ in view")
     return Inputs(root, build, rows, found, read_pending(root / PENDING), commit, views, reports[1], core_found,
                   read_reference(build), read_sweeps(folder / "spec", swept), samples, reference_views["reference"],
-                  datasheet_commit,
+                  datasheet_commit, mc_commit,
                   read_cards(build / CARD_RUN), model, switching)
 
 
@@ -1042,7 +1046,7 @@ def switching_part(inputs, lacks):
         found = [finite_sigma(inputs.switching[name]) for name in names]
         count = len(inputs.switching[names[0]])
         parts.append(paragraph(f"Under mismatch ({count} draws of the model at typical, ``make mc`` on commit "
-                               f"{inputs.commit}) the switching temperatures have these sigmas, in C. A draw that "
+                               f"{inputs.mc_commit}) the switching temperatures have these sigmas, in C. A draw that "
                                "never switches between -30 and 105 C is counted apart:"))
         parts.append(list_table(["", "35 C rising", "35 C falling", "75 C rising", "75 C falling"],
                                 [["sigma"] + [number(sigma, 3) for sigma, _ in found],
@@ -1089,7 +1093,7 @@ def plots_part(inputs, lacks):
     sweep_view = view_words(inputs.views.get("sweep", ""))
     signoff_run = run_name(inputs)
     datasheet_run = f"datasheet run of commit {inputs.datasheet_commit}, {view_words(inputs.reference_view)}"
-    model_run = f"``make mc`` on commit {inputs.commit}"
+    model_run = f"``make mc`` on commit {inputs.mc_commit}"
     switching = ("Vb less a straight line along a rising (solid) and a falling (dashed) temperature sweep, "
                  "with M held at each level in grey, from the sweep bench's open-loop legs "
                  f"({signoff_run}, {sweep_view}).")

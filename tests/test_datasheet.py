@@ -766,7 +766,7 @@ def inputs_for(tmp_path, with_model):
     return ds.Inputs(root, build, [result.row for result in found], found, ds.read_pending(root / ds.PENDING),
                      "abc1234", {"sweep": "core extracted", "vb": "core extracted", "spread": "core extracted"},
                      {"checks": {"drc": {"status": "pass"}, "lvs": {"status": "pass"}}}, core, reference, sweeps,
-                     [610.0 + 0.1 * index for index in range(30)], "core extracted", "def5678", cards, model,
+                     [610.0 + 0.1 * index for index in range(30)], "core extracted", "def5678", "fed9876", cards, model,
                      switching)
 
 
@@ -779,6 +779,8 @@ def test_write_fills_every_generated_part(tmp_path, with_model):
         body = text.split(f".. BEGIN GENERATED {name}")[1].split(f".. END GENERATED {name}")[0]
         assert body.count("\n") > 2
     assert "sign-off run of commit abc1234" in text
+    assert ("``make mc`` on commit fed9876" in text) == with_model
+    assert "``make mc`` on commit abc1234" not in text
     assert "switching points at slow" in " ".join(lacks)
     assert any("supply current of the front end" in item for item in lacks)
     assert any("make mc" in item for item in lacks) != with_model
