@@ -448,7 +448,7 @@ def design_commit(root, paths):
 # Besides the files that a run lists, the bench modules and the other views, less the
 # datasheet's own generator and, for the sign-off runs, the datasheet run's own bench.
 # make mc is no sign-off bench, so its own code dates the model sweep alone.
-MC_CODE = "arbeon/mc.py"
+MC_CODE = "arbeon/mc.py"  # within arbeon, which the model sweep reads as well
 SIGNOFF_DESIGN = {CONFIG, CORE_CONFIG, "arbeon", "model", "rtl", "flow", ":(exclude)arbeon/datasheet.py",
                   ":(exclude)arbeon/reference.py", f":(exclude){MC_CODE}"}
 DATASHEET_DESIGN = SIGNOFF_DESIGN - {":(exclude)arbeon/reference.py"} | {REFERENCE_CONFIG}
@@ -900,7 +900,7 @@ def gather(root, build, partial):
     inputs = [{name for name in report["inputs"] if not name.startswith("build/")} for report in reports]
     commit = design_commit(root, inputs[0] | inputs[1] | SIGNOFF_DESIGN)
     datasheet_commit = design_commit(root, inputs[2] | DATASHEET_DESIGN)
-    mc_commit = design_commit(root, inputs[0] | SIGNOFF_DESIGN | {MC_CODE})
+    mc_commit = design_commit(root, inputs[0] | SIGNOFF_DESIGN - {f":(exclude){MC_CODE}"})
     views = bench_views(folder / "spec", library)
     found = results(rows, read_values(folder / "spec" / "values.csv"), read_statuses(folder / "spec" / "table.md"),
                     views)
