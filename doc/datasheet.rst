@@ -167,38 +167,39 @@ datasheet`` (arbeon/datasheet.py) from the runs that they name, and are not edit
      - Run
    * - Vb at the corner's temperature
      - mV
-     - 616.2
-     - 700.5
-     - 500.9
+     - 616.8
+     - 701.2
+     - 501.4
      - datasheet run
    * - Vb slope with M = 9 held, -30 to 105 C
      - mV/C
      - -1.47
      - -1.47
-     - not measured
+     - -1.47
      - sweep bench
    * - Vb change for a 1% rise of VREF
      - mV
-     - 6.05
-     - 5.48
-     - 6.74
+     - 6.16
+     - 5.66
+     - 6.8
      - datasheet run
    * - current drawn from VREF at 1.2 V
      - uA
-     - 4.76
-     - 3.65
+     - 4.75
+     - 3.64
      - 6.49
      - datasheet run
 
-The sweep bench's figures come from the sign-off run of commit c6decc9, on schematic blocks with
+The sweep bench's figures come from the sign-off run of commit dd4178f, on schematic blocks with
 the core extracted. The datasheet run is ``signoff run`` of the datasheet's own configuration
-(tests/cases/datasheet.toml) on commit 4bf51d3, on schematic blocks with the core extracted. Its
+(tests/cases/datasheet.toml) on commit dd4178f, on schematic blocks with the core extracted. Its
 reference bench holds the front end's operating point as the vb bench does, with VREF at 1.188,
 1.2 and 1.212 V, and the VREF change is the slope of a line through the three.
 
-The front end draws 13.37 uA from VDD and VDDC together at typical, 3.3 V and 27 C (settle
-bench, schematic blocks with the core extracted). The controller's VDDC current from the routed
-netlist is not in this run yet, so the total of front end and controller is not given here.
+The front end draws 13.45 uA from VDD and VDDC together at typical, 3.3 V and 27 C (settle
+bench, schematic blocks with the core extracted). The controller adds 0.2817 uA on VDDC (power
+report of the routed netlist at typical), so front end and controller draw 13.73 uA together,
+against the specification's 16 uA.
 
 .. END GENERATED figures
 
@@ -208,7 +209,7 @@ Switching points
 .. BEGIN GENERATED switching (make datasheet, arbeon/datasheet.py; edits here are lost)
 
 Switching temperatures in C, from the sweep bench's open-loop legs in 1 C steps, so each is good
-to 0.5 C (sign-off run of commit c6decc9, schematic blocks with the core extracted). The width
+to 0.5 C (sign-off run of commit dd4178f, schematic blocks with the core extracted). The width
 in mV is the hysteresis seen at Vb:
 
 .. list-table::
@@ -224,35 +225,55 @@ in mV is the hysteresis seen at Vb:
      - width, C
      - width, mV
    * - tt
+     - 35.5
+     - 31.5
+     - 4
+     - 7.83
+     - 75.5
+     - 70.5
+     - 5
+     - 9.58
+   * - slow
+     - 36.5
+     - 32.5
+     - 4
+     - 7.68
+     - 76.5
+     - 72.5
+     - 4
+     - 7.96
+   * - fast
      - 34.5
      - 30.5
      - 4
-     - 7.78
+     - 7.89
      - 74.5
      - 70.5
      - 4
-     - 8.05
-   * - slow
-     - 36.5
-     - 31.5
-     - 5
-     - 9.1
-     - 76.5
-     - 71.5
-     - 5
-     - 9.41
-   * - fast
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
+     - 8.15
 
-The sigma of each switching temperature under mismatch comes from the model sweep (``make mc``),
-which was not in the build tree when this was written.
+Under mismatch (200 draws of the model at typical, ``make mc`` on commit 73913de) the switching
+temperatures have these sigmas, in C. A draw that never switches between -30 and 105 C is
+counted apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * -  
+     - 35 C rising
+     - 35 C falling
+     - 75 C rising
+     - 75 C falling
+   * - sigma
+     - 1.18
+     - 1.2
+     - 1.36
+     - 1.39
+   * - draws with no switch
+     - 0
+     - 0
+     - 0
+     - 0
 
 .. END GENERATED switching
 
@@ -261,7 +282,7 @@ Results
 
 .. BEGIN GENERATED results (make datasheet, arbeon/datasheet.py; edits here are lost)
 
-These tables are written by ``make datasheet`` from the sign-off run of commit c6decc9
+These tables are written by ``make datasheet`` from the sign-off run of commit dd4178f
 (``signoff run`` of the whole front end and of the drawn core). The view column gives the
 netlists that each bench simulated: core extracted means the drawn core from its extraction and
 the other blocks as schematics. A row that holds at typical alone leaves the other corners
@@ -284,103 +305,103 @@ Rows of the specification:
    * - Vb spread between the fast and slow HBT cards, compensated over Qd cut out, on the extracted core (27 C)
      - at most 0.5
      -  
-     - 0.4107
-     - 0.379
-     - 0.4484
+     - 0.4006
+     - 0.3681
+     - 0.4392
      - met
      - core extracted
    * - Vb spread between the fast and slow HBT cards, compensated over Qd cut out, on the extracted core (105 C)
      - at most 0.5
      -  
-     - 0.3631
-     - 0.3374
-     - 0.3945
+     - 0.3573
+     - 0.3313
+     - 0.3891
      - met
      - core extracted
-   * - Sigma of Vb under fixed-seed mismatch at 27 C, on the extracted core (27 C, sigma of the 28 of 30 samples that ran)
+   * - Sigma of Vb under fixed-seed mismatch at 27 C, on the extracted core (27 C, sigma of 30 samples)
      - at most 2
      - mV
-     - 1.543 (log)
+     - 1.612
      -  
      -  
-     - not measured
+     - met
      - core extracted
    * - Largest Vb step when M changes, on transistors
      - at most 5
      - mV
-     - 2.099 (log)
-     - 1.975 (log)
-     - no figure
-     - not measured
+     - 2.13
+     - 2.003
+     - 2.183
+     - met
      - core extracted
    * - First switching temperature on rising temperature, less its 35 C target
      - within ±8
      - C
-     - -0.5 (log)
-     - 1.5 (log)
-     - no figure
-     - not measured
+     - 0.5
+     - 1.5
+     - -0.5
+     - met
      - core extracted
    * - Second switching temperature on rising temperature, less its 75 C target
      - within ±8
      - C
-     - -0.5 (log)
-     - 1.5 (log)
-     - no figure
-     - not measured
+     - 0.5
+     - 1.5
+     - -0.5
+     - met
      - core extracted
    * - M changes on a rising temperature sweep from -30 to 105 C: one clean transition per comparator
      - equal to 2
      -  
-     - 2 (log)
-     - 2 (log)
-     - no figure
-     - not measured
+     - 2
+     - 2
+     - 2
+     - met
      - core extracted
    * - M changes on a falling temperature sweep from 105 to -30 C: one clean transition per comparator
      - equal to 2
      -  
-     - 2 (log)
-     - 2 (log)
-     - no figure
-     - not measured
+     - 2
+     - 2
+     - 2
+     - met
      - core extracted
    * - M edges other than the one expected, abs(edges - 1), in a transient started from the pre-switch state just past each switching point
      - at most 0
      -  
-     - 0 (log)
-     - 0 (log)
-     - no figure
-     - not measured
+     - 0
+     - 0
+     - 0
+     - met
      - core extracted
    * - Each comparator's hysteresis over the Vb step at its switching point
      - at least 2
      -  
-     - 3.836 (log)
-     - 4.762 (log)
-     - no figure
-     - not measured
+     - 3.952
+     - 3.973
+     - 3.733
+     - met
      - core extracted
    * - Largest distance of Vb from its final value after 200 us, following a 10 us supply ramp
      - at most 1
      - mV
      - 0
      - 0
-     - 0
+     - 0.0001
      - met
      - core extracted
    * - Change of Vb over a supply of 2.97 to 3.63 V at 27 C, on transistors (27 C)
      - at most 3
      - mV
      - 0.0044
-     - 0.0018
+     - 0.0019
      - 0.008
      - met
      - core extracted
    * - Current from VDD and VDDC together, taken at the end of the settling transient
      - at most 16
      - uA
-     - 13.37
+     - 13.45
      -  
      -  
      - met
@@ -388,23 +409,23 @@ Rows of the specification:
    * - Largest collector-emitter voltage of any HBT during and after the supply ramp
      - at most 1.2
      - V
-     - 0.7264
-     - 0.8262
-     - 0.6576
+     - 0.725
+     - 0.8258
+     - 0.6566
      - met
      - core extracted
-   * - Sigma of Vb under fixed-seed mismatch at 105 C (105 C, sigma of the 28 of 30 samples that ran)
+   * - Sigma of Vb under fixed-seed mismatch at 105 C (105 C, sigma of 30 samples)
      - at most 1.5
      - mV
-     - 2.065 (log)
+     - 2.025
      -  
      -  
-     - not measured, stretch
+     - missed, stretch
      - core extracted
    * - Compensated over cut-out spread between the fast and slow HBT cards across -30 to 105 C (-30 C)
      - at most 0.5
      -  
-     - 0.4265
+     - 0.4117
      -  
      -  
      - met
@@ -412,7 +433,7 @@ Rows of the specification:
    * - Compensated over cut-out spread between the fast and slow HBT cards across -30 to 105 C (27 C)
      - at most 0.5
      -  
-     - 0.4107
+     - 0.4006
      -  
      -  
      - met
@@ -420,7 +441,7 @@ Rows of the specification:
    * - Compensated over cut-out spread between the fast and slow HBT cards across -30 to 105 C (60 C)
      - at most 0.5
      -  
-     - 0.3709
+     - 0.3629
      -  
      -  
      - met
@@ -428,7 +449,7 @@ Rows of the specification:
    * - Compensated over cut-out spread between the fast and slow HBT cards across -30 to 105 C (105 C)
      - at most 0.5
      -  
-     - 0.3631
+     - 0.3573
      -  
      -  
      - met
@@ -436,10 +457,10 @@ Rows of the specification:
    * - The whole front end from -30 to 105 C passes through M = 8, 9 and 10 in order
      - equal to 3
      -  
-     - 3 (log)
-     - 3 (log)
-     - no figure
-     - not measured
+     - 3
+     - 3
+     - 3
+     - met
      - core extracted
    * - PTAT current 100 us after a 10 us and after a 1 ms supply ramp: the self-biased core leaves its zero state (10 us ramp)
      - at least 0.5
@@ -460,51 +481,51 @@ Rows of the specification:
    * - Largest difference of the Verilog-A model's Vb from the transistors, -30 to 105 C, for each M
      - at most 1.5
      - mV
-     - no figure
+     - 0.3912
      -  
      -  
-     - not measured
-     -  
+     - met
+     - core extracted
    * - Failed checks of the self-checking logic bench
      - at most 0
      -  
-     - no figure
+     - 0
      -  
      -  
-     - not measured
-     -  
+     - met
+     - RTL
    * - Outputs that are unknown after reset
      - at most 0
      -  
-     - no figure
+     - 0
      -  
      -  
-     - not measured
-     -  
+     - met
+     - RTL
    * - Worst setup slack of the routed logic over the slow and fast corners
      - at least 0
      - ns
-     - no figure
+     - 19.72
      -  
      -  
-     - not measured
-     -  
+     - met
+     - routed logic
    * - Worst hold slack of the routed logic over the slow and fast corners
      - at least 0
      - ns
-     - no figure
+     - 0.159
      -  
      -  
-     - not measured
-     -  
+     - met
+     - routed logic
    * - Routing and DRC violations of the routed logic
      - at most 0
      -  
-     - no figure
+     - 0
      -  
      -  
-     - not measured
-     -  
+     - met
+     - routed logic
 
 Rows of the project:
 
@@ -523,31 +544,31 @@ Rows of the project:
    * - M edges in two 200 us runs under the converter's kick (a discharged 2 pF on VB every 10 us), each from the lower M level 1.5 C below a rising switching point
      - at most 0
      -  
-     - 0 (log)
-     - 0 (log)
-     - no figure
-     - not measured
+     - 0
+     - 0
+     - 0
+     - met
      - core extracted
    * - Largest deviation of a comparator's input from its value just before a kick, within that kick's period, over both kick runs
      - at most 1
      - mV
-     - 0.1024 (log)
-     - 0.0949 (log)
-     - no figure
-     - not measured
+     - 0.1003
+     - 0.093
+     - 0.1229
+     - met
      - core extracted
    * - Vds - Vdsat of the Vd sink, lowest over -30 to 105 C
      - at least 0.1
      - V
-     - 0.1112
-     - 0.1133
-     - 0.1083
+     - 0.1123
+     - 0.1145
+     - 0.1093
      - met
      - core extracted
    * - Largest distance of the Vd line from the typical need of the Qd group, -30 to 105 C
      - at most 3
      - mV
-     - 2.146
+     - 1.685
      -  
      -  
      - met
@@ -556,22 +577,22 @@ Rows of the project:
      - at most 300
      - kohm
      - 181.9
-     - 202.9
+     - 203
      - 160.7
      - met
      - core extracted
    * - Difference of the Ipt copy into Qb between the fast and slow HBT cards (27 C)
      - at most 0.05
      - %
-     - 0.0215
-     - 0.02235
-     - 0.02148
+     - 0.01763
+     - 0.01735
+     - 0.01721
      - met
      - core extracted
    * - Start-up branch current 100 us after the ramp (10 us ramp)
      - at most 10
      - nA
-     - 2.189e-6
+     - 2.186e-6
      - 1.591e-6
      - 0.0003108
      - met
@@ -579,8 +600,8 @@ Rows of the project:
    * - Start-up branch current 100 us after the ramp (1 ms ramp)
      - at most 10
      - nA
-     - 4.42e-7
-     - 6.929e-9
+     - 4.389e-7
+     - 1.461e-8
      - 0.0003045
      - met
      - core extracted
@@ -588,17 +609,17 @@ Rows of the project:
      - within ±0.05
      - %
      - -0.0007836
-     - 0.002324
+     - 0.002366
      - -0.0009367
      - met
      - core extracted
    * - Comparator hysteresis at the 35 C tap from DC sweeps, at least twice the 1.9 to 2.1 mV Vb step of an M change
      - at least 4
      - mV
-     - 7.9 (log)
-     - no figure
-     - 9.2 (log)
-     - not measured
+     - 7.9
+     - 6.65
+     - 9.15
+     - met
      - schematic
    * - M shifter reaches 10% and 90% of VDDC and switches both ways, on a comparator's output
      - at least 1
@@ -627,11 +648,19 @@ Rows of the project:
    * - Supply current of the front end at 3.3 V and 27 C, so that front end and controller stay within 16 uA
      - at most 15.5
      - uA
-     - 13.37
+     - 13.45
      -  
      -  
      - met
      - core extracted
+   * - VDDC current of the routed controller at 250 kHz, from the flow's power report, so that front end and controller stay within 16 uA
+     - at most 0.5
+     - uA
+     - 0.2817
+     -  
+     -  
+     - met
+     - routed logic
 
 The drawn core alone (DRC pass, LVS pass):
 
@@ -663,85 +692,20 @@ Unmet rows
 
 .. BEGIN GENERATED unmet (make datasheet, arbeon/datasheet.py; edits here are lost)
 
-These rows stand unmet in the sign-off run of commit c6decc9, each with its worst figure there
-and its reason from the pending list:
+Every binding and project row is met in the sign-off run of commit dd4178f.
 
-- ``mismatch``: 1.543 mV at tt, 27 C, sigma of the 28 of 30 samples that ran (at most 2), the
-  worst that the finished runs printed. Signoff: 2 of 30 runs gave no value: at tt temp=27
-  sample 17, the command of bench vb exited with 1: vb bench failed: ngspice exited -15 on
-  build/signoff/arbeon/spec/vb/tt_temp_27_sample_17/vb.sp. Pending: the vb bench's held
-  operating point leans on ngspice's dynamic gmin stepping, whose step count has no bound: in
-  the last CI run draw 15 at 27 C ended with an error (28 draws gave 1.41 mV before, extracted
-  core); a bounded start (a held power-up from a stored state) is not built yet, first attempt.
-- ``m_step``: 2.099 mV at tt (at most 5), the worst that the finished runs printed. Signoff: 1
-  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``switch_35``: 1.5 C at slow (within ±8), the worst that the finished runs printed. Signoff: 1
-  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``switch_75``: 1.5 C at slow (within ±8), the worst that the finished runs printed. Signoff: 1
-  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``edges_rising``: 2 at tt (equal to 2), the worst that the finished runs printed. Signoff: 1
-  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``edges_falling``: 2 at tt (equal to 2), the worst that the finished runs printed. Signoff: 1
-  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``chatter``: 0 at tt (at most 0), the worst that the finished runs printed. Signoff: 1 of 3
-  runs gave no value: at fast, the command of bench chatter had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``hysteresis``: 3.836 at tt (at least 2), the worst that the finished runs printed. Signoff: 1
-  of 3 runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``function``: 3 at tt (equal to 3), the worst that the finished runs printed. Signoff: 1 of 3
-  runs gave no value: at fast, the command of bench sweep had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``model``: no figure. Signoff: there is no [[bench]] named model yet. Pending: the Verilog-A
-  model and its bench are not built yet.
-- ``logic_bench``: no figure. Signoff: there is no [[bench]] named logic yet. Pending: the
-  control logic and its self-checking bench are not built yet.
-- ``logic_reset``: no figure. Signoff: there is no [[bench]] named logic yet. Pending: the
-  control logic and its Icarus reset test are not built yet.
-- ``flow_setup``: no figure. Signoff: there is no [[bench]] named flow yet. Pending: the control
-  logic and its flow script are not built yet.
-- ``flow_hold``: no figure. Signoff: there is no [[bench]] named flow yet. Pending: the control
-  logic and its flow script are not built yet.
-- ``flow_violations``: no figure. Signoff: there is no [[bench]] named flow yet. Pending: the
-  control logic and its flow script are not built yet.
-- ``kick``: 0 at tt (at most 0), the worst that the finished runs printed. Signoff: 1 of 3 runs
-  gave no value: at fast, the command of bench chatter had not finished after 30 minutes
-  (patience = 3 triples every time-out). It is not on the pending list, so CI fails on it.
-- ``kick_excursion``: 0.1024 mV at tt (at most 1), the worst that the finished runs printed.
-  Signoff: 1 of 3 runs gave no value: at fast, the command of bench chatter had not finished
-  after 30 minutes (patience = 3 triples every time-out). It is not on the pending list, so CI
-  fails on it.
-- ``comparator_hysteresis``: 7.9 mV at tt (at least 4), the worst that the finished runs
-  printed. Signoff: 1 of 3 runs gave no value: at slow, no line 'static_hyst_mv = number' was
-  printed (only: none). Pending: the tap capacitors float on dead nodes of the threshold string,
-  so the comparator bench's operating point meets a singular matrix and at slow prints no
-  hysteresis (7.90/6.65/9.15 mV at tt/slow/fast with them on the taps, signoff sim); on the taps
-  they stalled three whole front end operating points, so they stay off until those get a
-  bounded start.
-
-The stretch row ``mismatch_hot`` reads 2.065 mV at tt, 105 C, sigma of the 28 of 30 samples that
-ran (at most 1.5), the worst that the finished runs printed. It gates nothing.
+The stretch row ``mismatch_hot`` reads 2.025 mV at tt, 105 C, sigma of 30 samples (at most 1.5).
+It gates nothing.
 
 Parts still open on the pending list:
 
-- model: the Verilog-A model, its parameter fit and the 200-draw mismatch sweep are not built
-  yet
-- logic: the control logic (synchroniser, 16-cycle filter, m_event, CUT register) is not built
-  yet; it runs at 250 kHz on VDDC within 0.5 uA
-- logic-flow: the stock flow script for the control logic is not built yet
-- datasheet: doc/datasheet.rst and make datasheet stand, but make datasheet needs make mc, whose
-  sweep gives the sigma of each switching temperature and of Vb against temperature, and the
-  flow's VDDC current for the total supply current
-- fault-model: the planted circuit fault that moves a figure of the model is not built yet
-- fault-logic: the planted logic fault comes with the control logic
-- fault-chatter: the low-hysteresis fault is registered against the comparator's hysteresis row,
-  not the chatter row: on the patched tree the chatter bench gave 38 extra edges at tt (21
-  CPU-minutes) and ran past its 30-minute time-out at fast
+- mismatch-hot: stretch row, printed and gating nothing: sigma of Vb under mismatch at 105 C
+  reads 2.03 mV against 1.5 mV (vb bench, CI run of dd4178f, extracted core); the plan puts 1.5
+  mV at 105 C beyond k_p = 32, at k_p above 100
+- blocks-layout: only the core is drawn: the PTAT generator, Qd mirror, Vd generator,
+  thresholds, comparators and level shifters and the assembled macro are schematics with
+  estimated wire loads, and the review findings R19 to R22 (benches that read ports only, the
+  comparator's layout fault, the macro's own row, the top's wire estimates) wait for them
 
 .. END GENERATED unmet
 
@@ -755,25 +719,27 @@ Curves
 
    Vb less a straight line along a rising (solid) and a falling (dashed) temperature sweep, with
    M held at each level in grey, from the sweep bench's open-loop legs (sign-off run of commit
-   c6decc9, schematic blocks with the core extracted).
+   dd4178f, schematic blocks with the core extracted).
 
 .. figure:: datasheet_cards.png
    :width: 100%
 
    Left: Vb(T) less a straight line at the three HBT cards with Qd in use for M = 8, 9 and 10
-   (solid) and cut out (dashed), from the cards bench with M held (datasheet run of commit
-   4bf51d3, schematic blocks with the core extracted). Right: spread of Vb between the fast and
-   slow cards with Qd in use (M as rising temperature sets it) and cut out, from the same
-   curves, and the spread bench's points (sign-off run of commit c6decc9, schematic blocks with
-   the core extracted).
+   (solid) and cut out (dashed), the model's mean Vb for each M dotted, from the cards bench
+   with M held (datasheet run of commit dd4178f, schematic blocks with the core extracted).
+   Right: spread of Vb between the fast and slow cards with Qd in use (M as rising temperature
+   sets it) and cut out, from the same curves, and the spread bench's points (sign-off run of
+   commit dd4178f, schematic blocks with the core extracted). The model's curves come from
+   ``make mc`` on commit 73913de.
 
 .. figure:: datasheet_mismatch.png
    :width: 100%
 
-   Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's 28 of 30 draws that
-   ran, as the mismatch row has no figure (sign-off run of commit c6decc9, schematic blocks with
-   the core extracted). The model's sigma against temperature waits for the model sweep (``make
-   mc``).
+   Left: Vb at 27 C, typical, under mismatch, about its mean, from the vb bench's 30 (sign-off
+   run of commit dd4178f, schematic blocks with the core extracted). The curve is a normal
+   distribution with the model's sigma at 27 C, M = 8 (``make mc`` on commit 73913de). Right:
+   sigma of Vb against temperature for each M from the model, and the mismatch rows' figures at
+   27 and 105 C on the transistors.
 
 .. END GENERATED plots
 
@@ -791,12 +757,6 @@ Open items
 
 .. BEGIN GENERATED lacks (make datasheet, arbeon/datasheet.py; edits here are lost)
 
-This datasheet still lacks:
-
-- the controller's VDDC current (flow.vddc_current_ua), which is not in the sign-off run yet,
-  and so the total supply current
-- the switching points at fast, where the sweep bench gave no figure
-- the sigma of each switching temperature under mismatch, from the model sweep (make mc)
-- the model's Vb(T) and Vb sigma against temperature, from the model sweep (make mc)
+Nothing is missing from this datasheet.
 
 .. END GENERATED lacks
