@@ -73,12 +73,12 @@ with the view given in the last column.
 | comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4; 1.15 mV at slow with the low-hysteresis fault (sim of ff02a29) | comparator bench, CI run of dd4178f, three corners | schematic |
 | Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.012 (fast), within 3.92 to 4.08 | qd_switch bench, CI run of dd4178f | schematic |
 | Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
-| largest Vb difference of the model from the transistors, -30 to 105 C, M = 8, 9 and 10 | 0.35, 0.37, 0.38 mV (at most 1.5); Vs 0.38 mV | model bench, make model, tt | model against the whole front end with the extracted core |
-| the same with the Qb and Qs ports of the top swapped (planted fault) | 23.2 mV | model bench, sim on the patched tree, tt | as above |
-| model fits: HBT units, Ipt, Vd line, largest error, -30 to 105 C | 0.093 mV, 0.0012%, 0.073 mV | model bench, make model, tt | block benches, extracted core |
-| rising switching temperatures from the model's Vs and the comparators' trip levels | 35.0 and 75.1 C; falling 70.6 and 30.8 C | model bench, make model, tt | model |
-| Vb sigma under mismatch, 200 draws, at 27 C (M = 8) and 105 C (M = 10) | 1.59 mV (set to the vb bench's figure), 2.15 mV | make mc, seed 1, commit 213742c | model |
-| sigma of the four switching temperatures under mismatch, before comparator and string offsets | 1.17, 1.35, 1.38, 1.19 C (35 C and 75 C rising, 75 C and 35 C falling) | make mc, seed 1, commit 213742c | model |
+| largest Vb difference of the model from the transistors, -30 to 105 C, M = 8, 9 and 10 | 0.36, 0.38, 0.39 mV (at most 1.5); Vs 0.39 mV | model bench, CI run of dd4178f, tt | model against the whole front end with the extracted core |
+| the same with the Qb and Qs ports of the top swapped (planted fault) | 23.1 mV | model bench, sim on the patched tree of the model branch merged in dd4178f, tt | as above |
+| model fits: HBT units, Ipt, Vd line, largest error, -30 to 105 C | 0.092 mV, 0.0011%, 0.068 mV | model bench, CI run of dd4178f, tt | block benches, extracted core |
+| rising switching temperatures from the model's Vs and the comparators' trip levels | 35.4 and 75.5 C; falling 71.0 and 31.2 C | model bench, make model on dd4178f, tt | model |
+| Vb sigma under mismatch, 200 draws, at 27 C (M = 8) and 105 C (M = 10) | 1.61 mV (set to the vb bench's figure), 2.17 mV | make mc, seed 1, commit 73913de | model |
+| sigma of the four switching temperatures under mismatch, before comparator and string offsets | 1.18, 1.36, 1.39, 1.20 C (35 C and 75 C rising, 75 C and 35 C falling) | make mc, seed 1, commit 73913de | model |
 
 Notes on the method:
 
@@ -228,21 +228,18 @@ that point a second time. A dc point above 0 C costs about a second, most of it 
 redoing the temperature setup of the kit's HBT models (see the design failures), so the
 sweep and chatter legs are the largest items.
 
-`make model` compiles the model with OpenVAF and runs the model bench at typical. It took
-3.3 minutes of wall time, of which the bench itself took 181 CPU-seconds, most of them in
-the three temperature sweeps of the whole front end that it compares against. `make mc`
+`make model` compiles the model with OpenVAF and runs the model bench at typical. `make mc`
 then sweeps the model from -30 to 105 C in 1 C steps with 200 fixed-seed mismatch draws and
 writes the spread of Vb and of each switching temperature to build/mc, with build/mc/mc.png
 for the datasheet. In the same run it times one transistor sweep over the same points
-(whole front end, M held at 8). The 200 model draws took 1.1 CPU-seconds and the one
-transistor sweep 168 CPU-seconds, with `make mc` at 2.8 minutes of wall time. A rerun on
-commit 213742c, on a machine loaded by a CI run, took 1.0 and 297 CPU-seconds.
+(whole front end, M held at 8, from one first start). On commit 73913de the 200 model draws
+took 1.3 CPU-seconds and the transistor sweep 128 CPU-seconds.
 
 The mismatch draws take each HBT group's emission area from the instance sigma of the
 sizing tables (10.0%) over the square root of its instance count in the core, with Qs
 drawn apart from Qb, so each switching temperature follows Vs against its tap. The rest of
 the vb bench's sigma at 27 C (Ipt copies, mirror ratios, Rx/Rpt and the VREF string) is
-drawn as one 0.25% error of Rxt, which brings the model to the bench's 1.59 mV. Comparator
+drawn as one 0.25% error of Rxt, which brings the model to the bench's 1.61 mV. Comparator
 offsets and tap errors are not drawn. With seed 1 the Qb and Qs draws happen to be
 correlated by -0.21, so Vs against Vb reads 1.33 mV where 1.15 mV is expected.
 
@@ -251,10 +248,27 @@ Other targets: `make tables` (ngspice sizing tables into build/tables), `make sp
 scripts/gen_core.py), `make gds` (build/gds/core.gds) and `make layout` (the GDS and
 doc/core_layout.png), `make logic` (the controller's testbench and reset test into
 build/logic), `make flow` (the stock flow into build/flow), `make model` and `make mc`
-(see Model), and `make datasheet` (after a sign-off run of both configurations and
+(see above), and `make datasheet` (after a sign-off run of both configurations and
 `make mc`: runs tests/cases/datasheet.toml for the VREF figures, then rewrites the generated
-parts and plots of doc/datasheet.rst). The logic bench and the flow add about 1.5
-CPU-minutes to CI, and the controller's fault about 2 s.
+parts and plots of doc/datasheet.rst). Every target that simulates builds the core's layout
+first.
+
+Each command of this section was run once more after the CI run of dd4178f, with an empty
+HOME: `make test` is that CI run, the first six below on a fresh clone of 193c38c (which
+changes only documents after dd4178f), and `make model`, `make mc` and `make datasheet` in the
+CI run's clone, since the datasheet reads that run.
+
+| command | result | wall time | CPU time |
+|---|---|---|---|
+| `make sim CORNER=slow TEMP=-30` | settle and vb benches ran; Vb 701.23 mV from both (700.51 and 701.23 mV with the old shunt) | 123 s | 124 s |
+| `make spread TEMP=105` | ratio 0.357 at tt | 57 s | 58 s |
+| `make tables` | sizing tables in build/tables, Vbe sigma 2.66 mV for one instance | 5 s | 5 s |
+| `make layout` and `make core` | GDS and PNG written; cells/core.spice and the PNG unchanged | 3 s | 3 s |
+| `make logic` | 0 failures, 0 unknown outputs | 0.5 s | 0.5 s |
+| `make flow` | 0 violations, 0.28 uA on VDDC | 81 s | 86 s |
+| `make model` | model bench, 0.391 mV | 211 s | 212 s |
+| `make mc` | 200 draws and one transistor sweep (on 73913de) | 130 s | 130 s |
+| `make datasheet` | the datasheet run passed; its generator first stopped on the logic bench's empty cells file (mended in 86eb427), then rewrote doc/datasheet.rst and its plots | 8.2 min | 645 s |
 
 ## Tools
 
