@@ -195,7 +195,9 @@ SIGNOFF PASS on both configurations (36 of 36 spec items and 3 of 3 faults; DRC,
 extraction, spec and the layout fault of the core) in 17.8 minutes of wall time and
 92.8 CPU-minutes, user plus system under /usr/bin/time, against 20 minutes and 100
 CPU-minutes. On a machine of 2 cores the same work takes at least 46 minutes. The CPU time
-by bench in that run, summed over corners and samples:
+by bench in that run, summed over corners and samples (the commits after dd4178f change
+the documents, the pending list, the datasheet generator and make mc, and were run through
+the unit tests alone):
 
 | bench | runs | CPU-s |
 |---|---|---|
@@ -286,6 +288,7 @@ everything that failed is on the pending list.
 |---|---|
 | cells/ | one SPICE subcircuit per block; arbeon_fe.spice is the top with estimated wire loads; core.spice is written by scripts/gen_core.py |
 | layout/ | core.py, the gdstk script that draws the core |
+| scripts/ | gen_core.py, which writes the core's netlist, and bench_cpu.py, CI's CPU time by bench |
 | rtl/ | the controller in SystemVerilog |
 | flow/ | the controller's flow configuration, SDC and timing report |
 | benches/ | ngspice decks, with fixture.spice the shared supply, reference and load network; the controller's testbench, reset test and behavioural front end |
