@@ -541,8 +541,9 @@ Every operating point from one bounded first start
     35 C comparator's output stage was caught between the rails (0.4 to 2.6 V), still
     recovering from the start's dip of Vs. The start now runs to 30 us and fails plainly
     where any node moves more than 0.2 V over its last 2 us. All 60 draws of the vb bench
-    (27 and 105 C) then passed, and the sigma read 1.612 and 2.025 mV, against 1.588 and
-    2.008 mV with the shunt below.
+    (27 and 105 C) then passed, and the sigma read 1.612 and 2.025 mV (scratch draws with
+    the headers of signoff's vb runs, extracted core), against 1.588 and 2.008 mV with the
+    shunt below in the CI run of cbb5993.
   - Newton from a solution failed where a logic level changes (CUT set, a held M bit
     moved to its other rail). Such a point starts from a short held run instead: the old
     state's nodes driven along the ramp and released at 2 us under the new conditions.
@@ -584,8 +585,9 @@ Shunt on every node moved Vb by 0.6 mV
   The command benches carried `.option rshunt=1e12` against singular matrices in the
   resistor chains at a start from zero. It is gone, since no operating point starts from
   zero any more: Vb at tt, 27 C reads 616.813 mV, as the settle bench's power-up (which
-  never had it) does, against 616.194 mV with it, and the spread ratio moved from 0.411 to
-  0.401. Scratch probes traced the shift to Q2, the Ipt branch of the core: its 512
+  never had it) does, against 616.194 mV with it (scratch operating points, extracted
+  core), and the spread ratio moved from 0.411 to 0.401 (CI runs of cbb5993 and dd4178f).
+  Scratch probes on the same netlist traced the shift to Q2, the Ipt branch of the core: its 512
   instances run at 2.0 nA each (2.6 nA at 105 C), and the shunts on their internal nodes
   took 1.5 nA, about 3 pA an instance, from the branch. The PTAT loop makes that up, so
   Ipt rose 0.20%. The Vd sink carries three copies through the Vd node, so Vd fell
@@ -638,7 +640,8 @@ Block decks without gmin stepping
 
 Leg points cost a second each above 0 C
   A held dc temp point of the whole front end costs 1.1 to 1.4 CPU-s above 0 C and about
-  0.05 CPU-s at or below it. On 81 points from -30 to 50 C at tt (64 CPU-s), Newton took
+  0.05 CPU-s at or below it (scratch reruns of the sweep bench's leg decks, extracted
+  core). On 81 points from -30 to 50 C at tt (64 CPU-s), Newton took
   356 iterations, and the matrix work 5.3 s in all. The kit's npn13G2 card computes tf
   from temper, and ngspice keeps one model per instance, so at each point it alters 806
   models and, after each, reruns the temperature setup of the whole circuit whenever
@@ -671,8 +674,8 @@ First start inside a hysteresis band at fast
   corner by about 6 C or more.
 
 Switching points one step later without the shunt
-  With the shunt gone Vb reads about 0.6 mV higher, about 0.4 C of temperature, and at tt
-  both rising switching points moved by one 1 C step of the legs, from -0.5 to +0.5 C of
+  With the shunt gone Vb reads about 0.6 mV higher, about 0.4 C of temperature, and in
+  the CI run of dd4178f (extracted core) both rising switching points at tt moved by one 1 C step of the legs, from -0.5 to +0.5 C of
   their targets. The hysteresis is read on the same grid, one step being about 1.6 mV, so
   the hysteresis over the Vb step fell from 4.76 to 3.97 at slow and from 4.44 to 3.73 at
   fast (at least 2). These are moves of one grid step, the bench's printed resolution.

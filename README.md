@@ -72,7 +72,7 @@ with the view given in the last column.
 | Vd node resistance, sink Vds - Vdsat | 182 kohm and 0.112 V (tt), 203 kohm and 0.114 V (slow), 161 kohm and 0.109 V (fast), at most 300 kohm and at least 0.1 V | vd_gen bench, CI run of dd4178f, three corners | extracted |
 | comparator hysteresis at the 35 C tap | 7.90 mV (tt), 6.65 mV (slow), 9.15 mV (fast), at least 4; 1.15 mV at slow with the low-hysteresis fault (sim of ff02a29) | comparator bench, CI run of dd4178f, three corners | schematic |
 | Qd mirror gain into Qs at M = 8 | 4.009 (tt), 4.007 (slow), 4.012 (fast), within 3.92 to 4.08 | qd_switch bench, CI run of dd4178f | schematic |
-| Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables | schematic |
+| Vbe sigma of one npn13G2 instance, 30 seeds | 2.66 mV | make tables on 193c38c | schematic |
 | largest Vb difference of the model from the transistors, -30 to 105 C, M = 8, 9 and 10 | 0.36, 0.38, 0.39 mV (at most 1.5); Vs 0.39 mV | model bench, CI run of dd4178f, tt | model against the whole front end with the extracted core |
 | the same with the Qb and Qs ports of the top swapped (planted fault) | 23.1 mV | model bench, sim on the patched tree of the model branch merged in dd4178f, tt | as above |
 | model fits: HBT units, Ipt, Vd line, largest error, -30 to 105 C | 0.092 mV, 0.0011%, 0.068 mV | model bench, CI run of dd4178f, tt | block benches, extracted core |
