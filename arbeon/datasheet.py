@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from arbeon.spice import SpiceError, parse_figures
-from arbeon.sweep import LEGS, TARGETS, read_raw, voltage_columns
+from arbeon.spice import SpiceError, parse_figures, read_raw, voltage_columns
+from arbeon.sweep import LEGS, TARGETS
 
 CONFIG = "signoff/arbeon.toml"
 CORE_CONFIG = "signoff/core.toml"

@@ -8,8 +8,7 @@ import numpy as np
 
 from arbeon.measure import MeasureError, code_changes
 from arbeon.signoff_env import BenchError, from_environment
-from arbeon.spice import SpiceError, print_figures, read_raw, voltage_columns  # noqa: F401, the datasheet reads legs
-from arbeon.start import STEADY  # noqa: F401, other benches take it from here
+from arbeon.spice import SpiceError, print_figures, read_raw, voltage_columns
 from arbeon.start import START_PREFIX, VB_RANGE, WALK_STEP, child_cpu, first_start, held_sweep, moved_state, walk
 
 TARGETS = {0: 35.0, 1: 75.0}

@@ -6,8 +6,8 @@ import pytest
 from arbeon import sweep as sweep_module
 from arbeon.decks import save_lines, without_temp
 from arbeon.measure import MeasureError
-from arbeon.spice import SpiceError
-from arbeon.sweep import DECISIONS, Leg, decided, figures, first_change, pick_source, read_raw, vb_at, voltage_columns
+from arbeon.spice import SpiceError, read_raw, voltage_columns
+from arbeon.sweep import DECISIONS, Leg, decided, figures, first_change, pick_source, vb_at
 
 
 def raw_header(kind, points):
