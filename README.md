@@ -195,9 +195,11 @@ SIGNOFF PASS on both configurations (36 of 36 spec items and 3 of 3 faults; DRC,
 extraction, spec and the layout fault of the core) in 17.8 minutes of wall time and
 92.8 CPU-minutes, user plus system under /usr/bin/time, against 20 minutes and 100
 CPU-minutes. On a machine of 2 cores the same work takes at least 46 minutes. The CPU time
-by bench in that run, summed over corners and samples (the commits after dd4178f change
-the documents, the pending list, the datasheet generator and make mc, and were run through
-the unit tests alone):
+by bench in that run, summed over corners and samples, is below. A second full `.ci/run`
+on a clean clone of f5077cb (which changes the documents, the pending list, the datasheet
+generator and make mc after dd4178f) also ended SIGNOFF PASS on both configurations, with
+every row's figure the same, in 17.5 minutes and 94.5 CPU-minutes (chatter 1641 CPU-s,
+sweep 1063, vb 881).
 
 | bench | runs | CPU-s |
 |---|---|---|
