@@ -59,7 +59,8 @@ Pins
      -
    * - VREF
      - analog in
-     - 1.200 V bench reference, which sets Vd and the comparator thresholds
+     - 1.200 V bench reference from a source of at most 1 kohm, which sets Vd and the
+       comparator thresholds
    * - VB
      - analog out
      - about 0.45 to 0.8 V, loaded by up to 2 pF
@@ -74,9 +75,11 @@ Operating conditions
 --------------------
 
 The front end works from -30 to 105 C with VDD from 2.97 to 3.63 V and VDDC from 1.08 to
-1.32 V. VREF is taken as exact in every figure, and its own error enters Vb through the
-sensitivity given under Characteristics. Each figure of this datasheet is judged at the three
-corners below.
+1.32 V. Every figure is taken with VREF at 1.200 V through 1 kohm. An error of VREF moves Vb
+by the sensitivity given under Characteristics and also scales Qd's current, and so the
+compensation. With VREF 1% low, or from a source well above 1 kohm, the spread row fails at
+the fast corner, so the spread figures hold only for VREF at 1.200 V from at most 1 kohm.
+Each figure of this datasheet is judged at the three corners below.
 
 .. BEGIN GENERATED corners (make datasheet, arbeon/datasheet.py; edits here are lost)
 

@@ -26,7 +26,7 @@ comparators.
 | VDD | supply | 2.97 to 3.63 V |
 | VDDC | supply | 1.08 to 1.32 V, logic interface |
 | VSS | ground | |
-| VREF | analog in | 1.200 V bench reference |
+| VREF | analog in | 1.200 V bench reference, from a source of at most 1 kohm |
 | VB | analog out | about 0.45 to 0.8 V, 2 pF load |
 | M[1:0] | out, VDDC | thermometer, M = 8 + M[0] + M[1] |
 | CUT | in, VDDC | 0 in use, 1 cuts Qd out |
