@@ -78,7 +78,10 @@ The front end works from -30 to 105 C with VDD from 2.97 to 3.63 V and VDDC from
 1.32 V. Every figure is taken with VREF at 1.200 V through 1 kohm. An error of VREF moves Vb
 by the sensitivity given under Characteristics and also scales Qd's current, and so the
 compensation. With VREF 1% low, or from a source well above 1 kohm, the spread row fails at
-the fast corner, so the spread figures hold only for VREF at 1.200 V from at most 1 kohm.
+the fast corner (scratch decks of the whole front end on the extracted core, fast, 27 C,
+VB loaded by 2 pF: a ratio of 0.537 with VREF at 1.188 V through 1 kohm and 0.615 with
+1.200 V through 5 kohm, against at most 0.5; CI does not run them), so the spread figures
+hold only for VREF at 1.200 V from at most 1 kohm.
 Each figure of this datasheet is judged at the three corners below.
 
 .. BEGIN GENERATED corners (make datasheet, arbeon/datasheet.py; edits here are lost)
