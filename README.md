@@ -192,14 +192,20 @@ prints the sums by bench at the end.
 
 The full `.ci/run` on a clean clone of commit dd4178f, with an empty HOME on 8 cores, ended
 SIGNOFF PASS on both configurations (36 of 36 spec items and 3 of 3 faults; DRC, LVS,
-extraction, spec and the layout fault of the core) in 17.8 minutes of wall time and
-92.8 CPU-minutes, user plus system under /usr/bin/time, against 20 minutes and 100
-CPU-minutes. On a machine of 2 cores the same work takes at least 46 minutes. The CPU time
-by bench in that run, summed over corners and samples, is below. A second full `.ci/run`
-on a clean clone of f5077cb (which changes the documents, the pending list, the datasheet
-generator and make mc after dd4178f) also ended SIGNOFF PASS on both configurations, with
-every row's figure the same, in 17.5 minutes and 94.5 CPU-minutes (chatter 1641 CPU-s,
-sweep 1063, vb 881).
+extraction, spec and the layout fault of the core) in 17.8 minutes of wall time and 92.8
+CPU-minutes, user plus system under /usr/bin/time, against 20 minutes and 100 CPU-minutes.
+On a machine of 2 cores the same work takes at least 46 minutes. The CPU time by bench in
+that run, summed over corners and samples, is below. A second full `.ci/run` on a clean
+clone of f5077cb (which changes the documents, the pending list, the datasheet generator
+and make mc after dd4178f) also ended SIGNOFF PASS on both configurations, with every row's
+figure the same, in 17.5 minutes and 94.5 CPU-minutes (chatter 1641 CPU-s, sweep 1063, vb
+881). A third, on a clean clone of 59633d3 (after f5077cb only the documents and the import
+lines of sweep.py and the datasheet generator change), also ended SIGNOFF PASS on both
+configurations with the 269 unit tests passed, but took 19.7 minutes and 102.9 CPU-minutes,
+over the 100 it is held to. Most benches took 11 to 33% more CPU than in the run of dd4178f
+(chatter 1780 CPU-s, sweep 1199, vb 952, settle 342), the model bench the same (187) and
+qd_switch less (116). The third run's figures were not compared row by row with the run of
+dd4178f. CI's CPU time is therefore listed in signoff/pending.
 
 | bench | runs | CPU-s |
 |---|---|---|
